@@ -10,6 +10,9 @@
 
 namespace ogive::spice {
 
+// Widths and lengths are kept as ngspice reads the card (650000u is 0.65).
+// The sky130 cells rely on .option scale=1.0u from the sky130 model files, so
+// their sizes are in micrometres, while sg13g2 writes metres (740.00n).
 struct Device {
   std::string name;                 // instance name (X0, XN0)
   std::vector<std::string> nodes;   // drain, gate, source, bulk as written

@@ -30,6 +30,7 @@ struct RunOutput {
 // SHA-256 of their content, as text, one file a line.
 std::string model_fingerprint(const Kit& kit);
 std::string ngspice_version();
+std::string ngspice_version(const std::string& program);   // cached per program
 std::string sha256_hex(const std::string& data);
 
 // Key over the deck text, the content of every included file, the model

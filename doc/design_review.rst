@@ -1,0 +1,115 @@
+=========================
+ogive-drift design review
+=========================
+
+1. Design
+=========
+
+The plan of ogive-drift was examined against the specification before any design work. Concrete cases were worked through it with real loads at the worst corner, and its budgets were recomputed. Every fault that could be shown with a failing case was checked against the kit files or a short run, and the plan was changed to remove it. Section numbers in the tables refer to the architecture.
+
+The first issue builds the fresh corner of the CI sample and runs signoff on it in CI. The sample holds inv_1, buf_1, nand2_1 and clkinv_8 of sky130_fd_sc_hd, and inv_1, buf_1, nand2_1 and buf_8 of sg13g2_stdcell. A fix that belongs to a later issue is marked as not built yet and stands in signoff/pending. Its planned test is still named.
+
+2. Findings on the plan
+=======================
+
+The findings on the plan, with the fix that was made and the test or run that covers it, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - R1
+     - The CI sample contained no flip-flop and no three-state cell. The flip-flop to flip-flop path could not be linked and ``dfflibmap`` found no flip-flop, so both own checks would fail on every landing.
+     - high
+     - Each kit adds its three-state cell and a flip-flop to the sample (dfxtp_1 as a support cell on sky130, dfrbp_1 on sg13g2). The CI path and Yosys designs use sample cells only (sections 2, 8 and 9).
+     - The sample path and the Yosys mapping, run by CI on every landing. The added sample cells and both designs are not built yet; listed in signoff/pending.
+   * - R2
+     - Drain and source come in either order in sky130 netlists (inv_1 has ``X0 VGND A Y``). A reversed NMOS never shows a positive drain-to-source voltage, so its duty and shift were zero and the Id-Vg rule that aged current must be lower stopped the cell. The fault hand calculation used that device and could not fail.
+     - high
+     - Terminals are assigned by potential at every time step. A zero shift must give equal currents. The hand calculation uses a device with a duty above zero (sections 5.1, 5.3 and 12).
+     - A unit test of the terminal assignment with a reversed device in both orders, and the fault run. Not built yet; listed in signoff/pending.
+   * - R3
+     - A DC vector search leaves a floating output at an arbitrary level. sg13g2_ebufn_2 with TE_B high put Z at 0.63 V or 1.10 V and read as Z = A OR TE_B, and dfrbp_1 read as Q = NOT CLK. Removal has no clock-to-output edge, so its pass criterion could never be met.
+     - high
+     - Each vector is solved twice with the output pulled by 100 kohm to one rail and then the other, which exposes high impedance. Sequential state is read only from transients that start in a known state, and removal passes while the output stays at its reset rail (sections 4.1 and 4.3).
+     - The weak-pull search is built and covered by the GoogleTest case VectorSearch.WeakPullsFindHighImpedance on the three-state inverter in tests/cases/tristate/, and by the signoff logic check. Sequential state from transients is not built yet; listed in signoff/pending. Its planned tests run on ebufn_2, ebufn_4 and dfrbp_1 with expected arcs written from the kit function.
+   * - R4
+     - The cache key was the deck text alone. A new ageing amplitude rewrites the included netlist but leaves the deck text as it was, so every aged transient came from the old cache and still fell inside the signoff bound.
+     - high
+     - The key covers the deck text, the content of every included file, a fingerprint of the model files, ``.spiceinit`` and OSDI modules, and the ngspice version (section 4). Built.
+     - GoogleTest cases RunnerTest.ChangedIncludeMissesCache and RunnerTest.ChangedFingerprintMissesCache.
+   * - R5
+     - A driver current that depends on time alone, driven from clkinv_8 into a pi load of 20 fF, 1 kohm and 30 fF, peaks at 2.46 V on a 1.8 V rail or settles at 1.44 V. The far-end slew threshold is then never crossed.
+     - high
+     - The driver is a current source controlled by the driver-pin voltage, built from the current against voltage trajectory of each vector (section 7).
+     - A solver test in which a pi net settles within 1 mV of the rail, and the gate of the solver against ngspice. Not built yet; listed in signoff/pending.
+   * - R6
+     - A fixed output-current step of one hundredth of the transition made ngspice 38 to 108 times slower, and the sample stage took 24 to 44 minutes on two cores.
+     - high
+     - Steps are adaptive, with a maximum step of one fiftieth of the input edge. The stop time of each point is taken from a probe run at the largest slew for the same load (sections 4 and 6). Built.
+     - CI prints the time of each stage. The timed run on two cores is still to be recorded.
+   * - R7
+     - signoff plants each fault in a copy of the project, and a CMake tree that has been moved cannot be reused. Four full rebuilds took about 16 minutes.
+     - high
+     - A fault builds only its own test target in a fresh build folder with ccache. Faults are entered in one sample configuration only (sections 10 and 11).
+     - The CI time of the signoff stage. The fault builds are not built yet; listed in signoff/pending.
+   * - R8
+     - OpenSTA ``ccs_ceff`` reads the supply from the library and stopped with "VDD not defined in library" where the header had no matching ``voltage_map``. It falls back to NLDM for a load below the CCS axis and ignores receiver capacitance.
+     - high
+     - Every cell has ``pg_pin`` groups with ``voltage_map`` entries (taken from the supply ports on sg13g2). Gate nets keep their loads inside the CCS axes, and the comparison confirms that CCS was used (sections 3 and 7).
+     - The comparison of the solver with OpenSTA, keeping the OpenSTA delay-calculation report. Not built yet; listed in signoff/pending.
+   * - R9
+     - The signoff ``netlist`` key is set per library, not per corner. At the fresh corner it named build/KIT/fresh/netlist/CELL.sp, which the plan never wrote.
+     - medium
+     - ``ogive shift`` writes a netlist for every corner. At the fresh corner this is the kit subcircuit unchanged, and characterisation reads that same file (sections 1 and 5.2). Built.
+     - The signoff logic and arcs checks at the fresh corner.
+   * - R10
+     - Planted as one raw sample, the CCS time-shift fault moved the half-charge time by 0.3 ps against a bound of 0.5 ps and passed. A bound based on compressed samples at unseen points could instead fail a correct build.
+     - medium
+     - The fault moves the time axis of the written vector by one written sample. The check compares every written vector at its own point with an independent finer run, within half the raw step at the half-charge time plus 0.1 ps (sections 6 and 12).
+     - The fault run in the sample configuration. Not built yet; listed in signoff/pending.
+   * - R11
+     - With receiver capacitance indexed by slew alone, the second piece of clkinv_8 falls from 19.7 fF to 14.1 fF as the cell load rises from 26 fF to 1381 fF, far outside the bound of the specification.
+     - medium
+     - Receiver capacitance is written inside each timing arc against slew and load, with pin-level tables only for pins that have no arc. The check is run off the grid in both axes (section 6).
+     - The receiver capacitance check. Not built yet; listed in signoff/pending.
+   * - R12
+     - Every side state over the whole grid cost about 25,000 core-seconds for sg13g2 mux4_1 alone, and 1.7 to 8.6 hours on eight cores for the full library.
+     - medium
+     - Side states are probed at five points and grouped where they agree within 1 % or 0.5 ps, with one conditional arc for each group. Aged constraint searches start from a bracket around the fresh result (sections 4.1, 4.3 and 11).
+     - The first full run, which records its time against the two-hour budget. Not built yet; listed in signoff/pending.
+
+3. Findings on the fixed plan
+=============================
+
+Three further cases were found by reading the fixed plan against the specification. Nothing was simulated for them. Each fault stood in the plan, and the rule that will be built in its place is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - S1
+     - The receiver capacitance pieces are swapped for a falling input. The plan took piece 1 as the charge from the lower slew threshold to the delay threshold on either edge, while the solver uses piece 1 until the delay threshold is crossed. A falling input (clkinv_8, thresholds of 20, 50 and 80 %) passes 80 % first, so piece 1 must carry the charge from 80 % to 50 %. The check measured the same wrong ranges and could not catch it.
+     - high
+     - Pieces are taken in time order. Piece 1 runs from the first slew threshold crossed to the delay threshold, and piece 2 from the delay threshold to the last slew threshold.
+     - A falling-edge test with unequal pieces against a hand calculation. Not built yet; listed in signoff/pending.
+   * - S2
+     - No check holds setup, hold, recovery, removal or minimum pulse width to its exact bound, because signoff compares constraints only roughly. As an example, if dfxtp_1 at age10y needs a setup of 100 ps at an off-grid slew pair where the 3 by 3 table interpolates to 88 ps, the library is 12 ps optimistic and nothing fails.
+     - high
+     - An own check re-simulates each constraint type at fixed on-grid and off-grid points at every corner, within 5 % or 2 ps. The constraint grid is refined where a point misses. Power is held to an exact bound of its own in the same way.
+     - The constraint and power checks. Not built yet; listed in signoff/pending.
+   * - S3
+     - The aged bracket of plus and minus 20 % around the fresh value collapses near zero. A fresh hold of -2 ps gives -3.6 ps to -0.4 ps after two widenings and misses an aged value of +3 ps. A fresh value of 0 ps gives a bracket of no width.
+     - medium
+     - The bracket has a minimum half-width in picoseconds. Bisection starts only when one end fails and the other passes, and otherwise the search falls back to the full fresh range.
+     - Bracket tests at fresh values of -2 ps and 0 ps with an aged result of +3 ps. Not built yet; listed in signoff/pending.

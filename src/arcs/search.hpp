@@ -1,0 +1,103 @@
+// ----------------------------------------------------------------------------
+// search.hpp  arcs, senses and supplies found by simulation
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common/kit.hpp"
+#include "liberty/header.hpp"
+#include "spice/netlist.hpp"
+#include "spice/runner.hpp"
+
+namespace ogive::arcs {
+
+using Vector = std::map<std::string, bool>;
+
+// Output level of one input vector: 0, 1 or high impedance.
+enum class Level { low, high, high_impedance };
+
+struct SideState {
+  Vector inputs;        // every input but the related pin
+  bool positive = true; // output follows the related pin
+};
+
+struct Arc {
+  std::string related_pin;
+  std::string pin;
+  std::string timing_type = "combinational";
+  std::vector<SideState> states;
+  std::string timing_sense() const;  // positive_unate, negative_unate, non_unate
+};
+
+struct PgPin {
+  std::string name;
+  std::string type;     // primary_power, primary_ground, nwell, pwell
+};
+
+struct Pin {
+  std::string name;
+  std::string direction;
+  std::string function;        // outputs, as confirmed
+  std::string related_power;
+  std::string related_ground;
+};
+
+struct CellArcs {
+  std::string cell;
+  std::vector<std::string> ports;     // subcircuit order
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  std::vector<Pin> pins;
+  std::vector<PgPin> pg_pins;
+  std::vector<Arc> arcs;
+};
+
+// Truth table rows: one input vector and the level of every output.
+struct Row {
+  Vector inputs;
+  std::map<std::string, Level> outputs;
+};
+
+// Level from the two solutions of one vector, output pulled weakly low and high.
+// A voltage that is near neither rail in either solution is an Error.
+Level classify_level(double pulled_low, double pulled_high, double vdd);
+
+// Arcs of every input and output pair from a complete truth table.
+std::vector<Arc> arcs_from_truth(const std::vector<std::string>& inputs,
+                                 const std::vector<std::string>& outputs,
+                                 const std::vector<Row>& rows);
+
+// Supply ports classified from the devices that touch them.
+std::vector<PgPin> classify_supplies(const Kit& kit, const spice::Subcircuit& cell);
+
+// Confirms the kit Liberty function (and three_state) of each output against
+// the table; a disagreement is an Error naming the vector.
+void confirm_function(const liberty::KitCell& kit_cell, const std::vector<Row>& rows);
+
+std::string when_string(const Vector& state);
+std::string sdf_condition(const Vector& state);
+
+struct SearchContext {
+  const Kit& kit;
+  const liberty::KitHeader& header;
+  std::filesystem::path decks;
+  spice::Runner& runner;
+};
+
+std::vector<Row> solve_truth_table(const SearchContext& context,
+                                   const spice::Subcircuit& cell,
+                                   const std::filesystem::path& netlist,
+                                   const std::vector<std::string>& inputs,
+                                   const std::vector<std::string>& outputs);
+
+CellArcs search(const SearchContext& context, const liberty::KitCell& kit_cell,
+                const spice::Subcircuit& cell, const std::filesystem::path& netlist);
+
+void write_arcs(const std::filesystem::path& path, const CellArcs& arcs);
+CellArcs read_arcs(const std::filesystem::path& path);
+
+}  // namespace ogive::arcs

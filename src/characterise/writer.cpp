@@ -1,0 +1,173 @@
+// ----------------------------------------------------------------------------
+// writer.cpp  Liberty cell groups
+// ----------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+
+namespace ogive::characterise {
+
+namespace {
+
+std::string format(double value) {
+  if (!std::isfinite(value)) throw Error("value not finite in a Liberty table");
+  char text[32];
+  std::snprintf(text, sizeof text, "%.7g", value);
+  return text;
+}
+
+std::string list(const std::vector<double>& values, double scale) {
+  std::string text;
+  for (size_t k = 0; k < values.size(); ++k) text += (k ? ", " : "") + format(values[k] / scale);
+  return text;
+}
+
+std::string placeholders(size_t count) {
+  std::string text;
+  for (size_t k = 1; k <= count; ++k) text += (k > 1 ? ", " : "") + std::to_string(k);
+  return text;
+}
+
+struct Writer {
+  std::ostringstream out;
+  std::vector<std::string> templates;
+  const liberty::KitHeader& header;
+
+  std::string delay_template(const liberty::Table& table) {
+    const std::string name = "ogive_delay_" + std::to_string(table.index_1.size()) + "x" +
+                             std::to_string(table.index_2.size());
+    templates.push_back("lu_table_template (" + name +
+                        ") { variable_1 : input_net_transition; variable_2 : "
+                        "total_output_net_capacitance; index_1 (\"" +
+                        placeholders(table.index_1.size()) + "\"); index_2 (\"" +
+                        placeholders(table.index_2.size()) + "\"); }");
+    return name;
+  }
+
+  std::string power_template(const liberty::Table& table) {
+    const std::string name = "ogive_power_" + std::to_string(table.index_1.size()) + "x" +
+                             std::to_string(table.index_2.size());
+    templates.push_back("power_lut_template (" + name +
+                        ") { variable_1 : input_transition_time; variable_2 : "
+                        "total_output_net_capacitance; index_1 (\"" +
+                        placeholders(table.index_1.size()) + "\"); index_2 (\"" +
+                        placeholders(table.index_2.size()) + "\"); }");
+    return name;
+  }
+
+  void table(const std::string& indent, const std::string& kind, const std::string& name,
+             const liberty::Table& table, double scale) {
+    const auto& units = header.units;
+    out << indent << kind << " (\"" << name << "\") {\n"
+        << indent << "  index_1 (\"" << list(table.index_1, units.time) << "\");\n"
+        << indent << "  index_2 (\"" << list(table.index_2, units.capacitance) << "\");\n"
+        << indent << "  values ( \\\n";
+    for (size_t i = 0; i < table.values.size(); ++i)
+      out << indent << "    \"" << list(table.values[i], scale) << "\""
+          << (i + 1 < table.values.size() ? ", \\\n" : " \\\n");
+    out << indent << "  );\n" << indent << "}\n";
+  }
+};
+
+std::string when_of(const std::vector<arcs::Vector>& states) {
+  std::string text;
+  for (const auto& state : states) {
+    if (!text.empty()) text += " | ";
+    text += states.size() > 1 ? "(" + arcs::when_string(state) + ")" : arcs::when_string(state);
+  }
+  return text;
+}
+
+std::string sdf_of(const std::vector<arcs::Vector>& states) {
+  std::string text;
+  for (const auto& state : states) {
+    if (!text.empty()) text += " || ";
+    text += states.size() > 1 ? "(" + arcs::sdf_condition(state) + ")" : arcs::sdf_condition(state);
+  }
+  return text;
+}
+
+}  // namespace
+
+CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
+                    const liberty::KitHeader& header) {
+  Writer writer{{}, {}, header};
+  auto& out = writer.out;
+  const auto& units = header.units;
+
+  out << "  cell (\"" << result.cell << "\") {\n";
+  out << "    area : " << format(result.area) << ";\n";
+
+  // leakage
+  double total = 0;
+  for (const auto& [state, power] : result.leakage) total += power;
+  if (result.leakage.empty()) throw Error(result.cell + ": no leakage state");
+  out << "    cell_leakage_power : " << format(total / result.leakage.size() / units.leakage_power)
+      << ";\n";
+  for (const auto& [state, power] : result.leakage)
+    out << "    leakage_power () {\n      value : " << format(power / units.leakage_power)
+        << ";\n      when : \"" << arcs::when_string(state) << "\";\n    }\n";
+
+  // supplies
+  for (const auto& pg : cell_arcs.pg_pins)
+    out << "    pg_pin (\"" << pg.name << "\") {\n      pg_type : " << pg.type
+        << ";\n      voltage_name : \"" << pg.name << "\";\n    }\n";
+
+  // pins
+  for (const auto& pin : cell_arcs.pins) {
+    out << "    pin (\"" << pin.name << "\") {\n      direction : " << pin.direction << ";\n"
+        << "      related_power_pin : \"" << pin.related_power << "\";\n"
+        << "      related_ground_pin : \"" << pin.related_ground << "\";\n";
+    if (pin.direction == "input") {
+      const double rise = result.rise_capacitance.at(pin.name);
+      const double fall = result.fall_capacitance.at(pin.name);
+      out << "      capacitance : " << format(0.5 * (rise + fall) / units.capacitance) << ";\n"
+          << "      rise_capacitance : " << format(rise / units.capacitance) << ";\n"
+          << "      fall_capacitance : " << format(fall / units.capacitance) << ";\n";
+      out << "    }\n";
+      continue;
+    }
+    out << "      function : \"" << pin.function << "\";\n";
+    double largest_load = 0;
+    for (const auto& arc : result.arcs)
+      if (arc.arc.pin == pin.name)
+        largest_load = std::max(largest_load, arc.tables.cell_rise.index_2.back());
+    if (largest_load > 0)
+      out << "      max_capacitance : " << format(largest_load / units.capacitance) << ";\n";
+
+    for (const auto& arc : result.arcs) {
+      if (arc.arc.pin != pin.name) continue;
+      const auto& tables = arc.tables;
+      const std::string delay = writer.delay_template(tables.cell_rise);
+      out << "      timing () {\n"
+          << "        related_pin : \"" << arc.arc.related_pin << "\";\n"
+          << "        timing_sense : " << arc.arc.timing_sense() << ";\n"
+          << "        timing_type : " << arc.arc.timing_type << ";\n";
+      if (!arc.when.empty())
+        out << "        when : \"" << when_of(arc.when) << "\";\n"
+            << "        sdf_cond : \"" << sdf_of(arc.when) << "\";\n";
+      writer.table("        ", "cell_rise", delay, tables.cell_rise, units.time);
+      writer.table("        ", "rise_transition", delay, tables.rise_transition, units.time);
+      writer.table("        ", "cell_fall", delay, tables.cell_fall, units.time);
+      writer.table("        ", "fall_transition", delay, tables.fall_transition, units.time);
+      out << "      }\n";
+    }
+    for (const auto& arc : result.arcs) {
+      if (arc.arc.pin != pin.name || !arc.when.empty()) continue;
+      const std::string power = writer.power_template(arc.tables.rise_power);
+      out << "      internal_power () {\n"
+          << "        related_pin : \"" << arc.arc.related_pin << "\";\n";
+      writer.table("        ", "rise_power", power, arc.tables.rise_power, units.energy());
+      writer.table("        ", "fall_power", power, arc.tables.fall_power, units.energy());
+      out << "      }\n";
+    }
+    out << "    }\n";
+  }
+  out << "  }\n";
+  return {out.str(), writer.templates};
+}
+
+}  // namespace ogive::characterise

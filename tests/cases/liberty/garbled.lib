@@ -1,0 +1,7 @@
+library (case_garbled) {
+  time_unit : "1ns";
+  cell (case_buf_1) {
+    pin (A) {
+      direction : input;
+    
+  }

@@ -1,0 +1,62 @@
+// ----------------------------------------------------------------------------
+// test_characterise.cpp  grid refinement and worst-case tables
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+
+using namespace ogive;
+using characterise::RefineLimits;
+
+// ----------------------------------------------------------------------------
+// midpoint bound, 2.5 % or 1 ps
+// ----------------------------------------------------------------------------
+TEST(Refine, JustInsideAndPastTheFraction) {
+  const RefineLimits limits;
+  EXPECT_FALSE(characterise::interval_misses(102.4e-12, 100e-12, limits));
+  EXPECT_TRUE(characterise::interval_misses(102.6e-12, 100e-12, limits));
+  EXPECT_TRUE(characterise::interval_misses(97.4e-12, 100e-12, limits));
+}
+
+TEST(Refine, JustInsideAndPastTheFloor) {
+  const RefineLimits limits;
+  EXPECT_FALSE(characterise::interval_misses(10.9e-12, 10e-12, limits));
+  EXPECT_TRUE(characterise::interval_misses(11.1e-12, 10e-12, limits));
+}
+
+TEST(Refine, NotFiniteFails) {
+  EXPECT_THROW(characterise::interval_misses(std::nan(""), 1e-12, RefineLimits{}), Error);
+}
+
+TEST(Refine, MidpointsRespectTheBudget) {
+  characterise::Axis axis{{1.0, 2.0, 4.0, 8.0}, 5};
+  const auto values = characterise::insert_midpoints(axis, {true, true, true}, 6);
+  ASSERT_EQ(values.size(), 5u);
+  EXPECT_DOUBLE_EQ(values[1], 1.5);
+  EXPECT_THROW(characterise::insert_midpoints(axis, {true}, 6), Error);
+}
+
+// ----------------------------------------------------------------------------
+// worst over side states
+// ----------------------------------------------------------------------------
+TEST(Worst, UnequalValuesInBothOrders) {
+  liberty::Table slow{{1, 2}, {1, 2}, {{5, 1}, {1, 1}}};
+  liberty::Table fast{{1, 2}, {1, 2}, {{4, 2}, {1, 3}}};
+  for (const auto& order : {std::vector<liberty::Table>{slow, fast},
+                            std::vector<liberty::Table>{fast, slow}}) {
+    const auto worst = characterise::worst_of(order);
+    EXPECT_EQ(worst.values[0][0], 5);
+    EXPECT_EQ(worst.values[0][1], 2);
+    EXPECT_EQ(worst.values[1][1], 3);
+  }
+}
+
+TEST(Worst, DifferentGridsFail) {
+  liberty::Table a{{1, 2}, {1, 2}, {{5, 1}, {1, 1}}};
+  liberty::Table b{{1, 3}, {1, 2}, {{5, 1}, {1, 1}}};
+  EXPECT_THROW(characterise::worst_of({a, b}), Error);
+  EXPECT_THROW(characterise::worst_of({}), Error);
+}
