@@ -28,10 +28,10 @@ sample: $(KITS:%=sample-%)
 all: $(KITS:%=all-%)
 
 $(KITS:%=sample-%): sample-%: tool
-	$(MAKE) -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
+	$(MAKE) -j $(JOBS) -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
 
 $(KITS:%=all-%): all-%: tool
-	$(MAKE) -f flow.mk KIT=$* SET= CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
+	$(MAKE) -j $(JOBS) -f flow.mk KIT=$* SET= CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
 
 # ----------------------------------------------------------------------------
 # sign-off
@@ -40,7 +40,15 @@ signoff: sample
 	signoff run signoff/sky130hd_sample.toml
 	signoff run signoff/ihp-sg13g2_sample.toml
 
-check: unit signoff
+# ----------------------------------------------------------------------------
+# test command
+# ----------------------------------------------------------------------------
+timed = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
+
+check:
+	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
+	@$(call timed,sample flow,$(MAKE) --no-print-directory sample)
+	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:
 	rm -rf $(BUILD)

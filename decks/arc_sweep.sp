@@ -3,6 +3,10 @@
 .include "{{netlist}}"
 .temp {{temperature}}
 
+* A tighter reltol keeps PSP from stopping on "timestep too small" in long
+* sequences of transients.
+.option reltol=1e-4
+
 * supplies and inputs
 {{sources}}
 

@@ -19,6 +19,8 @@ namespace {
 
 constexpr double start_time = 10e-12;       // input edge starts here
 constexpr double probe_span = 30e-9;        // probe runs this long past the edge
+// A point runs for its input edge and 1.5 times the probe's time from the
+// input threshold to settling, which bounds the response at any smaller slew.
 constexpr double settle_fraction = 0.02;    // probe settles within 2 % of the rail
 constexpr double settle_margin = 1.5;
 constexpr double tail_time = 50e-12;
@@ -149,7 +151,28 @@ std::string dc_vector(double volts) {
   return "[ 0 " + number(volts) + " 1 " + number(volts) + " ]";
 }
 
-double max_step(double full) { return std::clamp(full / 50.0, 0.1e-12, 20e-12); }
+// The output edge can be far faster than a slow input edge (a buffer at a
+// small load), so the step is capped at 2 ps as well as at a fiftieth of the input edge.
+double max_step(double full) {
+  for (double step : {2e-12, 1e-12, 0.5e-12, 0.2e-12})
+    if (step <= full / 50.0) return step;
+  return 0.1e-12;
+}
+
+// The probe only needs the settling time, so it takes coarse steps.
+double probe_step(double full) {
+  for (double step : {50e-12, 20e-12, 10e-12, 5e-12, 2e-12})
+    if (step <= full / 50.0) return step;
+  return 1e-12;
+}
+
+// ngspice-45 with PSP stops with "timestep too small" at the stop time when
+// the run ends a few ulps short of it after whole maximum steps (sg13g2_buf_1
+// at 6.89 ns with 2 ps steps), so every stop time lies half a step past a
+// whole number of maximum steps.
+double stop_between_steps(double time, double step) {
+  return (std::ceil(time / step) + 0.5) * step;
+}
 
 // ----------------------------------------------------------------------------
 // deck
@@ -220,16 +243,24 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
     const Edge edge = input_edge(header, slew, key.input_rise);
     const double level = output_rise ? (1.0 - settle_fraction) * sweep.vdd
                                      : settle_fraction * sweep.vdd;
+    const double in_level =
+        (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
     body << "* probe " << name << "\n" << static_inputs(sweep, state.inputs)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge) << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-         << "tran " << number(max_step(edge.full)) << " "
-         << number(start_time + edge.full + probe_span) << " 0 " << number(max_step(edge.full))
+         << "tran " << number(probe_step(edge.full)) << " "
+         << number(stop_between_steps(start_time + edge.full + probe_span,
+                                      probe_step(edge.full)))
+         << " 0 "
+         << number(probe_step(edge.full))
          << "\n"
+         << "meas tran " << name << "_in when v(" << lower(arc.related_pin)
+         << ")=" << number(in_level) << (key.input_rise ? " rise=1" : " fall=1") << "\n"
          << "meas tran " << name << "_at when v(" << lower(arc.pin) << ")=" << number(level)
          << (output_rise ? " rise=1" : " fall=1") << "\n"
-         << "let " << name << " = " << name << "_at - " << number(start_time) << "\n"
+         << "let " << name << " = " << name << "_at - " << name << "_in\n"
          << "set " << name << " = \"$&" << name << "\"\n";
+    expected.push_back(name + "_in");
     expected.push_back(name + "_at");
   }
 
@@ -256,10 +287,11 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
     body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge) << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-         << "let w" << id << " = " << number(edge.full) << " + " << settle_margin << " * $"
-         << probe << " + " << number(tail_time) << "\n"
+         << "let stop_time = (ceil((" << number(start_time + edge.full + tail_time) << " + "
+         << settle_margin << " * $" << probe << ") / " << number(max_step(edge.full))
+         << ") + 0.5) * " << number(max_step(edge.full)) << "\n"
+         << "let w" << id << " = stop_time - " << number(start_time) << "\n"
          << "print w" << id << "\n"
-         << "let stop_time = " << number(start_time) << " + w" << id << "\n"
          << "tran " << number(max_step(edge.full)) << " $&stop_time 0 "
          << number(max_step(edge.full)) << "\n"
          << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge

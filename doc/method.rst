@@ -1,0 +1,72 @@
+=========================
+ogive-drift method sheet
+=========================
+
+1. Design
+=========
+
+ogive-drift writes Liberty for standard cells from its own ngspice runs. For every cell of a kit the flow reads the kit subcircuit, finds the cell's arcs by simulation, sweeps every arc over an index grid and writes one Liberty fragment per cell and corner. Make merges the kit header and the fragments into one library per corner under ``build/KIT/CORNER/``. The command ``signoff`` then reads the libraries and simulates them again.
+
+The flow of one kit is listed below in the order in which files are made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Writes
+   * - 1 header
+     - ``ogive header``
+     - ``build/KIT/CORNER/parts/header.lib``
+   * - 2 netlist
+     - ``ogive shift``
+     - ``build/KIT/CORNER/netlist/CELL.sp``
+   * - 3 arcs
+     - ``ogive arcs``
+     - ``build/KIT/arcs/CELL.toml``
+   * - 4 characterise
+     - ``ogive char``
+     - ``build/KIT/CORNER/cells/CELL.lib`` and ``CELL.tmpl``
+   * - 5 merge
+     - make (``cat``)
+     - ``build/KIT/CORNER/LIBNAME__CORNER.lib``
+
+At the fresh corner ``ogive shift`` copies the kit subcircuit unchanged, and both characterisation and signoff simulate that file.
+
+2. Kit header
+=============
+
+Units, delay and slew thresholds, ``slew_derate_from_library``, the ``nom_*`` items, operating conditions, ``voltage_map``, the driver waveform and the kit templates are copied from the kit Liberty named in ``kits/KIT/kit.toml``. No such item has a default, so a missing or garbled one stops the flow with its name. The library name gains the corner (``sky130_fd_sc_hd__tt_025C_1v80__fresh``). sg13g2_stdcell ships no ``voltage_map``, so one is made from the supply ports at ``nom_voltage`` and 0 V.
+
+3. Arcs
+=======
+
+Every input vector is solved twice at DC with each output pulled through 100 kohm to ground and then to VDD. An output near the same rail in both solutions is driven at that level. An output that follows the pull is high impedance. Any other level stops the cell. The truth table is compared with the kit's ``function`` and ``three_state`` statements, and a disagreement stops the cell.
+
+For each input and output pair, every assignment of the other inputs under which the output follows the input is a side state. Its sense gives ``timing_sense`` and the assignment gives ``when`` and ``sdf_cond``. Supply ports are classified from the devices that touch them: a channel terminal of PMOS devices is ``primary_power``, of NMOS devices ``primary_ground``, and a port that only reaches PMOS or NMOS bodies is ``nwell`` or ``pwell``.
+
+4. Arc sweep
+============
+
+All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none. A probe at the largest slew of each load finds the time at which the output settles within 2 % of its rail. Each point then runs for its own input edge plus 1.5 times that settling time plus 50 ps.
+
+The transient uses ngspice's own step control with a maximum step of one fiftieth of the input edge, capped at 2 ps, because a buffer's output edge at a small load is much faster than a slow input edge. With a 18.6 ps maximum step the output slew of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF measured 35.5 ps against 30.5 ps at 0.1 ps. ``reltol`` is set to 1e-4 because sg13g2_buf_1 stopped with "timestep too small" after 291 transients of one deck at the default.
+
+Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
+
+5. Grid
+=======
+
+The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state. An interval whose linear interpolation misses by more than 2.5 % or 1 ps is split at its midpoint. Refinement stops after three rounds or six added points on an axis. Every kit point stays in the grid. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
+
+6. Side states, capacitance, power and leakage
+==============================================
+
+Side states whose delay and transition tables lie within 1 % or 0.5 ps of each other form one group. Where an arc has more than one group, each group gets a conditional arc with the greatest entries of its states, and every arc also gets an unconditional one with the greatest entries over all states.
+
+Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less C times VDD squared of the load where the output rises. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states.
+
+7. Runs
+=======
+
+Each ngspice run is a separate process with one thread, in the worker's own folder under ``build/run/``. A run fails when ngspice exits non-zero, prints an error, reports a failed measure or gives a value that is not finite, and a failed run gives no value. Runs are cached under ``build/cache/`` by a SHA-256 key over the deck, the content of every included file, the model files and ``.spiceinit``, and the ngspice version.

@@ -1,0 +1,50 @@
+# ogive-drift
+
+ogive-drift re-characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell at a fresh corner and, as the project grows, after 1 and 10 years of threshold-shift ageing. It reads each kit's cell netlists, device models and shipped Liberty header, simulates every cell in ngspice, and writes Liberty files that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs. No table is copied from a kit Liberty file.
+
+The flow is one C++17 command, `ogive`, driven by make. What is built and what is still open is listed in `signoff/pending`.
+
+## 1. Set-up
+
+Two commands cover normal use. The first characterises the CI sample of both kits at the built corners and writes the merged libraries under `build/KIT/CORNER/`:
+
+    make sample
+
+The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample and runs `signoff run` on both sample configurations:
+
+    make check
+
+`make all` characterises every cell named in `kits/KIT/kit.toml`. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
+
+## 2. Tools
+
+The table below lists what the flow uses. The Debian packages are installed by `.ci/run`. The EDA tools and the kits are those of the machine.
+
+| Tool or package | Use |
+|---|---|
+| `signoff` | the project's sign-off (configured in `signoff/NAME.toml`); only its last line `SIGNOFF PASS` means signed off, while `SIGNOFF OPEN` means that all that failed stands in `signoff/pending` |
+| ngspice (45) | every simulation, one thread per run |
+| OpenSTA (`sta`), Yosys | read the written Liberty (inside `signoff`) |
+| cmake, g++, ccache | build (no `-march=native`) |
+| libboost-dev (Spirit X3), libeigen3-dev, libtomlplusplus-dev, libssl-dev, libgtest-dev | Liberty reader, numerics, kit files, SHA-256 cache keys, unit tests |
+| gnuplot-nox | report plots |
+| `$PDK_ROOT` (`/opt/pdk`) | sky130A and ihp-sg13g2 kits |
+
+Every package that the specification names is served by Debian here, so none is replaced.
+
+## 3. Layout
+
+The folders follow the flow.
+
+| Folder | Contents |
+|---|---|
+| `src/liberty` | Liberty reader, kit header, functions, LEF area, tables |
+| `src/spice` | netlist reader, deck rendering, ngspice runner and cache |
+| `src/arcs` | vector search |
+| `src/characterise` | NLDM tables, grid refinement, capacitance, power, leakage, cell writer |
+| `src/main` | the `ogive` command |
+| `decks` | ngspice deck templates |
+| `kits/KIT` | kit file: paths, supplies, device models, cells, CI sample, stress times |
+| `signoff` | sign-off configurations, locked limits, `pending` |
+| `tests/unit`, `tests/cases` | GoogleTest sources and the project's own test inputs |
+| `doc` | method and design review |
