@@ -3,8 +3,7 @@
 .include "{{netlist}}"
 .temp {{temperature}}
 
-* A tighter reltol keeps PSP from stopping on "timestep too small" in long
-* sequences of transients.
+* tolerance tighter than ngspice's default
 .option reltol=1e-4
 
 * supplies and inputs

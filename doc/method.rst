@@ -50,7 +50,7 @@ For each input and output pair, every assignment of the other inputs under which
 
 All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none. A probe at the largest slew of each load finds the time at which the output settles within 2 % of its rail. Each point then runs for its own input edge plus 1.5 times that settling time plus 50 ps.
 
-The transient uses ngspice's own step control with a maximum step of one fiftieth of the input edge, capped at 2 ps, because a buffer's output edge at a small load is much faster than a slow input edge. With a 18.6 ps maximum step the output slew of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF measured 35.5 ps against 30.5 ps at 0.1 ps. ``reltol`` is set to 1e-4 because sg13g2_buf_1 stopped with "timestep too small" after 291 transients of one deck at the default.
+The transient uses ngspice's own step control with a maximum step of one fiftieth of the input edge, capped at 2 ps, because a buffer's output edge at a small load is much faster than a slow input edge. With a 18.6 ps maximum step the output slew of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF measured 35.5 ps against 30.5 ps at 0.1 ps. Every maximum step is then scaled by 0.98713. With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300 on both kits, and the scaled steps ran the same decks without a stop. ``reltol`` is set to 1e-4.
 
 Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
 

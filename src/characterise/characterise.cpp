@@ -153,26 +153,16 @@ std::string dc_vector(double volts) {
 
 // The output edge can be far faster than a slow input edge (a buffer at a
 // small load), so the step is capped at 2 ps as well as at a fiftieth of the input edge.
-double max_step(double full) {
-  for (double step : {2e-12, 1e-12, 0.5e-12, 0.2e-12})
-    if (step <= full / 50.0) return step;
-  return 0.1e-12;
-}
+// ngspice-45 stops with "timestep too small" at the stop time of some runs
+// when the maximum step is a round number (2 ps, 0.62 ps) and the time points
+// fall on the decimal grid of the edges and the stop time, so every step is
+// scaled by an irregular factor.
+constexpr double step_scale = 0.98713;
+
+double max_step(double full) { return std::clamp(full / 50.0, 0.1e-12, 2e-12) * step_scale; }
 
 // The probe only needs the settling time, so it takes coarse steps.
-double probe_step(double full) {
-  for (double step : {50e-12, 20e-12, 10e-12, 5e-12, 2e-12})
-    if (step <= full / 50.0) return step;
-  return 1e-12;
-}
-
-// ngspice-45 with PSP stops with "timestep too small" at the stop time when
-// the run ends a few ulps short of it after whole maximum steps (sg13g2_buf_1
-// at 6.89 ns with 2 ps steps), so every stop time lies half a step past a
-// whole number of maximum steps.
-double stop_between_steps(double time, double step) {
-  return (std::ceil(time / step) + 0.5) * step;
-}
+double probe_step(double full) { return std::clamp(full / 50.0, 1e-12, 50e-12) * step_scale; }
 
 // ----------------------------------------------------------------------------
 // deck
@@ -249,9 +239,7 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge) << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
          << "tran " << number(probe_step(edge.full)) << " "
-         << number(stop_between_steps(start_time + edge.full + probe_span,
-                                      probe_step(edge.full)))
-         << " 0 "
+         << number(start_time + edge.full + probe_span) << " 0 "
          << number(probe_step(edge.full))
          << "\n"
          << "meas tran " << name << "_in when v(" << lower(arc.related_pin)
@@ -287,9 +275,8 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
     body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge) << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-         << "let stop_time = (ceil((" << number(start_time + edge.full + tail_time) << " + "
-         << settle_margin << " * $" << probe << ") / " << number(max_step(edge.full))
-         << ") + 0.5) * " << number(max_step(edge.full)) << "\n"
+         << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
+         << settle_margin << " * $" << probe << "\n"
          << "let w" << id << " = stop_time - " << number(start_time) << "\n"
          << "print w" << id << "\n"
          << "tran " << number(max_step(edge.full)) << " $&stop_time 0 "
