@@ -5,7 +5,7 @@ BUILD   ?= build
 CMAKE   ?= $(BUILD)/cmake
 OGIVE   := $(CMAKE)/ogive
 KITS    := sky130hd ihp-sg13g2
-CORNERS := fresh
+CORNERS := fresh age1y age10y
 JOBS    ?= $(shell nproc)
 
 .PHONY: all sample tool unit signoff check clean $(KITS:%=sample-%) $(KITS:%=all-%)

@@ -48,16 +48,18 @@ For each input and output pair, every assignment of the other inputs under which
 4. Arc sweep
 ============
 
-All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none. A probe at the largest slew of each load finds the time at which the output settles within 2 % of its rail. Each point then runs for its own input edge plus 1.5 times that settling time plus 50 ps.
+All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none.
 
-The transient uses ngspice's own step control with a maximum step of one fiftieth of the input edge, capped at 2 ps, because a buffer's output edge at a small load is much faster than a slow input edge. With a 18.6 ps maximum step the output slew of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF measured 35.5 ps against 30.5 ps at 0.1 ps. Every maximum step is then scaled by 0.98713. With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300 on both kits, and the scaled steps ran the same decks without a stop. ``reltol`` is set to 1e-4.
+Two probes are run for every arc, edge and load. The first, at the largest slew, gives the time from the input threshold to the output settling within 2 % of its rail, and every point then runs for its own input edge plus 1.5 times that time plus 50 ps. The second, at the smallest slew, gives the same settling time for a fast input, and a fiftieth of it (between 0.1 ps and 20 ps) is the maximum step of every point at that load. The input ramp itself needs no small step because its corners are breakpoints. With a 18.6 ps maximum step the output slew of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF measured 35.5 ps against 30.5 ps at 0.1 ps, which is why the step follows the output and not the input.
+
+Every maximum step is scaled by 0.98713. With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300 on both kits, and the scaled steps ran the same decks without a stop. ``reltol`` is set to 1e-4.
 
 Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
 
 5. Grid
 =======
 
-The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state. An interval whose linear interpolation misses by more than 2.5 % or 1 ps is split at its midpoint. Refinement stops after three rounds or six added points on an axis. Every kit point stays in the grid. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
+The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state. An interval whose linear interpolation misses by more than 2.5 % or 1 ps is split at its midpoint. Refinement stops after three rounds or six added points on an axis. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and are not refined again. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
 
 6. Side states, capacitance, power and leakage
 ==============================================

@@ -11,6 +11,7 @@
 #include <tuple>
 
 #include "common/error.hpp"
+#include "liberty/parser.hpp"
 #include "spice/deck.hpp"
 
 namespace ogive::characterise {
@@ -103,17 +104,9 @@ liberty::Table worst_of(const std::vector<liberty::Table>& tables) {
   return worst;
 }
 
-namespace {
-
 // ----------------------------------------------------------------------------
 // input edges
 // ----------------------------------------------------------------------------
-struct Edge {
-  std::vector<double> times;   // s, from start_time
-  std::vector<double> volts;
-  double full = 0;             // 0 to 100 % time
-};
-
 Edge input_edge(const liberty::KitHeader& header, double slew_si, bool rise) {
   const double vdd = header.nom_voltage * header.units.voltage;
   const auto& th = header.thresholds;
@@ -137,15 +130,18 @@ Edge input_edge(const liberty::KitHeader& header, double slew_si, bool rise) {
   return edge;
 }
 
-std::string pwl_vector(const Edge& edge) {
+std::string pwl_vector(const Edge& edge, double start) {
   std::ostringstream text;
   text << "[ 0 " << number(edge.volts.front());
   for (size_t k = 0; k < edge.times.size(); ++k)
-    text << " " << number(start_time + edge.times[k] - edge.times.front()) << " "
+    text << " " << number(start + edge.times[k] - edge.times.front()) << " "
          << number(edge.volts[k]);
   text << " ]";
   return text.str();
 }
+
+
+namespace {
 
 std::string dc_vector(double volts) {
   return "[ 0 " + number(volts) + " 1 " + number(volts) + " ]";
@@ -160,6 +156,12 @@ std::string dc_vector(double volts) {
 constexpr double step_scale = 0.98713;
 
 double max_step(double full) { return std::clamp(full / 50.0, 0.1e-12, 2e-12) * step_scale; }
+
+// A point's maximum step is a fiftieth of the output's settling time after
+// the input threshold at the smallest slew of its load, within these bounds.
+// The input ramp needs no small step because its corners are breakpoints.
+constexpr double least_step = 0.1e-12;
+constexpr double largest_step = 20e-12;
 
 // The probe only needs the settling time, so it takes coarse steps.
 double probe_step(double full) { return std::clamp(full / 50.0, 1e-12, 50e-12) * step_scale; }
@@ -215,10 +217,13 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
 
   // probes, one for each arc, state, edge and load at the largest slew
   std::map<std::tuple<size_t, size_t, bool, double>, std::string> probe_names;
-  std::map<std::tuple<size_t, size_t, bool>, double> largest_slew;
+  std::map<std::tuple<size_t, size_t, bool>, double> largest_slew, smallest_slew;
   for (const auto& key : jobs.points) {
     auto& slew = largest_slew[{key.arc, key.state, key.input_rise}];
     slew = std::max(slew, key.slew);
+    auto& least = smallest_slew.emplace(std::make_tuple(key.arc, key.state, key.input_rise),
+                                        key.slew).first->second;
+    least = std::min(least, key.slew);
   }
   for (const auto& key : jobs.points) {
     const auto probe_key = std::make_tuple(key.arc, key.state, key.input_rise, key.load);
@@ -231,23 +236,50 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
     const bool output_rise = key.input_rise == state.positive;
     const double slew = largest_slew[{key.arc, key.state, key.input_rise}];
     const Edge edge = input_edge(header, slew, key.input_rise);
+    const Edge fast = input_edge(header, smallest_slew[{key.arc, key.state, key.input_rise}],
+                                 key.input_rise);
     const double level = output_rise ? (1.0 - settle_fraction) * sweep.vdd
                                      : settle_fraction * sweep.vdd;
     const double in_level =
         (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
+    const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
+    const std::string out_edge = output_rise ? " rise=1" : " fall=1";
+    const std::string in = "v(" + lower(arc.related_pin) + ")";
+    const std::string out = "v(" + lower(arc.pin) + ")";
+
+    // settling after the input threshold at the largest slew bounds the run time
     body << "* probe " << name << "\n" << static_inputs(sweep, state.inputs)
-         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge) << "\n"
+         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
+         << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
          << "tran " << number(probe_step(edge.full)) << " "
-         << number(start_time + edge.full + probe_span) << " 0 "
-         << number(probe_step(edge.full))
+         << number(start_time + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
          << "\n"
-         << "meas tran " << name << "_in when v(" << lower(arc.related_pin)
-         << ")=" << number(in_level) << (key.input_rise ? " rise=1" : " fall=1") << "\n"
-         << "meas tran " << name << "_at when v(" << lower(arc.pin) << ")=" << number(level)
-         << (output_rise ? " rise=1" : " fall=1") << "\n"
+         << "meas tran " << name << "_in when " << in << "=" << number(in_level) << in_edge << "\n"
+         << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge << "\n"
          << "let " << name << " = " << name << "_at - " << name << "_in\n"
          << "set " << name << " = \"$&" << name << "\"\n";
+
+    // settling at the smallest slew sets the step of every slew at this load
+    body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(fast, start_time)
+         << "\n"
+         << "let stop_time = " << number(start_time + fast.full + tail_time) << " + "
+         << settle_margin << " * $" << name << "\n"
+         << "tran " << number(max_step(fast.full)) << " $&stop_time 0 "
+         << number(max_step(fast.full)) << "\n"
+         << "meas tran " << name << "_fast_in when " << in << "=" << number(in_level) << in_edge
+         << "\n"
+         << "meas tran " << name << "_fast_at when " << out << "=" << number(level) << out_edge
+         << "\n"
+         << "let point_step = (" << name << "_fast_at - " << name << "_fast_in) / 50\n"
+         << "if point_step < " << number(least_step) << "\nlet point_step = "
+         << number(least_step) << "\nend\n"
+         << "if point_step > " << number(largest_step) << "\nlet point_step = "
+         << number(largest_step) << "\nend\n"
+         << "let point_step = point_step * " << step_scale << "\n"
+         << "set " << name << "_step = \"$&point_step\"\n";
+    expected.push_back(name + "_fast_in");
+    expected.push_back(name + "_fast_at");
     expected.push_back(name + "_in");
     expected.push_back(name + "_at");
   }
@@ -273,14 +305,13 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
     const std::string out_edge = output_rise ? " rise=1" : " fall=1";
 
     body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
-         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge) << "\n"
+         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
          << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
          << settle_margin << " * $" << probe << "\n"
          << "let w" << id << " = stop_time - " << number(start_time) << "\n"
          << "print w" << id << "\n"
-         << "tran " << number(max_step(edge.full)) << " $&stop_time 0 "
-         << number(max_step(edge.full)) << "\n"
+         << "tran $" << probe << "_step $&stop_time 0 $" << probe << "_step\n"
          << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge
          << " targ " << out << " val=" << number(out_level) << out_edge << "\n";
     if (output_rise)
@@ -458,9 +489,21 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
 
-  // kit grids
+  // kit grids, or the fresh corner's refined ones
   std::vector<ArcGrid> grids;
+  const int rounds = context.fixed_grids.empty() ? context.limits.rounds : 0;
   for (const auto& arc : cell_arcs.arcs) {
+    if (!context.fixed_grids.empty()) {
+      const auto found = context.fixed_grids.find({arc.related_pin, arc.pin});
+      if (found == context.fixed_grids.end())
+        throw Error(cell.name + ": the given grids have no arc " + arc.related_pin + " to " +
+                    arc.pin);
+      ArcGrid grid;
+      grid.slews.values = found->second.first;
+      grid.loads.values = found->second.second;
+      grids.push_back(grid);
+      continue;
+    }
     const auto* kit_grid = kit_cell.grid(arc.related_pin, arc.pin);
     if (!kit_grid)
       throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin + " to " +
@@ -474,8 +517,8 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
   // refinement rounds
   Results results;
   std::map<arcs::Vector, double> leakage;
-  for (int round = 0; round <= context.limits.rounds; ++round) {
-    const bool last = round == context.limits.rounds;
+  for (int round = 0; round <= rounds; ++round) {
+    const bool last = round == rounds;
     DeckJobs jobs;
     jobs.leakage = round == 0;
     for (const auto& key : needed_points(cell_arcs, grids, !last))
@@ -616,6 +659,73 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     result.fall_capacitance[input] = fall.input_charge / sweep.vdd;
   }
   return result;
+}
+
+// ----------------------------------------------------------------------------
+// grids of a written cell
+// ----------------------------------------------------------------------------
+GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Units& units) {
+  const auto cell = liberty::parse_file(cell_fragment);
+  GridMap grids;
+  for (const auto* pin : cell.groups_of("pin")) {
+    for (const auto* timing : pin->groups_of("timing")) {
+      if (timing->value("when")) continue;
+      const auto* related = timing->value("related_pin");
+      const auto* table = timing->groups_of("cell_rise").empty()
+                              ? nullptr
+                              : timing->groups_of("cell_rise").front();
+      if (!related || !table || !table->value("index_1") || !table->value("index_2"))
+        throw Error(cell_fragment.string() + ": timing group of pin " + pin->name() +
+                    " without related_pin or indexed cell_rise");
+      std::vector<double> slews, loads;
+      for (double value : liberty::parse_number_list(*table->value("index_1")))
+        slews.push_back(value * units.time);
+      for (double value : liberty::parse_number_list(*table->value("index_2")))
+        loads.push_back(value * units.capacitance);
+      grids[{*related, pin->name()}] = {slews, loads};
+    }
+  }
+  if (grids.empty()) throw Error(cell_fragment.string() + ": no timing group");
+  return grids;
+}
+
+// ----------------------------------------------------------------------------
+// middle point
+// ----------------------------------------------------------------------------
+std::vector<MiddleDelay> middle_delays(const CharContext& context,
+                                       const liberty::KitCell& kit_cell,
+                                       const arcs::CellArcs& cell_arcs,
+                                       const spice::Subcircuit& cell,
+                                       const std::filesystem::path& netlist) {
+  const auto& units = context.header.units;
+  Sweep sweep{context, cell_arcs, cell, std::filesystem::absolute(netlist),
+              context.header.nom_voltage * units.voltage, {}};
+  for (const auto& port : cell.ports)
+    if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
+
+  DeckJobs jobs;
+  for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+    const auto& arc = cell_arcs.arcs[a];
+    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin);
+    if (!grid)
+      throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin + " to " +
+                  arc.pin);
+    const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
+    const double load = grid->index_2[grid->index_2.size() / 2] * units.capacitance;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      for (bool rise : {true, false}) jobs.points.push_back({a, s, rise, slew, load});
+  }
+  const auto results = run_sweep(sweep, jobs);
+
+  std::vector<MiddleDelay> delays;
+  for (const auto& key : jobs.points) {
+    const auto& arc = cell_arcs.arcs[key.arc];
+    std::string name = arc.related_pin + "-" + arc.pin;
+    if (arc.states.size() > 1) name += ":" + arcs::when_string(arc.states[key.state].inputs);
+    delays.push_back({name, key.input_rise == arc.states[key.state].positive,
+                      results.points.at(key).delay});
+  }
+  return delays;
 }
 
 }  // namespace ogive::characterise

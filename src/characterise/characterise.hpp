@@ -47,6 +47,17 @@ bool interval_misses(double interpolated, double direct, const RefineLimits& lim
 std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& missed,
                                      int budget);
 
+// Input edge of one slew: the kit's normalized_driver_waveform where it has
+// one, else a straight ramp whose time between the slew thresholds equals
+// the slew. Times start at zero.
+struct Edge {
+  std::vector<double> times;   // s
+  std::vector<double> volts;
+  double full = 0;             // 0 to 100 % time, s
+};
+Edge input_edge(const liberty::KitHeader& header, double slew_si, bool rise);
+std::string pwl_vector(const Edge& edge, double start);   // ngspice alter vector
+
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);
 
@@ -70,17 +81,38 @@ struct CellResult {
   std::vector<ArcTables> arcs;
 };
 
+// Index axes of one arc (related pin, pin), SI units.
+using GridMap = std::map<std::pair<std::string, std::string>,
+                         std::pair<std::vector<double>, std::vector<double>>>;
+
 struct CharContext {
   const Kit& kit;
   const liberty::KitHeader& header;
   std::filesystem::path decks;
   spice::Runner& runner;
   RefineLimits limits;
+  GridMap fixed_grids;   // when set, every arc takes its grid from here unrefined
 };
+
+// Grids of the unconditional arcs of a written cell group.
+GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Units& units);
 
 CellResult characterise(const CharContext& context, const liberty::KitCell& kit_cell,
                         const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
                         const std::filesystem::path& netlist, double area);
+
+// Delay of every arc, side state and input edge at the kit's middle slew and
+// load, in one deck.
+struct MiddleDelay {
+  std::string arc;          // A-Y, with ":when" where the arc has several states
+  bool output_rise = false;
+  double delay = 0;         // s
+};
+std::vector<MiddleDelay> middle_delays(const CharContext& context,
+                                       const liberty::KitCell& kit_cell,
+                                       const arcs::CellArcs& cell_arcs,
+                                       const spice::Subcircuit& cell,
+                                       const std::filesystem::path& netlist);
 
 // Cell group text and the one-line templates it uses.
 struct CellText {

@@ -1,12 +1,22 @@
 // ----------------------------------------------------------------------------
 // ogive.cpp  command line of the characterisation flow
 // ----------------------------------------------------------------------------
+#include <cmath>
 #include <fstream>
+#include <iomanip>
+#include <set>
+#include <sstream>
 #include <iostream>
+#include <algorithm>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
+#include "ageing/bench.hpp"
+#include "ageing/idvg.hpp"
+#include "ageing/law.hpp"
+#include "ageing/shift.hpp"
 #include "arcs/search.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
@@ -27,9 +37,15 @@ const char* usage =
     "  header --corner C --out FILE\n"
     "  cells [--sample]\n"
     "  libname\n"
-    "  shift  --corner C --cell CELL --out FILE\n"
+    "  shift  --corner C --cell CELL --out FILE [--duty FILE]\n"
+    "  idvg   --corner C --cells \"CELL ...\" --netlists DIR --out FILE\n"
+    "         [--fresh FILE --duties DIR]   (aged corners: confirm every shift)\n"
+    "  duty   --cell CELL --arcs FILE --netlist FILE --idvg FILE --out FILE\n"
+    "  fit    --cell CELL --arcs FILE --netlist FILE --duty FILE --out FILE\n"
+    "  ageing-report --cells \"CELL ...\" --build-kit DIR --out FILE\n"
     "  arcs   --cell CELL --netlist FILE --out FILE\n"
     "  char   --corner C --cell CELL --arcs FILE --netlist FILE --out FILE --templates FILE\n"
+    "         [--grid-from FILE]   (take the refined grids of a written cell, unrefined)\n"
     "options: --build DIR (build), --decks DIR (decks)\n";
 
 struct Options {
@@ -112,16 +128,376 @@ int command_libname(const Kit& kit) {
   return 0;
 }
 
+ageing::AgeingModel kit_ageing(const Kit& kit) {
+  return ageing::load_ageing(fs::path("kits") / kit.name / "ageing.toml");
+}
+
+double corner_hours(const Kit& kit, const std::string& corner) {
+  const auto found = kit.stress_hours.find(corner);
+  if (found == kit.stress_hours.end()) throw Error("corner " + corner + " is not in the kit file");
+  return found->second;
+}
+
+// Shifts of every device of a cell after the stress time, from its duty file.
+std::map<std::string, ageing::DeviceShift> device_shifts(const Kit& kit,
+                                                         const ageing::AgeingModel& model,
+                                                         const spice::Subcircuit& cell,
+                                                         const ageing::CellDuty& duty,
+                                                         double hours) {
+  std::map<std::string, ageing::DeviceShift> shifts;
+  for (const auto& device : cell.devices) {
+    const auto found = duty.used.find(device.name);
+    if (found == duty.used.end())
+      throw Error(cell.name + ": device " + device.name + " is missing from the duty file");
+    const auto kind = ageing::device_kind(kit, device.model);
+    shifts[device.name] = {kind, ageing::threshold_shift(model, kind, found->second, hours)};
+  }
+  return shifts;
+}
+
 int command_shift(const Options& options, const Kit& kit) {
   const std::string corner = options.get("corner");
   const std::string cell = full_cell_name(kit, options.get("cell"));
-  if (!kit.stress_hours.count(corner)) throw Error("corner " + corner + " is not in the kit file");
-  if (kit.stress_hours.at(corner) != 0.0)
-    throw Error("corner " + corner + ": the ageing engine is not built yet");
+  const double hours = corner_hours(kit, corner);
   const auto subcircuit = spice::read_subcircuit(kit.netlist, cell);
-  write_file(options.get("out"), "* " + cell + " at corner " + corner +
-                                     ", the kit subcircuit unchanged (ogive shift)\n" +
-                                     subcircuit.text() + "\n");
+  if (hours == 0.0) {
+    write_file(options.get("out"), "* " + cell + " at corner " + corner +
+                                       ", the kit subcircuit unchanged (ogive shift)\n" +
+                                       subcircuit.text() + "\n");
+    return 0;
+  }
+  const auto model = kit_ageing(kit);
+  const auto duty = ageing::read_duty(options.get("duty"));
+  const auto shifts = device_shifts(kit, model, subcircuit, duty, hours);
+  write_file(options.get("out"), "* " + cell + " at corner " + corner + " (" +
+                                     std::to_string(hours) +
+                                     " h of stress), gate-series threshold shifts (ogive shift)\n" +
+                                     ageing::shifted_subcircuit(subcircuit, shifts) + "\n");
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// Id-Vg
+// ----------------------------------------------------------------------------
+std::vector<std::string> split_words(const std::string& text) {
+  std::vector<std::string> words;
+  std::istringstream stream(text);
+  for (std::string word; stream >> word;) words.push_back(word);
+  return words;
+}
+
+std::vector<std::string> split_fields(const std::string& line) {
+  std::vector<std::string> fields;
+  std::istringstream stream(line);
+  for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
+  return fields;
+}
+
+const char* idvg_header =
+    "cell,device,kind,width,length,threshold,on_current,critical_shift,engine_shift,"
+    "measured_shift,status";
+
+std::map<std::string, ageing::IdVgCurve> read_idvg(const fs::path& path) {
+  std::ifstream file(path);
+  if (!file) throw Error("can't read " + path.string());
+  std::string line;
+  if (!std::getline(file, line) || line != idvg_header)
+    throw Error(path.string() + ": garbled header");
+  std::map<std::string, ageing::IdVgCurve> curves;
+  size_t row = 1;
+  while (std::getline(file, line)) {
+    ++row;
+    const auto fields = split_fields(line);
+    if (fields.size() != 11) throw Error(path.string() + ": garbled line " + std::to_string(row));
+    ageing::IdVgCurve curve;
+    curve.cell = fields[0];
+    curve.device = fields[1];
+    curve.kind = fields[2] == "pmos" ? ageing::DeviceKind::pmos : ageing::DeviceKind::nmos;
+    try {
+      curve.width = std::stod(fields[3]);
+      curve.length = std::stod(fields[4]);
+      curve.threshold = std::stod(fields[5]);
+      curve.on_current = std::stod(fields[6]);
+      const double critical = std::stod(fields[7]);
+      curve.gate = {critical};  // carries the critical shift of a fresh curve
+    } catch (const std::exception&) {
+      throw Error(path.string() + ": garbled number on line " + std::to_string(row));
+    }
+    curves[curve.cell + "/" + curve.device] = curve;
+  }
+  if (curves.empty()) throw Error(path.string() + ": no devices");
+  return curves;
+}
+
+int command_idvg(const Options& options, const Kit& kit) {
+  const std::string corner = options.get("corner");
+  const double hours = corner_hours(kit, corner);
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  std::vector<std::string> cells;
+  std::vector<fs::path> netlists;
+  for (const auto& cell : split_words(options.get("cells"))) {
+    cells.push_back(full_cell_name(kit, cell));
+    netlists.push_back(fs::path(options.get("netlists")) / (cells.back() + ".sp"));
+  }
+  if (cells.empty()) throw Error("no cells given");
+
+  spice::Runner runner(kit, runner_options(options, kit, corner + "-idvg"));
+  ageing::IdVgContext context{kit, header.nom_voltage * header.units.voltage,
+                              header.nom_temperature, options.get_or("decks", "decks"), runner};
+  const auto curves = ageing::run_idvg(context, netlists, cells);
+
+  std::map<std::string, ageing::IdVgCurve> fresh;
+  std::optional<ageing::AgeingModel> model;
+  if (hours != 0.0) {
+    fresh = read_idvg(options.get("fresh"));
+    model = kit_ageing(kit);
+  }
+
+  std::ostringstream text;
+  text << idvg_header << "\n";
+  std::vector<std::string> misses;
+  std::map<std::string, ageing::CellDuty> duties;
+  for (const auto& curve : curves) {
+    double critical = NAN, engine = 0, measured = 0;
+    std::string status = "fresh";
+    if (hours == 0.0) {
+      critical = ageing::critical_shift(curve.gate, curve.saturation);
+    } else {
+      if (!duties.count(curve.cell))
+        duties[curve.cell] =
+            ageing::read_duty(fs::path(options.get("duties")) / (curve.cell + ".csv"));
+      const auto& duty = duties.at(curve.cell);
+      const auto used = duty.used.find(curve.device);
+      if (used == duty.used.end())
+        throw Error(curve.cell + ": device " + curve.device + " is missing from the duty file");
+      engine = ageing::threshold_shift(*model, curve.kind, used->second, hours);
+      const auto found = fresh.find(curve.cell + "/" + curve.device);
+      if (found == fresh.end())
+        throw Error(curve.cell + ": device " + curve.device + " has no fresh Id-Vg");
+      critical = found->second.gate.front();
+      measured = curve.threshold - found->second.threshold;
+      const auto reason = ageing::confirm_shift(found->second, curve, engine);
+      status = reason.empty() ? "confirmed" : "miss";
+      if (!reason.empty()) misses.push_back(reason);
+    }
+    text << curve.cell << "," << curve.device << "," << ageing::kind_name(curve.kind) << ","
+         << curve.width << "," << curve.length << "," << std::setprecision(9) << curve.threshold
+         << "," << curve.on_current << "," << critical << "," << engine << "," << measured << ","
+         << status << "\n";
+  }
+  write_file(options.get("out"), text.str());
+  if (!misses.empty()) {
+    std::string message = "Id-Vg does not confirm " + std::to_string(misses.size()) + " shift(s):";
+    for (const auto& miss : misses) message += "\n  " + miss;
+    throw Error(message);
+  }
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// duty
+// ----------------------------------------------------------------------------
+int command_duty(const Options& options, const Kit& kit) {
+  const std::string cell = full_cell_name(kit, options.get("cell"));
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  const auto kit_cell = liberty::read_kit_cell(library, cell);
+  const fs::path netlist = options.get("netlist");
+  const auto subcircuit = spice::read_subcircuit(netlist, cell);
+  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
+
+  std::map<std::string, double> thresholds;
+  for (const auto& [key, curve] : read_idvg(options.get("idvg")))
+    if (curve.cell == cell) thresholds[curve.device] = curve.threshold;
+
+  spice::Runner runner(kit, runner_options(options, kit, cell + "-duty"));
+  ageing::DutyContext context{kit, header, options.get_or("decks", "decks"), runner};
+  const auto duty =
+      ageing::simulate_duty(context, kit_cell, cell_arcs, subcircuit, netlist, thresholds);
+  ageing::write_duty(options.get("out"), subcircuit, kit, duty);
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// delay-shift fit
+// ----------------------------------------------------------------------------
+constexpr double hours_per_year = 8766.0;
+constexpr double current_loss_delay = 1.0 / 0.9 - 1.0;   // 10 % less current, CV/I delay
+
+int command_fit(const Options& options, const Kit& kit) {
+  const std::string cell = full_cell_name(kit, options.get("cell"));
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  const auto kit_cell = liberty::read_kit_cell(library, cell);
+  const auto subcircuit = spice::read_subcircuit(options.get("netlist"), cell);
+  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
+  const auto duty = ageing::read_duty(options.get("duty"));
+  const auto model = kit_ageing(kit);
+  const fs::path out = options.get("out");
+  const fs::path folder = out.parent_path() / (cell + "_fit");
+
+  spice::Runner runner(kit, runner_options(options, kit, cell + "-fit"));
+  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
+
+  const std::vector<double> years = {0.1, 1.0, 3.0, 10.0};
+  const auto fresh = characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit,
+                                                 options.get("netlist"));
+  std::vector<std::vector<characterise::MiddleDelay>> aged;
+  for (double year : years) {
+    const auto shifts = device_shifts(kit, model, subcircuit, duty, year * hours_per_year);
+    std::ostringstream name;
+    name << cell << "_" << year << "y.sp";
+    const fs::path netlist = folder / name.str();
+    write_file(netlist, "* " + cell + " after " + name.str() + " of stress (ogive fit)\n" +
+                            ageing::shifted_subcircuit(subcircuit, shifts) + "\n");
+    aged.push_back(characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit, netlist));
+  }
+
+  std::ostringstream text;
+  text << "# delay shift at the middle grid point, written by ogive fit\n";
+  text << "arc,edge,fresh_ps";
+  for (double year : years) text << ",shift_" << year << "y_ps";
+  text << ",n_arc,lifetime_years,status\n";
+  for (size_t k = 0; k < fresh.size(); ++k) {
+    text << fresh[k].arc << "," << (fresh[k].output_rise ? "rise" : "fall") << ","
+         << fresh[k].delay * 1e12;
+    std::vector<double> times, shifts;
+    for (size_t y = 0; y < years.size(); ++y) {
+      const double shift = aged[y][k].delay - fresh[k].delay;
+      text << "," << shift * 1e12;
+      times.push_back(ageing::stress_seconds(years[y] * hours_per_year));
+      shifts.push_back(shift);
+    }
+    try {
+      const auto fit = ageing::fit_power_law(times, shifts);
+      const double lifetime =
+          ageing::fitted_lifetime(fit, current_loss_delay * fresh[k].delay) /
+          ageing::stress_seconds(hours_per_year);
+      text << "," << fit.exponent << "," << lifetime << ",fitted\n";
+    } catch (const Error& error) {
+      std::string reason = error.what();
+      std::replace(reason.begin(), reason.end(), ',', ';');
+      text << ",,,not fitted: " << reason << "\n";
+    }
+  }
+  write_file(out, text.str());
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// ageing report
+// ----------------------------------------------------------------------------
+std::string format_number(double value, int digits = 4) {
+  if (std::isinf(value)) return "never";
+  std::ostringstream text;
+  text << std::setprecision(digits) << value;
+  return text.str();
+}
+
+int command_ageing_report(const Options& options, const Kit& kit) {
+  const auto model = kit_ageing(kit);
+  const fs::path kit_build = options.get("build-kit");
+  const auto fresh = read_idvg(kit_build / "fresh" / "idvg.csv");
+  std::vector<std::string> corners;
+  for (const auto& [corner, hours] : kit.stress_hours)
+    if (hours > 0) corners.push_back(corner);
+  std::sort(corners.begin(), corners.end(), [&](const std::string& a, const std::string& b) {
+    return kit.stress_hours.at(a) < kit.stress_hours.at(b);
+  });
+
+  std::ostringstream text;
+  text << "# Ageing of the " << kit.library << " cells\n\n"
+       << "Written by ogive ageing-report from the flow's duty, Id-Vg and fit runs. "
+       << "The kit ships no ageing data, so the coefficients below are assumptions.\n\n"
+       << "## 1. Laws\n\nEach device kind takes the law below, dVth = A (duty t)^n with t in "
+          "seconds.\n\n"
+       << "| Kind | Law | A (V/s^n) | n | dVth at 10 years, full duty (mV) |\n|---|---|---|---|---|\n";
+  for (auto kind : {ageing::DeviceKind::nmos, ageing::DeviceKind::pmos}) {
+    const auto& law = model.law(kind);
+    text << "| " << ageing::kind_name(kind) << " | " << law.name << " | "
+         << format_number(law.amplitude) << " | " << law.exponent << " | "
+         << format_number(1e3 * ageing::threshold_shift(model, kind, 1.0, 87660.0)) << " |\n";
+  }
+  text << "\n" << model.nmos.assumption << " " << model.pmos.assumption << "\n\n";
+
+  // transistors
+  text << "## 2. Transistors\n\nEvery transistor is listed with its duty in each arc, the "
+          "duty its netlist uses, its shift at each aged corner and its lifetime to a 10 % "
+          "loss of drain current at |Vgs| = |Vds| = VDD.\n\n"
+       << "| Cell | Device | Kind | W | L | Duty per arc | Duty used |";
+  for (const auto& corner : corners) text << " dVth " << corner << " (mV) |";
+  text << " dVcrit (mV) | Lifetime (years) |\n|---|---|---|---|---|---|---|";
+  for (size_t k = 0; k < corners.size(); ++k) text << "---|";
+  text << "---|---|\n";
+
+  std::vector<std::string> short_lives;
+  for (const auto& cell_name : split_words(options.get("cells"))) {
+    const std::string cell = full_cell_name(kit, cell_name);
+    const auto subcircuit = spice::read_subcircuit(kit.netlist, cell);
+    const auto duty = ageing::read_duty(kit_build / "duty" / (cell + ".csv"));
+    for (const auto& device : subcircuit.devices) {
+      const auto kind = ageing::device_kind(kit, device.model);
+      const double used = duty.used.at(device.name);
+      std::string per_arc;
+      for (size_t a = 0; a < duty.arc_names.size(); ++a)
+        per_arc += (a ? ", " : "") + duty.arc_names[a] + " " +
+                   format_number(duty.per_arc.at(device.name)[a], 3);
+      text << "| " << cell << " | " << device.name << " | " << ageing::kind_name(kind) << " | "
+           << device.width << " | " << device.length << " | " << per_arc << " | "
+           << format_number(used, 3) << " |";
+      for (const auto& corner : corners)
+        text << " " << format_number(1e3 * ageing::threshold_shift(model, kind, used,
+                                                                   kit.stress_hours.at(corner)))
+             << " |";
+      const auto found = fresh.find(cell + "/" + device.name);
+      if (found == fresh.end()) throw Error(cell + ": no fresh Id-Vg for " + device.name);
+      const double critical = found->second.gate.front();
+      const double lifetime = ageing::lifetime_seconds(model.law(kind), critical, used) /
+                              ageing::stress_seconds(hours_per_year);
+      text << " " << format_number(1e3 * critical) << " | " << format_number(lifetime) << " |\n";
+    }
+  }
+
+  // arcs
+  text << "\n## 3. Arcs\n\nThe delay shift of each arc at the kit's middle slew and load was "
+          "simulated at 0.1, 1, 3 and 10 years and fitted as dD = A t^n by least squares on "
+          "the logarithms. The arc's lifetime is the time at which the fitted shift reaches "
+          "11.1 % of the fresh delay (10 % less drain current in a CV/I delay).\n\n"
+       << "| Cell | Arc | Edge | Fresh (ps) | 0.1 y | 1 y | 3 y | 10 y (ps) | n | Lifetime "
+          "(years) |\n|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& cell_name : split_words(options.get("cells"))) {
+    const std::string cell = full_cell_name(kit, cell_name);
+    const fs::path path = kit_build / "ageing" / (cell + ".csv");
+    std::ifstream file(path);
+    if (!file) throw Error("can't read " + path.string());
+    std::string line;
+    while (std::getline(file, line)) {
+      if (line.empty() || line[0] == '#' || line.rfind("arc,", 0) == 0) continue;
+      const auto fields = split_fields(line);
+      if (fields.size() != 10) throw Error(path.string() + ": garbled line " + line);
+      text << "| " << cell << " | " << fields[0] << " | " << fields[1];
+      for (size_t k = 2; k < 7; ++k) text << " | " << format_number(std::stod(fields[k]));
+      text << " | " << (fields[7].empty() ? "-" : format_number(std::stod(fields[7]), 3))
+           << " | " << (fields[8].empty() ? fields[9] : format_number(std::stod(fields[8])))
+           << " |\n";
+      if (!fields[8].empty()) {
+        const double lifetime = std::stod(fields[8]);
+        for (const auto& corner : corners)
+          if (lifetime * hours_per_year < kit.stress_hours.at(corner)) {
+            short_lives.push_back(cell + " " + fields[0] + " " + fields[1] + ": " +
+                                  format_number(lifetime) + " years, shorter than " + corner);
+            break;
+          }
+      }
+    }
+  }
+
+  text << "\n## 4. Lifetime list\n\n";
+  if (short_lives.empty())
+    text << "No aged arc has a fitted lifetime shorter than a stress time.\n";
+  for (const auto& entry : short_lives) text << "- " << entry << "\n";
+  write_file(options.get("out"), text.str());
   return 0;
 }
 
@@ -152,7 +528,9 @@ int command_char(const Options& options, const Kit& kit) {
   const double area = liberty::lef_area(kit.lef, cell);
 
   spice::Runner runner(kit, runner_options(options, kit, corner + "-" + cell + "-char"));
-  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}};
+  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
+  if (options.values.count("grid-from"))
+    context.fixed_grids = characterise::read_grids(options.get("grid-from"), header.units);
   const auto result =
       characterise::characterise(context, kit_cell, cell_arcs, subcircuit, netlist, area);
   const auto text = characterise::write_cell(result, cell_arcs, header);
@@ -175,6 +553,10 @@ int main(int argc, char** argv) {
     if (options.command == "libname") return command_libname(kit);
     if (options.command == "shift") return command_shift(options, kit);
     if (options.command == "arcs") return command_arcs(options, kit);
+    if (options.command == "idvg") return command_idvg(options, kit);
+    if (options.command == "duty") return command_duty(options, kit);
+    if (options.command == "fit") return command_fit(options, kit);
+    if (options.command == "ageing-report") return command_ageing_report(options, kit);
     if (options.command == "char") return command_char(options, kit);
     throw Error("unknown command " + options.command + "\n" + usage);
   } catch (const std::exception& error) {

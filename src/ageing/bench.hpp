@@ -1,0 +1,47 @@
+// ----------------------------------------------------------------------------
+// bench.hpp  duty-period runs of each arc
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "ageing/law.hpp"
+#include "arcs/search.hpp"
+#include "liberty/header.hpp"
+#include "spice/netlist.hpp"
+#include "spice/runner.hpp"
+
+namespace ogive::ageing {
+
+// Duty of every device of a cell in each arc, and the value the netlist uses.
+struct CellDuty {
+  std::vector<std::string> arc_names;                  // A-Y, or A-Y:B when an arc has several states
+  std::map<std::string, std::vector<double>> per_arc;  // device -> duty per arc
+  std::map<std::string, double> used;                  // device -> largest over arcs
+  std::map<std::string, double> period;                // arc -> simulated period, s
+};
+
+struct DutyContext {
+  const Kit& kit;
+  const liberty::KitHeader& header;
+  std::filesystem::path decks;
+  spice::Runner& runner;
+};
+
+// One switching period of each arc's sensitised vector on the fresh netlist,
+// at the kit's middle slew and load: the related pin rises at a quarter of
+// the period and falls at three quarters. The period is 20 times the slower
+// output transition, and never less than eight input edges.
+CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_cell,
+                       const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+                       const std::filesystem::path& netlist,
+                       const std::map<std::string, double>& thresholds);
+
+void write_duty(const std::filesystem::path& path, const spice::Subcircuit& cell,
+                const Kit& kit, const CellDuty& duty);
+CellDuty read_duty(const std::filesystem::path& path);
+
+}  // namespace ogive::ageing
