@@ -23,15 +23,16 @@ unit: tool
 # ----------------------------------------------------------------------------
 # libraries
 # ----------------------------------------------------------------------------
-# The CI sample and the full cell list are named in kits/KIT/kit.toml.
+# The CI sample and the full cell list are named in kits/KIT/kit.toml. Both
+# kits share one job server, so run these targets with -j.
 sample: $(KITS:%=sample-%)
 all: $(KITS:%=all-%)
 
 $(KITS:%=sample-%): sample-%: tool
-	$(MAKE) -j $(JOBS) -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
+	$(MAKE) -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
 
 $(KITS:%=all-%): all-%: tool
-	$(MAKE) -j $(JOBS) -f flow.mk KIT=$* SET= CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
+	$(MAKE) -f flow.mk KIT=$* SET= CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
 
 # ----------------------------------------------------------------------------
 # sign-off
@@ -47,7 +48,7 @@ timed = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) 
 
 check:
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
-	@$(call timed,sample flow,$(MAKE) --no-print-directory sample)
+	@$(call timed,sample flow,$(MAKE) --no-print-directory -j $(JOBS) sample)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:

@@ -32,7 +32,7 @@ The findings on the plan, with the fix that was made and the test or run that co
      - Drain and source come in either order in sky130 netlists (inv_1 has ``X0 VGND A Y``). A reversed NMOS never shows a positive drain-to-source voltage, so its duty and shift were zero and the Id-Vg rule that aged current must be lower stopped the cell. The fault hand calculation used that device and could not fail.
      - high
      - Terminals are assigned by potential at every time step. A zero shift must give equal currents. The hand calculation uses a device with a duty above zero (sections 5.1, 5.3 and 12).
-     - A unit test of the terminal assignment with a reversed device in both orders, and the fault run. Not built yet; listed in signoff/pending.
+     - The GoogleTest cases Terminal.NmosEitherOrder and Terminal.PmosEitherOrder, the Id-Vg confirmation of every aged device, and the three ageing faults in the sky130 sample configuration, which fail the hand calculation of inv_1 (HandCalculation).
    * - R3
      - A DC vector search leaves a floating output at an arbitrary level. sg13g2_ebufn_2 with TE_B high put Z at 0.63 V or 1.10 V and read as Z = A OR TE_B, and dfrbp_1 read as Q = NOT CLK. Removal has no clock-to-output edge, so its pass criterion could never be met.
      - high
@@ -57,7 +57,7 @@ The findings on the plan, with the fix that was made and the test or run that co
      - signoff plants each fault in a copy of the project, and a CMake tree that has been moved cannot be reused. Four full rebuilds took about 16 minutes.
      - high
      - A fault builds only its own test target in a fresh build folder with ccache. Faults are entered in one sample configuration only (sections 10 and 11).
-     - The CI time of the signoff stage. The fault builds are not built yet; listed in signoff/pending.
+     - The CI time of the signoff stage. The three ageing faults build only ``ogive_tests`` in ``build/fault`` with ccache; the CCS fault is not built yet and is listed in signoff/pending.
    * - R8
      - OpenSTA ``ccs_ceff`` reads the supply from the library and stopped with "VDD not defined in library" where the header had no matching ``voltage_map``. It falls back to NLDM for a load below the CCS axis and ignores receiver capacitance.
      - high
@@ -102,7 +102,7 @@ Three further cases were found by reading the fixed plan against the specificati
      - The receiver capacitance pieces are swapped for a falling input. The plan took piece 1 as the charge from the lower slew threshold to the delay threshold on either edge, while the solver uses piece 1 until the delay threshold is crossed. A falling input (clkinv_8, thresholds of 20, 50 and 80 %) passes 80 % first, so piece 1 must carry the charge from 80 % to 50 %. The check measured the same wrong ranges and could not catch it.
      - high
      - Pieces are taken in time order. Piece 1 runs from the first slew threshold crossed to the delay threshold, and piece 2 from the delay threshold to the last slew threshold.
-     - A falling-edge test with unequal pieces against a hand calculation. Not built yet; listed in signoff/pending.
+     - The GoogleTest case CcsReceiver.UnequalPiecesFollowEdgeOrder (falling edge, 3 fF then 1 fF by hand). Writing the pieces into the library is not built yet; listed in signoff/pending.
    * - S2
      - No check holds setup, hold, recovery, removal or minimum pulse width to its exact bound, because signoff compares constraints only roughly. As an example, if dfxtp_1 at age10y needs a setup of 100 ps at an off-grid slew pair where the 3 by 3 table interpolates to 88 ps, the library is 12 ps optimistic and nothing fails.
      - high
@@ -113,3 +113,38 @@ Three further cases were found by reading the fixed plan against the specificati
      - medium
      - The bracket has a minimum half-width in picoseconds. Bisection starts only when one end fails and the other passes, and otherwise the search falls back to the full fresh range.
      - Bracket tests at fresh values of -2 ps and 0 ps with an aged result of +3 ps. Not built yet; listed in signoff/pending.
+
+4. Findings on the changes to the plan
+======================================
+
+The changes C1 to C7 of the plan-change sheet were reviewed by a reviewer who had only the specification, the plan and that sheet, and who ran short ngspice cases of its own. C3, C4 and C5 held under the cases tried (clkinv_8 at its middle point, dfxtp_1 clock to Q, sg13g2_buf_8 at 2.5 ns, and the current tail at the C1 stop time, at most 0.11 % of peak). The faults shown are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - D1
+     - C1 on a three-state disable arc. sky130_fd_sc_hd__ebufn_4 with Z driven high and TE_B rising in 10 ps kicks Z to 2.008 V at 0.5 fF and holds 1.992 V after 20 ns, so the 2 % settling probe never settles and the run fails.
+     - high
+     - Disable arcs get a bench of their own with a pull to the opposite rail, and an end point where the output has moved 10 %. They are left out of the settling probe and of the current-tail test.
+     - Not built yet (three-state cells); the rule stands in the ebufn rows of signoff/pending.
+   * - D2
+     - C2 tested only the midpoints of grid lines. On clkinv_8 (output rise, 122 to 282 ps, 26.3 to 98.5 fF) the centre of a cell missed by 5.25 % while its lines missed by 1.3 to 3.9 %, so two axes just under 2.5 % can leave a centre above the 5 % bound. Aged corners inherited the grid with no test at all.
+     - medium
+     - Refinement also tests the centre of every grid cell against the mean of its corners and splits both intervals where it misses. An aged corner tests every centre of the inherited grid once and splits where it misses.
+     - signoff's between-point checks at every corner of both sample configurations, in CI.
+   * - D3
+     - C6 cannot catch the current-waveform fault, because the hand calculation neither builds nor runs the CCS check.
+     - medium
+     - The CCS fault will name its own command, which builds ``ogive`` and runs the CCS check on one inv_1 vector.
+     - Not built yet; listed in signoff/pending.
+   * - D4
+     - C7 merges templates with ``sort -u``, and OpenSTA reads two templates of one name with different indices without a warning.
+     - medium
+     - Not a fault of this design, because a template carries placeholder indices only and every table its own indices, so the name fixes the whole definition. The merge now stops when one name has two definitions.
+     - The merge rule in flow.mk.

@@ -59,7 +59,7 @@ Delay is measured from the input to the output delay threshold, and transition b
 5. Grid
 =======
 
-The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state. An interval whose linear interpolation misses by more than 2.5 % or 1 ps is split at its midpoint. Refinement stops after three rounds or six added points on an axis. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and are not refined again. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
+The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint, and a cell whose centre misses is split on both axes. Refinement stops after three rounds or six added points on an axis. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
 
 6. Side states, capacitance, power and leakage
 ==============================================

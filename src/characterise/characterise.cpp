@@ -60,6 +60,8 @@ struct ArcGrid {
   Axis loads;
   std::set<std::pair<double, double>> checked_slews;  // intervals already tested
   std::set<std::pair<double, double>> checked_loads;
+  std::set<std::pair<double, double>> checked_cells;  // centres by (slew, load) midpoint
+  bool check_lines = true;
 };
 
 using Results = std::map<PointKey, PointResult>;
@@ -404,6 +406,14 @@ std::vector<PointKey> needed_points(const arcs::CellArcs& cell_arcs,
     for (double slew : slews)
       for (double load : loads) pairs.emplace_back(slew, load);
     if (midpoints) {
+      for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (size_t j = 0; j + 1 < loads.size(); ++j) {
+          const std::pair<double, double> centre{0.5 * (slews[i] + slews[i + 1]),
+                                                 0.5 * (loads[j] + loads[j + 1])};
+          if (!grid.checked_cells.count(centre)) pairs.push_back(centre);
+        }
+    }
+    if (midpoints && grid.check_lines) {
       for (size_t i = 0; i + 1 < slews.size(); ++i) {
         if (grid.checked_slews.count({slews[i], slews[i + 1]})) continue;
         for (double load : loads) pairs.emplace_back(0.5 * (slews[i] + slews[i + 1]), load);
@@ -435,6 +445,29 @@ bool midpoint_misses(const Results& results, size_t arc, size_t states, const Po
       const auto a = at(first), b = at(second), m = at(middle);
       if (interval_misses(0.5 * (a.delay + b.delay), m.delay, limits)) return true;
       if (interval_misses(0.5 * (a.transition + b.transition), m.transition, limits)) return true;
+    }
+  }
+  return false;
+}
+
+// True when any quantity of any state and edge misses at the centre of a
+// grid cell, where bilinear interpolation is the mean of the four corners.
+bool centre_misses(const Results& results, size_t arc, size_t states, double slew_low,
+                   double slew_high, double load_low, double load_high,
+                   const RefineLimits& limits) {
+  for (size_t s = 0; s < states; ++s) {
+    for (bool rise : {true, false}) {
+      auto at = [&](double slew, double load) {
+        return results.at(PointKey{arc, s, rise, slew, load});
+      };
+      const auto a = at(slew_low, load_low), b = at(slew_low, load_high);
+      const auto c = at(slew_high, load_low), d = at(slew_high, load_high);
+      const auto m = at(0.5 * (slew_low + slew_high), 0.5 * (load_low + load_high));
+      if (interval_misses(0.25 * (a.delay + b.delay + c.delay + d.delay), m.delay, limits))
+        return true;
+      if (interval_misses(0.25 * (a.transition + b.transition + c.transition + d.transition),
+                          m.transition, limits))
+        return true;
     }
   }
   return false;
@@ -489,10 +522,15 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
 
-  // kit grids, or the fresh corner's refined ones
+  // kit grids, or the fresh corner's refined ones, which an aged corner
+  // tests once more at every cell centre
   std::vector<ArcGrid> grids;
-  const int rounds = context.fixed_grids.empty() ? context.limits.rounds : 0;
+  const int rounds = context.fixed_grids.empty() ? context.limits.rounds : 1;
   for (const auto& arc : cell_arcs.arcs) {
+    const auto* kit_grid = kit_cell.grid(arc.related_pin, arc.pin);
+    if (!kit_grid)
+      throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin + " to " +
+                  arc.pin);
     if (!context.fixed_grids.empty()) {
       const auto found = context.fixed_grids.find({arc.related_pin, arc.pin});
       if (found == context.fixed_grids.end())
@@ -501,13 +539,12 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
       ArcGrid grid;
       grid.slews.values = found->second.first;
       grid.loads.values = found->second.second;
+      grid.slews.added = int(grid.slews.values.size() - kit_grid->index_1.size());
+      grid.loads.added = int(grid.loads.values.size() - kit_grid->index_2.size());
+      grid.check_lines = false;
       grids.push_back(grid);
       continue;
     }
-    const auto* kit_grid = kit_cell.grid(arc.related_pin, arc.pin);
-    if (!kit_grid)
-      throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin + " to " +
-                  arc.pin);
     ArcGrid grid;
     for (double slew : kit_grid->index_1) grid.slews.values.push_back(slew * units.time);
     for (double load : kit_grid->index_2) grid.loads.values.push_back(load * units.capacitance);
@@ -538,7 +575,20 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
       const auto loads = grid.loads.values;
 
       std::vector<bool> slew_missed(slews.size() - 1, false);
-      for (size_t i = 0; i + 1 < slews.size(); ++i) {
+      std::vector<bool> load_missed(loads.size() - 1, false);
+      for (size_t i = 0; i + 1 < slews.size(); ++i)
+        for (size_t j = 0; j + 1 < loads.size(); ++j) {
+          const std::pair<double, double> centre{0.5 * (slews[i] + slews[i + 1]),
+                                                 0.5 * (loads[j] + loads[j + 1])};
+          if (grid.checked_cells.count(centre)) continue;
+          if (centre_misses(results, a, states, slews[i], slews[i + 1], loads[j], loads[j + 1],
+                            context.limits)) {
+            slew_missed[i] = true;
+            load_missed[j] = true;
+          }
+          grid.checked_cells.insert(centre);
+        }
+      for (size_t i = 0; i + 1 < slews.size() && grid.check_lines; ++i) {
         if (grid.checked_slews.count({slews[i], slews[i + 1]})) continue;
         const double middle = 0.5 * (slews[i] + slews[i + 1]);
         for (double load : loads)
@@ -548,8 +598,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
                                            {a, 0, true, middle, load}, context.limits);
         grid.checked_slews.insert({slews[i], slews[i + 1]});
       }
-      std::vector<bool> load_missed(loads.size() - 1, false);
-      for (size_t j = 0; j + 1 < loads.size(); ++j) {
+      for (size_t j = 0; j + 1 < loads.size() && grid.check_lines; ++j) {
         if (grid.checked_loads.count({loads[j], loads[j + 1]})) continue;
         const double middle = 0.5 * (loads[j] + loads[j + 1]);
         for (double slew : slews)

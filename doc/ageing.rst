@@ -1,0 +1,95 @@
+======================
+ogive-drift ageing sheet
+======================
+
+1. Design
+=========
+
+Ageing enters every aged corner as a threshold shift on each transistor. The shift follows the parameter-evolution law of "Design for reliability", section 3 (Eqn. 3), in its quasi-static form, so a transistor's age is its stress time multiplied by its own duty factor:
+
+    dVth = A * (duty * t) ^ n,  t in seconds
+
+NMOS devices take a hot-carrier law and PMOS devices a bias-temperature law, both as threshold shifts under a DC model, as in the abstract of "Transistor/gate level reliability modeling". The shift always weakens the device. It is carried by a DC source in series with the gate (``Vdvth_X3 X3_g G DC value``), negative for NMOS and positive for PMOS, because both kits already set ``delvto`` inside their device subcircuits. Stress times are given in hours in ``kits/KIT/kit.toml`` (age1y 8766 h, age10y 87660 h) and turned into seconds in one function.
+
+2. Laws
+=======
+
+The kits ship no ageing data, so both laws of each kit are assumptions. Their exponents and magnitudes are values typical of the literature for the supply voltage, chosen from the shift they give after ten years at full duty. They are listed below as written in ``kits/KIT/ageing.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Kind
+     - Law
+     - A (V/s^n)
+     - n
+     - dVth at 10 years, full duty
+   * - sky130_fd_sc_hd (1.8 V)
+     - NMOS
+     - hot-carrier
+     - 4.493e-06
+     - 0.45
+     - 30 mV
+   * - sky130_fd_sc_hd (1.8 V)
+     - PMOS
+     - bias-temperature
+     - 9.980e-04
+     - 0.20
+     - 50 mV
+   * - sg13g2_stdcell (1.2 V)
+     - NMOS
+     - hot-carrier
+     - 2.246e-06
+     - 0.45
+     - 15 mV
+   * - sg13g2_stdcell (1.2 V)
+     - PMOS
+     - bias-temperature
+     - 5.988e-04
+     - 0.20
+     - 30 mV
+
+3. Duty factor
+==============
+
+For each arc, one switching period of its sensitised vector is simulated on the fresh netlist at the kit's middle slew and load. The related pin rises at a quarter of the period and falls at three quarters, with the side state held. The period is 20 times the slower output transition and never less than eight input edges. Source and drain are assigned by potential at every time point. A PMOS is under stress while its source-to-gate voltage exceeds its threshold magnitude, and an NMOS while it conducts in saturation. Thresholds come from the fresh Id-Vg run of the same device. A cell's netlist uses, for each transistor, the largest duty over the cell's arcs.
+
+4. Confirmation
+===============
+
+Every transistor of every corner netlist is run in one Id-Vg deck per corner, built from its own card and gate source, at |Vds| of 50 mV and at VDD. The threshold is taken at 100 nA times W/L. An aged shift is confirmed when it equals the engine's within 1 mV or 2 %, with the same sign, and the aged current at |Vgs| = |Vds| = VDD is lower (equal where the shift is zero). A miss stops the flow before the corner is characterised.
+
+5. Lifetime
+===========
+
+The critical shift of a transistor is the gate shift that lowers its current at |Vgs| = |Vds| = VDD by 10 %, read from its fresh Id-Vg curve, and its lifetime is ``(dVcrit / A) ^ (1/n) / duty``. For every arc, the delay at the kit's middle slew and load is simulated at 0.1, 1, 3 and 10 years and the shift is fitted as a power law on the logarithms. A 10 % loss of current lengthens a CV/I delay by 11.1 %, so the arc's lifetime is the time at which the fitted shift reaches 11.1 % of the fresh delay. The flow writes the transistor table, the arc fits and the list of arcs whose lifetime is shorter than a stress time to ``build/KIT/ageing.md``.
+
+6. Results of the sample
+========================
+
+The figures below come from the sample flow (``make sample``) at commit 8d8511b, for the CI sample cells of both kits. Every aged shift was confirmed by its Id-Vg run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sky130_fd_sc_hd
+     - sg13g2_stdcell
+   * - largest dVth at age10y
+     - 43.9 mV (buf_1 X3, PMOS, duty 0.52)
+     - 26.4 mV (buf_8 XP0, PMOS, duty 0.53)
+   * - largest NMOS dVth at age10y
+     - 13.5 mV (nand2_1 X3, duty 0.17)
+     - 4.9 mV (nand2_1 XN0, duty 0.085)
+   * - largest delay shift at age10y, middle point
+     - 7.58 ps of 144.7 ps (nand2_1 B to Y, rise)
+     - 15.7 ps of 339.0 ps (nand2_1 B to Y, rise)
+   * - fitted n of PMOS-driven edges
+     - 0.20 to 0.23
+     - 0.20 to 0.21
+   * - arcs with a lifetime shorter than a stress time
+     - none
+     - none
+
+The NMOS duty of these cells is small (0.17 at most) because an NMOS is in saturation only while its output switches. The edges driven through NMOS devices alone (the falling outputs of inv_1, nand2_1 and, on sky130_fd_sc_hd, clkinv_8) therefore move by under 1.6 ps at ten years on sky130_fd_sc_hd and under 3.9 ps on sg13g2_stdcell, while every edge of a buffer moves with its PMOS devices.

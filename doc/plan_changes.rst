@@ -1,0 +1,41 @@
+==================================
+ogive-drift changes to the plan
+==================================
+
+1. Design
+=========
+
+The flow follows the architecture, with the changes below. Each was made while the first three issues were built, and each is covered by the run or test named in the design review.
+
+2. Changes
+==========
+
+The changes are listed below with the section of the architecture they replace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Section
+     - Change
+   * - C1
+     - 4, maximum step
+     - The maximum step of a point is no longer a fiftieth of its input edge. Two probes run for every arc, edge and load. The first, at the largest slew, gives the time from the input threshold to the output settling within 2 % of its rail, and every point runs for its input edge plus 1.5 times that time plus 50 ps. The second, at the smallest slew, gives the same time for a fast input, and a fiftieth of it, within 0.1 ps and 20 ps, is the maximum step of every point at that load. The input ramp needs no small step because its corners are breakpoints. Every step is scaled by 0.98713, because round steps made ngspice-45 stop with "timestep too small" at the stop time.
+   * - C2
+     - 4.2, grid
+     - Refinement tests each interval of an axis at its midpoint at every point of the other axis, and the centre of every grid cell against the mean of its four corners. An aged corner takes the refined grid of the fresh corner of the same cell and tests every cell centre of it once, splitting where a centre misses.
+   * - C3
+     - 5.1, duty
+     - The duty period is 20 times the slower output transition at the middle point, and never less than eight input edges, so the two input edges of a period never overlap.
+   * - C4
+     - 6, receiver capacitance
+     - The two pieces are defined in the time order of the edge. Piece 1 holds the charge from the first slew threshold crossed to the delay threshold, piece 2 from the delay threshold to the last slew threshold crossed. For a falling input with 20, 50 and 80 % thresholds, piece 1 is therefore the 80 to 50 % charge. The solver uses piece 1 until the pin crosses its delay threshold, which is the same order. The check measures its direct runs with the same definition and is tested against a hand calculation with unequal pieces on a falling edge.
+   * - C5
+     - 6, output current
+     - The load current is read through a 0 V source in series with the load capacitor, over the run of C1. A written vector whose last raw sample still carries more than 1 % of its peak current is an error, so the current tail is kept.
+   * - C6
+     - 10 and 12, faults
+     - signoff runs a fault's command on a clean copy as well as on the planted one, so the command itself configures ``build/fault`` and builds only ``ogive_tests`` before running the hand calculation.
+   * - C7
+     - 1, files
+     - The arcs of a cell are written as TOML (``build/KIT/arcs/CELL.toml``). Each cell fragment comes with its table templates as one-line groups (``CELL.tmpl``), and make merges the header, the sorted unique templates and the cells.

@@ -1,0 +1,432 @@
+// ----------------------------------------------------------------------------
+// waveform.cpp  CCS current vectors and receiver capacitance
+// ----------------------------------------------------------------------------
+#include "ccs/waveform.hpp"
+
+#include <algorithm>
+#include <queue>
+#include <tuple>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstddef>
+#include <cstdlib>
+#include <limits>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+
+namespace ogive::ccs {
+namespace {
+
+std::string lower_case(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string figure(double value) {
+  std::ostringstream out;
+  out.precision(6);
+  out << value;
+  return out.str();
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::vector<std::string> fields;
+  std::istringstream in(line);
+  std::string field;
+  while (in >> field) fields.push_back(field);
+  return fields;
+}
+
+double parse_number(const std::string& field, const std::string& where) {
+  const char* begin = field.c_str();
+  char* end = nullptr;
+  errno = 0;
+  const double value = std::strtod(begin, &end);
+  if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+    throw Error(where + ": garbled number '" + field + "'");
+  return value;
+}
+
+void check_waveform(const Waveform& waveform, const char* what) {
+  if (waveform.time.size() != waveform.value.size())
+    throw Error(std::string(what) + " has " + std::to_string(waveform.time.size()) +
+                " time points and " + std::to_string(waveform.value.size()) + " values");
+  if (waveform.time.size() < 2)
+    throw Error(std::string(what) + " has fewer than two samples");
+  for (std::size_t i = 1; i < waveform.time.size(); ++i)
+    if (!(waveform.time[i] > waveform.time[i - 1]))
+      throw Error(std::string(what) + " time is not strictly increasing at sample " +
+                  std::to_string(i));
+}
+
+// Running trapezoidal integral, one entry per sample
+std::vector<double> running_charge(const Waveform& current) {
+  std::vector<double> running(current.time.size(), 0.0);
+  for (std::size_t i = 1; i < current.time.size(); ++i)
+    running[i] = running[i - 1] + 0.5 * (current.value[i] + current.value[i - 1]) *
+                                      (current.time[i] - current.time[i - 1]);
+  return running;
+}
+
+double value_at(const Waveform& waveform, std::size_t low, double t) {
+  const double t0 = waveform.time[low];
+  const double t1 = waveform.time[low + 1];
+  const double v0 = waveform.value[low];
+  const double v1 = waveform.value[low + 1];
+  return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+}
+
+// Integral of the piecewise-linear waveform from start to stop, both inside
+// its time span and start <= stop
+double integral(const Waveform& waveform, double start, double stop) {
+  const auto& time = waveform.time;
+  std::size_t low = 0;
+  while (low + 2 < time.size() && time[low + 1] <= start) ++low;
+
+  double sum = 0;
+  double t = start;
+  double v = value_at(waveform, low, start);
+  for (std::size_t i = low + 1; i < time.size() && time[i] < stop; ++i) {
+    sum += 0.5 * (v + waveform.value[i]) * (time[i] - t);
+    t = time[i];
+    v = waveform.value[i];
+    low = i;
+  }
+  if (low + 1 >= time.size()) low = time.size() - 2;
+  sum += 0.5 * (v + value_at(waveform, low, stop)) * (stop - t);
+  return sum;
+}
+
+// Time at which the voltage passes the level in the direction of the edge. A
+// sample exactly on the level counts as having passed it.
+double crossing_time(const Waveform& voltage, double level, bool rising, const char* name) {
+  std::size_t forward = 0;
+  std::size_t backward = 0;
+  double time = 0;
+  for (std::size_t i = 0; i + 1 < voltage.time.size(); ++i) {
+    const double v0 = voltage.value[i];
+    const double v1 = voltage.value[i + 1];
+    const bool passed_before = rising ? v0 >= level : v0 <= level;
+    const bool passed_after = rising ? v1 >= level : v1 <= level;
+    if (!passed_before && passed_after) {
+      ++forward;
+      time = voltage.time[i] + (level - v0) / (v1 - v0) * (voltage.time[i + 1] - voltage.time[i]);
+    } else if (passed_before && !passed_after) {
+      ++backward;
+    }
+  }
+  if (forward != 1 || backward != 0)
+    throw Error(std::string("receiver capacitance: pin voltage crosses the ") + name +
+                " threshold (" + figure(level) + " V) " + std::to_string(forward) +
+                " times " + (rising ? "rising" : "falling") + " and " +
+                std::to_string(backward) + " times against the edge");
+  return time;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// wrdata reader
+// ----------------------------------------------------------------------------
+Waveform read_wrdata(const std::string& text, const std::string& column,
+                     const std::string& source) {
+  std::istringstream in(text);
+  std::string line;
+  std::size_t line_number = 0;
+  std::vector<std::string> names;
+  std::size_t wanted = 0;
+  Waveform waveform;
+
+  while (std::getline(in, line)) {
+    ++line_number;
+    const std::vector<std::string> fields = split(line);
+    if (fields.empty()) continue;
+    const std::string where = source + ":" + std::to_string(line_number);
+
+    // Vector names
+    if (names.empty()) {
+      names = fields;
+      const std::string key = lower_case(column);
+      auto found = std::find_if(names.begin(), names.end(),
+                                [&](const std::string& name) { return lower_case(name) == key; });
+      if (found == names.end())
+        throw Error(where + ": no column '" + column + "' among the vector names");
+      wanted = static_cast<std::size_t>(found - names.begin());
+      continue;
+    }
+
+    // Data row
+    if (fields.size() != names.size())
+      throw Error(where + ": " + std::to_string(fields.size()) + " values for " +
+                  std::to_string(names.size()) + " vectors");
+    const double time = parse_number(fields[0], where);
+    const double value = parse_number(fields[wanted], where);
+    for (std::size_t i = 1; i < fields.size(); ++i)
+      if (i != wanted) parse_number(fields[i], where);
+    if (!waveform.time.empty() && !(time > waveform.time.back()))
+      throw Error(where + ": time " + fields[0] + " does not increase");
+    waveform.time.push_back(time);
+    waveform.value.push_back(value);
+  }
+
+  if (names.empty()) throw Error(source + ": no vector names");
+  if (waveform.time.size() < 2)
+    throw Error(source + ": " + std::to_string(waveform.time.size()) +
+                " data rows, at least two are needed");
+  return waveform;
+}
+
+// ----------------------------------------------------------------------------
+// charge and peak
+// ----------------------------------------------------------------------------
+double charge(const Waveform& current) {
+  check_waveform(current, "current waveform");
+  return running_charge(current).back();
+}
+
+double half_charge_time(const Waveform& current) {
+  check_waveform(current, "current waveform");
+  const std::vector<double> running = running_charge(current);
+  const double total = running.back();
+  if (total == 0 || !std::isfinite(total))
+    throw Error("half-charge time: total charge is " + figure(total) + " C");
+
+  // First interval where the running integral reaches half the signed total
+  const double half = 0.5 * total;
+  for (std::size_t i = 1; i < running.size(); ++i) {
+    const bool reached = total > 0 ? running[i] >= half : running[i] <= half;
+    if (!reached) continue;
+    const double step = running[i] - running[i - 1];
+    const double dt = current.time[i] - current.time[i - 1];
+    return current.time[i - 1] + (half - running[i - 1]) / step * dt;
+  }
+  throw Error("half-charge time: running charge never reaches half the total");
+}
+
+size_t peak_index(const Waveform& current) {
+  if (current.value.empty()) throw Error("peak of an empty waveform");
+  std::size_t peak = 0;
+  for (std::size_t i = 1; i < current.value.size(); ++i)
+    if (std::fabs(current.value[i]) > std::fabs(current.value[peak])) peak = i;
+  return peak;
+}
+
+// ----------------------------------------------------------------------------
+// trim and reduce
+// ----------------------------------------------------------------------------
+Waveform trim_to_pulse(const Waveform& raw, double fraction) {
+  check_waveform(raw, "current waveform");
+  if (!(fraction >= 0 && fraction <= 1))
+    throw Error("pulse trim fraction " + figure(fraction) + " is outside 0 to 1");
+  const double peak = std::fabs(raw.value[peak_index(raw)]);
+  if (peak == 0) throw Error("pulse trim: the current is zero throughout");
+
+  const double level = fraction * peak;
+  std::size_t first = raw.value.size();
+  std::size_t last = 0;
+  for (std::size_t i = 0; i < raw.value.size(); ++i) {
+    if (std::fabs(raw.value[i]) < level) continue;
+    first = std::min(first, i);
+    last = i;
+  }
+
+  const std::size_t begin = first > 0 ? first - 1 : 0;
+  const std::size_t end = std::min(last + 1, raw.value.size() - 1);
+  Waveform trimmed;
+  trimmed.time.assign(raw.time.begin() + begin, raw.time.begin() + end + 1);
+  trimmed.value.assign(raw.value.begin() + begin, raw.value.begin() + end + 1);
+  return trimmed;
+}
+
+Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
+  check_waveform(raw, "current waveform");
+  const std::size_t count = raw.time.size();
+
+  // Ends and peak
+  std::vector<bool> kept(count, true);
+  std::vector<bool> fixed(count, false);
+  fixed.front() = true;
+  fixed.back() = true;
+  fixed[peak_index(raw)] = true;
+  const auto protected_count = static_cast<std::size_t>(std::count(fixed.begin(), fixed.end(), true));
+  if (limits.samples < protected_count)
+    throw Error("reduction to " + std::to_string(limits.samples) +
+                " samples cannot keep both ends and the peak");
+
+  // Smallest charge change first: removing a sample changes the trapezoid
+  // integral by the signed area of the triangle it spans with its neighbours.
+  std::vector<std::size_t> previous(count), next(count);
+  for (std::size_t i = 0; i < count; ++i) {
+    previous[i] = i == 0 ? 0 : i - 1;
+    next[i] = i + 1;
+  }
+  auto removal_change = [&](std::size_t k) {
+    const std::size_t p = previous[k], q = next[k];
+    const double chord = 0.5 * (raw.value[p] + raw.value[q]) * (raw.time[q] - raw.time[p]);
+    const double path = 0.5 * (raw.value[p] + raw.value[k]) * (raw.time[k] - raw.time[p]) +
+                        0.5 * (raw.value[k] + raw.value[q]) * (raw.time[q] - raw.time[k]);
+    return std::fabs(chord - path);
+  };
+  using Entry = std::tuple<double, std::size_t, std::size_t, std::size_t>;
+  std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> queue;
+  for (std::size_t k = 1; k + 1 < count; ++k)
+    if (!fixed[k]) queue.emplace(removal_change(k), k, previous[k], next[k]);
+  std::size_t remaining = count;
+  while (remaining > limits.samples && !queue.empty()) {
+    const auto [change, k, p, q] = queue.top();
+    queue.pop();
+    if (!kept[k] || previous[k] != p || next[k] != q) continue;
+    kept[k] = false;
+    next[p] = q;
+    previous[q] = p;
+    --remaining;
+    for (std::size_t j : {p, q})
+      if (!fixed[j] && kept[j]) queue.emplace(removal_change(j), j, previous[j], next[j]);
+  }
+
+  // Each kept sample may move between its neighbours to bring the charge and
+  // the half-charge time back to the raw ones; the greedy removal alone left
+  // the half-charge time a picosecond late on slow sg13g2 edges.
+  std::vector<std::size_t> chosen;
+  for (std::size_t i = 0; i < count; ++i)
+    if (kept[i]) chosen.push_back(i);
+  const double raw_total = charge(raw);
+  const double raw_half_time = half_charge_time(raw);
+  auto subset = [&](const std::vector<std::size_t>& indices) {
+    Waveform part;
+    for (std::size_t i : indices) {
+      part.time.push_back(raw.time[i]);
+      part.value.push_back(raw.value[i]);
+    }
+    return part;
+  };
+  auto cost = [&](const std::vector<std::size_t>& indices) {
+    const Waveform part = subset(indices);
+    const double charge_error =
+        (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
+    const double time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
+    return std::max(std::fabs(charge_error), std::fabs(time_error));
+  };
+  double best = cost(chosen);
+  for (int sweep = 0; sweep < 20 && best > 0; ++sweep) {
+    bool improved = false;
+    for (std::size_t i = 1; i + 1 < chosen.size(); ++i) {
+      if (fixed[chosen[i]]) continue;
+      for (std::size_t candidate = chosen[i - 1] + 1; candidate < chosen[i + 1]; ++candidate) {
+        if (candidate == chosen[i]) continue;
+        const std::size_t was = chosen[i];
+        chosen[i] = candidate;
+        const double trial = cost(chosen);
+        if (trial < best) {
+          best = trial;
+          improved = true;
+        } else {
+          chosen[i] = was;
+        }
+      }
+    }
+    if (!improved) break;
+  }
+  std::fill(kept.begin(), kept.end(), false);
+  for (std::size_t i : chosen) kept[i] = true;
+
+  Waveform reduced;
+  for (std::size_t i = 0; i < count; ++i) {
+    if (!kept[i]) continue;
+    reduced.time.push_back(raw.time[i]);
+    reduced.value.push_back(raw.value[i]);
+  }
+
+  // Charge and half-charge time against the raw waveform
+  const double raw_charge = charge(raw);
+  const double reduced_charge = charge(reduced);
+  if (!(std::fabs(reduced_charge - raw_charge) <= limits.charge_fraction * std::fabs(raw_charge)))
+    throw Error("reduced charge " + figure(reduced_charge) + " C differs from the raw " +
+                figure(raw_charge) + " C by more than " +
+                figure(100 * limits.charge_fraction) + " %");
+  const double raw_half = half_charge_time(raw);
+  const double reduced_half = half_charge_time(reduced);
+  if (!(std::fabs(reduced_half - raw_half) <= limits.half_time))
+    throw Error("reduced half-charge time " + figure(reduced_half) + " s differs from the raw " +
+                figure(raw_half) + " s by more than " + figure(limits.half_time) + " s");
+  return reduced;
+}
+
+// ----------------------------------------------------------------------------
+// receiver capacitance
+// ----------------------------------------------------------------------------
+ReceiverPieces receiver_capacitance(const Waveform& pin_voltage, const Waveform& pin_current,
+                                    double vdd, bool rising, double lower_fraction,
+                                    double delay_fraction, double upper_fraction) {
+  check_waveform(pin_voltage, "pin voltage");
+  check_waveform(pin_current, "pin current");
+  if (pin_voltage.time != pin_current.time)
+    throw Error("receiver capacitance: pin voltage and current have different time points");
+  if (!(vdd > 0 && std::isfinite(vdd)))
+    throw Error("receiver capacitance: VDD " + figure(vdd) + " V is not positive");
+  if (!(0 < lower_fraction && lower_fraction < delay_fraction && delay_fraction < upper_fraction &&
+        upper_fraction < 1))
+    throw Error("receiver capacitance: thresholds " + figure(lower_fraction) + ", " +
+                figure(delay_fraction) + ", " + figure(upper_fraction) +
+                " are not increasing fractions between 0 and 1");
+
+  // Thresholds in the order the edge crosses them
+  const double first_level = (rising ? lower_fraction : upper_fraction) * vdd;
+  const double delay_level = delay_fraction * vdd;
+  const double last_level = (rising ? upper_fraction : lower_fraction) * vdd;
+  const double first_time = crossing_time(pin_voltage, first_level, rising, "first slew");
+  const double delay_time = crossing_time(pin_voltage, delay_level, rising, "delay");
+  const double last_time = crossing_time(pin_voltage, last_level, rising, "last slew");
+  if (!(first_time < delay_time && delay_time < last_time))
+    throw Error("receiver capacitance: threshold crossings are out of order");
+
+  ReceiverPieces pieces;
+  pieces.first = std::fabs(integral(pin_current, first_time, delay_time)) /
+                 std::fabs(delay_level - first_level);
+  pieces.second = std::fabs(integral(pin_current, delay_time, last_time)) /
+                  std::fabs(last_level - delay_level);
+  return pieces;
+}
+
+// ----------------------------------------------------------------------------
+// checks
+// ----------------------------------------------------------------------------
+double Comparison::error() const { return std::fabs(written - direct); }
+
+bool Comparison::passes() const { return error() <= bound; }
+
+double charge_bound(double direct) { return std::max(0.03 * std::fabs(direct), 1e-15); }
+
+double half_time_bound(double raw_step) { return 0.5 * raw_step + 0.1e-12; }
+
+double capacitance_bound(double direct) { return std::max(0.05 * std::fabs(direct), 0.2e-15); }
+
+const Comparison& worst(const std::vector<Comparison>& comparisons) {
+  if (comparisons.empty()) throw Error("no comparisons to rank");
+
+  // A non-finite error or a nonzero error against a zero bound ranks first.
+  auto ratio = [](const Comparison& comparison) {
+    const double error = comparison.error();
+    if (!std::isfinite(error)) return std::numeric_limits<double>::infinity();
+    if (comparison.bound == 0)
+      return error > 0 ? std::numeric_limits<double>::infinity() : 0.0;
+    return error / std::fabs(comparison.bound);
+  };
+
+  std::size_t chosen = 0;
+  double largest = ratio(comparisons[0]);
+  for (std::size_t i = 1; i < comparisons.size(); ++i) {
+    const double candidate = ratio(comparisons[i]);
+    if (candidate > largest) {
+      largest = candidate;
+      chosen = i;
+    }
+  }
+  return comparisons[chosen];
+}
+
+}  // namespace ogive::ccs

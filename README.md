@@ -1,20 +1,20 @@
 # ogive-drift
 
-ogive-drift re-characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell at a fresh corner and, as the project grows, after 1 and 10 years of threshold-shift ageing. It reads each kit's cell netlists, device models and shipped Liberty header, simulates every cell in ngspice, and writes Liberty files that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs. No table is copied from a kit Liberty file.
+ogive-drift re-characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell at a fresh corner and after 1 and 10 years of threshold-shift ageing. It reads each kit's cell netlists, device models and shipped Liberty header, simulates every cell in ngspice at each corner, with each transistor's threshold shifted by a power law weighted by its own duty factor, and writes Liberty files that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs. No table is copied from a kit Liberty file.
 
 The flow is one C++17 command, `ogive`, driven by make. What is built and what is still open is listed in `signoff/pending`.
 
 ## 1. Set-up
 
-Two commands cover normal use. The first characterises the CI sample of both kits at the built corners and writes the merged libraries under `build/KIT/CORNER/`:
+Two commands cover normal use. The first characterises the CI sample of both kits at the fresh, age1y and age10y corners and writes the merged libraries under `build/KIT/CORNER/`, with the ageing report in `build/KIT/ageing.md`:
 
-    make sample
+    make -j$(nproc) sample
 
 The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample and runs `signoff run` on both sample configurations:
 
     make check
 
-`make all` characterises every cell named in `kits/KIT/kit.toml`. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
+`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
 
 ## 2. Tools
 
@@ -42,9 +42,13 @@ The folders follow the flow.
 | `src/spice` | netlist reader, deck rendering, ngspice runner and cache |
 | `src/arcs` | vector search |
 | `src/characterise` | NLDM tables, grid refinement, capacitance, power, leakage, cell writer |
+| `src/ageing` | power laws, duty factor, shifted netlists, Id-Vg confirmation, lifetime fit |
+| `src/ccs` | current waveforms, their reduction and receiver capacitance |
 | `src/main` | the `ogive` command |
 | `decks` | ngspice deck templates |
-| `kits/KIT` | kit file: paths, supplies, device models, cells, CI sample, stress times |
+| `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
 | `signoff` | sign-off configurations, locked limits, `pending` |
 | `tests/unit`, `tests/cases` | GoogleTest sources and the project's own test inputs |
-| `doc` | method and design review |
+| `doc` | method, ageing sheet, changes to the plan and design review |
+| `tests/faults` | deliberate test bugs that signoff plants in a copy |
+| `liberty` | committed sample libraries, compared with the rebuilt ones by signoff |
