@@ -1,6 +1,6 @@
-======================
+========================
 ogive-drift ageing sheet
-======================
+========================
 
 1. Design
 =========
@@ -58,12 +58,12 @@ For each arc, one switching period of its sensitised vector is simulated on the 
 4. Confirmation
 ===============
 
-Every transistor of every corner netlist is run in one Id-Vg deck per corner, built from its own card and gate source, at |Vds| of 50 mV and at VDD. The threshold is taken at 100 nA times W/L. An aged shift is confirmed when it equals the engine's within 1 mV or 2 %, with the same sign, and the aged current at |Vgs| = |Vds| = VDD is lower (equal where the shift is zero). A miss stops the flow before the corner is characterised.
+Every transistor of every corner netlist is run in one Id-Vg deck per corner, built from its own card and gate source, at a drain-source voltage of 50 mV and of VDD. The threshold is taken at 100 nA times W/L. An aged shift is confirmed when it equals the engine's within 1 mV or 2 %, with the same sign, and the aged current at ``|Vgs| = |Vds| = VDD`` is lower (equal where the shift is zero). A miss stops the flow before the corner is characterised.
 
 5. Lifetime
 ===========
 
-The critical shift of a transistor is the gate shift that lowers its current at |Vgs| = |Vds| = VDD by 10 %, read from its fresh Id-Vg curve, and its lifetime is ``(dVcrit / A) ^ (1/n) / duty``. For every arc, the delay at the kit's middle slew and load is simulated at 0.1, 1, 3 and 10 years and the shift is fitted as a power law on the logarithms. A 10 % loss of current lengthens a CV/I delay by 11.1 %, so the arc's lifetime is the time at which the fitted shift reaches 11.1 % of the fresh delay. The flow writes the transistor table, the arc fits and the list of arcs whose lifetime is shorter than a stress time to ``build/KIT/ageing.md``.
+The critical shift of a transistor is the gate shift that lowers its current at ``|Vgs| = |Vds| = VDD`` by 10 %, read from its fresh Id-Vg curve, and its lifetime is ``(dVcrit / A) ^ (1/n) / duty``. For every arc, the delay at the kit's middle slew and load is simulated at 0.1, 1, 3 and 10 years and the shift is fitted as a power law on the logarithms. A 10 % loss of current lengthens a CV/I delay by 11.1 %, so the arc's lifetime is the time at which the fitted shift reaches 11.1 % of the fresh delay. The flow writes the transistor table, the arc fits and the list of arcs whose lifetime is shorter than a stress time to ``build/KIT/ageing.md``.
 
 6. Results of the sample
 ========================

@@ -5,14 +5,14 @@ ogive-drift design review
 1. Design
 =========
 
-The plan of ogive-drift was examined against the specification before any design work. Concrete cases were worked through it with real loads at the worst corner, and its budgets were recomputed. Every fault that could be shown with a failing case was checked against the kit files or a short run, and the plan was changed to remove it. Section numbers in the tables refer to the architecture.
+The architecture of ogive-drift was examined against the specification before any design work. Concrete cases were worked through it with real loads at the worst corner, and its budgets were recomputed. Every fault that could be shown with a failing case was checked against the kit files or a short run, and the architecture was changed to remove it. Section numbers in the tables refer to the architecture.
 
 The first issue builds the fresh corner of the CI sample and runs signoff on it in CI. The sample holds inv_1, buf_1, nand2_1 and clkinv_8 of sky130_fd_sc_hd, and inv_1, buf_1, nand2_1 and buf_8 of sg13g2_stdcell. A fix that belongs to a later issue is marked as not built yet and stands in signoff/pending. Its planned test is still named.
 
-2. Findings on the plan
-=======================
+2. Findings on the architecture
+===============================
 
-The findings on the plan, with the fix that was made and the test or run that covers it, are listed in the table below.
+The findings on the architecture, with the fix that was made and the test or run that covers it, are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The findings on the plan, with the fix that was made and the test or run that co
      - Every cell has ``pg_pin`` groups with ``voltage_map`` entries (taken from the supply ports on sg13g2). Gate nets keep their loads inside the CCS axes, and the comparison confirms that CCS was used (sections 3 and 7).
      - The comparison of the solver with OpenSTA, keeping the OpenSTA delay-calculation report. Not built yet; listed in signoff/pending.
    * - R9
-     - The signoff ``netlist`` key is set per library, not per corner. At the fresh corner it named build/KIT/fresh/netlist/CELL.sp, which the plan never wrote.
+     - The signoff ``netlist`` key is set per library, not per corner. At the fresh corner it named build/KIT/fresh/netlist/CELL.sp, which the architecture never wrote.
      - medium
      - ``ogive shift`` writes a netlist for every corner. At the fresh corner this is the kit subcircuit unchanged, and characterisation reads that same file (sections 1 and 5.2). Built.
      - The signoff logic and arcs checks at the fresh corner.
@@ -84,10 +84,10 @@ The findings on the plan, with the fix that was made and the test or run that co
      - Side states are probed at five points and grouped where they agree within 1 % or 0.5 ps, with one conditional arc for each group. Aged constraint searches start from a bracket around the fresh result (sections 4.1, 4.3 and 11).
      - The first full run, which records its time against the two-hour budget. Not built yet; listed in signoff/pending.
 
-3. Findings on the fixed plan
-=============================
+3. Findings on the fixed architecture
+=====================================
 
-Three further cases were found by reading the fixed plan against the specification. Nothing was simulated for them. Each fault stood in the plan, and the rule that will be built in its place is given in the table below.
+Three further cases were found by reading the fixed architecture against the specification. Nothing was simulated for them. Each fault stood in the architecture, and the rule that will be built in its place is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ Three further cases were found by reading the fixed plan against the specificati
      - Fix (or reason for none)
      - Covered by
    * - S1
-     - The receiver capacitance pieces are swapped for a falling input. The plan took piece 1 as the charge from the lower slew threshold to the delay threshold on either edge, while the solver uses piece 1 until the delay threshold is crossed. A falling input (clkinv_8, thresholds of 20, 50 and 80 %) passes 80 % first, so piece 1 must carry the charge from 80 % to 50 %. The check measured the same wrong ranges and could not catch it.
+     - The receiver capacitance pieces are swapped for a falling input. The architecture took piece 1 as the charge from the lower slew threshold to the delay threshold on either edge, while the solver uses piece 1 until the delay threshold is crossed. A falling input (clkinv_8, thresholds of 20, 50 and 80 %) passes 80 % first, so piece 1 must carry the charge from 80 % to 50 %. The check measured the same wrong ranges and could not catch it.
      - high
      - Pieces are taken in time order. Piece 1 runs from the first slew threshold crossed to the delay threshold, and piece 2 from the delay threshold to the last slew threshold.
      - The GoogleTest case CcsReceiver.UnequalPiecesFollowEdgeOrder (falling edge, 3 fF then 1 fF by hand). Writing the pieces into the library is not built yet; listed in signoff/pending.
@@ -114,10 +114,10 @@ Three further cases were found by reading the fixed plan against the specificati
      - The bracket has a minimum half-width in picoseconds. Bisection starts only when one end fails and the other passes, and otherwise the search falls back to the full fresh range.
      - Bracket tests at fresh values of -2 ps and 0 ps with an aged result of +3 ps. Not built yet; listed in signoff/pending.
 
-4. Findings on the changes to the plan
-======================================
+4. Findings on the changes to the architecture
+===============================================
 
-The changes C1 to C7 of the plan-change sheet were reviewed by a reviewer who had only the specification, the plan and that sheet, and who ran short ngspice cases of its own. C3, C4 and C5 held under the cases tried (clkinv_8 at its middle point, dfxtp_1 clock to Q, sg13g2_buf_8 at 2.5 ns, and the current tail at the C1 stop time, at most 0.11 % of peak). The faults shown are listed below.
+The changes C1 to C7 of the sheet of changes to the architecture were reviewed by a reviewer who had only the specification, the architecture and that sheet, and who ran short ngspice cases of its own. C3, C4 and C5 held under the cases tried (clkinv_8 at its middle point, dfxtp_1 clock to Q, sg13g2_buf_8 at 2.5 ns, and the current tail at the C1 stop time, at most 0.11 % of peak). The faults shown are listed below.
 
 .. list-table::
    :header-rows: 1

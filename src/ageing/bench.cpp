@@ -12,6 +12,7 @@
 #include "ageing/duty.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/deck.hpp"
 
 namespace ogive::ageing {
@@ -23,16 +24,6 @@ constexpr double probe_span = 30e-9;
 constexpr double period_per_transition = 20.0;
 constexpr double least_edges_per_period = 8.0;
 constexpr double step_scale = 0.98713;   // keeps steps off the decimal grid, as in the arc sweep
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-bool contains(const std::vector<std::string>& list, const std::string& item) {
-  return std::find(list.begin(), list.end(), item) != list.end();
-}
 
 std::string number(double value) { return spice::spice_number(value); }
 

@@ -12,6 +12,7 @@
 
 #include "ageing/shift.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/deck.hpp"
 
 namespace ogive::ageing {
@@ -21,21 +22,6 @@ namespace {
 const double threshold_current = 100e-9;   // A per square
 const double linear_drain      = 50e-3;    // V
 const int sweep_steps          = 960;
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
-std::vector<std::string> split(const std::string& line) {
-  std::istringstream stream(line);
-  std::vector<std::string> tokens;
-  std::string token;
-  while (stream >> token)
-    tokens.push_back(token);
-  return tokens;
-}
 
 std::string figure(double value) {
   char buffer[32];

@@ -10,6 +10,7 @@
 #include <utility>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/deck.hpp"
 
 namespace ogive::ageing {
@@ -17,21 +18,6 @@ namespace ogive::ageing {
 namespace {
 
 const std::string source_prefix = "vdvth_";
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
-std::vector<std::string> split(const std::string& line) {
-  std::istringstream stream(line);
-  std::vector<std::string> tokens;
-  std::string token;
-  while (stream >> token)
-    tokens.push_back(token);
-  return tokens;
-}
 
 // Start and end of each whitespace-separated token of a line.
 std::vector<std::pair<std::size_t, std::size_t>> token_spans(const std::string& line) {

@@ -13,6 +13,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "liberty/function.hpp"
 #include "spice/deck.hpp"
 
@@ -22,16 +23,6 @@ namespace {
 
 constexpr double pull_resistance = 100e3;
 constexpr double rail_fraction = 0.1;
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-bool contains(const std::vector<std::string>& list, const std::string& item) {
-  return std::find(list.begin(), list.end(), item) != list.end();
-}
 
 std::string level_name(Level level) {
   switch (level) {

@@ -17,28 +17,16 @@
 #include <vector>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace ogive::ccs {
 namespace {
-
-std::string lower_case(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 std::string figure(double value) {
   std::ostringstream out;
   out.precision(6);
   out << value;
   return out.str();
-}
-
-std::vector<std::string> split(const std::string& line) {
-  std::vector<std::string> fields;
-  std::istringstream in(line);
-  std::string field;
-  while (in >> field) fields.push_back(field);
-  return fields;
 }
 
 double parse_number(const std::string& field, const std::string& where) {
@@ -150,9 +138,9 @@ Waveform read_wrdata(const std::string& text, const std::string& column,
     // Vector names
     if (names.empty()) {
       names = fields;
-      const std::string key = lower_case(column);
+      const std::string key = lower(column);
       auto found = std::find_if(names.begin(), names.end(),
-                                [&](const std::string& name) { return lower_case(name) == key; });
+                                [&](const std::string& name) { return lower(name) == key; });
       if (found == names.end())
         throw Error(where + ": no column '" + column + "' among the vector names");
       wanted = static_cast<std::size_t>(found - names.begin());

@@ -11,6 +11,7 @@
 #include <tuple>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "liberty/parser.hpp"
 #include "spice/deck.hpp"
 
@@ -27,16 +28,6 @@ constexpr double settle_margin = 1.5;
 constexpr double tail_time = 50e-12;
 constexpr double group_fraction = 0.01;     // side states grouped within 1 % or 0.5 ps
 constexpr double group_floor = 0.5e-12;
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-bool contains(const std::vector<std::string>& list, const std::string& item) {
-  return std::find(list.begin(), list.end(), item) != list.end();
-}
 
 std::string number(double value) { return spice::spice_number(value); }
 

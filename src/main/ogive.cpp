@@ -21,6 +21,7 @@
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/text.hpp"
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/parser.hpp"
@@ -105,6 +106,26 @@ spice::RunnerOptions runner_options(const Options& options, const Kit& kit,
   return runner;
 }
 
+// Kit header, kit cell and netlist subcircuit of the cell a command works on.
+struct CellInputs {
+  std::string cell;
+  liberty::KitHeader header;
+  liberty::KitCell kit_cell;
+  fs::path netlist;
+  spice::Subcircuit subcircuit;
+};
+
+CellInputs cell_inputs(const Options& options, const Kit& kit) {
+  CellInputs inputs;
+  inputs.cell = full_cell_name(kit, options.get("cell"));
+  const auto library = liberty::parse_file(kit.liberty);
+  inputs.header = liberty::read_header(library);
+  inputs.kit_cell = liberty::read_kit_cell(library, inputs.cell);
+  inputs.netlist = options.get("netlist");
+  inputs.subcircuit = spice::read_subcircuit(inputs.netlist, inputs.cell);
+  return inputs;
+}
+
 // ----------------------------------------------------------------------------
 // commands
 // ----------------------------------------------------------------------------
@@ -179,13 +200,6 @@ int command_shift(const Options& options, const Kit& kit) {
 // ----------------------------------------------------------------------------
 // Id-Vg
 // ----------------------------------------------------------------------------
-std::vector<std::string> split_words(const std::string& text) {
-  std::vector<std::string> words;
-  std::istringstream stream(text);
-  for (std::string word; stream >> word;) words.push_back(word);
-  return words;
-}
-
 std::vector<std::string> split_fields(const std::string& line) {
   std::vector<std::string> fields;
   std::istringstream stream(line);
@@ -236,7 +250,7 @@ int command_idvg(const Options& options, const Kit& kit) {
   const auto header = liberty::read_header(library);
   std::vector<std::string> cells;
   std::vector<fs::path> netlists;
-  for (const auto& cell : split_words(options.get("cells"))) {
+  for (const auto& cell : split(options.get("cells"))) {
     cells.push_back(full_cell_name(kit, cell));
     netlists.push_back(fs::path(options.get("netlists")) / (cells.back() + ".sp"));
   }
@@ -299,12 +313,8 @@ int command_idvg(const Options& options, const Kit& kit) {
 // duty
 // ----------------------------------------------------------------------------
 int command_duty(const Options& options, const Kit& kit) {
-  const std::string cell = full_cell_name(kit, options.get("cell"));
-  const auto library = liberty::parse_file(kit.liberty);
-  const auto header = liberty::read_header(library);
-  const auto kit_cell = liberty::read_kit_cell(library, cell);
-  const fs::path netlist = options.get("netlist");
-  const auto subcircuit = spice::read_subcircuit(netlist, cell);
+  const auto inputs = cell_inputs(options, kit);
+  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
   const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
 
   std::map<std::string, double> thresholds;
@@ -326,11 +336,8 @@ constexpr double hours_per_year = 8766.0;
 constexpr double current_loss_delay = 1.0 / 0.9 - 1.0;   // 10 % less current, CV/I delay
 
 int command_fit(const Options& options, const Kit& kit) {
-  const std::string cell = full_cell_name(kit, options.get("cell"));
-  const auto library = liberty::parse_file(kit.liberty);
-  const auto header = liberty::read_header(library);
-  const auto kit_cell = liberty::read_kit_cell(library, cell);
-  const auto subcircuit = spice::read_subcircuit(options.get("netlist"), cell);
+  const auto inputs = cell_inputs(options, kit);
+  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
   const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
   const auto duty = ageing::read_duty(options.get("duty"));
   const auto model = kit_ageing(kit);
@@ -341,17 +348,18 @@ int command_fit(const Options& options, const Kit& kit) {
   characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
 
   const std::vector<double> years = {0.1, 1.0, 3.0, 10.0};
-  const auto fresh = characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit,
-                                                 options.get("netlist"));
+  const auto fresh =
+      characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit, netlist);
   std::vector<std::vector<characterise::MiddleDelay>> aged;
   for (double year : years) {
     const auto shifts = device_shifts(kit, model, subcircuit, duty, year * hours_per_year);
     std::ostringstream name;
     name << cell << "_" << year << "y.sp";
-    const fs::path netlist = folder / name.str();
-    write_file(netlist, "* " + cell + " after " + name.str() + " of stress (ogive fit)\n" +
+    const fs::path aged_netlist = folder / name.str();
+    write_file(aged_netlist, "* " + cell + " after " + name.str() + " of stress (ogive fit)\n" +
                             ageing::shifted_subcircuit(subcircuit, shifts) + "\n");
-    aged.push_back(characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit, netlist));
+    aged.push_back(
+        characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit, aged_netlist));
   }
 
   std::ostringstream text;
@@ -432,7 +440,7 @@ int command_ageing_report(const Options& options, const Kit& kit) {
   text << "---|---|\n";
 
   std::vector<std::string> short_lives;
-  for (const auto& cell_name : split_words(options.get("cells"))) {
+  for (const auto& cell_name : split(options.get("cells"))) {
     const std::string cell = full_cell_name(kit, cell_name);
     const auto subcircuit = spice::read_subcircuit(kit.netlist, cell);
     const auto duty = ageing::read_duty(kit_build / "duty" / (cell + ".csv"));
@@ -466,7 +474,7 @@ int command_ageing_report(const Options& options, const Kit& kit) {
           "11.1 % of the fresh delay (10 % less drain current in a CV/I delay).\n\n"
        << "| Cell | Arc | Edge | Fresh (ps) | 0.1 y | 1 y | 3 y | 10 y (ps) | n | Lifetime "
           "(years) |\n|---|---|---|---|---|---|---|---|---|---|\n";
-  for (const auto& cell_name : split_words(options.get("cells"))) {
+  for (const auto& cell_name : split(options.get("cells"))) {
     const std::string cell = full_cell_name(kit, cell_name);
     const fs::path path = kit_build / "ageing" / (cell + ".csv");
     std::ifstream file(path);
@@ -502,12 +510,8 @@ int command_ageing_report(const Options& options, const Kit& kit) {
 }
 
 int command_arcs(const Options& options, const Kit& kit) {
-  const std::string cell = full_cell_name(kit, options.get("cell"));
-  const auto library = liberty::parse_file(kit.liberty);
-  const auto header = liberty::read_header(library);
-  const auto kit_cell = liberty::read_kit_cell(library, cell);
-  const fs::path netlist = options.get("netlist");
-  const auto subcircuit = spice::read_subcircuit(netlist, cell);
+  const auto inputs = cell_inputs(options, kit);
+  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
   spice::Runner runner(kit, runner_options(options, kit, cell + "-arcs"));
   arcs::SearchContext context{kit, header, options.get_or("decks", "decks"), runner};
   const auto result = arcs::search(context, kit_cell, subcircuit, netlist);
@@ -516,13 +520,9 @@ int command_arcs(const Options& options, const Kit& kit) {
 }
 
 int command_char(const Options& options, const Kit& kit) {
-  const std::string cell = full_cell_name(kit, options.get("cell"));
+  const auto inputs = cell_inputs(options, kit);
+  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
   const std::string corner = options.get("corner");
-  const auto library = liberty::parse_file(kit.liberty);
-  const auto header = liberty::read_header(library);
-  const auto kit_cell = liberty::read_kit_cell(library, cell);
-  const fs::path netlist = options.get("netlist");
-  const auto subcircuit = spice::read_subcircuit(netlist, cell);
   const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
   if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
   const double area = liberty::lef_area(kit.lef, cell);

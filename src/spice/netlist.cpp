@@ -10,25 +10,11 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace ogive::spice {
 
 namespace {
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
-std::vector<std::string> split(const std::string& line) {
-  std::istringstream stream(line);
-  std::vector<std::string> tokens;
-  std::string token;
-  while (stream >> token)
-    tokens.push_back(token);
-  return tokens;
-}
 
 // Closes up spaces around '=' so that every parameter is one token.
 std::string tighten_assignments(const std::string& line) {

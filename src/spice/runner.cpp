@@ -2,6 +2,7 @@
 // runner.cpp  ngspice process, log checks and run cache
 // ----------------------------------------------------------------------------
 #include "spice/runner.hpp"
+#include "common/text.hpp"
 
 #include <algorithm>
 #include <atomic>
@@ -34,27 +35,12 @@ namespace {
 
 const char* const entry_magic = "ogive-run 1";
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
 std::string trim(const std::string& text) {
   std::size_t start = text.find_first_not_of(" \t\r\n");
   if (start == std::string::npos)
     return {};
   std::size_t end = text.find_last_not_of(" \t\r\n");
   return text.substr(start, end - start + 1);
-}
-
-std::vector<std::string> split(const std::string& line) {
-  std::istringstream stream(line);
-  std::vector<std::string> tokens;
-  std::string token;
-  while (stream >> token)
-    tokens.push_back(token);
-  return tokens;
 }
 
 bool read_whole(const fs::path& path, std::string& text) {

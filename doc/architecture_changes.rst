@@ -1,6 +1,6 @@
-==================================
-ogive-drift changes to the plan
-==================================
+=========================================
+ogive-drift changes to the architecture
+=========================================
 
 1. Design
 =========

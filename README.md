@@ -49,6 +49,6 @@ The folders follow the flow.
 | `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
 | `signoff` | sign-off configurations, locked limits, `pending` |
 | `tests/unit`, `tests/cases` | GoogleTest sources and the project's own test inputs |
-| `doc` | method, ageing sheet, changes to the plan and design review |
+| `doc` | method, ageing sheet, changes to the architecture and design review |
 | `tests/faults` | deliberate test bugs that signoff plants in a copy |
 | `liberty` | committed sample libraries, compared with the rebuilt ones by signoff |
