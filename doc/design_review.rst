@@ -102,7 +102,7 @@ Three further cases were found by reading the fixed architecture against the spe
      - The receiver capacitance pieces are swapped for a falling input. The architecture took piece 1 as the charge from the lower slew threshold to the delay threshold on either edge, while the solver uses piece 1 until the delay threshold is crossed. A falling input (clkinv_8, thresholds of 20, 50 and 80 %) passes 80 % first, so piece 1 must carry the charge from 80 % to 50 %. The check measured the same wrong ranges and could not catch it.
      - high
      - Pieces are taken in time order. Piece 1 runs from the first slew threshold crossed to the delay threshold, and piece 2 from the delay threshold to the last slew threshold.
-     - The GoogleTest case CcsReceiver.UnequalPiecesFollowEdgeOrder (falling edge, 3 fF then 1 fF by hand). Writing the pieces into the library is not built yet; listed in signoff/pending.
+     - The GoogleTest case CcsReceiver.UnequalPiecesFollowEdgeOrder (falling edge, against a hand calculation of 3 fF and then 1 fF). Writing the pieces into the library is not built yet; listed in signoff/pending.
    * - S2
      - No check holds setup, hold, recovery, removal or minimum pulse width to its exact bound, because signoff compares constraints only roughly. As an example, if dfxtp_1 at age10y needs a setup of 100 ps at an off-grid slew pair where the 3 by 3 table interpolates to 88 ps, the library is 12 ps optimistic and nothing fails.
      - high
