@@ -50,9 +50,9 @@ For each input and output pair, every assignment of the other inputs under which
 
 All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none.
 
-Two probes are run for every arc, edge and load. The first, at the largest slew, gives the time from the input threshold to the output settling within 2 % of its rail, and every point then runs for its own input edge plus 1.5 times that time plus 50 ps. The second, at the smallest slew, gives the same settling time for a fast input, and a fiftieth of it (between 0.1 ps and 20 ps) is the maximum step of every point at that load. The input ramp itself needs no small step because its corners are breakpoints. With a 18.6 ps maximum step the output slew of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF measured 35.5 ps against 30.5 ps at 0.1 ps, which is why the step follows the output and not the input.
+Two probes are run for every arc, edge and load. The first, at the largest slew, gives the time from the input threshold to the output settling within 2 % of its rail, and every point then runs for its own input edge plus 1.5 times that time plus 50 ps. The second, at the smallest slew, gives the same settling time for a fast input, and a fiftieth of it (between 0.1 ps and 20 ps) is the maximum step of every point at that load. The input ramp itself needs no small step because its corners are breakpoints. In a single ngspice run of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF, made while the sweep was built and not kept in the repository, the output slew measured 35.5 ps with an 18.6 ps maximum step against 30.5 ps at 0.1 ps, which is why the step follows the output and not the input.
 
-Every maximum step is scaled by 0.98713. With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300 on both kits, and the scaled steps ran the same decks without a stop. ``reltol`` is set to 1e-4.
+Every maximum step is scaled by 0.98713. With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300 on both kits, in the sample flows run while the sweep was built (their decks are not kept), and the scaled steps ran the same decks without a stop. ``reltol`` is set to 1e-4.
 
 Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
 
