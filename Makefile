@@ -8,7 +8,7 @@ KITS    := sky130hd ihp-sg13g2
 CORNERS := fresh age1y age10y
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sample tool unit signoff check clean $(KITS:%=sample-%) $(KITS:%=all-%)
+.PHONY: all sample tool unit signoff check bench clean $(KITS:%=sample-%) $(KITS:%=all-%)
 
 # ----------------------------------------------------------------------------
 # tool
@@ -40,6 +40,29 @@ $(KITS:%=all-%): all-%: tool
 signoff: sample
 	signoff run signoff/sky130hd_sample.toml
 	signoff run signoff/ihp-sg13g2_sample.toml
+
+# ----------------------------------------------------------------------------
+# benchmark
+# ----------------------------------------------------------------------------
+# The sample flow from an empty cache in a folder of its own. Times are read
+# from the ngspice processes, so the table is a measurement and never a test.
+BENCH := $(BUILD)/bench
+
+bench: tool
+	rm -rf $(BENCH)
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory BUILD=$(BENCH) CMAKE=$(CMAKE) -j $(JOBS) sample > $(BENCH).log 2>&1 || \
+	  { tail -n 30 $(BENCH).log; exit 1; }; \
+	wall=$$(( $$(date +%s) - t0 )); \
+	for kit in $(KITS); do \
+	  $(OGIVE) bench --kit kits/$$kit/kit.toml --build $(BENCH) --out $(BENCH)/$$kit.md || exit 1; \
+	done; \
+	{ echo "# Sample flow benchmark"; echo; \
+	  echo "Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'),"\
+	       "$$(nproc) cores, $$(free -g | awk '/^Mem:/ {print $$2}') GiB, make -j $(JOBS)."\
+	       "The sample stage took $$wall s of wall time."; \
+	  for kit in $(KITS); do echo; cat $(BENCH)/$$kit.md; done; } > $(BUILD)/bench.md
+	@cat $(BUILD)/bench.md
 
 # ----------------------------------------------------------------------------
 # test command

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 KITFILE := kits/$(KIT)/kit.toml
 AGEING  := kits/$(KIT)/ageing.toml
-CELLS   := $(shell $(OGIVE) cells --kit $(KITFILE) $(SET))
+CELLS   := $(shell $(OGIVE) cells --kit $(KITFILE) --build $(BUILD) $(SET))
 LIBNAME := $(shell $(OGIVE) libname --kit $(KITFILE))
 ifeq ($(strip $(CELLS)),)
 $(error no cells for kit $(KIT))
@@ -19,37 +19,37 @@ AGED    := $(filter-out fresh,$(CORNERS))
 # fresh netlists, arcs, Id-Vg and duty
 # ----------------------------------------------------------------------------
 $(KITDIR)/fresh/netlist/%.sp: $(KITFILE) $(OGIVE)
-	$(OGIVE) shift --kit $(KITFILE) --corner fresh --cell $* --out $@
+	$(OGIVE) shift --kit $(KITFILE) --build $(BUILD) --corner fresh --cell $* --out $@
 
 $(KITDIR)/arcs/%.toml: $(KITDIR)/fresh/netlist/%.sp decks/vector_search.sp $(OGIVE)
-	$(OGIVE) arcs --kit $(KITFILE) --cell $* --netlist $< --out $@
+	$(OGIVE) arcs --kit $(KITFILE) --build $(BUILD) --cell $* --netlist $< --out $@
 
 $(KITDIR)/fresh/idvg.csv: $(CELLS:%=$(KITDIR)/fresh/netlist/%.sp) decks/idvg.sp $(OGIVE)
-	$(OGIVE) idvg --kit $(KITFILE) --corner fresh --cells "$(CELLS)" \
+	$(OGIVE) idvg --kit $(KITFILE) --build $(BUILD) --corner fresh --cells "$(CELLS)" \
 	  --netlists $(KITDIR)/fresh/netlist --out $@
 
 $(KITDIR)/duty/%.csv: $(KITDIR)/arcs/%.toml $(KITDIR)/fresh/netlist/%.sp $(KITDIR)/fresh/idvg.csv \
                       decks/duty_period.sp $(OGIVE)
-	$(OGIVE) duty --kit $(KITFILE) --cell $* --arcs $(KITDIR)/arcs/$*.toml \
+	$(OGIVE) duty --kit $(KITFILE) --build $(BUILD) --cell $* --arcs $(KITDIR)/arcs/$*.toml \
 	  --netlist $(KITDIR)/fresh/netlist/$*.sp --idvg $(KITDIR)/fresh/idvg.csv --out $@
 
 $(KITDIR)/ageing/%.csv: $(KITDIR)/arcs/%.toml $(KITDIR)/fresh/netlist/%.sp $(KITDIR)/duty/%.csv \
                         $(AGEING) decks/arc_sweep.sp $(OGIVE)
-	$(OGIVE) fit --kit $(KITFILE) --cell $* --arcs $(KITDIR)/arcs/$*.toml \
+	$(OGIVE) fit --kit $(KITFILE) --build $(BUILD) --cell $* --arcs $(KITDIR)/arcs/$*.toml \
 	  --netlist $(KITDIR)/fresh/netlist/$*.sp --duty $(KITDIR)/duty/$*.csv --out $@
 
 $(KITDIR)/ageing.md: $(CELLS:%=$(KITDIR)/ageing/%.csv) $(KITDIR)/fresh/idvg.csv $(OGIVE)
-	$(OGIVE) ageing-report --kit $(KITFILE) --cells "$(CELLS)" --build-kit $(KITDIR) --out $@
+	$(OGIVE) ageing-report --kit $(KITFILE) --build $(BUILD) --cells "$(CELLS)" --build-kit $(KITDIR) --out $@
 
 # ----------------------------------------------------------------------------
 # aged netlists and their Id-Vg confirmation
 # ----------------------------------------------------------------------------
 define aged_rules
 $(KITDIR)/$(1)/netlist/%.sp: $(KITDIR)/duty/%.csv $(AGEING) $(OGIVE)
-	$(OGIVE) shift --kit $(KITFILE) --corner $(1) --cell $$* --duty $(KITDIR)/duty/$$*.csv --out $$@
+	$(OGIVE) shift --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* --duty $(KITDIR)/duty/$$*.csv --out $$@
 
 $(KITDIR)/$(1)/idvg.csv: $(CELLS:%=$(KITDIR)/$(1)/netlist/%.sp) $(KITDIR)/fresh/idvg.csv decks/idvg.sp
-	$(OGIVE) idvg --kit $(KITFILE) --corner $(1) --cells "$(CELLS)" --netlists $(KITDIR)/$(1)/netlist \
+	$(OGIVE) idvg --kit $(KITFILE) --build $(BUILD) --corner $(1) --cells "$(CELLS)" --netlists $(KITDIR)/$(1)/netlist \
 	  --fresh $(KITDIR)/fresh/idvg.csv --duties $(KITDIR)/duty --out $$@
 endef
 
@@ -73,11 +73,11 @@ $(KITDIR)/$(1)/$(LIBNAME)__$(1).lib: $(KITDIR)/$(1)/parts/header.lib $(CELLS:%=$
 	  echo "}"; } > $$@.tmp && mv $$@.tmp $$@
 
 $(KITDIR)/$(1)/parts/header.lib: $(KITFILE) $(OGIVE)
-	$(OGIVE) header --kit $(KITFILE) --corner $(1) --out $$@
+	$(OGIVE) header --kit $(KITFILE) --build $(BUILD) --corner $(1) --out $$@
 
 $(KITDIR)/$(1)/cells/%.lib: $(KITDIR)/arcs/%.toml $(KITDIR)/$(1)/netlist/%.sp decks/arc_sweep.sp $(OGIVE) \
                             $(if $(filter fresh,$(1)),,$(KITDIR)/$(1)/idvg.csv $(KITDIR)/fresh/cells/%.lib)
-	$(OGIVE) char --kit $(KITFILE) --corner $(1) --cell $$* --arcs $(KITDIR)/arcs/$$*.toml \
+	$(OGIVE) char --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* --arcs $(KITDIR)/arcs/$$*.toml \
 	  --netlist $(KITDIR)/$(1)/netlist/$$*.sp --out $$@ --templates $(KITDIR)/$(1)/cells/$$*.tmpl \
 	  $(if $(filter fresh,$(1)),,--grid-from $(KITDIR)/fresh/cells/$$*.lib)
 

@@ -25,6 +25,7 @@
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/parser.hpp"
+#include "report/bench.hpp"
 #include "spice/netlist.hpp"
 #include "spice/runner.hpp"
 
@@ -38,6 +39,7 @@ const char* usage =
     "  header --corner C --out FILE\n"
     "  cells [--sample]\n"
     "  libname\n"
+    "  bench  --out FILE   (cost table of a sample run, from the ledger and libraries)\n"
     "  shift  --corner C --cell CELL --out FILE [--duty FILE]\n"
     "  idvg   --corner C --cells \"CELL ...\" --netlists DIR --out FILE\n"
     "         [--fresh FILE --duties DIR]   (aged corners: confirm every shift)\n"
@@ -97,12 +99,19 @@ std::string full_cell_name(const Kit& kit, const std::string& cell) {
   return kit.cell_prefix + cell;
 }
 
+// Every run is also counted in the kit's ledger for make bench.
 spice::RunnerOptions runner_options(const Options& options, const Kit& kit,
-                                    const std::string& worker) {
+                                    const std::string& command, const std::string& corner,
+                                    const std::string& cell) {
   const fs::path build = options.get_or("build", "build");
+  std::string worker = command;
+  if (!cell.empty()) worker = cell + "-" + worker;
+  if (!corner.empty()) worker = corner + "-" + worker;
   spice::RunnerOptions runner;
   runner.run_folder = fs::absolute(build / "run" / (kit.name + "-" + worker));
   runner.cache_folder = fs::absolute(build / "cache");
+  runner.ledger = fs::absolute(build / kit.name / "runs.csv");
+  runner.tag = command + "," + corner + "," + cell;
   return runner;
 }
 
@@ -146,6 +155,27 @@ int command_libname(const Kit& kit) {
   const auto library = liberty::parse_file(kit.liberty);
   if (library.name().empty()) throw Error(kit.liberty.string() + ": library has no name");
   std::cout << library.name() << "\n";
+  return 0;
+}
+
+// ----------------------------------------------------------------------------
+// benchmark table
+// ----------------------------------------------------------------------------
+int command_bench(const Options& options, const Kit& kit) {
+  const fs::path kit_build = fs::path(options.get_or("build", "build")) / kit.name;
+  const std::string library = liberty::parse_file(kit.liberty).name();
+  std::vector<std::pair<std::string, double>> corners(kit.stress_hours.begin(),
+                                                      kit.stress_hours.end());
+  std::sort(corners.begin(), corners.end(),
+            [](const auto& a, const auto& b) { return a.second < b.second; });
+
+  std::vector<std::pair<std::string, long>> points;
+  for (const auto& [corner, hours] : corners) {
+    const fs::path merged = kit_build / corner / (library + "__" + corner + ".lib");
+    points.emplace_back(corner, report::written_points(liberty::parse_file(merged)));
+  }
+  const auto rows = report::bench_rows(report::read_ledger(kit_build / "runs.csv"), points);
+  write_file(options.get("out"), report::bench_table(kit.name, rows));
   return 0;
 }
 
@@ -256,7 +286,7 @@ int command_idvg(const Options& options, const Kit& kit) {
   }
   if (cells.empty()) throw Error("no cells given");
 
-  spice::Runner runner(kit, runner_options(options, kit, corner + "-idvg"));
+  spice::Runner runner(kit, runner_options(options, kit, "idvg", corner, ""));
   ageing::IdVgContext context{kit, header.nom_voltage * header.units.voltage,
                               header.nom_temperature, options.get_or("decks", "decks"), runner};
   const auto curves = ageing::run_idvg(context, netlists, cells);
@@ -321,7 +351,7 @@ int command_duty(const Options& options, const Kit& kit) {
   for (const auto& [key, curve] : read_idvg(options.get("idvg")))
     if (curve.cell == cell) thresholds[curve.device] = curve.threshold;
 
-  spice::Runner runner(kit, runner_options(options, kit, cell + "-duty"));
+  spice::Runner runner(kit, runner_options(options, kit, "duty", "", cell));
   ageing::DutyContext context{kit, header, options.get_or("decks", "decks"), runner};
   const auto duty =
       ageing::simulate_duty(context, kit_cell, cell_arcs, subcircuit, netlist, thresholds);
@@ -344,7 +374,7 @@ int command_fit(const Options& options, const Kit& kit) {
   const fs::path out = options.get("out");
   const fs::path folder = out.parent_path() / (cell + "_fit");
 
-  spice::Runner runner(kit, runner_options(options, kit, cell + "-fit"));
+  spice::Runner runner(kit, runner_options(options, kit, "fit", "", cell));
   characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
 
   const std::vector<double> years = {0.1, 1.0, 3.0, 10.0};
@@ -512,7 +542,7 @@ int command_ageing_report(const Options& options, const Kit& kit) {
 int command_arcs(const Options& options, const Kit& kit) {
   const auto inputs = cell_inputs(options, kit);
   const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
-  spice::Runner runner(kit, runner_options(options, kit, cell + "-arcs"));
+  spice::Runner runner(kit, runner_options(options, kit, "arcs", "", cell));
   arcs::SearchContext context{kit, header, options.get_or("decks", "decks"), runner};
   const auto result = arcs::search(context, kit_cell, subcircuit, netlist);
   arcs::write_arcs(options.get("out"), result);
@@ -527,7 +557,7 @@ int command_char(const Options& options, const Kit& kit) {
   if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
   const double area = liberty::lef_area(kit.lef, cell);
 
-  spice::Runner runner(kit, runner_options(options, kit, corner + "-" + cell + "-char"));
+  spice::Runner runner(kit, runner_options(options, kit, "char", corner, cell));
   characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
   if (options.values.count("grid-from"))
     context.fixed_grids = characterise::read_grids(options.get("grid-from"), header.units);
@@ -551,6 +581,7 @@ int main(int argc, char** argv) {
     if (options.command == "header") return command_header(options, kit);
     if (options.command == "cells") return command_cells(options, kit);
     if (options.command == "libname") return command_libname(kit);
+    if (options.command == "bench") return command_bench(options, kit);
     if (options.command == "shift") return command_shift(options, kit);
     if (options.command == "arcs") return command_arcs(options, kit);
     if (options.command == "idvg") return command_idvg(options, kit);

@@ -19,6 +19,7 @@
 #include <thread>
 
 #include <fcntl.h>
+#include <sys/resource.h>
 #include <sys/types.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -90,6 +91,8 @@ std::string find_program(const std::string& program) {
 struct ExitStatus {
   bool good = false;
   std::string reason;
+  double core_seconds = 0;   // user and system time of the child
+  long peak_kib = 0;
 };
 
 // Every string is built before fork, so the child makes only
@@ -147,12 +150,16 @@ ExitStatus spawn(const std::string& program, const std::vector<std::string>& arg
   }
 
   int status = 0;
-  while (::waitpid(child, &status, 0) < 0) {
+  struct rusage usage {};
+  while (::wait4(child, &status, 0, &usage) < 0) {
     if (errno != EINTR)
-      throw Error(std::string("waitpid failed: ") + std::strerror(errno));
+      throw Error(std::string("wait4 failed: ") + std::strerror(errno));
   }
 
   ExitStatus result;
+  result.core_seconds = double(usage.ru_utime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec) +
+                        double(usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_stime.tv_usec);
+  result.peak_kib = usage.ru_maxrss;
   if (WIFEXITED(status)) {
     result.good = WEXITSTATUS(status) == 0;
     result.reason = "exit status " + std::to_string(WEXITSTATUS(status));
@@ -430,6 +437,89 @@ ParsedLog parse_log(const std::string& log) {
 }
 
 // ----------------------------------------------------------------------------
+// ledger
+// ----------------------------------------------------------------------------
+int count_transients(const std::string& deck_text) {
+  std::istringstream stream(deck_text);
+  std::string line;
+  int count = 0;
+  while (std::getline(stream, line)) {
+    std::vector<std::string> tokens = split(line);
+    if (!tokens.empty() && lower(tokens[0]) == "tran") ++count;
+  }
+  return count;
+}
+
+std::string format_ledger_line(const LedgerLine& line) {
+  char seconds[32];
+  std::snprintf(seconds, sizeof seconds, "%.3f", line.core_seconds);
+  return line.command + "," + line.corner + "," + line.cell + "," +
+         std::to_string(line.transients) + "," + std::to_string(line.model_loads) + "," +
+         seconds + "," + std::to_string(line.peak_kib) + "," + (line.cached ? "1" : "0") + "\n";
+}
+
+LedgerLine parse_ledger_line(const std::string& text) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::istringstream stream(trim(text));
+  while (std::getline(stream, field, ','))
+    fields.push_back(field);
+  auto whole = [&](const std::string& value, int& number) {
+    if (value.empty() || value.size() > 9 ||
+        !std::all_of(value.begin(), value.end(), [](unsigned char c) { return std::isdigit(c); }))
+      throw Error("ledger line '" + text + "': '" + value + "' is not a count");
+    number = std::stoi(value);
+  };
+  if (fields.size() != 8 || fields[0].empty())
+    throw Error("ledger line '" + text + "' does not have eight fields");
+  LedgerLine line;
+  line.command = fields[0];
+  line.corner = fields[1];
+  line.cell = fields[2];
+  whole(fields[3], line.transients);
+  whole(fields[4], line.model_loads);
+  if (!parse_double(fields[5], line.core_seconds) || !(line.core_seconds >= 0))
+    throw Error("ledger line '" + text + "': '" + fields[5] + "' is not a time");
+  int peak = 0;
+  whole(fields[6], peak);
+  line.peak_kib = peak;
+  if (fields[7] != "0" && fields[7] != "1")
+    throw Error("ledger line '" + text + "': cache flag '" + fields[7] + "'");
+  line.cached = fields[7] == "1";
+  return line;
+}
+
+namespace {
+
+// Appends one whole line with a single write, so parallel workers that share
+// a ledger never interleave within a line.
+void append_ledger(const RunnerOptions& options, const Deck& deck, bool cached,
+                   double core_seconds, long peak_kib) {
+  if (options.ledger.empty())
+    return;
+  std::vector<std::string> tag;
+  std::string field;
+  std::istringstream stream(options.tag);
+  while (std::getline(stream, field, ','))
+    tag.push_back(field);
+  tag.resize(3);
+  LedgerLine line{tag[0], tag[1], tag[2], cached ? 0 : count_transients(deck.text),
+                  cached ? 0 : 1, core_seconds, peak_kib, cached};
+  const std::string text = format_ledger_line(line);
+  if (options.ledger.has_parent_path())
+    fs::create_directories(options.ledger.parent_path());
+  int file = ::open(options.ledger.c_str(), O_WRONLY | O_CREAT | O_APPEND, 0644);
+  if (file < 0)
+    throw Error("can't open ledger " + options.ledger.string());
+  ssize_t written = ::write(file, text.data(), text.size());
+  ::close(file);
+  if (written != ssize_t(text.size()))
+    throw Error("can't write ledger " + options.ledger.string());
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
 // runner
 // ----------------------------------------------------------------------------
 Runner::Runner(const Kit& kit, RunnerOptions options)
@@ -465,6 +555,7 @@ RunOutput Runner::run(const Deck& deck, const std::vector<std::string>& expected
         for (const std::string& name : output_files)
           output.files[name] = entry.files[name];
         output.from_cache = true;
+        append_ledger(options_, deck, true, 0.0, 0);
         return output;
       }
     }
@@ -489,6 +580,7 @@ RunOutput Runner::run(const Deck& deck, const std::vector<std::string>& expected
   environment["OMP_NUM_THREADS"] = "1";
   fs::path log_path = folder / "ngspice.out";
   ExitStatus status = spawn(options_.ngspice, {"-b", "deck.sp"}, environment, folder, log_path);
+  append_ledger(options_, deck, false, status.core_seconds, status.peak_kib);
 
   auto failure = [&](const std::string& reason) {
     return RunFailure("deck '" + first_line(deck.text) + "': " + reason + " (run folder " +

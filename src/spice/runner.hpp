@@ -42,7 +42,23 @@ struct RunnerOptions {
   std::filesystem::path run_folder;     // this worker's own folder
   std::filesystem::path cache_folder;   // shared; entries are renamed into place
   std::string ngspice = "ngspice";
+  std::filesystem::path ledger;         // one line per run appended here, when set
+  std::string tag;                      // command,corner,cell of the ledger line
 };
+
+// One ledger line: tag, transients, model loads, child core-seconds, peak
+// memory and whether the run came from the cache. Exposed for the benchmark.
+struct LedgerLine {
+  std::string command, corner, cell;
+  int transients = 0;
+  int model_loads = 0;
+  double core_seconds = 0;
+  long peak_kib = 0;        // largest resident set of the ngspice process
+  bool cached = false;
+};
+std::string format_ledger_line(const LedgerLine& line);
+LedgerLine parse_ledger_line(const std::string& text);   // garbled text is an Error
+int count_transients(const std::string& deck_text);
 
 class Runner {
 public:
