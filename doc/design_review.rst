@@ -148,3 +148,48 @@ The changes C1 to C7 of the sheet of changes to the architecture were reviewed b
      - medium
      - Not a fault of this design, because a template carries placeholder indices only and every table its own indices, so the name fixes the whole definition. The merge now stops when one name has two definitions.
      - The merge rule in flow.mk.
+
+5. Findings on the cheaper arc sweep
+====================================
+
+The changes C8 to C10 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran short ngspice cases of its own on both kits. The changes had been run once on the sample before the review, to measure their cost, and were fixed as below before the sample libraries were rebuilt. The stop rule held in every case tried: on sky130 buf_1 and nand2_1 (B falling with A high) at their smallest and largest loads, on sg13g2_buf_8 at 1 fF and 2.4 pF and on clkinv_8 at its own grid loads, the settling time after the input edge fell as the slew rose, and the load current at the stop time was at most 0.35 % of its peak. The largest drop of output transition with rising slew was 5.5 % in the kit's own tables (fa_1 SUM from CIN, fall, 0.5 fF) and 1.6 % in the reviewer's runs. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - E1
+     - The sheet did not say that a probe's ``stop when`` condition is cleared. ngspice keeps it through later runs and through ``destroy all``. On sky130 inv_1 (10 ps, 5 fF) a rising-output probe run after a falling one stopped at 0 s, and a 2 ns point stopped at 254 ps, with no error.
+     - high
+     - The sweep deletes the condition right after each probe, and the sheet says so. Every point also measures its output one step before its stop time, so a run cut short fails its cell.
+     - That measure in every point of the sample flow, and SweepKitRun.Sky130QuarterStepAgrees and SweepKitRun.Sg13g2QuarterStepAgrees, whose decks hold probes of both edges followed by points.
+   * - E2
+     - A clock-to-output probe of sky130 dfxtp_1 stops at 0 s, because the DC solution already puts Q past the settling level on one of the two edges.
+     - high
+     - The condition is armed only after the input edge starts (``stop when time > t when v(out) < level``). Built for combinational arcs. For sequential arcs the time will be that of the related clock edge.
+     - Not built yet (sequential sweep); the rule stands in the dfxtp_1 and dfrbp_1 rows of signoff/pending.
+   * - E3
+     - The sheet gave no probe for a load that refinement adds. With the probes of the smaller neighbouring load, clkinv_8 (A rise, 10 ps, 0.875 pF between 0.369 and 1.382 pF) would stop at 1149 ps with Y at 0.251 V and the load current at 49 % of its peak.
+     - medium
+     - No fault in the sweep as built, because both probes run for every load that a deck has not probed yet, added loads and the aged cell centres included. The sheet now says so.
+     - Every point's output one step before its stop time must lie within 2 % of the supply of its final rail, or the cell fails. This runs in every point of the sample flow. The clkinv_8 case of the finding was not run again.
+   * - E4
+     - Three-state arcs have no rail to settle on. sky130 ebufn_4 enable arcs start from a floating Z at 1.344 V or 0.448 V, so the delay and transition measures fail, and a disable probe reaches 1.93 V at 30 ns and never settles.
+     - medium
+     - An enable bench holds the output at the opposite rail before the edge, and disable arcs get the bench of D1 with their own stop and step.
+     - Not built yet (three-state cells); the rule stands in the ebufn_4 and ebufn_2 rows of signoff/pending.
+   * - E5
+     - The 0.1-year and 3-year shifts of ``ogive fit`` are set by alter and never pass an Id-Vg run. A misnamed source printed "Error: no such device or model name" and the run went on with the previous value.
+     - medium
+     - Every source is read back after its alter and must equal the engine's value within 1 uV, and an error line fails the run as before. An Id-Vg run of the 0.1-year and 3-year shifts is not built.
+     - The read-back in every ``ogive fit`` of the sample flow. The Id-Vg run stands in signoff/pending as ogive:part:fit-idvg.
+   * - E6
+     - The sheet gave no maximum step for the probes. With a 1 ns step the inv_1 fast probe (0.5 fF, 10 ps) measured a fall transition of 5.21 ps against 4.50 ps at 0.1 ps, and that transition sets the step of the first point of its load.
+     - low
+     - The sheet now gives the steps: a fiftieth of the input edge within 0.1 ps and 2 ps for the fast probe, and within 1 ps and 50 ps for the slow probe, which only gives a settling time.
+     - SweepKitRun.Sky130QuarterStepAgrees and SweepKitRun.Sg13g2QuarterStepAgrees, whose fastest point takes its step from the fast probe.

@@ -50,11 +50,35 @@ For each input and output pair, every assignment of the other inputs under which
 
 All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none.
 
-Two probes are run for every arc, edge and load. The first, at the largest slew, gives the time from the input threshold to the output settling within 2 % of its rail, and every point then runs for its own input edge plus 1.5 times that time plus 50 ps. The second, at the smallest slew, gives the same settling time for a fast input, and a fiftieth of it (between 0.1 ps and 20 ps) is the maximum step of every point at that load. The input ramp itself needs no small step because its corners are breakpoints. In a single ngspice run of sky130_fd_sc_hd__buf_1 at 558.6 ps input slew and 2.227 fF, made while the sweep was built and not kept in the repository, the output slew measured 35.5 ps with an 18.6 ps maximum step against 30.5 ps at 0.1 ps, which is why the step follows the output and not the input.
+Two probes are run once for every arc, side state, input edge and load of a cell and corner, at the smallest and the largest slew of the arc's grid, and later rounds reuse them. Each probe stops where the output crosses 2 % of its final rail (ngspice ``stop when``). A probe whose output never settles ends at 30 ns and fails its measure, so the cell fails. From the two probes the flow keeps the longer time from the end of the input edge to settling, and the output transition of the fast probe.
 
-Every maximum step is scaled by 0.98713. With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300 on both kits, in the sample flows run while the sweep was built (their decks are not kept), and the scaled steps ran the same decks without a stop. ``reltol`` is set to 1e-4.
+The run time and the maximum step of each point are listed in the table below.
 
-Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+     - Reason
+   * - stop time
+     - input edge, plus 50 ps, plus 1.5 times the longer settling time after the input edge of the two probes
+     - The output has moved further by the end of a slower input edge, so the settling time after the edge is longest at one of the two ends of the slew axis.
+   * - maximum step
+     - a twenty-fifth of the output transition (between the slew thresholds, not derated) at the nearest smaller slew of the same load already run, or of the fast probe at the smallest slew, within 0.1 ps and 20 ps
+     - The output transition grows with the input slew, so the neighbour never gives a coarser step than the point itself would.
+   * - order
+     - by rising slew at each load
+     - Each point then has a neighbour at a smaller slew in the same deck.
+   * - step scale
+     - every maximum step times 0.98713
+     - With round steps (2 ps, 0.62 ps) ngspice-45 stopped with "timestep too small" at the stop time of about one run in 300, in the sample flows run while the sweep was first built (their decks are not kept).
+   * - stored plots
+     - ``destroy all`` after the measures of every run
+     - ngspice slows down as stored plots accumulate over a long deck.
+
+The rule is proven by the GoogleTest cases ``SweepKitRun.Sky130QuarterStepAgrees`` and ``SweepKitRun.Sg13g2QuarterStepAgrees``. Each takes the arc of the kit's sample with the widest slew range (and of those the largest load), runs its slowest and fastest grid points on both edges, and runs them again at a quarter of the maximum step. Delay and transition must agree within 0.2 %. Before this rule, the fastest point of sg13g2_buf_8 (A to X rise, 18.6 ps and 1 fF) missed by 0.37 % in transition, with a step of a fiftieth of the fast probe's settling time.
+
+``reltol`` is set to 1e-4. Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
 
 5. Grid
 =======
@@ -66,7 +90,7 @@ The grid of each arc starts from the kit's own indices for that cell and arc. Ea
 
 Side states whose delay and transition tables lie within 1 % or 0.5 ps of each other form one group. Where an arc has more than one group, each group gets a conditional arc with the greatest entries of its states, and every arc also gets an unconditional one with the greatest entries over all states.
 
-Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less C times VDD squared of the load where the output rises. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states.
+Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less C times VDD squared of the load where the output rises. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is linear in gmin, so each state is solved at 1e-12 S and at 5e-13 S and the leakage is 2 F(g/2) - F(g). For sky130_fd_sc_hd__inv_1 with A low this gives 0.222 pW, where the default gmin alone gave 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
 
 7. Runs
 =======

@@ -20,9 +20,9 @@ namespace ogive::characterise {
 namespace {
 
 constexpr double start_time = 10e-12;       // input edge starts here
-constexpr double probe_span = 30e-9;        // probe runs this long past the edge
-// A point runs for its input edge and 1.5 times the probe's time from the
-// input threshold to settling, which bounds the response at any smaller slew.
+constexpr double probe_span = 30e-9;        // a probe that never settles ends here
+// A point runs for its input edge and 1.5 times the longer settling time
+// after the end of the edge of its two probes.
 constexpr double settle_fraction = 0.02;    // probe settles within 2 % of the rail
 constexpr double settle_margin = 1.5;
 constexpr double tail_time = 50e-12;
@@ -82,6 +82,18 @@ std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& 
   }
   std::sort(values.begin(), values.end());
   return values;
+}
+
+bool output_settled(double final_output, bool output_rise, double vdd) {
+  if (!std::isfinite(final_output)) throw Error("final output level is not finite");
+  const double rail = output_rise ? vdd : 0.0;
+  return std::fabs(final_output - rail) <= settle_fraction * vdd;
+}
+
+double without_gmin(double at_gmin, double at_half_gmin) {
+  if (!std::isfinite(at_gmin) || !std::isfinite(at_half_gmin))
+    throw Error("leakage at gmin is not finite");
+  return 2.0 * at_half_gmin - at_gmin;
 }
 
 liberty::Table worst_of(const std::vector<liberty::Table>& tables) {
@@ -150,9 +162,10 @@ constexpr double step_scale = 0.98713;
 
 double max_step(double full) { return std::clamp(full / 50.0, 0.1e-12, 2e-12) * step_scale; }
 
-// A point's maximum step is a fiftieth of the output's settling time after
-// the input threshold at the smallest slew of its load, within these bounds.
-// The input ramp needs no small step because its corners are breakpoints.
+// A point's maximum step is a twenty-fifth of the output transition at the
+// nearest smaller slew of its load already run, within these bounds. The
+// input ramp needs no small step because its corners are breakpoints.
+constexpr double edge_steps = 25;
 constexpr double least_step = 0.1e-12;
 constexpr double largest_step = 20e-12;
 
@@ -179,17 +192,51 @@ std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
   return body.str();
 }
 
+// Settling time after the input edge, the longer of the largest and the
+// smallest slew, and the output transition of the smallest slew between the
+// slew thresholds, for one arc, state, input edge and load.
+struct Probe {
+  double span = 0;         // s
+  double transition = 0;   // s, not derated
+};
+using ProbeKey = std::tuple<size_t, size_t, bool, double>;
+using Probes = std::map<ProbeKey, Probe>;
+
+Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                 const spice::Subcircuit& cell, const std::filesystem::path& netlist) {
+  Sweep sweep{context, cell_arcs, cell, std::filesystem::absolute(netlist),
+              context.header.nom_voltage * context.header.units.voltage, {}};
+  for (const auto& port : cell.ports)
+    if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
+  if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
+  return sweep;
+}
+
 struct DeckJobs {
   std::vector<PointKey> points;
   bool leakage = false;
+  Probes probes;                                          // run by an earlier deck
+  std::map<size_t, std::pair<double, double>> slew_range; // probe slews of an arc
+  std::map<PointKey, double> known_transition;            // at a smaller slew, not derated
 };
 
 struct DeckResults {
   Results points;
   std::map<arcs::Vector, double> leakage;   // W
+  Probes probes;                            // run by this deck
+  std::map<std::string, double> values;     // printed by the part's preamble
 };
 
-DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
+// Several parts share one deck and one model load. Each part's alter lines
+// come first (the shift sources of one stress time, say), and its names carry
+// the part's prefix.
+struct DeckPart {
+  DeckJobs jobs;
+  std::string preamble;
+  std::vector<std::string> read;   // values the preamble prints
+};
+
+std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPart>& parts) {
   const auto& context = sweep.context;
   const auto& header = context.header;
   const auto& th = header.thresholds;
@@ -207,138 +254,220 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
     loads << "Cload_" << output << " " << output << " 0 1e-15\n";
 
   std::vector<std::string> expected;
+  std::vector<std::map<ProbeKey, std::string>> part_probe_names;
+  std::vector<std::vector<ProbeKey>> part_new_probes;
+  for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
+    const DeckJobs& jobs = parts[part_index].jobs;
+    const std::string prefix = parts.size() == 1 ? "" : "v" + std::to_string(part_index) + "_";
+    body << parts[part_index].preamble;
+expected.insert(expected.end(), parts[part_index].read.begin(), parts[part_index].read.end());
 
-  // probes, one for each arc, state, edge and load at the largest slew
-  std::map<std::tuple<size_t, size_t, bool, double>, std::string> probe_names;
-  std::map<std::tuple<size_t, size_t, bool>, double> largest_slew, smallest_slew;
-  for (const auto& key : jobs.points) {
-    auto& slew = largest_slew[{key.arc, key.state, key.input_rise}];
-    slew = std::max(slew, key.slew);
-    auto& least = smallest_slew.emplace(std::make_tuple(key.arc, key.state, key.input_rise),
-                                        key.slew).first->second;
-    least = std::min(least, key.slew);
-  }
-  for (const auto& key : jobs.points) {
-    const auto probe_key = std::make_tuple(key.arc, key.state, key.input_rise, key.load);
-    if (probe_names.count(probe_key)) continue;
-    const std::string name = "span" + std::to_string(probe_names.size());
-    probe_names[probe_key] = name;
-
-    const auto& arc = sweep.cell_arcs.arcs[key.arc];
-    const auto& state = arc.states[key.state];
-    const bool output_rise = key.input_rise == state.positive;
-    const double slew = largest_slew[{key.arc, key.state, key.input_rise}];
-    const Edge edge = input_edge(header, slew, key.input_rise);
-    const Edge fast = input_edge(header, smallest_slew[{key.arc, key.state, key.input_rise}],
-                                 key.input_rise);
-    const double level = output_rise ? (1.0 - settle_fraction) * sweep.vdd
-                                     : settle_fraction * sweep.vdd;
-    const double in_level =
-        (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
-    const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
-    const std::string out_edge = output_rise ? " rise=1" : " fall=1";
-    const std::string in = "v(" + lower(arc.related_pin) + ")";
-    const std::string out = "v(" + lower(arc.pin) + ")";
-
-    // settling after the input threshold at the largest slew bounds the run time
-    body << "* probe " << name << "\n" << static_inputs(sweep, state.inputs)
-         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
-         << "\n"
-         << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-         << "tran " << number(probe_step(edge.full)) << " "
-         << number(start_time + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
-         << "\n"
-         << "meas tran " << name << "_in when " << in << "=" << number(in_level) << in_edge << "\n"
-         << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge << "\n"
-         << "let " << name << " = " << name << "_at - " << name << "_in\n"
-         << "set " << name << " = \"$&" << name << "\"\n";
-
-    // settling at the smallest slew sets the step of every slew at this load
-    body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(fast, start_time)
-         << "\n"
-         << "let stop_time = " << number(start_time + fast.full + tail_time) << " + "
-         << settle_margin << " * $" << name << "\n"
-         << "tran " << number(max_step(fast.full)) << " $&stop_time 0 "
-         << number(max_step(fast.full)) << "\n"
-         << "meas tran " << name << "_fast_in when " << in << "=" << number(in_level) << in_edge
-         << "\n"
-         << "meas tran " << name << "_fast_at when " << out << "=" << number(level) << out_edge
-         << "\n"
-         << "let point_step = (" << name << "_fast_at - " << name << "_fast_in) / 50\n"
-         << "if point_step < " << number(least_step) << "\nlet point_step = "
-         << number(least_step) << "\nend\n"
-         << "if point_step > " << number(largest_step) << "\nlet point_step = "
-         << number(largest_step) << "\nend\n"
-         << "let point_step = point_step * " << step_scale << "\n"
-         << "set " << name << "_step = \"$&point_step\"\n";
-    expected.push_back(name + "_fast_in");
-    expected.push_back(name + "_fast_at");
-    expected.push_back(name + "_in");
-    expected.push_back(name + "_at");
-  }
-
-  // grid and midpoint runs
-  for (size_t k = 0; k < jobs.points.size(); ++k) {
-    const auto& key = jobs.points[k];
-    const auto& arc = sweep.cell_arcs.arcs[key.arc];
-    const auto& state = arc.states[key.state];
-    const bool output_rise = key.input_rise == state.positive;
-    const Edge edge = input_edge(header, key.slew, key.input_rise);
-    const std::string id = std::to_string(k);
-    const std::string probe = probe_names.at({key.arc, key.state, key.input_rise, key.load});
-    const std::string in = "v(" + lower(arc.related_pin) + ")";
-    const std::string out = "v(" + lower(arc.pin) + ")";
-    const double in_level = (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
-    const double out_level = (output_rise ? th.output_rise : th.output_fall) / 100.0 * sweep.vdd;
-    const double lower_level =
-        (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * sweep.vdd;
-    const double upper_level =
-        (output_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * sweep.vdd;
-    const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
-    const std::string out_edge = output_rise ? " rise=1" : " fall=1";
-
-    body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
-         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
-         << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-         << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
-         << settle_margin << " * $" << probe << "\n"
-         << "let w" << id << " = stop_time - " << number(start_time) << "\n"
-         << "print w" << id << "\n"
-         << "tran $" << probe << "_step $&stop_time 0 $" << probe << "_step\n"
-         << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge
-         << " targ " << out << " val=" << number(out_level) << out_edge << "\n";
-    if (output_rise)
-      body << "meas tran s" << id << " trig " << out << " val=" << number(lower_level) << out_edge
-           << " targ " << out << " val=" << number(upper_level) << out_edge << "\n";
-    else
-      body << "meas tran s" << id << " trig " << out << " val=" << number(upper_level) << out_edge
-           << " targ " << out << " val=" << number(lower_level) << out_edge << "\n";
-    body << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
-         << ") from=" << number(start_time) << "\n";
-    expected.insert(expected.end(), {"w" + id, "d" + id, "s" + id, "c" + id});
-    for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
-      const std::string name = "q" + id + "n" + std::to_string(p);
-      body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
-           << ") from=" << number(start_time) << "\n";
-      expected.push_back(name);
+    // probes, one for each arc, state, edge and load, unless an earlier deck
+    // of the same cell ran them
+    std::map<ProbeKey, std::string> probe_names;
+    std::map<std::tuple<size_t, size_t, bool>, double> largest_slew, smallest_slew;
+    for (const auto& key : jobs.points) {
+      const auto range = jobs.slew_range.find(key.arc);
+      const double low = range == jobs.slew_range.end() ? key.slew : range->second.first;
+      const double high = range == jobs.slew_range.end() ? key.slew : range->second.second;
+      auto& slew = largest_slew[{key.arc, key.state, key.input_rise}];
+      slew = std::max(slew, high);
+      auto& least = smallest_slew.emplace(std::make_tuple(key.arc, key.state, key.input_rise),
+                                          low).first->second;
+      least = std::min(least, low);
     }
-  }
+    std::vector<ProbeKey> new_probes;
+    for (const auto& key : jobs.points) {
+      const ProbeKey probe_key{key.arc, key.state, key.input_rise, key.load};
+      if (probe_names.count(probe_key)) continue;
+      const std::string name = prefix + "span" + std::to_string(probe_names.size());
+      probe_names[probe_key] = name;
 
-  // leakage in every input state
-  const auto& inputs = sweep.cell_arcs.inputs;
-  const size_t count = size_t(1) << inputs.size();
-  if (jobs.leakage) {
-    for (size_t v = 0; v < count; ++v) {
-      arcs::Vector vector;
-      for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
-      body << "* leakage " << v << "\n" << static_inputs(sweep, vector) << "op\n";
+      const auto known = jobs.probes.find(probe_key);
+      if (known != jobs.probes.end()) {
+        body << "* probe " << name << " from an earlier deck\n"
+             << "set " << name << " = " << number(known->second.span) << "\n"
+             << "set " << name << "_fast_slew = " << number(known->second.transition) << "\n";
+        continue;
+      }
+      new_probes.push_back(probe_key);
+
+      const auto& arc = sweep.cell_arcs.arcs[key.arc];
+      const auto& state = arc.states[key.state];
+      const bool output_rise = key.input_rise == state.positive;
+      const double slew = largest_slew[{key.arc, key.state, key.input_rise}];
+      const Edge edge = input_edge(header, slew, key.input_rise);
+      const Edge fast = input_edge(header, smallest_slew[{key.arc, key.state, key.input_rise}],
+                                   key.input_rise);
+      const double level = output_rise ? (1.0 - settle_fraction) * sweep.vdd
+                                       : settle_fraction * sweep.vdd;
+      const double in_level =
+          (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
+      const double lower_level =
+          (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * sweep.vdd;
+      const double upper_level =
+          (output_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * sweep.vdd;
+      const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
+      const std::string out_edge = output_rise ? " rise=1" : " fall=1";
+      const std::string in = "v(" + lower(arc.related_pin) + ")";
+      const std::string out = "v(" + lower(arc.pin) + ")";
+      const std::string settled = "stop when time > " + number(start_time) + " when " + out +
+                                  (output_rise ? " > " : " < ") + number(level) + "\n";
+
+      // Both probes stop where the output settles after the input edge starts,
+      // so probe_span only limits an output that never does. A stop condition
+      // outlives its run and even destroy all, so it is deleted at once.
+      body << "* probe " << name << "\n" << static_inputs(sweep, state.inputs)
+           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
+           << "\n"
+           << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
+           << settled
+           << "tran " << number(probe_step(edge.full)) << " "
+           << number(start_time + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
+           << "\n"
+           << "delete all\n"
+           << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge << "\n"
+           << "let " << name << "_slow = " << name << "_at - " << number(start_time + edge.full)
+           << "\n"
+           << "set " << name << "_slow = \"$&" << name << "_slow\"\n"
+           << "destroy all\n";
+
+      // The fast probe gives the settling after the fast edge and the step.
+      // Settling after the end of the input edge shortens as the input slows,
+      // so the longer of the two ends bounds every slew between them.
+      const std::string fast_trig = output_rise ? number(lower_level) : number(upper_level);
+      const std::string fast_targ = output_rise ? number(upper_level) : number(lower_level);
+      body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(fast, start_time)
+           << "\n"
+           << settled
+           << "tran " << number(max_step(fast.full)) << " "
+           << number(start_time + fast.full + probe_span) << " 0 " << number(max_step(fast.full))
+           << "\n"
+           << "delete all\n"
+           << "meas tran " << name << "_fast_in when " << in << "=" << number(in_level) << in_edge
+           << "\n"
+           << "meas tran " << name << "_fast_at when " << out << "=" << number(level) << out_edge
+           << "\n"
+           << "meas tran " << name << "_fast_slew trig " << out << " val=" << fast_trig << out_edge
+           << " targ " << out << " val=" << fast_targ << out_edge << "\n"
+           << "let " << name << " = " << name << "_fast_at - " << number(start_time + fast.full)
+           << "\n"
+           << "let slow_tail = $" << name << "_slow\n"
+           << "if slow_tail > " << name << "\nlet " << name << " = slow_tail\nend\n"
+           << "if " << name << " < 0\nlet " << name << " = 0\nend\n"
+           << "print " << name << "\n"
+           << "set " << name << " = \"$&" << name << "\"\n"
+           << "set " << name << "_fast_slew = \"$&" << name << "_fast_slew\"\n"
+           << "destroy all\n";
+      expected.insert(expected.end(), {name + "_at", name + "_fast_in", name + "_fast_at",
+                                       name + "_fast_slew", name});
+    }
+
+    // Grid and midpoint runs, by rising slew at each load. The output
+    // transition grows with the input slew, so the last transition measured at
+    // a smaller slew of the same load sets the step of the next point.
+    std::vector<size_t> order(jobs.points.size());
+    for (size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+      const auto& x = jobs.points[a];
+      const auto& y = jobs.points[b];
+      return std::tie(x.arc, x.state, x.input_rise, x.load, x.slew) <
+             std::tie(y.arc, y.state, y.input_rise, y.load, y.slew);
+    });
+    for (const auto& [probe_key, name] : probe_names) body << "set " << name << "_last = 0\n";
+    for (const size_t k : order) {
+      const auto& key = jobs.points[k];
+      const auto& arc = sweep.cell_arcs.arcs[key.arc];
+      const auto& state = arc.states[key.state];
+      const bool output_rise = key.input_rise == state.positive;
+      const Edge edge = input_edge(header, key.slew, key.input_rise);
+      const std::string id = prefix + std::to_string(k);
+      const std::string probe = probe_names.at({key.arc, key.state, key.input_rise, key.load});
+      const std::string in = "v(" + lower(arc.related_pin) + ")";
+      const std::string out = "v(" + lower(arc.pin) + ")";
+      const double in_level = (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
+      const double out_level = (output_rise ? th.output_rise : th.output_fall) / 100.0 * sweep.vdd;
+      const double lower_level =
+          (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * sweep.vdd;
+      const double upper_level =
+          (output_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * sweep.vdd;
+      const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
+      const std::string out_edge = output_rise ? " rise=1" : " fall=1";
+
+      body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
+           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
+           << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
+           << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
+           << settle_margin << " * $" << probe << "\n"
+           << "let w" << id << " = stop_time - " << number(start_time) << "\n"
+           << "print w" << id << "\n"
+           << "let point_t = $" << probe << "_fast_slew\n"
+           << "if $" << probe << "_last > point_t\nlet point_t = $" << probe << "_last\nend\n";
+      const auto known = jobs.known_transition.find(key);
+      if (known != jobs.known_transition.end())
+        body << "if " << number(known->second) << " > point_t\nlet point_t = "
+             << number(known->second) << "\nend\n";
+      body << "let point_step = point_t / " << edge_steps << "\n"
+           << "if point_step < " << number(least_step) << "\nlet point_step = "
+           << number(least_step) << "\nend\n"
+           << "if point_step > " << number(largest_step) << "\nlet point_step = "
+           << number(largest_step) << "\nend\n"
+           << "let point_step = point_step * " << number(step_scale * context.step_fraction) << "\n"
+           << "tran $&point_step $&stop_time 0 $&point_step\n"
+           << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge
+           << " targ " << out << " val=" << number(out_level) << out_edge << "\n";
+      if (output_rise)
+        body << "meas tran s" << id << " trig " << out << " val=" << number(lower_level) << out_edge
+             << " targ " << out << " val=" << number(upper_level) << out_edge << "\n";
+      else
+        body << "meas tran s" << id << " trig " << out << " val=" << number(upper_level) << out_edge
+             << " targ " << out << " val=" << number(lower_level) << out_edge << "\n";
+      // The output one step before the stop time also proves that the run was
+// not cut short. At the stop time itself the rounded time can fall outside.
+body << "let final_time = stop_time - point_step\n"
+     << "meas tran f" << id << " find " << out << " at=$&final_time\n"
+     << "set " << probe << "_last = \"$&s" << id << "\"\n"
+           << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
+           << ") from=" << number(start_time) << "\n";
+      expected.insert(expected.end(), {"w" + id, "d" + id, "s" + id, "c" + id, "f" + id});
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
-        const std::string name = "l" + std::to_string(v) + "n" + std::to_string(p);
-        body << "let " << name << " = -i(vsupply_" << lower(sweep.power_ports[p]) << ")\n"
-             << "print " << name << "\n";
+        const std::string name = "q" + id + "n" + std::to_string(p);
+        body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
+             << ") from=" << number(start_time) << "\n";
         expected.push_back(name);
       }
+
+      // Every finished plot is freed, because ngspice slows down as stored
+      // plots accumulate over a long deck.
+      body << "destroy all\n";
     }
+
+    // leakage in every input state, at gmin and at half of it
+    const auto& inputs = sweep.cell_arcs.inputs;
+    const size_t count = size_t(1) << inputs.size();
+    if (jobs.leakage) {
+      for (size_t v = 0; v < count; ++v) {
+        arcs::Vector vector;
+        for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
+        body << "* leakage " << v << "\n" << static_inputs(sweep, vector);
+        for (const auto& [suffix, gmin] : {std::make_pair("g", leakage_gmin),
+                                           std::make_pair("h", 0.5 * leakage_gmin)}) {
+          body << "option gmin=" << number(gmin) << "\nop\n";
+          for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
+            const std::string name =
+                "l" + prefix + std::to_string(v) + "n" + std::to_string(p) + suffix;
+            body << "let " << name << " = -i(vsupply_" << lower(sweep.power_ports[p]) << ")\n"
+                 << "print " << name << "\n";
+            expected.push_back(name);
+          }
+          body << "destroy all\n";
+        }
+        body << "option gmin=" << number(leakage_gmin) << "\n";
+      }
+    }
+
+    part_probe_names.push_back(probe_names);
+    part_new_probes.push_back(new_probes);
   }
 
   std::string ports;
@@ -356,31 +485,62 @@ DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
   deck.includes.push_back(sweep.netlist);
   const auto output = context.runner.run(deck, expected);
 
-  DeckResults results;
-  for (size_t k = 0; k < jobs.points.size(); ++k) {
-    const std::string id = std::to_string(k);
-    PointResult point;
-    point.delay = output.measures.at("d" + id);
-    point.transition = output.measures.at("s" + id) / header.thresholds.slew_derate;
-    point.input_charge = output.measures.at("c" + id);
-    point.window = output.measures.at("w" + id);
-    for (size_t p = 0; p < sweep.power_ports.size(); ++p)
-      point.energy -= sweep.vdd * output.measures.at("q" + id + "n" + std::to_string(p));
-    if (!(point.transition > 0))
-      throw Error(sweep.cell.name + ": transition not positive at point " + id);
-    results.points[jobs.points[k]] = point;
-  }
-  if (jobs.leakage) {
-    for (size_t v = 0; v < count; ++v) {
-      arcs::Vector vector;
-      for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
-      double power = 0;
-      for (size_t p = 0; p < sweep.power_ports.size(); ++p)
-        power += sweep.vdd * output.measures.at("l" + std::to_string(v) + "n" + std::to_string(p));
-      results.leakage[vector] = power;
+  std::vector<DeckResults> all_results;
+  for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
+    const DeckJobs& jobs = parts[part_index].jobs;
+    const std::string prefix = parts.size() == 1 ? "" : "v" + std::to_string(part_index) + "_";
+    const auto& probe_names = part_probe_names[part_index];
+    const auto& new_probes = part_new_probes[part_index];
+    const auto& inputs = sweep.cell_arcs.inputs;
+    const size_t count = size_t(1) << inputs.size();
+    DeckResults results;
+    for (const auto& name : parts[part_index].read) results.values[name] = output.measures.at(name);
+    for (const auto& key : new_probes) {
+      const std::string& name = probe_names.at(key);
+      results.probes[key] = {output.measures.at(name), output.measures.at(name + "_fast_slew")};
     }
+    for (size_t k = 0; k < jobs.points.size(); ++k) {
+      const std::string id = prefix + std::to_string(k);
+      PointResult point;
+      point.delay = output.measures.at("d" + id);
+      point.transition = output.measures.at("s" + id) / header.thresholds.slew_derate;
+      point.input_charge = output.measures.at("c" + id);
+      point.window = output.measures.at("w" + id);
+      point.final_output = output.measures.at("f" + id);
+      for (size_t p = 0; p < sweep.power_ports.size(); ++p)
+        point.energy -= sweep.vdd * output.measures.at("q" + id + "n" + std::to_string(p));
+      if (!(point.transition > 0))
+        throw Error(sweep.cell.name + ": transition not positive at point " + id);
+
+      // a stop time too short for the output shows here
+      const auto& key = jobs.points[k];
+      const auto& arc = sweep.cell_arcs.arcs[key.arc];
+      if (!output_settled(point.final_output, key.input_rise == arc.states[key.state].positive,
+                          sweep.vdd))
+        throw Error(sweep.cell.name + ": output at " + number(point.final_output) +
+                    " V at the end of point " + id + ", not settled at its rail");
+      results.points[jobs.points[k]] = point;
+    }
+    if (jobs.leakage) {
+      for (size_t v = 0; v < count; ++v) {
+        arcs::Vector vector;
+        for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
+        double power = 0;
+        for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
+          const std::string name = "l" + prefix + std::to_string(v) + "n" + std::to_string(p);
+          power += sweep.vdd * without_gmin(output.measures.at(name + "g"),
+                                            output.measures.at(name + "h"));
+        }
+        results.leakage[vector] = power;
+      }
+    }
+    all_results.push_back(results);
   }
-  return results;
+  return all_results;
+}
+
+DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
+  return run_sweeps(sweep, {DeckPart{jobs, "", {}}}).front();
 }
 
 // ----------------------------------------------------------------------------
@@ -507,11 +667,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
                         const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
                         const std::filesystem::path& netlist, double area) {
   const auto& units = context.header.units;
-  Sweep sweep{context, cell_arcs, cell, std::filesystem::absolute(netlist),
-              context.header.nom_voltage * units.voltage, {}};
-  for (const auto& port : cell.ports)
-    if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
-  if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
+  const Sweep sweep = make_sweep(context, cell_arcs, cell, netlist);
 
   // kit grids, or the fresh corner's refined ones, which an aged corner
   // tests once more at every cell centre
@@ -542,18 +698,31 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     grids.push_back(grid);
   }
 
-  // refinement rounds
+  // refinement rounds; every probe runs once, at the extreme slews of its
+  // arc, which refinement never moves
   Results results;
+  Probes probes;
   std::map<arcs::Vector, double> leakage;
   for (int round = 0; round <= rounds; ++round) {
     const bool last = round == rounds;
     DeckJobs jobs;
     jobs.leakage = round == 0;
+    jobs.probes = probes;
+    for (size_t a = 0; a < grids.size(); ++a)
+      jobs.slew_range[a] = {grids[a].slews.values.front(), grids[a].slews.values.back()};
     for (const auto& key : needed_points(cell_arcs, grids, !last))
       if (!results.count(key)) jobs.points.push_back(key);
+    for (const auto& key : jobs.points)
+      for (const auto& [known, point] : results)
+        if (known.arc == key.arc && known.state == key.state &&
+            known.input_rise == key.input_rise && known.load == key.load && known.slew < key.slew) {
+          double& floor = jobs.known_transition[key];
+          floor = std::max(floor, point.transition * context.header.thresholds.slew_derate);
+        }
     if (!jobs.points.empty() || jobs.leakage) {
       auto deck = run_sweep(sweep, jobs);
       results.insert(deck.points.begin(), deck.points.end());
+      probes.insert(deck.probes.begin(), deck.probes.end());
       if (jobs.leakage) leakage = deck.leakage;
     }
     if (last) break;
@@ -702,6 +871,39 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
 }
 
 // ----------------------------------------------------------------------------
+// single benches
+// ----------------------------------------------------------------------------
+std::map<arcs::Vector, double> leakage_states(const CharContext& context,
+                                              const arcs::CellArcs& cell_arcs,
+                                              const spice::Subcircuit& cell,
+                                              const std::filesystem::path& netlist) {
+  DeckJobs jobs;
+  jobs.leakage = true;
+  return run_sweep(make_sweep(context, cell_arcs, cell, netlist), jobs).leakage;
+}
+
+std::vector<PointResult> run_points(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                    const spice::Subcircuit& cell,
+                                    const std::filesystem::path& netlist,
+                                    const std::vector<PointRequest>& requests) {
+  DeckJobs jobs;
+  for (const auto& request : requests) {
+    if (request.arc >= cell_arcs.arcs.size() ||
+        request.state >= cell_arcs.arcs[request.arc].states.size())
+      throw Error(cell.name + ": point request names no arc or state");
+    jobs.points.push_back(
+        {request.arc, request.state, request.input_rise, request.slew, request.load});
+    auto range = jobs.slew_range.emplace(request.arc, request.slew_range).first;
+    if (range->second != request.slew_range)
+      throw Error(cell.name + ": two probe slew ranges for one arc");
+  }
+  const auto deck = run_sweep(make_sweep(context, cell_arcs, cell, netlist), jobs);
+  std::vector<PointResult> results;
+  for (const auto& key : jobs.points) results.push_back(deck.points.at(key));
+  return results;
+}
+
+// ----------------------------------------------------------------------------
 // grids of a written cell
 // ----------------------------------------------------------------------------
 GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Units& units) {
@@ -732,16 +934,13 @@ GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Un
 // ----------------------------------------------------------------------------
 // middle point
 // ----------------------------------------------------------------------------
-std::vector<MiddleDelay> middle_delays(const CharContext& context,
-                                       const liberty::KitCell& kit_cell,
-                                       const arcs::CellArcs& cell_arcs,
-                                       const spice::Subcircuit& cell,
-                                       const std::filesystem::path& netlist) {
+std::vector<std::vector<MiddleDelay>> middle_delays(
+    const CharContext& context, const liberty::KitCell& kit_cell,
+    const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+    const std::filesystem::path& netlist,
+    const std::vector<std::map<std::string, double>>& source_values) {
   const auto& units = context.header.units;
-  Sweep sweep{context, cell_arcs, cell, std::filesystem::absolute(netlist),
-              context.header.nom_voltage * units.voltage, {}};
-  for (const auto& port : cell.ports)
-    if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
+  const Sweep sweep = make_sweep(context, cell_arcs, cell, netlist);
 
   DeckJobs jobs;
   for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
@@ -755,17 +954,47 @@ std::vector<MiddleDelay> middle_delays(const CharContext& context,
     for (size_t s = 0; s < arc.states.size(); ++s)
       for (bool rise : {true, false}) jobs.points.push_back({a, s, rise, slew, load});
   }
-  const auto results = run_sweep(sweep, jobs);
 
-  std::vector<MiddleDelay> delays;
-  for (const auto& key : jobs.points) {
-    const auto& arc = cell_arcs.arcs[key.arc];
-    std::string name = arc.related_pin + "-" + arc.pin;
-    if (arc.states.size() > 1) name += ":" + arcs::when_string(arc.states[key.state].inputs);
-    delays.push_back({name, key.input_rise == arc.states[key.state].positive,
-                      results.points.at(key).delay});
+  // one part for each set of source values, on the instance X1 of the deck
+  if (source_values.empty()) throw Error(cell.name + ": no shift sources to set");
+  // Each source is read back after its alter, so a source the alter missed
+  // stops the fit.
+  std::vector<DeckPart> parts;
+  for (size_t k = 0; k < source_values.size(); ++k) {
+    DeckPart part{jobs, "", {}};
+    std::ostringstream preamble;
+    for (const auto& [device, value] : source_values[k]) {
+      const std::string source = "@v.x1.vdvth_" + lower(device) + "[dc]";
+      const std::string name = "gate" + std::to_string(k) + "_" + lower(device);
+      preamble << "alter " << source << " = " << number(value) << "\n"
+               << "let " << name << " = " << source << "\nprint " << name << "\n";
+      part.read.push_back(name);
+    }
+    part.preamble = preamble.str();
+    parts.push_back(part);
   }
-  return delays;
+  const auto results = run_sweeps(sweep, parts);
+  for (size_t k = 0; k < source_values.size(); ++k)
+    for (const auto& [device, value] : source_values[k]) {
+      const double read = results[k].values.at("gate" + std::to_string(k) + "_" + lower(device));
+      if (std::fabs(read - value) > 1e-6)
+        throw Error(cell.name + ": gate source of " + device + " reads " + number(read) +
+                    " V after its alter to " + number(value) + " V");
+    }
+
+  std::vector<std::vector<MiddleDelay>> all_delays;
+  for (const auto& part : results) {
+    std::vector<MiddleDelay> delays;
+    for (const auto& key : jobs.points) {
+      const auto& arc = cell_arcs.arcs[key.arc];
+      std::string name = arc.related_pin + "-" + arc.pin;
+      if (arc.states.size() > 1) name += ":" + arcs::when_string(arc.states[key.state].inputs);
+      delays.push_back({name, key.input_rise == arc.states[key.state].positive,
+                        part.points.at(key).delay});
+    }
+    all_delays.push_back(delays);
+  }
+  return all_delays;
 }
 
 }  // namespace ogive::characterise

@@ -32,12 +32,23 @@ struct PointResult {
   double energy = 0;          // from the power supplies over the window
   double input_charge = 0;    // into the related pin over the window
   double window = 0;          // s
+  double final_output = 0;    // output voltage one step before the stop time
 };
 
 struct Axis {
   std::vector<double> values;   // SI units
   int added = 0;
 };
+
+// True when the output at the end of a point lies within 2 % of the supply
+// of its final rail.
+bool output_settled(double final_output, bool output_rise, double vdd);
+
+// Leakage is solved at ngspice's default gmin and at half of it. The gmin
+// conductances carry a current linear in gmin, so 2 F(g/2) - F(g) is the
+// device current alone.
+constexpr double leakage_gmin = 1e-12;   // S
+double without_gmin(double at_gmin, double at_half_gmin);
 
 // Midpoint test of one interval: the interpolated value of every quantity
 // at the midpoint against its direct run.
@@ -92,6 +103,7 @@ struct CharContext {
   spice::Runner& runner;
   RefineLimits limits;
   GridMap fixed_grids;   // when set, every arc takes its grid from here unrefined
+  double step_fraction = 1.0;   // of each point's maximum step; below 1 only for step proofs
 };
 
 // Grids of the unconditional arcs of a written cell group.
@@ -101,18 +113,40 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
                         const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
                         const std::filesystem::path& netlist, double area);
 
+// Leakage power of every input state (W), in one deck.
+std::map<arcs::Vector, double> leakage_states(const CharContext& context,
+                                              const arcs::CellArcs& cell_arcs,
+                                              const spice::Subcircuit& cell,
+                                              const std::filesystem::path& netlist);
+
+// Chosen points of a cell in one deck, with probes at the given extreme
+// slews of each arc as the sweep runs them.
+struct PointRequest {
+  size_t arc = 0;
+  size_t state = 0;
+  bool input_rise = true;
+  double slew = 0;                         // s
+  double load = 0;                         // F
+  std::pair<double, double> slew_range;    // least and largest slew of the arc's grid
+};
+std::vector<PointResult> run_points(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                    const spice::Subcircuit& cell,
+                                    const std::filesystem::path& netlist,
+                                    const std::vector<PointRequest>& requests);
+
 // Delay of every arc, side state and input edge at the kit's middle slew and
-// load, in one deck.
+// load, in one deck, once for each set of values of the netlist's gate-series
+// shift sources (device name to volts).
 struct MiddleDelay {
   std::string arc;          // A-Y, with ":when" where the arc has several states
   bool output_rise = false;
   double delay = 0;         // s
 };
-std::vector<MiddleDelay> middle_delays(const CharContext& context,
-                                       const liberty::KitCell& kit_cell,
-                                       const arcs::CellArcs& cell_arcs,
-                                       const spice::Subcircuit& cell,
-                                       const std::filesystem::path& netlist);
+std::vector<std::vector<MiddleDelay>> middle_delays(
+    const CharContext& context, const liberty::KitCell& kit_cell,
+    const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+    const std::filesystem::path& netlist,
+    const std::vector<std::map<std::string, double>>& source_values);
 
 // Cell group text and the one-line templates it uses.
 struct CellText {

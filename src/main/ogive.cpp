@@ -377,20 +377,30 @@ int command_fit(const Options& options, const Kit& kit) {
   spice::Runner runner(kit, runner_options(options, kit, "fit", "", cell));
   characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
 
+  // One netlist carries a gate source on every device. Its values are set
+  // for the fresh state and for each stress time in turn, so one deck and
+  // one model load serve the whole fit.
   const std::vector<double> years = {0.1, 1.0, 3.0, 10.0};
-  const auto fresh =
-      characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit, netlist);
-  std::vector<std::vector<characterise::MiddleDelay>> aged;
+  std::vector<std::map<std::string, double>> source_values(1);
+  for (const auto& device : subcircuit.devices) source_values[0][device.name] = 0.0;
+  std::map<std::string, ageing::DeviceShift> last_shifts;
   for (double year : years) {
-    const auto shifts = device_shifts(kit, model, subcircuit, duty, year * hours_per_year);
-    std::ostringstream name;
-    name << cell << "_" << year << "y.sp";
-    const fs::path aged_netlist = folder / name.str();
-    write_file(aged_netlist, "* " + cell + " after " + name.str() + " of stress (ogive fit)\n" +
-                            ageing::shifted_subcircuit(subcircuit, shifts) + "\n");
-    aged.push_back(
-        characterise::middle_delays(context, kit_cell, cell_arcs, subcircuit, aged_netlist));
+    last_shifts = device_shifts(kit, model, subcircuit, duty, year * hours_per_year);
+    std::map<std::string, double> values;
+    for (const auto& [device, shift] : last_shifts)
+      values[device] = ageing::gate_source_value(shift.kind, shift.shift) + 0.0;
+    source_values.push_back(values);
   }
+  const fs::path fit_netlist = folder / (cell + "_sources.sp");
+  write_file(fit_netlist, "* " + cell + " with a gate source on every device (ogive fit)\n" +
+                              ageing::shifted_subcircuit(subcircuit, last_shifts) + "\n");
+  const auto fit_cell = spice::read_subcircuit(fit_netlist, cell);
+  const auto delays =
+      characterise::middle_delays(context, kit_cell, cell_arcs, fit_cell, fit_netlist,
+                                  source_values);
+  const auto& fresh = delays.front();
+  const std::vector<std::vector<characterise::MiddleDelay>> aged(delays.begin() + 1,
+                                                                 delays.end());
 
   std::ostringstream text;
   text << "# delay shift at the middle grid point, written by ogive fit\n";

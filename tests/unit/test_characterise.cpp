@@ -60,3 +60,27 @@ TEST(Worst, DifferentGridsFail) {
   EXPECT_THROW(characterise::worst_of({a, b}), Error);
   EXPECT_THROW(characterise::worst_of({}), Error);
 }
+
+// ----------------------------------------------------------------------------
+// leakage without the gmin conductances
+// ----------------------------------------------------------------------------
+TEST(Leakage, GminCurrentRemoved) {
+  // 0.2 pA of device current and 1.8 pA per pS of gmin: 2.0 pA at 1 pS and
+  // 1.1 pA at 0.5 pS
+  EXPECT_NEAR(characterise::without_gmin(2.0e-12, 1.1e-12), 0.2e-12, 1e-18);
+  EXPECT_THROW(characterise::without_gmin(NAN, 1.1e-12), Error);
+  EXPECT_THROW(characterise::without_gmin(2.0e-12, INFINITY), Error);
+}
+
+// ----------------------------------------------------------------------------
+// output settled at the stop time, 2 % of the supply
+// ----------------------------------------------------------------------------
+TEST(Settled, JustInsideAndPastTheLimitOnBothRails) {
+  EXPECT_TRUE(characterise::output_settled(1.8 - 0.035, true, 1.8));
+  EXPECT_FALSE(characterise::output_settled(1.8 - 0.037, true, 1.8));
+  EXPECT_TRUE(characterise::output_settled(0.035, false, 1.8));
+  EXPECT_FALSE(characterise::output_settled(0.037, false, 1.8));
+  EXPECT_FALSE(characterise::output_settled(0.035, true, 1.8));
+  EXPECT_FALSE(characterise::output_settled(1.8 - 0.035, false, 1.8));
+  EXPECT_THROW(characterise::output_settled(NAN, true, 1.8), Error);
+}

@@ -1,0 +1,191 @@
+// ----------------------------------------------------------------------------
+// test_sweep_kit.cpp  step rule and leakage on the kits' own cells
+// ----------------------------------------------------------------------------
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <random>
+
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "arcs/search.hpp"
+#include "characterise/characterise.hpp"
+#include "common/kit.hpp"
+#include "common/text.hpp"
+#include "liberty/header.hpp"
+#include "liberty/parser.hpp"
+#include "spice/deck.hpp"
+#include "spice/netlist.hpp"
+#include "spice/runner.hpp"
+
+namespace {
+
+namespace fs = std::filesystem;
+using namespace ogive;
+
+const fs::path source_dir = OGIVE_SOURCE_DIR;
+
+class SweepKitRun : public ::testing::Test {
+protected:
+  void SetUp() override {
+    ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set for the kit runs";
+    std::random_device random;
+    root_ = fs::temp_directory_path() /
+            ("ogive_sweep_" + std::to_string(::getpid()) + "_" + std::to_string(random()));
+    ASSERT_TRUE(fs::create_directories(root_));
+  }
+
+  void TearDown() override { fs::remove_all(root_); }
+
+  spice::RunnerOptions options(const std::string& worker) const {
+    spice::RunnerOptions result;
+    result.run_folder = root_ / worker;
+    result.cache_folder = root_ / "cache";
+    return result;
+  }
+
+  fs::path write_cell(const spice::Subcircuit& cell) const {
+    const fs::path path = root_ / (cell.name + ".sp");
+    std::ofstream file(path);
+    file << cell.text() << "\n";
+    return path;
+  }
+
+  void leakage_against_low_gmin(const std::string& kit_name);
+  void quarter_step_agrees(const std::string& kit_name);
+
+  fs::path root_;
+};
+
+// ----------------------------------------------------------------------------
+// leakage against an operating point at 1e-16 S of gmin
+// ----------------------------------------------------------------------------
+// The second simulation is a deck of its own: one operating point for each
+// input level at a gmin where the gmin current is below 0.1 % of the figure.
+void SweepKitRun::leakage_against_low_gmin(const std::string& kit_name) {
+  const Kit kit = load_kit(source_dir / "kits" / kit_name / "kit.toml");
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  const double vdd = header.nom_voltage * header.units.voltage;
+  const auto cell = spice::read_subcircuit(kit.netlist, kit.cell_prefix + "inv_1");
+  const fs::path netlist = write_cell(cell);
+
+  spice::Runner runner(kit, options("product"));
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"A"};
+  cell_arcs.outputs = {"Y"};
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+  const auto leakage = characterise::leakage_states(context, cell_arcs, cell, netlist);
+  ASSERT_EQ(leakage.size(), 2u);
+
+  std::string deck_text = "* leakage at low gmin\n";
+  for (const auto& line : kit.model_lines) deck_text += line + "\n";
+  deck_text += ".include \"" + netlist.string() + "\"\n.temp " +
+               spice::spice_number(header.nom_temperature) + "\n";
+  std::string current = "0";
+  for (const auto& port : cell.ports) {
+    if (contains(kit.power_supplies, port)) {
+      deck_text += "Vp_" + port + " " + port + " 0 " + spice::spice_number(vdd) + "\n";
+      current += " - i(vp_" + lower(port) + ")";
+    } else if (contains(kit.ground_supplies, port)) {
+      deck_text += "Vg_" + port + " " + port + " 0 0\n";
+    }
+  }
+  deck_text += "Va A 0 0\nX1";
+  for (const auto& port : cell.ports) deck_text += " " + port;
+  deck_text += " " + cell.name + "\n.control\nset num_threads=1\noption gmin=1e-16\n"
+               "op\nlet low = " + current + "\nprint low\n"
+               "alter va dc = " + spice::spice_number(vdd) + "\n"
+               "op\nlet high = " + current + "\nprint high\n.endc\n.end\n";
+  spice::Deck deck;
+  deck.text = deck_text;
+  deck.includes = {netlist};
+  spice::Runner second(kit, options("second"));
+  const auto output = second.run(deck, {"low", "high"});
+
+  for (const auto& [level, name] : {std::make_pair(false, "low"), std::make_pair(true, "high")}) {
+    const double expected = vdd * output.measures.at(name);
+    const double measured = leakage.at({{"A", level}});
+    EXPECT_GT(expected, 0) << kit_name << " A " << name;
+    EXPECT_NEAR(measured, expected, 0.02 * expected) << kit_name << " A " << name;
+  }
+}
+
+TEST_F(SweepKitRun, Sky130LeakageWithoutGmin) { leakage_against_low_gmin("sky130hd"); }
+TEST_F(SweepKitRun, Sg13g2LeakageWithoutGmin) { leakage_against_low_gmin("ihp-sg13g2"); }
+
+// ----------------------------------------------------------------------------
+// step rule against a quarter of its step
+// ----------------------------------------------------------------------------
+// The arc with the widest slew range of the kit's sample, and of those the
+// largest load, is run at its slowest and fastest grid point, both edges.
+void SweepKitRun::quarter_step_agrees(const std::string& kit_name) {
+  const Kit kit = load_kit(source_dir / "kits" / kit_name / "kit.toml");
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+
+  std::string chosen_cell;
+  liberty::KitGrid chosen;
+  for (const auto& name : kit.sample) {
+    const auto kit_cell = liberty::read_kit_cell(library, name);
+    for (const auto& grid : kit_cell.grids) {
+      const double range = grid.index_1.back() - grid.index_1.front();
+      const double best = chosen.index_1.empty()
+                              ? -1.0
+                              : chosen.index_1.back() - chosen.index_1.front();
+      if (range > best || (range == best && grid.index_2.back() > chosen.index_2.back())) {
+        chosen = grid;
+        chosen_cell = kit_cell.name;
+      }
+    }
+  }
+  ASSERT_FALSE(chosen_cell.empty());
+  const auto kit_cell = liberty::read_kit_cell(library, chosen_cell);
+  const auto cell = spice::read_subcircuit(kit.netlist, chosen_cell);
+  const fs::path netlist = write_cell(cell);
+
+  spice::Runner runner(kit, options("sweep"));
+  arcs::SearchContext search_context{kit, header, source_dir / "decks", runner};
+  const auto cell_arcs = arcs::search(search_context, kit_cell, cell, netlist);
+  size_t arc = 0;
+  while (arc < cell_arcs.arcs.size() && (cell_arcs.arcs[arc].related_pin != chosen.related_pin ||
+                                         cell_arcs.arcs[arc].pin != chosen.pin))
+    ++arc;
+  ASSERT_LT(arc, cell_arcs.arcs.size());
+
+  const double time = header.units.time;
+  const double capacitance = header.units.capacitance;
+  const std::pair<double, double> range{chosen.index_1.front() * time,
+                                        chosen.index_1.back() * time};
+  std::vector<characterise::PointRequest> requests;
+  for (bool rise : {true, false}) {
+    requests.push_back({arc, 0, rise, range.second, chosen.index_2.back() * capacitance, range});
+    requests.push_back({arc, 0, rise, range.first, chosen.index_2.front() * capacitance, range});
+  }
+
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+  const auto normal = characterise::run_points(context, cell_arcs, cell, netlist, requests);
+  context.step_fraction = 0.25;
+  const auto quarter = characterise::run_points(context, cell_arcs, cell, netlist, requests);
+
+  ASSERT_EQ(normal.size(), requests.size());
+  ASSERT_EQ(quarter.size(), requests.size());
+  for (size_t k = 0; k < requests.size(); ++k) {
+    const std::string where = chosen_cell + " " + chosen.related_pin + "-" + chosen.pin +
+                              (requests[k].input_rise ? " rise" : " fall") + " slew " +
+                              std::to_string(requests[k].slew) + " load " +
+                              std::to_string(requests[k].load);
+    EXPECT_NEAR(normal[k].delay, quarter[k].delay, 0.002 * std::fabs(quarter[k].delay)) << where;
+    EXPECT_NEAR(normal[k].transition, quarter[k].transition, 0.002 * quarter[k].transition)
+        << where;
+  }
+}
+
+TEST_F(SweepKitRun, Sky130QuarterStepAgrees) { quarter_step_agrees("sky130hd"); }
+TEST_F(SweepKitRun, Sg13g2QuarterStepAgrees) { quarter_step_agrees("ihp-sg13g2"); }
+
+}  // namespace

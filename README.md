@@ -14,7 +14,7 @@ The second is the test command. It builds the tool, runs the GoogleTest suite, c
 
     make check
 
-`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
+`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `make bench` runs the sample from an empty cache in `build/bench` and writes `build/bench.md`, a table of transients, model loads, ngspice core-seconds, peak memory and written table points for each kit and corner. It measures the flow and is never part of a test. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
 
 ## 2. Tools
 
@@ -44,6 +44,7 @@ The folders follow the flow.
 | `src/characterise` | NLDM tables, grid refinement, capacitance, power, leakage, cell writer |
 | `src/ageing` | power laws, duty factor, shifted netlists, Id-Vg confirmation, lifetime fit |
 | `src/ccs` | current waveforms, their reduction and receiver capacitance |
+| `src/report` | benchmark table of the run ledger |
 | `src/main` | the `ogive` command |
 | `decks` | ngspice deck templates |
 | `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
