@@ -41,7 +41,7 @@ The changes are listed below with the section of the architecture they replace.
      - The arcs of a cell are written as TOML (``build/KIT/arcs/CELL.toml``). Each cell fragment comes with its table templates as one-line groups (``CELL.tmpl``), and make merges the header, the sorted unique templates and the cells.
    * - C8
      - 4, stop time and maximum step (replaces the stop and step of C1)
-     - Two probes run for every arc, side state, input edge and load of a cell and corner, a load added by refinement included, at the smallest and the largest slew of the arc's grid. Later refinement rounds reuse them. The slow probe takes a fiftieth of its input edge as its maximum step (within 1 ps and 50 ps) and the fast probe a fiftieth of its own (within 0.1 ps and 2 ps). Each probe stops where the output crosses 2 % of its final rail after the input edge has started (ngspice ``stop when time > t when v(out) < level``), so its 30 ns limit only ends an output that never settles. The stop condition is deleted right after the probe, because it outlives its run and even ``destroy all``. A point runs for its input edge plus 50 ps plus 1.5 times the longer of the two probes' settling times after the end of their input edges. The settling time after the end of the input edge shortens as the input slows, because the output has moved further by then, so the longer of the two ends bounds every slew between them. Every point measures its output one step before its stop time. A run cut short fails that measure, and an output more than 2 % of the supply away from its final rail there fails the cell. The maximum step of a point is a twenty-fifth of the output transition between the slew thresholds (not derated) at the nearest smaller slew of the same load already run, in an earlier round or earlier in the same deck, or of the fast probe at the smallest slew. It lies within 0.1 ps and 20 ps and is scaled by 0.98713 as in C1. The output transition grows with the input slew, so a neighbour at a smaller slew gives a step no coarser than the point's own transition would. Points of a deck run by rising slew at each load. Every finished plot is freed with ``destroy all`` after its measures, because ngspice slows down as stored plots accumulate.
+     - Two probes run for every arc, side state, input edge and load of a cell and corner, a load added by refinement included, at the smallest and the largest slew of the arc's grid. Later refinement rounds reuse them. The slow probe takes a fiftieth of its input edge as its maximum step (within 1 ps and 50 ps) and the fast probe a fiftieth of its own (within 0.1 ps and 2 ps). Each probe stops where the output crosses 2 % of its final rail after the input edge has started (ngspice ``stop when time > t when v(out) < level``), so its 30 ns limit only ends an output that never settles. The stop condition is deleted right after the probe, because it outlives its run and even ``destroy all``. A point runs for its input edge plus 50 ps plus 1.5 times the longer of the two probes' settling times after the end of their input edges. The settling time after the end of the input edge shortens as the input slows, because the output has moved further by then, so the longer of the two ends bounds every slew between them. Every point measures its output one step before its stop time. A run cut short fails that measure, and an output more than 2 % of the supply away from its final rail there fails the cell. The maximum step of a point is a twenty-fifth of the output transition between the slew thresholds (not derated) at the nearest smaller slew of the same load already run, in an earlier round or earlier in the same deck, or of the fast probe at the smallest slew. It lies within 0.1 ps and 20 ps and is scaled by 0.98713 as in C1. The output transition grows with the input slew, so a neighbour at a smaller slew gives a step no coarser than the point's own transition would. Points of a deck run by rising slew at each load. Every finished plot is freed with ``destroy all`` after its measures, because ngspice slows down as stored plots accumulate. Internal energy subtracts VDD times the load capacitance times the output's swing over the run, as section 4.4 of the architecture asks, because the shorter runs leave the largest loads further from the rail.
    * - C9
      - 5.4, fit
      - ``ogive fit`` runs the fresh cell and the four stress times in one deck with one model load. Its netlist carries a gate-series source on every device, and the values of the sources are altered before the points of each stress time (0 V for the fresh cell). Every source is read back after its alter, and a value that differs from the engine's by more than 1 uV stops the fit.

@@ -90,7 +90,7 @@ The grid of each arc starts from the kit's own indices for that cell and arc. Ea
 
 Side states whose delay and transition tables lie within 1 % or 0.5 ps of each other form one group. Where an arc has more than one group, each group gets a conditional arc with the greatest entries of its states, and every arc also gets an unconditional one with the greatest entries over all states.
 
-Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less C times VDD squared of the load where the output rises. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is linear in gmin, so each state is solved at 1e-12 S and at 5e-13 S and the leakage is 2 F(g/2) - F(g). For sky130_fd_sc_hd__inv_1 with A low this gives 0.222 pW, where the default gmin alone gave 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
+Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less VDD times the charge delivered into the load where the output rises. That charge is the load capacitance times the output's own swing over the run, because a run that ends after settling leaves the load a few millivolts short of the rail, and C times VDD squared would then be too large. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is linear in gmin, so each state is solved at 1e-12 S and at 5e-13 S and the leakage is 2 F(g/2) - F(g). For sky130_fd_sc_hd__inv_1 with A low this gives 0.222 pW, where the default gmin alone gave 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
 
 7. Runs
 =======

@@ -260,7 +260,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
     const DeckJobs& jobs = parts[part_index].jobs;
     const std::string prefix = parts.size() == 1 ? "" : "v" + std::to_string(part_index) + "_";
     body << parts[part_index].preamble;
-expected.insert(expected.end(), parts[part_index].read.begin(), parts[part_index].read.end());
+    expected.insert(expected.end(), parts[part_index].read.begin(),
+                    parts[part_index].read.end());
 
     // probes, one for each arc, state, edge and load, unless an earlier deck
     // of the same cell ran them
@@ -423,13 +424,17 @@ expected.insert(expected.end(), parts[part_index].read.begin(), parts[part_index
         body << "meas tran s" << id << " trig " << out << " val=" << number(upper_level) << out_edge
              << " targ " << out << " val=" << number(lower_level) << out_edge << "\n";
       // The output one step before the stop time also proves that the run was
-// not cut short. At the stop time itself the rounded time can fall outside.
-body << "let final_time = stop_time - point_step\n"
-     << "meas tran f" << id << " find " << out << " at=$&final_time\n"
-     << "set " << probe << "_last = \"$&s" << id << "\"\n"
+      // not cut short. At the stop time itself the rounded time can fall
+      // outside, so the load's own end values come from the vector.
+      body << "let final_time = stop_time - point_step\n"
+           << "meas tran f" << id << " find " << out << " at=$&final_time\n"
+           << "let b" << id << " = " << out << "[0]\nprint b" << id << "\n"
+           << "let e" << id << " = " << out << "[length(time) - 1]\nprint e" << id << "\n"
+           << "set " << probe << "_last = \"$&s" << id << "\"\n"
            << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
            << ") from=" << number(start_time) << "\n";
-      expected.insert(expected.end(), {"w" + id, "d" + id, "s" + id, "c" + id, "f" + id});
+      expected.insert(expected.end(),
+                      {"w" + id, "d" + id, "s" + id, "c" + id, "f" + id, "b" + id, "e" + id});
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
         const std::string name = "q" + id + "n" + std::to_string(p);
         body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
@@ -494,7 +499,8 @@ body << "let final_time = stop_time - point_step\n"
     const auto& inputs = sweep.cell_arcs.inputs;
     const size_t count = size_t(1) << inputs.size();
     DeckResults results;
-    for (const auto& name : parts[part_index].read) results.values[name] = output.measures.at(name);
+    for (const auto& name : parts[part_index].read)
+      results.values[name] = output.measures.at(name);
     for (const auto& key : new_probes) {
       const std::string& name = probe_names.at(key);
       results.probes[key] = {output.measures.at(name), output.measures.at(name + "_fast_slew")};
@@ -507,6 +513,7 @@ body << "let final_time = stop_time - point_step\n"
       point.input_charge = output.measures.at("c" + id);
       point.window = output.measures.at("w" + id);
       point.final_output = output.measures.at("f" + id);
+      point.output_swing = output.measures.at("e" + id) - output.measures.at("b" + id);
       for (size_t p = 0; p < sweep.power_ports.size(); ++p)
         point.energy -= sweep.vdd * output.measures.at("q" + id + "n" + std::to_string(p));
       if (!(point.transition > 0))
@@ -808,8 +815,11 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           for (size_t j = 0; j < grid.loads.values.size(); ++j) {
             const double load = grid.loads.values[j];
             const auto& point = results.at({a, s, input_rise, grid.slews.values[i], load});
+            // The supply energy that charged the load is taken from the
+            // load's own swing in the window, because a run that stops at
+            // settling leaves the load a few millivolts short of the rail.
             double energy = point.energy - final_leakage * point.window;
-            if (output_rise) energy -= load * sweep.vdd * sweep.vdd;
+            if (output_rise) energy -= sweep.vdd * load * point.output_swing;
             (output_rise ? set.cell_rise : set.cell_fall).values[i][j] = point.delay;
             (output_rise ? set.rise_transition : set.fall_transition).values[i][j] =
                 point.transition;

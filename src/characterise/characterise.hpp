@@ -33,6 +33,7 @@ struct PointResult {
   double input_charge = 0;    // into the related pin over the window
   double window = 0;          // s
   double final_output = 0;    // output voltage one step before the stop time
+  double output_swing = 0;    // output voltage at the stop time less at the start
 };
 
 struct Axis {

@@ -236,6 +236,15 @@ TEST_F(RunnerTest, OutputFileIsRead) {
                RunFailure);
 }
 
+// ngspice reports an alter of a missing element and runs on with the old
+// value, so the error line alone must fail the run.
+TEST_F(RunnerTest, AlterOfMissingSourceFails) {
+  Runner worker = runner();
+  EXPECT_NO_THROW(worker.run(divider_deck("alter @v1[dc] = 0.9\nop\n" + print_mid), {"vmid"}));
+  EXPECT_THROW(worker.run(divider_deck("alter @v9[dc] = 0.9\nop\n" + print_mid), {"vmid"}),
+               RunFailure);
+}
+
 TEST_F(RunnerTest, NonZeroExitFails) {
   Deck deck;
   deck.text = "unknown model\nR1 in 0 1k\nQ1 a b c nokit_model\n.end\n";
