@@ -76,7 +76,7 @@ The run time and the maximum step of each point are listed in the table below.
      - ``destroy all`` after the measures of every run
      - ngspice slows down as stored plots accumulate over a long deck.
 
-The rule is proven by the GoogleTest cases ``SweepKitRun.Sky130QuarterStepAgrees`` and ``SweepKitRun.Sg13g2QuarterStepAgrees``. Each takes the arc of the kit's sample with the widest slew range (and of those the largest load), runs its slowest and fastest grid points on both edges, and runs them again at a quarter of the maximum step. Delay and transition must agree within 0.2 %. Before this rule, the fastest point of sg13g2_buf_8 (A to X rise, 18.6 ps and 1 fF) missed by 0.37 % in transition, with a step of a fiftieth of the fast probe's settling time.
+The rule is proven by the GoogleTest cases ``SweepKitRun.Sky130QuarterStepAgrees`` and ``SweepKitRun.Sg13g2QuarterStepAgrees``. Each takes the arc of the kit's sample with the widest slew range (and of those the largest load), runs its slowest and fastest grid points on both edges, and runs them again at a quarter of the maximum step. Delay and transition must agree within 0.2 %. Run on the earlier rule, a step of a fiftieth of the fast probe's settling time, the same test missed by 0.37 % in transition at the fastest point of sg13g2_buf_8 (A to X rise, 18.6 ps and 1 fF).
 
 ``reltol`` is set to 1e-4. Delay is measured from the input to the output delay threshold, and transition between the slew thresholds divided by ``slew_derate_from_library``.
 
@@ -90,9 +90,48 @@ The grid of each arc starts from the kit's own indices for that cell and arc. Ea
 
 Side states whose delay and transition tables lie within 1 % or 0.5 ps of each other form one group. Where an arc has more than one group, each group gets a conditional arc with the greatest entries of its states, and every arc also gets an unconditional one with the greatest entries over all states.
 
-Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less VDD times the charge delivered into the load where the output rises. That charge is the load capacitance times the output's own swing over the run, because a run that ends after settling leaves the load a few millivolts short of the rail, and C times VDD squared would then be too large. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is linear in gmin, so each state is solved at 1e-12 S and at 5e-13 S and the leakage is 2 F(g/2) - F(g). For sky130_fd_sc_hd__inv_1 with A low this gives 0.222 pW, where the default gmin alone gave 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
+Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less VDD times the charge delivered into the load where the output rises. That charge is the load capacitance times the output's own swing over the run, because a run that ends after settling leaves the load a few millivolts short of the rail, and C times VDD squared would then be too large. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is linear in gmin, so each state is solved at 1e-12 S and at 5e-13 S and the leakage is 2 F(g/2) - F(g). For sky130_fd_sc_hd__inv_1 with A low the sample library of the ``make bench`` run at commit da043b4 holds 0.222 pW, where the committed sample before it, solved at the default gmin alone, held 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
 
 7. Runs
 =======
 
-Each ngspice run is a separate process with one thread, in the worker's own folder under ``build/run/``. A run fails when ngspice exits non-zero, prints an error, reports a failed measure or gives a value that is not finite, and a failed run gives no value. Runs are cached under ``build/cache/`` by a SHA-256 key over the deck, the content of every included file, the model files and ``.spiceinit``, and the ngspice version.
+Each ngspice run is a separate process with one thread, in the worker's own folder under ``build/run/``. Every run, from the cache or not, adds a line to ``build/KIT/runs.csv`` with its command, corner and cell, its transients, its model load, the user and system time and peak memory of the ngspice process (from ``wait4``), and whether it came from the cache. A run fails when ngspice exits non-zero, prints an error, reports a failed measure or gives a value that is not finite, and a failed run gives no value. Runs are cached under ``build/cache/`` by a SHA-256 key over the deck, the content of every included file, the model files and ``.spiceinit``, and the ngspice version.
+
+8. Cost
+=======
+
+``make bench`` runs the sample flow of both kits from an empty cache in ``build/bench`` and writes ``build/bench.md``. It reads the run ledgers and counts the written table points of each merged library, which are the entries of its ``cell_rise`` and ``cell_fall`` tables (each comes from one transient, which also gives the transition). The ngspice core-seconds are those of the ngspice processes alone, so the time of ``ogive`` itself and of make is not counted. The runs of ``ogive arcs``, ``ogive duty`` and ``ogive fit`` serve every corner and have a row of their own. The benchmark is a measurement and never gates CI.
+
+The table below was written by ``make bench`` at commit 330379c, before the changes C8 to C10, on a machine of 8 cores and 23 GiB with the run held to two cores (``taskset -c 0,1``, ``make -j 2``). The sample stage took 1691 s of wall time. Other ngspice runs shared the remaining six cores during this run.
+
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+Kit         Runs             Transients  Model loads  Cache hits  ngspice core-s  Peak MiB  Written points  Core-s per point  Transients per point
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+sky130hd    fresh            6774        12           0           934.2           654       1532            0.610             4.42
+sky130hd    age1y            3304        5            0           492.3           852       1532            0.321             2.16
+sky130hd    age10y           3304        5            0           496.1           855       1532            0.324             2.16
+sky130hd    arcs, duty, fit  165         28           0           211.1           89        -               -                 -
+sky130hd    total            13547       50           0           2133.7          855       4596            0.464             2.95
+ihp-sg13g2  fresh            6038        13           0           443.1           273       1508            0.294             4.00
+ihp-sg13g2  age1y            3224        5            0           308.6           347       1508            0.205             2.14
+ihp-sg13g2  age10y           3224        5            0           350.9           348       1508            0.233             2.14
+ihp-sg13g2  arcs, duty, fit  165         28           0           22.0            18        -               -                 -
+ihp-sg13g2  total            12651       51           0           1124.6          348       4524            0.249             2.80
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+
+The table below was written by ``make bench`` at commit da043b4, with the changes C8 to C10, on the same machine and again held to two cores. The sample stage took 501 s of wall time. The whole sample thus went from 3258 to 961 ngspice core-seconds, or from 0.357 to 0.105 core-seconds per written point, with the same 9120 written points.
+
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+Kit         Runs             Transients  Model loads  Cache hits  ngspice core-s  Peak MiB  Written points  Core-s per point  Transients per point
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+sky130hd    fresh            6122        12           0           260.9           88        1532            0.170             4.00
+sky130hd    age1y            3304        5            0           117.0           93        1532            0.076             2.16
+sky130hd    age10y           3304        5            0           125.3           93        1532            0.082             2.16
+sky130hd    arcs, duty, fit  165         12           0           76.7            83        -               -                 -
+sky130hd    total            12895       34           0           580.0           93        4596            0.126             2.81
+ihp-sg13g2  fresh            5778        13           0           153.7           53        1508            0.102             3.83
+ihp-sg13g2  age1y            3224        5            0           116.7           48        1508            0.077             2.14
+ihp-sg13g2  age10y           3224        5            0           102.3           48        1508            0.068             2.14
+ihp-sg13g2  arcs, duty, fit  165         12           0           7.8             19        -               -                 -
+ihp-sg13g2  total            12391       35           0           380.5           53        4524            0.084             2.74
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
