@@ -8,7 +8,8 @@ KITS    := sky130hd ihp-sg13g2
 CORNERS := fresh age1y age10y
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sample tool unit signoff check bench clean $(KITS:%=sample-%) $(KITS:%=all-%)
+.PHONY: all sample tool unit signoff checks check bench clean $(KITS:%=sample-%) $(KITS:%=all-%) \
+        $(KITS:%=checks-%)
 
 # ----------------------------------------------------------------------------
 # tool
@@ -33,6 +34,33 @@ $(KITS:%=sample-%): sample-%: tool
 
 $(KITS:%=all-%): all-%: tool
 	$(MAKE) -f flow.mk KIT=$* SET= CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD)
+
+# ----------------------------------------------------------------------------
+# own checks
+# ----------------------------------------------------------------------------
+# Every miss fails, after the worst item of each kit and corner is printed.
+checks: $(KITS:%=checks-%)
+	@status=0; for kit in $(KITS); do \
+	  cells=$$($(OGIVE) cells --kit kits/$$kit/kit.toml --sample) || exit 1; \
+	  for corner in $(CORNERS); do \
+	    files="$(BUILD)/$$kit/checks/ccs_vectors_$$corner.csv"; \
+	    for cell in $$cells; do \
+	      files="$$files $(BUILD)/$$kit/checks/ccs_points_$${corner}_$$cell.csv"; \
+	      files="$$files $(BUILD)/$$kit/$$corner/cells/$$cell.centres.csv"; \
+	    done; \
+	    echo "== $$kit $$corner"; \
+	    $(OGIVE) check-summary --kit kits/$$kit/kit.toml --files "$$files" || status=1; \
+	  done; \
+	done; \
+	echo "== OpenSTA CCS delay calculation on sta/ccs_net.v, sky130hd fresh"; \
+	OGIVE_LIB=$(BUILD)/sky130hd/fresh/$$($(OGIVE) libname --kit kits/sky130hd/kit.toml)__fresh.lib \
+	  sta -no_init -no_splash -exit sta/ccs_dcalc.tcl > $(BUILD)/sky130hd/checks/ccs_dcalc.log 2>&1 \
+	  || status=1; \
+	sed -n '/^==== .* to receiver/,$$p' $(BUILD)/sky130hd/checks/ccs_dcalc.log; \
+	exit $$status
+
+$(KITS:%=checks-%): checks-%: sample-%
+	-$(MAKE) -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD) checks
 
 # ----------------------------------------------------------------------------
 # sign-off
@@ -72,6 +100,7 @@ timed = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) 
 check:
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	@$(call timed,sample flow,$(MAKE) --no-print-directory -j $(JOBS) sample)
+	@$(call timed,own checks,$(MAKE) --no-print-directory -j $(JOBS) checks)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:

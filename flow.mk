@@ -79,15 +79,34 @@ $(KITDIR)/$(1)/cells/%.lib: $(KITDIR)/arcs/%.toml $(KITDIR)/$(1)/netlist/%.sp de
                             $(if $(filter fresh,$(1)),,$(KITDIR)/$(1)/idvg.csv $(KITDIR)/fresh/cells/%.lib)
 	$(OGIVE) char --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* --arcs $(KITDIR)/arcs/$$*.toml \
 	  --netlist $(KITDIR)/$(1)/netlist/$$*.sp --out $$@ --templates $(KITDIR)/$(1)/cells/$$*.tmpl \
+	  --measures $(KITDIR)/$(1)/cells/$$*.ccs.csv --centres $(KITDIR)/$(1)/cells/$$*.centres.csv \
 	  $(if $(filter fresh,$(1)),,--grid-from $(KITDIR)/fresh/cells/$$*.lib)
 
 $(KITDIR)/$(1)/cells/%.tmpl: $(KITDIR)/$(1)/cells/%.lib ;
+$(KITDIR)/$(1)/cells/%.ccs.csv: $(KITDIR)/$(1)/cells/%.lib ;
+$(KITDIR)/$(1)/cells/%.centres.csv: $(KITDIR)/$(1)/cells/%.lib ;
+
+# every written current vector against ngspice's own measures of its run
+$(KITDIR)/checks/ccs_vectors_$(1).csv: $(KITDIR)/$(1)/$(LIBNAME)__$(1).lib \
+                                      $(CELLS:%=$(KITDIR)/$(1)/cells/%.ccs.csv) $(OGIVE)
+	$(OGIVE) ccs-check --kit $(KITFILE) --library $$< \
+	  --measures "$(CELLS:%=$(KITDIR)/$(1)/cells/%.ccs.csv)" --out $$@
+
+# step convergence of the vectors and receiver capacitance off the grid
+$(KITDIR)/checks/ccs_points_$(1)_%.csv: $(KITDIR)/$(1)/cells/%.lib $(KITDIR)/arcs/%.toml \
+                                       $(KITDIR)/$(1)/netlist/%.sp $(OGIVE)
+	$(OGIVE) ccs-points --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* \
+	  --arcs $(KITDIR)/arcs/$$*.toml --netlist $(KITDIR)/$(1)/netlist/$$*.sp --library $$< --out $$@
 endef
 
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 .DEFAULT_GOAL := libraries
-.PHONY: libraries
+.PHONY: libraries checks
+checks: $(foreach corner,$(CORNERS),$(KITDIR)/checks/ccs_vectors_$(corner).csv \
+          $(CELLS:%=$(KITDIR)/checks/ccs_points_$(corner)_%.csv))
+
 libraries: $(foreach corner,$(CORNERS),$(KITDIR)/$(corner)/$(LIBNAME)__$(corner).lib) \
            $(if $(AGED),$(KITDIR)/ageing.md)
 .SECONDARY:
+.DELETE_ON_ERROR:

@@ -16,6 +16,8 @@ X1 {{ports}} {{cell}}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 {{body}}
 .endc
 .end

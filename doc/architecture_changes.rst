@@ -5,7 +5,7 @@ ogive-drift changes to the architecture
 1. Design
 =========
 
-The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, and C8 to C10 while the arc sweep was made cheaper. Each is covered by the run or test named in the design review.
+The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, and C11 and C12 with the CCS data and its checks. Each is covered by the run or test named in the design review.
 
 2. Changes
 ==========
@@ -48,3 +48,9 @@ The changes are listed below with the section of the architecture they replace.
    * - C10
      - 4, cost
      - Every ngspice run appends a line to ``build/KIT/runs.csv`` with its command, corner, cell, transients, model loads, core-seconds and peak memory of the ngspice process (from ``wait4``), and whether it came from the cache. ``make bench`` runs the sample from an empty cache in ``build/bench`` and tabulates these lines with the written table points of each merged library in ``build/bench.md``.
+   * - C11
+     - 6, CCS extraction
+     - Every point of the arc sweep also gives the CCS data, from the same transient as its delay. The load current is read through the 0 V source of C5 and written by ``wrdata`` at ngspice's own time points. Before the run enters the cache, each current is cut to where it carries at least 0.2 % of its peak (one raw sample wider at each end) and reduced to 40 samples. The reduction removes the samples of least area change down to 300, then picks the 40 with the least summed trapezoid area error by dynamic programming, keeping both ends, the peak and the two raw samples around the raw half-charge time. Samples then move between raw samples, and slide along the raw piecewise-linear waveform, until the charge lies within 0.5 % and the half-charge time within 0.1 ps of the raw waveform's, or the cell fails. The cache thus holds the written vectors and never raw waveforms. Times are written from the start of the input edge, and ``reference_time`` is the input's delay-threshold crossing. ngspice measures in the same run the integral of the load current over the run (``meas integ``) and the time at which its running integral (``integ()``) reaches half of the total (``meas when``). The receiver pieces are ngspice integrals of the related pin's source current between the input's own threshold crossings, which are computed from its piecewise-linear edge, in the time order of C4. They are written in every timing group against the related pin's slew and the output load, under ``receiver_capacitance1_rise`` and the like for the related pin's edge. The input edge carries a corner at each of its slew and delay threshold crossings, which leaves the waveform unchanged but puts a time point on every crossing. Refinement (C2) tests both receiver pieces at every line midpoint and cell centre as well, at half their bound (2.5 % or 0.1 fF), and may add ten points to an axis instead of the six of section 4.2, because six left the first load interval of sg13g2 inv_1 and nand2_1 (1 to 6.6 fF) unsplit. The header adds ``voltage_map (VDD, nom_voltage)`` where the kit has no supply of that name, because OpenSTA's CCS delay calculators take the supply from it. In a conditional group each table entry is the greatest over its states and each vector that of the state with the greatest delay at that entry.
+   * - C12
+     - 6, CCS checks
+     - ``ogive ccs-check`` reads every vector back from the merged library of a corner and compares its trapezoidal charge and half-charge time with ngspice's measures of its own run, within 3 % or 1 fC and half the raw step at the half-charge time plus 0.1 ps. A vector without measures, or measures without a vector, fails. It also compares every vector's charge with its load times VDD, positive on a rising output, within 3 % or 1 fC, which holds the sign and units of the groups to the physics. ``ogive ccs-points`` runs, for every arc and input edge of a cell and corner, the slowest and the fastest grid point, the fastest slew at the largest load and the centre of the last grid cell (off the grid in both axes and in the last interval) at the sweep's step and at a quarter of it. It compares their charges and half-charge times within the same bounds, and their receiver pieces within 5 % or 0.2 fF. At the centre of the last cell it also compares both receiver pieces of the written table, interpolated bilinearly, with the direct run, within 5 % or 0.2 fF. ``ogive char`` compares both pieces at every other cell centre that refinement ran with the mean of the cell's corners, within the same bound. Results go to ``build/KIT/checks/``, ``make checks`` prints the worst item of each kind for each kit and corner, and every miss fails.

@@ -193,3 +193,48 @@ The changes C8 to C10 were reviewed by a reviewer who had only the specification
      - low
      - The sheet now gives the steps: a fiftieth of the input edge within 0.1 ps and 2 ps for the fast probe, and within 1 ps and 50 ps for the slow probe, which only gives a settling time.
      - SweepKitRun.Sky130QuarterStepAgrees and SweepKitRun.Sg13g2QuarterStepAgrees, whose fastest point takes its step from the fast probe.
+
+6. Findings on the CCS extraction and its checks
+================================================
+
+The changes C11 and C12 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran short sky130 ngspice cases of its own and read a small CCS Liberty file of its own into OpenSTA 3.1.0. The fourth fault of the specification (time axis moved by one sample) was caught by the half-charge time at all eight inv_1 points tried, by 1.6 ps against a bound of 0.19 ps at the tightest. The 0.2 % cut against the whole run held the charge within 0.10 % and the half-charge time within 0.01 ps there, and the reduction within 0.17 % and 0.14 ps. The faults it showed are listed below, with three found when OpenSTA's ``ccs_ceff`` and ``prima`` were run on the sample library (``sta/ccs_dcalc.tcl``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - G1
+     - The opposite-sign Miller lobe at the start of a vector is kept. On sky130 inv_1 (output rise, 10 ps, 0.5 fF) it reaches -36.6 % of the peak and carries -16.3 % of the charge, so the voltage a delay calculator integrates from the vector dips to -0.294 V before it rises, and a current-against-voltage lookup has two values at one voltage.
+     - high
+     - No fix yet. Dropping the lobe makes the vector's charge exceed C times VDD by the lobe and moves its half-charge time 1.32 ps from ngspice's (bound 0.34 ps), so ngspice's measures would have to start at the same crossing. The vectors keep the lobe, so their charge equals C times VDD. OpenSTA's ``ccs_ceff`` with inv_1 driving clkinv_8 came within 1.5 % of NLDM, while ``prima`` with buf_1 as the driver gave a negative rise delay at the min corner.
+     - The solver comparison against ngspice, not built yet. The decision stands in signoff/pending as ogive:part:ccs-driver-lobe.
+   * - G2
+     - The receiver pieces were not resolved at the sweep's step. On clkinv_8 at 1.38 pF, where the step is 19.74 ps, piece 1 of a rising 10 ps input was 17.91 fF against 18.83 fF at 0.1 ps (-4.9 %), and a quarter step did not converge either (+5.5 % on a falling input).
+     - high
+     - The input edge carries a corner at each slew and delay threshold crossing, which leaves its waveform unchanged but puts an ngspice time point on every crossing. The reviewer's run with such corners gave all pieces within 0.2 % of the 0.1 ps run at the 19.74 ps step.
+     - ``ogive ccs-points`` compares both pieces against a quarter step at the slowest and fastest grid points, at the fastest slew and largest load, and at the centre of the last grid cell, of every arc and edge.
+   * - G3
+     - One off-grid point does not bound the receiver table. On clkinv_8 (input fall, piece 2, grid cell of 0.6507 to 1.5 ns and 0.0985 to 0.3688 pF) bilinear interpolation gave 20.02 fF at the cell centre against 18.94 fF direct (+5.7 %), while the centre of the last cell passed at +1.7 %. Refinement tested delay and transition only.
+     - medium
+     - Refinement also tests both receiver pieces at every line midpoint and cell centre, at half their bound (2.5 % or 0.1 fF), and may add ten points to an axis instead of six. With six, 16 to 18 cell centres of sg13g2 inv_1 and nand2_1 per corner still missed, by up to 0.36 fF at 3.8 fF, because the first load interval (1 to 6.6 fF) was never split. Every cell centre that refinement ran is then compared with the mean of its corners within 5 % or 0.2 fF, and every miss fails. The centres of cells made in the last round are not run, and so not compared.
+     - The ``receiver_centre`` rows of ``make checks``, for every cell and corner of the sample.
+   * - G4
+     - No check held the sign and unit of the vectors to anything but their own runs, so a rise and fall pair filed under swapped names, or a unit factor shared by writer and reader, would pass.
+     - low
+     - ``ogive ccs-check`` also compares every vector's charge with its load times VDD, positive on a rising output, within 3 % or 1 fC.
+     - CcsRailCharge.SignAndUnits (a swapped edge and a factor of 1000 miss), and the ``rail_charge`` rows of ``make checks``.
+   * - G5
+     - OpenSTA's ``ccs_ceff`` and ``prima`` stopped with "VDD not defined" on the sky130 library, whose supplies are VPWR, VGND and the like.
+     - high
+     - The header adds ``voltage_map (VDD, nom_voltage)`` where the kit has no supply of that name.
+     - LibertyKit.StaReadsSky130Header, and ``sta/ccs_dcalc.tcl`` in ``make checks``, which fails unless both calculators trace the CCS waveforms of inv_1 and differ from ``dmp_ceff_elmore``.
+   * - G6
+     - OpenSTA 3.1.0 crashes in ``report_dcalc`` under ``ccs_ceff`` on an arc with parasitics, and reads but does not use receiver capacitance (ten times every table changed no result).
+     - low
+     - Not a fault of the library. The script runs ``report_dcalc`` in a child process and proves CCS use from OpenSTA's ``ccs_dcalc`` trace. Receiver capacitance is held to ngspice by the own checks instead.
+     - ``sta/ccs_dcalc.tcl``.

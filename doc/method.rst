@@ -83,7 +83,7 @@ The rule is proven by the GoogleTest cases ``SweepKitRun.Sky130QuarterStepAgrees
 5. Grid
 =======
 
-The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint, and a cell whose centre misses is split on both axes. Refinement stops after three rounds or six added points on an axis. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
+The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state, and for both receiver pieces within 2.5 % or 0.1 fF. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint, and a cell whose centre misses is split on both axes. Refinement stops after three rounds or ten added points on an axis. The budget was six points until the receiver pieces joined the tests, when it left the first load interval of sg13g2 inv_1 and nand2_1 (1 to 6.6 fF) unsplit and their cell centres up to 0.36 fF off. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
 
 6. Side states, capacitance, power and leakage
 ==============================================
@@ -97,7 +97,72 @@ Pin capacitance is the charge into the pin over the supply swing, at the kit's m
 
 Each ngspice run is a separate process with one thread, in the worker's own folder under ``build/run/``. Every run, from the cache or not, adds a line to ``build/KIT/runs.csv`` with its command, corner and cell, its transients, its model load, the user and system time and peak memory of the ngspice process (from ``wait4``), and whether it came from the cache. A run fails when ngspice exits non-zero, prints an error, reports a failed measure or gives a value that is not finite, and a failed run gives no value. Runs are cached under ``build/cache/`` by a SHA-256 key over the deck, the content of every included file, the model files and ``.spiceinit``, and the ngspice version.
 
-8. Cost
+8. CCS data
+===========
+
+Every point of the arc sweep also gives the CCS data of its own transient. The load capacitor is reached through a 0 V source (``Vload_Y``), whose current is the output current. ngspice writes it with ``wrdata`` at its own time points, together with the related pin's voltage and the current of its source. Before the run enters the cache, each load current is cut to where it carries at least 0.2 % of its peak, with one more raw sample at each end, and reduced to 40 samples. The reduction first removes the samples of least area change down to 300, then picks the 40 with the least summed trapezoid area error by dynamic programming. Both ends, the peak and the two raw samples around the raw half-charge time are always kept. Samples then move between raw samples, or slide along the raw piecewise-linear waveform, until the charge lies within 0.5 % and the half-charge time within 0.1 ps of the raw waveform's, or the cell fails. The cache thus holds written figures, never raw waveforms.
+
+The CCS items of each timing group are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Definition
+   * - ``output_current_rise``, ``output_current_fall``
+     - one ``vector`` per slew and load of the arc's grid, by output edge, in the library's current unit (positive into the load), times from the start of the input edge
+   * - ``reference_time``
+     - the time at which the input edge crosses its delay threshold, on the same axis
+   * - ``receiver_capacitance1_rise`` and ``_fall``
+     - charge into the related pin from its first slew threshold to its delay threshold, over that voltage step, by the related pin's edge
+   * - ``receiver_capacitance2_rise`` and ``_fall``
+     - the same from the delay threshold to the last slew threshold
+   * - template
+     - ``output_current_template`` with ``input_net_transition``, ``total_output_net_capacitance`` and ``time``; receiver tables share the delay template of their arc
+
+The receiver pieces are indexed by the related pin's slew and the output load, because the Miller charge of the pin depends on the cell's own load. They come from the pin's own voltage and current waveforms, in the time order of the edge, so piece 1 of a falling input spans 80 % to 50 % on a 20, 50 and 80 % kit. In a conditional group each table entry is the greatest over its states, and each vector is that of the state with the greatest delay at that entry.
+
+The input edge carries a corner at each slew and delay threshold crossing. This leaves the waveform unchanged but puts an ngspice time point on every crossing, so the receiver pieces do not depend on the step (clkinv_8 at 1.38 pF, where the step is 20 ps, was 5 % off without them). sky130 names no supply VDD, so the header adds ``voltage_map (VDD, 1.8)``, which OpenSTA's ``ccs_ceff`` and ``prima`` need.
+
+The checks below hold the CCS data to the specification's bounds, and every miss fails CI. Their results go to ``build/KIT/checks/``, and ``make checks`` prints the worst item of each kind for every kit and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Points
+     - Compared with
+     - Bound
+   * - ``ogive ccs-check``, charge
+     - every vector, read back from the merged library
+     - ngspice's integral of the load current over the same run (``meas integ``)
+     - 3 % or 1 fC
+   * - ``ogive ccs-check``, half-charge time
+     - every vector, read back from the merged library
+     - ngspice's time at which the running integral (``integ()``) reaches half of the total (``meas when``)
+     - half the raw step at that time plus 0.1 ps
+   * - ``ogive ccs-check``, sign and units
+     - every vector
+     - its load times VDD, positive on a rising output
+     - 3 % or 1 fC
+   * - ``ogive ccs-points``, step
+     - each arc and input edge at its slowest and fastest grid point, its fastest slew at the largest load and the centre of its last grid cell
+     - a run at a quarter of the step (charge, half-charge time and both receiver pieces)
+     - as above, and 5 % or 0.2 fF for the pieces
+   * - ``ogive ccs-points``, receiver
+     - both pieces, both edges, at the centre of the last grid cell (off the grid in both axes and in the last interval), interpolated from the written table
+     - the direct run at that slew and load
+     - 5 % or 0.2 fF
+   * - ``ogive char``, receiver at cell centres
+     - both pieces, both edges, at every grid-cell centre that refinement ran
+     - the mean of the cell's four corners, which is the bilinear interpolation there
+     - 5 % or 0.2 fF
+
+The half-charge time of a written vector and of ngspice are both taken with the running charge linear between samples. The check is tested against a hand calculation on a triangle (``CcsVectorCheck.HandCalculatedTriangle``), and the charge of one sky130 inv_1 vector at 50 fF against C times VDD, positive on the rising output (``SweepKitRun.Sky130InverterChargeIsLoadTimesSupply``). The time axis of a written vector moved by one sample against its values is planted by signoff as the fault ``ccs_time_axis_moved``, which ``tests/faults/ccs_one_vector.sh`` catches on the half-charge time of one inv_1 vector.
+
+``sta/ccs_dcalc.tcl`` shows on one net (``sta/ccs_net.v``, inv_1 driving clkinv_8 through the RC ladder of ``sta/ccs_net.spef``) that OpenSTA's ``ccs_ceff`` and ``prima`` use the CCS data of the sky130 fresh library. It fails unless OpenSTA reads the files without a warning, traces the CCS waveforms of the driver on both edges (``ccs_dcalc`` debug) and gives a gate delay that differs from ``dmp_ceff_elmore``. OpenSTA 3.1.0 crashes in ``report_dcalc`` under ``ccs_ceff`` on an arc with parasitics, so each report runs in a child process. It reads receiver capacitance but takes the pin capacitance as the load, so the receiver tables are held to ngspice by the own checks alone.
+
+9. Cost
 =======
 
 ``make bench`` runs the sample flow of both kits from an empty cache in ``build/bench`` and writes ``build/bench.md``. It reads the run ledgers and counts the written table points of each merged library, which are the entries of its ``cell_rise`` and ``cell_fall`` tables (each comes from one transient, which also gives the transition). The ngspice core-seconds are those of the ngspice processes alone, so the time of ``ogive`` itself and of make is not counted. The runs of ``ogive arcs``, ``ogive duty`` and ``ogive fit`` serve every corner and have a row of their own. The benchmark is a measurement and never gates CI.

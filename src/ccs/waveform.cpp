@@ -10,6 +10,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstddef>
+#include <cstdio>
 #include <cstdlib>
 #include <limits>
 #include <sstream>
@@ -27,16 +28,6 @@ std::string figure(double value) {
   out.precision(6);
   out << value;
   return out.str();
-}
-
-double parse_number(const std::string& field, const std::string& where) {
-  const char* begin = field.c_str();
-  char* end = nullptr;
-  errno = 0;
-  const double value = std::strtod(begin, &end);
-  if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw Error(where + ": garbled number '" + field + "'");
-  return value;
 }
 
 void check_waveform(const Waveform& waveform, const char* what) {
@@ -240,6 +231,22 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
   fixed.front() = true;
   fixed.back() = true;
   fixed[peak_index(raw)] = true;
+
+  // The two raw samples around the half-charge time are kept as well, where
+  // the sample count leaves room. Without them the least area error left the
+  // half-charge time 2 ps off on sky130 buf_1 while the charge agreed within
+  // 0.01 %.
+  const double half_charge = half_charge_time(raw);
+  for (std::size_t k = 1; k < count; ++k)
+    if (raw.time[k - 1] <= half_charge && half_charge <= raw.time[k]) {
+      std::vector<bool> with_half = fixed;
+      with_half[k - 1] = true;
+      with_half[k] = true;
+      if (static_cast<std::size_t>(std::count(with_half.begin(), with_half.end(), true)) <=
+          limits.samples)
+        fixed = with_half;
+      break;
+    }
   const auto protected_count = static_cast<std::size_t>(std::count(fixed.begin(), fixed.end(), true));
   if (limits.samples < protected_count)
     throw Error("reduction to " + std::to_string(limits.samples) +
@@ -264,7 +271,8 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
   for (std::size_t k = 1; k + 1 < count; ++k)
     if (!fixed[k]) queue.emplace(removal_change(k), k, previous[k], next[k]);
   std::size_t remaining = count;
-  while (remaining > limits.samples && !queue.empty()) {
+  const std::size_t thinned_samples = std::max<std::size_t>(limits.samples, 300);
+  while (remaining > thinned_samples && !queue.empty()) {
     const auto [change, k, p, q] = queue.top();
     queue.pop();
     if (!kept[k] || previous[k] != p || next[k] != q) continue;
@@ -276,9 +284,50 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
       if (!fixed[j] && kept[j]) queue.emplace(removal_change(j), j, previous[j], next[j]);
   }
 
-  // Each kept sample may move between its neighbours to bring the charge and
-  // the half-charge time back to the raw ones; the greedy removal alone left
-  // the half-charge time a picosecond late on slow sg13g2 edges.
+  // The greedy removal stops at thinned_samples, and a dynamic program then
+  // picks the written samples among those, the least summed area error of
+  // the trapezoids first. The greedy removal alone missed the charge by
+  // 0.7 % on a sky130 buf_1 tail, where the best choice misses by 0.02 %.
+  std::vector<std::size_t> thinned;
+  for (std::size_t i = 0; i < count; ++i)
+    if (kept[i]) thinned.push_back(i);
+  const std::size_t points = thinned.size();
+  const std::size_t wanted = std::min(limits.samples, points);
+  const std::vector<double> running = running_charge(raw);
+  std::vector<std::size_t> fixed_before(count + 1, 0);
+  for (std::size_t i = 0; i < count; ++i) fixed_before[i + 1] = fixed_before[i] + fixed[i];
+  auto segment_error = [&](std::size_t p, std::size_t r) {
+    const std::size_t a = thinned[p], b = thinned[r];
+    if (fixed_before[b] > fixed_before[a + 1]) return std::numeric_limits<double>::infinity();
+    const double chord = 0.5 * (raw.value[a] + raw.value[b]) * (raw.time[b] - raw.time[a]);
+    return std::fabs(chord - (running[b] - running[a]));
+  };
+  const double infinity = std::numeric_limits<double>::infinity();
+  std::vector<std::vector<double>> best(wanted + 1, std::vector<double>(points, infinity));
+  std::vector<std::vector<std::size_t>> from(wanted + 1, std::vector<std::size_t>(points, 0));
+  best[1][0] = 0;
+  for (std::size_t k = 2; k <= wanted; ++k)
+    for (std::size_t r = 1; r < points; ++r)
+      for (std::size_t p = k - 2; p < r; ++p) {
+        if (best[k - 1][p] == infinity) continue;
+        const double total = best[k - 1][p] + segment_error(p, r);
+        if (total < best[k][r]) {
+          best[k][r] = total;
+          from[k][r] = p;
+        }
+      }
+  if (best[wanted][points - 1] == infinity)
+    throw Error("reduction to " + std::to_string(wanted) + " samples found no path");
+  std::fill(kept.begin(), kept.end(), false);
+  for (std::size_t k = wanted, r = points - 1; k >= 1; --k) {
+    kept[thinned[r]] = true;
+    if (k == 1) break;
+    r = from[k][r];
+  }
+
+  // Each kept sample may then move between its neighbours to bring the
+  // charge and the half-charge time closer to the raw ones, because the area
+  // errors before the half-charge point all shift that time one way.
   std::vector<std::size_t> chosen;
   for (std::size_t i = 0; i < count; ++i)
     if (kept[i]) chosen.push_back(i);
@@ -299,8 +348,8 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
     const double time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
     return std::max(std::fabs(charge_error), std::fabs(time_error));
   };
-  double best = cost(chosen);
-  for (int sweep = 0; sweep < 20 && best > 0; ++sweep) {
+  double least = cost(chosen);
+  for (int sweep = 0; sweep < 20 && least > 0.5; ++sweep) {
     bool improved = false;
     for (std::size_t i = 1; i + 1 < chosen.size(); ++i) {
       if (fixed[chosen[i]]) continue;
@@ -309,8 +358,8 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
         const std::size_t was = chosen[i];
         chosen[i] = candidate;
         const double trial = cost(chosen);
-        if (trial < best) {
-          best = trial;
+        if (trial < least) {
+          least = trial;
           improved = true;
         } else {
           chosen[i] = was;
@@ -323,11 +372,52 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
   for (std::size_t i : chosen) kept[i] = true;
 
   Waveform reduced;
+  std::vector<bool> pinned;
   for (std::size_t i = 0; i < count; ++i) {
     if (!kept[i]) continue;
     reduced.time.push_back(raw.time[i]);
     reduced.value.push_back(raw.value[i]);
+    pinned.push_back(fixed[i]);
   }
+
+  // Slides between raw samples. A kept sample may slide along the raw
+  // piecewise-linear waveform between its neighbours. On a wide pulse with a
+  // 20 ps raw step (sky130 buf_1 at a slow input) no choice among the raw
+  // samples holds the half-charge time within 0.1 ps, because the small area
+  // errors of the trapezoids before it all lean one way. One slide before the
+  // half-charge samples and one after them cancel the two sums.
+  auto interpolated = [&](double t) {
+    const auto upper = std::upper_bound(raw.time.begin(), raw.time.end(), t);
+    std::size_t low = static_cast<std::size_t>(upper - raw.time.begin());
+    low = low == 0 ? 0 : std::min(low - 1, count - 2);
+    return value_at(raw, low, t);
+  };
+  auto reduced_cost = [&](const Waveform& part) {
+    const double charge_error =
+        (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
+    const double time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
+    return std::max(std::fabs(charge_error), std::fabs(time_error));
+  };
+  double reduced_least = reduced_cost(reduced);
+  for (int round = 0; round < 4 && reduced_least > 0.5; ++round)
+    for (std::size_t j = 1; j + 1 < reduced.time.size(); ++j) {
+      if (pinned[j]) continue;
+      const double low = reduced.time[j - 1], high = reduced.time[j + 1];
+      const double was_time = reduced.time[j], was_value = reduced.value[j];
+      double best_time = was_time;
+      for (int step = 1; step < 64; ++step) {
+        const double t = low + (high - low) * step / 64.0;
+        reduced.time[j] = t;
+        reduced.value[j] = interpolated(t);
+        const double trial = reduced_cost(reduced);
+        if (trial < reduced_least) {
+          reduced_least = trial;
+          best_time = t;
+        }
+      }
+      reduced.time[j] = best_time;
+      reduced.value[j] = best_time == was_time ? was_value : interpolated(best_time);
+    }
 
   // Charge and half-charge time against the raw waveform
   const double raw_charge = charge(raw);
@@ -342,6 +432,67 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
     throw Error("reduced half-charge time " + figure(reduced_half) + " s differs from the raw " +
                 figure(raw_half) + " s by more than " + figure(limits.half_time) + " s");
   return reduced;
+}
+
+// ----------------------------------------------------------------------------
+// written vectors
+// ----------------------------------------------------------------------------
+double parse_number(const std::string& field, const std::string& where) {
+  const char* begin = field.c_str();
+  char* end = nullptr;
+  errno = 0;
+  const double value = std::strtod(begin, &end);
+  if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+    throw Error(where + ": garbled number '" + field + "'");
+  return value;
+}
+
+double raw_step_at(const Waveform& raw, double time) {
+  check_waveform(raw, "raw waveform");
+  for (std::size_t k = 0; k + 1 < raw.time.size(); ++k)
+    if (raw.time[k] <= time && time <= raw.time[k + 1]) return raw.time[k + 1] - raw.time[k];
+  throw Error("time " + figure(time) + " s lies outside the raw waveform");
+}
+
+CurrentVector extract_vector(const Waveform& raw, const ReductionLimits& limits) {
+  const Waveform pulse = trim_to_pulse(raw, pulse_fraction);
+  CurrentVector vector;
+  vector.current = reduce(pulse, limits);
+  vector.raw_step = raw_step_at(pulse, half_charge_time(pulse));
+  return vector;
+}
+
+std::string format_vector(const CurrentVector& vector) {
+  check_waveform(vector.current, "current vector");
+  char line[80];
+  std::snprintf(line, sizeof line, "raw_step %.12e\n", vector.raw_step);
+  std::string text = line;
+  for (std::size_t k = 0; k < vector.current.time.size(); ++k) {
+    std::snprintf(line, sizeof line, "%.12e %.12e\n", vector.current.time[k],
+                  vector.current.value[k]);
+    text += line;
+  }
+  return text;
+}
+
+CurrentVector parse_vector(const std::string& text, const std::string& source) {
+  std::istringstream stream(text);
+  std::string line;
+  CurrentVector vector;
+  if (!std::getline(stream, line) || line.rfind("raw_step ", 0) != 0)
+    throw Error(source + ": current vector has no raw step line");
+  vector.raw_step = parse_number(line.substr(9), source);
+  while (std::getline(stream, line)) {
+    std::istringstream fields(line);
+    std::string time, value, extra;
+    if (!(fields >> time >> value) || (fields >> extra))
+      throw Error(source + ": current vector line '" + line + "' is garbled");
+    vector.current.time.push_back(parse_number(time, source));
+    vector.current.value.push_back(parse_number(value, source));
+  }
+  check_waveform(vector.current, "current vector");
+  if (!(vector.raw_step > 0)) throw Error(source + ": current vector raw step not positive");
+  return vector;
 }
 
 // ----------------------------------------------------------------------------

@@ -20,6 +20,9 @@ struct Waveform {
 Waveform read_wrdata(const std::string& text, const std::string& column,
                      const std::string& source);
 
+// A finite number of a text field; anything else is an Error naming where.
+double parse_number(const std::string& field, const std::string& where);
+
 // Trapezoidal integral over the whole waveform.
 double charge(const Waveform& current);
 
@@ -65,6 +68,26 @@ struct ReceiverPieces {
 ReceiverPieces receiver_capacitance(const Waveform& pin_voltage, const Waveform& pin_current,
                                     double vdd, bool rising, double lower_fraction,
                                     double delay_fraction, double upper_fraction);
+
+// ----------------------------------------------------------------------------
+// written vectors
+// ----------------------------------------------------------------------------
+// A load current as it is written: cut to where it carries at least 0.2 % of
+// its peak, reduced, and with the raw step at the raw half-charge time, which
+// sets the bound of the half-charge check.
+struct CurrentVector {
+  Waveform current;
+  double raw_step = 0;   // s
+};
+constexpr double pulse_fraction = 0.002;
+
+// Width of the raw interval that holds the given time; outside: Error.
+double raw_step_at(const Waveform& raw, double time);
+CurrentVector extract_vector(const Waveform& raw, const ReductionLimits& limits);
+
+// Text form of a vector in the run cache; garbled text is an Error.
+std::string format_vector(const CurrentVector& vector);
+CurrentVector parse_vector(const std::string& text, const std::string& source);
 
 // ----------------------------------------------------------------------------
 // checks

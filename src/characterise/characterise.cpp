@@ -13,6 +13,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/parser.hpp"
+#include "ccs/waveform.hpp"
 #include "spice/deck.hpp"
 
 namespace ogive::characterise {
@@ -66,6 +67,13 @@ bool interval_misses(double interpolated, double direct, const RefineLimits& lim
   if (!std::isfinite(interpolated) || !std::isfinite(direct))
     throw Error("interval test on a value that is not finite");
   const double bound = std::max(limits.fraction * std::fabs(direct), limits.floor_seconds);
+  return std::fabs(interpolated - direct) > bound;
+}
+
+bool receiver_misses(double interpolated, double direct, const RefineLimits& limits) {
+  if (!std::isfinite(interpolated) || !std::isfinite(direct))
+    throw Error("interval test on a receiver piece that is not finite");
+  const double bound = std::max(limits.fraction * std::fabs(direct), limits.floor_farads);
   return std::fabs(interpolated - direct) > bound;
 }
 
@@ -132,7 +140,36 @@ Edge input_edge(const liberty::KitHeader& header, double slew_si, bool rise) {
   }
   edge.full = edge.times.back() - edge.times.front();
   if (!(edge.full > 0)) throw Error("input edge of zero length at slew " + number(slew_si));
-  return edge;
+
+  // Corners on the edge at its slew and delay thresholds leave the waveform
+  // as it is but make ngspice place a time point on each crossing. Without
+  // them the receiver pieces of clkinv_8 at 1.38 pF, where the step is 20 ps,
+  // were 5 % off, because each threshold window fell inside one step.
+  const double levels[3] = {
+      (rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * vdd,
+      (rise ? th.input_rise : th.input_fall) / 100.0 * vdd,
+      (rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * vdd};
+  Edge cornered;
+  cornered.full = edge.full;
+  for (size_t k = 0; k < edge.times.size(); ++k) {
+    if (k > 0) {
+      const double v0 = edge.volts[k - 1], v1 = edge.volts[k];
+      std::vector<std::pair<double, double>> crossings;
+      for (double level : levels)
+        if ((level - v0) * (level - v1) < 0)
+          crossings.emplace_back(edge.times[k - 1] + (level - v0) / (v1 - v0) *
+                                                         (edge.times[k] - edge.times[k - 1]),
+                                 level);
+      std::sort(crossings.begin(), crossings.end());
+      for (const auto& [time, level] : crossings) {
+        cornered.times.push_back(time);
+        cornered.volts.push_back(level);
+      }
+    }
+    cornered.times.push_back(edge.times[k]);
+    cornered.volts.push_back(edge.volts[k]);
+  }
+  return cornered;
 }
 
 std::string pwl_vector(const Edge& edge, double start) {
@@ -147,6 +184,21 @@ std::string pwl_vector(const Edge& edge, double start) {
 
 
 namespace {
+
+// Time at which an input edge crosses its delay threshold, the reference
+// time of its current vectors.
+double reference_crossing(const liberty::KitHeader& header, const Edge& edge, double start,
+                          bool rise, double vdd) {
+  const double level =
+      (rise ? header.thresholds.input_rise : header.thresholds.input_fall) / 100.0 * vdd;
+  for (size_t j = 0; j + 1 < edge.times.size(); ++j) {
+    const double v0 = edge.volts[j], v1 = edge.volts[j + 1];
+    if ((level - v0) * (level - v1) > 0 || v0 == v1) continue;
+    return start + edge.times[j] - edge.times.front() +
+           (level - v0) / (v1 - v0) * (edge.times[j + 1] - edge.times[j]);
+  }
+  throw Error("input edge never crosses " + number(level) + " V");
+}
 
 std::string dc_vector(double volts) {
   return "[ 0 " + number(volts) + " 1 " + number(volts) + " ]";
@@ -212,9 +264,37 @@ Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
   return sweep;
 }
 
+// Probe names, measure edges and threshold levels of one run.
+struct PointLevels {
+  std::string in, out;               // v(a), v(y)
+  std::string in_edge, out_edge;     // " rise=1" or " fall=1"
+  double input = 0, output = 0;      // delay thresholds, V
+  double lower = 0, upper = 0;       // output slew thresholds, V
+};
+
+PointLevels point_levels(const Sweep& sweep, const arcs::Arc& arc, bool input_rise,
+                         bool output_rise) {
+  const auto& th = sweep.context.header.thresholds;
+  return {"v(" + lower(arc.related_pin) + ")",
+          "v(" + lower(arc.pin) + ")",
+          input_rise ? " rise=1" : " fall=1",
+          output_rise ? " rise=1" : " fall=1",
+          (input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd,
+          (output_rise ? th.output_rise : th.output_fall) / 100.0 * sweep.vdd,
+          (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * sweep.vdd,
+          (output_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * sweep.vdd};
+}
+
+// Columns of one point's wrdata file.
+struct CcsColumns {
+  std::string load, pin_voltage, pin_current;
+  bool input_rise = true;
+};
+
 struct DeckJobs {
   std::vector<PointKey> points;
   bool leakage = false;
+  bool ccs = false;                                       // load current and receiver pieces
   Probes probes;                                          // run by an earlier deck
   std::map<size_t, std::pair<double, double>> slew_range; // probe slews of an arc
   std::map<PointKey, double> known_transition;            // at a smaller slew, not derated
@@ -250,10 +330,15 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   }
   for (const auto& input : sweep.cell_arcs.inputs)
     sources << "Vin_" << input << " " << input << " 0 pwl(0 0 1 0)\n";
+  // Each load is reached through a 0 V source, whose current is the CCS
+  // output current.
   for (const auto& output : sweep.cell_arcs.outputs)
-    loads << "Cload_" << output << " " << output << " 0 1e-15\n";
+    loads << "Vload_" << output << " " << output << " " << output << "_load 0\n"
+          << "Cload_" << output << " " << output << "_load 0 1e-15\n";
 
   std::vector<std::string> expected;
+  std::vector<std::string> files;
+  std::map<std::string, CcsColumns> runs_ccs;   // by file
   std::vector<std::map<ProbeKey, std::string>> part_probe_names;
   std::vector<std::vector<ProbeKey>> part_new_probes;
   for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
@@ -302,16 +387,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
                                    key.input_rise);
       const double level = output_rise ? (1.0 - settle_fraction) * sweep.vdd
                                        : settle_fraction * sweep.vdd;
-      const double in_level =
-          (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
-      const double lower_level =
-          (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * sweep.vdd;
-      const double upper_level =
-          (output_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * sweep.vdd;
-      const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
-      const std::string out_edge = output_rise ? " rise=1" : " fall=1";
-      const std::string in = "v(" + lower(arc.related_pin) + ")";
-      const std::string out = "v(" + lower(arc.pin) + ")";
+      const auto [in, out, in_edge, out_edge, in_level, out_level, lower_level, upper_level] =
+          point_levels(sweep, arc, key.input_rise, output_rise);
       const std::string settled = "stop when time > " + number(start_time) + " when " + out +
                                   (output_rise ? " > " : " < ") + number(level) + "\n";
 
@@ -384,16 +461,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       const Edge edge = input_edge(header, key.slew, key.input_rise);
       const std::string id = prefix + std::to_string(k);
       const std::string probe = probe_names.at({key.arc, key.state, key.input_rise, key.load});
-      const std::string in = "v(" + lower(arc.related_pin) + ")";
-      const std::string out = "v(" + lower(arc.pin) + ")";
-      const double in_level = (key.input_rise ? th.input_rise : th.input_fall) / 100.0 * sweep.vdd;
-      const double out_level = (output_rise ? th.output_rise : th.output_fall) / 100.0 * sweep.vdd;
-      const double lower_level =
-          (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * sweep.vdd;
-      const double upper_level =
-          (output_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0 * sweep.vdd;
-      const std::string in_edge = key.input_rise ? " rise=1" : " fall=1";
-      const std::string out_edge = output_rise ? " rise=1" : " fall=1";
+      const auto [in, out, in_edge, out_edge, in_level, out_level, lower_level, upper_level] =
+          point_levels(sweep, arc, key.input_rise, output_rise);
 
       body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
@@ -442,6 +511,23 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
         expected.push_back(name);
       }
 
+      // CCS: ngspice's own charge and half-charge time of the load current,
+      // the current itself, and the two receiver pieces of the related pin
+      if (jobs.ccs) {
+        const std::string load = "i(vload_" + lower(arc.pin) + ")";
+        const std::string pin = lower(arc.related_pin);
+        body << "meas tran h" << id << " integ " << load << "\n"
+             << "let charge_run = integ(" << load << ")\n"
+             << "let half_charge = charge_run[length(charge_run) - 1] / 2\n"
+             << "meas tran t" << id << " when charge_run=$&half_charge\n"
+             << "wrdata i" << id << ".txt " << load << " v(" << pin << ") i(vin_" << pin
+             << ")\n";
+        expected.insert(expected.end(), {"h" + id, "t" + id});
+        files.push_back("i" + id + ".txt");
+        runs_ccs["i" + id + ".txt"] = {load, "v(" + pin + ")", "i(vin_" + pin + ")",
+                                       key.input_rise};
+      }
+
       // Every finished plot is freed, because ngspice slows down as stored
       // plots accumulate over a long deck.
       body << "destroy all\n";
@@ -488,7 +574,28 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
                              {"loads", loads.str()},
                              {"body", body.str()}});
   deck.includes.push_back(sweep.netlist);
-  const auto output = context.runner.run(deck, expected);
+  // Each load current is cut and reduced, and the receiver pieces are taken
+  // from the pin's own waveforms, before the run is cached, so the cache holds
+  // written figures and never raw waveforms.
+  const auto reduce_current = [&](const std::string& name, const std::string& text) {
+    const auto& run = runs_ccs.at(name);
+    const auto vector = ccs::extract_vector(ccs::read_wrdata(text, run.load, name),
+                                            ccs::ReductionLimits{});
+    const auto pin_voltage = ccs::read_wrdata(text, run.pin_voltage, name);
+    auto pin_current = ccs::read_wrdata(text, run.pin_current, name);
+    for (double& value : pin_current.value) value = -value;   // from the source into the pin
+    const auto pieces = ccs::receiver_capacitance(
+        pin_voltage, pin_current, sweep.vdd, run.input_rise,
+        (run.input_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0,
+        (run.input_rise ? th.input_rise : th.input_fall) / 100.0,
+        (run.input_rise ? th.slew_upper_rise : th.slew_upper_fall) / 100.0);
+    char line[96];
+    std::snprintf(line, sizeof line, "receiver %.12e %.12e\n", pieces.first, pieces.second);
+    return std::string(line) + ccs::format_vector(vector);
+  };
+  const auto output =
+      files.empty() ? context.runner.run(deck, expected)
+                    : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-2");
 
   std::vector<DeckResults> all_results;
   for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
@@ -513,6 +620,23 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       point.input_charge = output.measures.at("c" + id);
       point.window = output.measures.at("w" + id);
       point.final_output = output.measures.at("f" + id);
+      if (jobs.ccs) {
+        const auto& key = jobs.points[k];
+        const Edge edge = input_edge(header, key.slew, key.input_rise);
+        point.charge = output.measures.at("h" + id);
+        point.half_time = output.measures.at("t" + id);
+        point.reference_time =
+            reference_crossing(header, edge, start_time, key.input_rise, sweep.vdd);
+        const std::string file = "i" + id + ".txt";
+        const std::string& text = output.files.at(file);
+        const size_t first_line = text.find('\n');
+        std::istringstream receiver(text.substr(0, first_line));
+        std::string word;
+        if (first_line == std::string::npos || !(receiver >> word >> point.receiver1 >>
+                                                 point.receiver2) || word != "receiver")
+          throw Error(sweep.cell.name + ": cached figures of " + file + " are garbled");
+        point.current = ccs::parse_vector(text.substr(first_line + 1), file);
+      }
       point.output_swing = output.measures.at("e" + id) - output.measures.at("b" + id);
       for (size_t p = 0; p < sweep.power_ports.size(); ++p)
         point.energy -= sweep.vdd * output.measures.at("q" + id + "n" + std::to_string(p));
@@ -594,7 +718,7 @@ bool midpoint_misses(const Results& results, size_t arc, size_t states, const Po
                      const PointKey& second, const PointKey& middle, const RefineLimits& limits) {
   for (size_t s = 0; s < states; ++s) {
     for (bool rise : {true, false}) {
-      auto at = [&](PointKey key) {
+      auto at = [&](PointKey key) -> const PointResult& {
         key.arc = arc;
         key.state = s;
         key.input_rise = rise;
@@ -603,6 +727,8 @@ bool midpoint_misses(const Results& results, size_t arc, size_t states, const Po
       const auto a = at(first), b = at(second), m = at(middle);
       if (interval_misses(0.5 * (a.delay + b.delay), m.delay, limits)) return true;
       if (interval_misses(0.5 * (a.transition + b.transition), m.transition, limits)) return true;
+      if (receiver_misses(0.5 * (a.receiver1 + b.receiver1), m.receiver1, limits)) return true;
+      if (receiver_misses(0.5 * (a.receiver2 + b.receiver2), m.receiver2, limits)) return true;
     }
   }
   return false;
@@ -615,7 +741,7 @@ bool centre_misses(const Results& results, size_t arc, size_t states, double sle
                    const RefineLimits& limits) {
   for (size_t s = 0; s < states; ++s) {
     for (bool rise : {true, false}) {
-      auto at = [&](double slew, double load) {
+      auto at = [&](double slew, double load) -> const PointResult& {
         return results.at(PointKey{arc, s, rise, slew, load});
       };
       const auto a = at(slew_low, load_low), b = at(slew_low, load_high);
@@ -625,6 +751,12 @@ bool centre_misses(const Results& results, size_t arc, size_t states, double sle
         return true;
       if (interval_misses(0.25 * (a.transition + b.transition + c.transition + d.transition),
                           m.transition, limits))
+        return true;
+      if (receiver_misses(0.25 * (a.receiver1 + b.receiver1 + c.receiver1 + d.receiver1),
+                          m.receiver1, limits))
+        return true;
+      if (receiver_misses(0.25 * (a.receiver2 + b.receiver2 + c.receiver2 + d.receiver2),
+                          m.receiver2, limits))
         return true;
     }
   }
@@ -654,13 +786,33 @@ bool tables_close(const TableSet& a, const TableSet& b) {
   return true;
 }
 
+// Entry by entry the greatest of every table. Each current vector is the one
+// of the state with the greatest delay at that entry, so that it belongs to
+// the delay that is written.
 TableSet worst_set(const std::vector<const TableSet*>& sets) {
   TableSet worst;
   for (auto member : {&TableSet::cell_rise, &TableSet::cell_fall, &TableSet::rise_transition,
-                      &TableSet::fall_transition, &TableSet::rise_power, &TableSet::fall_power}) {
+                      &TableSet::fall_transition, &TableSet::rise_power, &TableSet::fall_power,
+                      &TableSet::receiver1_rise, &TableSet::receiver2_rise,
+                      &TableSet::receiver1_fall, &TableSet::receiver2_fall}) {
     std::vector<liberty::Table> tables;
     for (const auto* set : sets) tables.push_back(set->*member);
     worst.*member = worst_of(tables);
+  }
+  using Vectors = VectorGrid TableSet::*;
+  using Delays = liberty::Table TableSet::*;
+  for (const auto& [vectors, delays] : {std::pair<Vectors, Delays>{&TableSet::current_rise,
+                                                                   &TableSet::cell_rise},
+                                        std::pair<Vectors, Delays>{&TableSet::current_fall,
+                                                                   &TableSet::cell_fall}}) {
+    worst.*vectors = sets.front()->*vectors;
+    for (size_t i = 0; i < (worst.*vectors).size(); ++i)
+      for (size_t j = 0; j < (worst.*vectors)[i].size(); ++j) {
+        const TableSet* slowest = sets.front();
+        for (const auto* set : sets)
+          if ((set->*delays).values[i][j] > (slowest->*delays).values[i][j]) slowest = set;
+        (worst.*vectors)[i][j] = (slowest->*vectors)[i][j];
+      }
   }
   return worst;
 }
@@ -714,6 +866,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     const bool last = round == rounds;
     DeckJobs jobs;
     jobs.leakage = round == 0;
+    jobs.ccs = true;
     jobs.probes = probes;
     for (size_t a = 0; a < grids.size(); ++a)
       jobs.slew_range[a] = {grids[a].slews.values.front(), grids[a].slews.values.back()};
@@ -804,8 +957,13 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
       TableSet set;
       for (auto member : {&TableSet::cell_rise, &TableSet::cell_fall, &TableSet::rise_transition,
                           &TableSet::fall_transition, &TableSet::rise_power,
-                          &TableSet::fall_power})
+                          &TableSet::fall_power, &TableSet::receiver1_rise,
+                          &TableSet::receiver2_rise, &TableSet::receiver1_fall,
+                          &TableSet::receiver2_fall})
         set.*member = make_table(grid);
+      for (auto member : {&TableSet::current_rise, &TableSet::current_fall})
+        (set.*member)
+            .assign(grid.slews.values.size(), std::vector<CcsPoint>(grid.loads.values.size()));
       for (bool input_rise : {true, false}) {
         const bool output_rise = input_rise == arc.states[s].positive;
         arcs::Vector final_state = arc.states[s].inputs;
@@ -824,6 +982,16 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
             (output_rise ? set.rise_transition : set.fall_transition).values[i][j] =
                 point.transition;
             (output_rise ? set.rise_power : set.fall_power).values[i][j] = energy;
+            (input_rise ? set.receiver1_rise : set.receiver1_fall).values[i][j] =
+                point.receiver1;
+            (input_rise ? set.receiver2_rise : set.receiver2_fall).values[i][j] =
+                point.receiver2;
+
+            // vector times from the start of the input edge
+            CcsPoint vector{point.current, point.reference_time - start_time, point.charge,
+                            point.half_time - start_time};
+            for (double& time : vector.current.current.time) time -= start_time;
+            (output_rise ? set.current_rise : set.current_fall)[i][j] = vector;
           }
       }
       per_state.push_back(set);
@@ -863,6 +1031,39 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     result.arcs.push_back(unconditional);
   }
 
+  // receiver pieces at every grid-cell centre that refinement ran
+  for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+    const auto& arc = cell_arcs.arcs[a];
+    const auto& slews = grids[a].slews.values;
+    const auto& loads = grids[a].loads.values;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      for (bool rise : {true, false})
+        for (size_t i = 0; i + 1 < slews.size(); ++i)
+          for (size_t j = 0; j + 1 < loads.size(); ++j) {
+            const double slew = 0.5 * (slews[i] + slews[i + 1]);
+            const double load = 0.5 * (loads[j] + loads[j + 1]);
+            const auto centre = results.find({a, s, rise, slew, load});
+            if (centre == results.end()) continue;
+            auto at = [&](size_t x, size_t y) -> const PointResult& {
+              return results.at({a, s, rise, slews[x], loads[y]});
+            };
+            char where[160];
+            std::snprintf(where, sizeof where, "%s/%s-%s%s/input %s/%.4g ps %.4g fF",
+                          cell.name.c_str(), arc.related_pin.c_str(), arc.pin.c_str(),
+                          arc.states.size() > 1 ? (":" + arcs::when_string(arc.states[s].inputs)).c_str() : "",
+                          rise ? "rise" : "fall", slew * 1e12, load * 1e15);
+            using Piece = double PointResult::*;
+            for (const auto& [name, piece] : {std::make_pair("receiver_capacitance1", Piece(&PointResult::receiver1)),
+                                              std::make_pair("receiver_capacitance2", Piece(&PointResult::receiver2))}) {
+              const double mean = 0.25 * (at(i, j).*piece + at(i, j + 1).*piece +
+                                          at(i + 1, j).*piece + at(i + 1, j + 1).*piece);
+              const double direct = centre->second.*piece;
+              result.receiver_centres.push_back({std::string(where) + "/" + name, mean, direct,
+                                                 ccs::capacitance_bound(direct)});
+            }
+          }
+  }
+
   // pin capacitance at the kit's middle slew and load
   for (const auto& input : cell_arcs.inputs) {
     size_t a = 0;
@@ -897,6 +1098,7 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
                                     const std::filesystem::path& netlist,
                                     const std::vector<PointRequest>& requests) {
   DeckJobs jobs;
+  jobs.ccs = true;
   for (const auto& request : requests) {
     if (request.arc >= cell_arcs.arcs.size() ||
         request.state >= cell_arcs.arcs[request.arc].states.size())

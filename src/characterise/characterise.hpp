@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "arcs/search.hpp"
+#include "ccs/waveform.hpp"
 #include "common/kit.hpp"
 #include "liberty/header.hpp"
 #include "liberty/table.hpp"
@@ -21,8 +22,9 @@ namespace ogive::characterise {
 struct RefineLimits {
   double fraction = 0.025;
   double floor_seconds = 1e-12;
+  double floor_farads = 0.1e-15;   // receiver pieces, half of 5 % or 0.2 fF
   int rounds = 3;
-  int points_per_axis = 6;
+  int points_per_axis = 10;
 };
 
 // One output edge of one side state at one grid point, SI units.
@@ -34,6 +36,14 @@ struct PointResult {
   double window = 0;          // s
   double final_output = 0;    // output voltage one step before the stop time
   double output_swing = 0;    // output voltage at the stop time less at the start
+
+  // CCS, where the deck asked for it
+  double charge = 0;          // ngspice's integral of the load current, C
+  double half_time = 0;       // ngspice's half-charge time, s
+  double reference_time = 0;  // input delay-threshold crossing, s
+  ccs::CurrentVector current; // as written, times as in the run
+  double receiver1 = 0;       // F, first slew threshold to delay threshold
+  double receiver2 = 0;       // F, delay threshold to last slew threshold
 };
 
 struct Axis {
@@ -54,6 +64,7 @@ double without_gmin(double at_gmin, double at_half_gmin);
 // Midpoint test of one interval: the interpolated value of every quantity
 // at the midpoint against its direct run.
 bool interval_misses(double interpolated, double direct, const RefineLimits& limits);
+bool receiver_misses(double interpolated, double direct, const RefineLimits& limits);
 
 // Index of each inserted midpoint of an axis, given which intervals missed.
 std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& missed,
@@ -73,9 +84,22 @@ std::string pwl_vector(const Edge& edge, double start);   // ngspice alter vecto
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);
 
+// One written output-current vector with ngspice's own figures of its run.
+// Times are from the start of the input edge.
+struct CcsPoint {
+  ccs::CurrentVector current;
+  double reference_time = 0;   // input delay-threshold crossing, s
+  double charge = 0;           // ngspice's integral of the load current, C
+  double half_time = 0;        // ngspice's half-charge time, s
+};
+using VectorGrid = std::vector<std::vector<CcsPoint>>;   // [slew][load]
+
 struct TableSet {
   liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
   liberty::Table rise_power, fall_power;  // energy, J
+  // receiver pieces of the related pin by its own edge, F
+  liberty::Table receiver1_rise, receiver2_rise, receiver1_fall, receiver2_fall;
+  VectorGrid current_rise, current_fall;  // by output edge
 };
 
 struct ArcTables {
@@ -86,6 +110,9 @@ struct ArcTables {
 
 struct CellResult {
   std::string cell;
+  // receiver pieces at every grid-cell centre that was run, against the
+  // mean of the cell's corners (bilinear interpolation there)
+  std::vector<ccs::Comparison> receiver_centres;
   double area = 0;
   std::map<std::string, double> rise_capacitance;   // F
   std::map<std::string, double> fall_capacitance;
@@ -135,6 +162,18 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
                                     const std::filesystem::path& netlist,
                                     const std::vector<PointRequest>& requests);
 
+// Charge, half-charge time and receiver pieces of each arc and input edge at
+// its slowest and fastest grid point, at its fastest slew and largest load
+// and at the centre of its last grid cell, against a run at a quarter of the
+// step, and the written receiver pieces at that centre against its direct run.
+struct CcsPointCheck {
+  std::vector<ccs::Comparison> charge, half_time, step_receiver, receiver;
+};
+CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                               const spice::Subcircuit& cell,
+                               const std::filesystem::path& netlist,
+                               const liberty::Group& written_cell);
+
 // Delay of every arc, side state and input edge at the kit's middle slew and
 // load, in one deck, once for each set of values of the netlist's gate-series
 // shift sources (device name to volts).
@@ -150,9 +189,13 @@ std::vector<std::vector<MiddleDelay>> middle_delays(
     const std::vector<std::map<std::string, double>>& source_values);
 
 // Cell group text and the one-line templates it uses.
+// Cell group text, the one-line templates it uses, and ngspice's own figures
+// of every written current vector (the rows of ccs::read_measures).
 struct CellText {
   std::string cell;
   std::vector<std::string> templates;
+  std::string vector_measures;
+  std::string receiver_centres;   // rows of ccs::comparison_rows
 };
 CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
                     const liberty::KitHeader& header);

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <sstream>
 
+#include "ccs/check.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 
@@ -56,6 +57,38 @@ struct Writer {
                         placeholders(table.index_1.size()) + "\"); index_2 (\"" +
                         placeholders(table.index_2.size()) + "\"); }");
     return name;
+  }
+
+  std::string current_template() {
+    templates.push_back("output_current_template (ogive_current) { variable_1 : "
+                        "input_net_transition; variable_2 : total_output_net_capacitance; "
+                        "variable_3 : time; }");
+    return "ogive_current";
+  }
+
+  // One vector group for each slew and load, as Liberty's CCS driver model
+  // asks; times are from the start of the input edge.
+  void currents(const std::string& indent, const std::string& kind, const liberty::Table& grid,
+                const VectorGrid& vectors) {
+    const auto& units = header.units;
+    const std::string name = current_template();
+    out << indent << kind << " () {\n";
+    for (size_t i = 0; i < grid.index_1.size(); ++i)
+      for (size_t j = 0; j < grid.index_2.size(); ++j) {
+        const auto& point = vectors.at(i).at(j);
+        out << indent << "  vector (\"" << name << "\") {\n"
+            << indent << "    reference_time : " << format(point.reference_time / units.time)
+            << ";\n"
+            << indent << "    index_1 (\"" << format(grid.index_1[i] / units.time) << "\");\n"
+            << indent << "    index_2 (\"" << format(grid.index_2[j] / units.capacitance)
+            << "\");\n"
+            << indent << "    index_3 (\"" << list(point.current.current.time, units.time)
+            << "\");\n"
+            << indent << "    values (\"" << list(point.current.current.value, units.current)
+            << "\");\n"
+            << indent << "  }\n";
+      }
+    out << indent << "}\n";
   }
 
   void table(const std::string& indent, const std::string& kind, const std::string& name,
@@ -153,6 +186,16 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
       writer.table("        ", "rise_transition", delay, tables.rise_transition, units.time);
       writer.table("        ", "cell_fall", delay, tables.cell_fall, units.time);
       writer.table("        ", "fall_transition", delay, tables.fall_transition, units.time);
+      writer.table("        ", "receiver_capacitance1_rise", delay, tables.receiver1_rise,
+                   units.capacitance);
+      writer.table("        ", "receiver_capacitance2_rise", delay, tables.receiver2_rise,
+                   units.capacitance);
+      writer.table("        ", "receiver_capacitance1_fall", delay, tables.receiver1_fall,
+                   units.capacitance);
+      writer.table("        ", "receiver_capacitance2_fall", delay, tables.receiver2_fall,
+                   units.capacitance);
+      writer.currents("        ", "output_current_rise", tables.cell_rise, tables.current_rise);
+      writer.currents("        ", "output_current_fall", tables.cell_fall, tables.current_fall);
       out << "      }\n";
     }
     for (const auto& arc : result.arcs) {
@@ -167,7 +210,25 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
     out << "    }\n";
   }
   out << "  }\n";
-  return {out.str(), writer.templates};
+  // ngspice's figures of every written vector, SI units
+  std::ostringstream measures;
+  for (const auto& arc : result.arcs)
+    for (const auto& [edge, grid, vectors] :
+         {std::make_tuple("rise", &arc.tables.cell_rise, &arc.tables.current_rise),
+          std::make_tuple("fall", &arc.tables.cell_fall, &arc.tables.current_fall)})
+      for (size_t i = 0; i < grid->index_1.size(); ++i)
+        for (size_t j = 0; j < grid->index_2.size(); ++j) {
+          const auto& point = vectors->at(i).at(j);
+          char line[512];
+          std::snprintf(line, sizeof line, "%s,%s,%s,%s,%s,%.9e,%.9e,%.9e,%.9e,%.9e,%.9e\n",
+                        result.cell.c_str(), arc.arc.pin.c_str(), arc.arc.related_pin.c_str(),
+                        when_of(arc.when).c_str(), edge, grid->index_1[i], grid->index_2[j],
+                        point.reference_time, point.charge, point.half_time,
+                        point.current.raw_step);
+          measures << line;
+        }
+  return {out.str(), writer.templates, measures.str(),
+          ccs::comparison_rows("receiver_centre", result.receiver_centres)};
 }
 
 }  // namespace ogive::characterise

@@ -381,6 +381,21 @@ std::string write_header(const Group& library, const std::string& corner,
     for (const std::string& supply : ground_supplies)
       out << "  voltage_map (" << supply << ", 0);\n";
   }
+
+  // OpenSTA's CCS delay calculators (ccs_ceff, prima) take the supply from a
+  // voltage_map entry named VDD and stop without one, so a kit whose supplies
+  // have other names gets that entry at nom_voltage as well.
+  bool has_vdd = false;
+  for (const Attribute& attribute : library.attributes)
+    if (attribute.name == "voltage_map" && !attribute.values.empty() &&
+        attribute.values[0].text == "VDD")
+      has_vdd = true;
+  for (const std::string& supply : power_supplies) has_vdd = has_vdd || supply == "VDD";
+  if (!has_vdd) {
+    const std::string& nominal = required_text(library, "nom_voltage");
+    to_number(nominal, "nom_voltage");
+    out << "  voltage_map (VDD, " << nominal << ");\n";
+  }
   return out.str();
 }
 

@@ -17,6 +17,7 @@
 #include "ageing/idvg.hpp"
 #include "ageing/law.hpp"
 #include "ageing/shift.hpp"
+#include "ccs/check.hpp"
 #include "arcs/search.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
@@ -48,7 +49,12 @@ const char* usage =
     "  ageing-report --cells \"CELL ...\" --build-kit DIR --out FILE\n"
     "  arcs   --cell CELL --netlist FILE --out FILE\n"
     "  char   --corner C --cell CELL --arcs FILE --netlist FILE --out FILE --templates FILE\n"
+    "         --measures FILE   (ngspice's own figures of every written current vector)\n"
+    "         --centres FILE    (receiver pieces at every grid-cell centre run)\n"
     "         [--grid-from FILE]   (take the refined grids of a written cell, unrefined)\n"
+    "  ccs-check --library LIB --measures \"FILE ...\" --out CSV [--count N]\n"
+    "  ccs-points --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
+    "  check-summary --files \"CSV ...\"   (worst item of each kind)\n"
     "options: --build DIR (build), --decks DIR (decks)\n";
 
 struct Options {
@@ -578,8 +584,124 @@ int command_char(const Options& options, const Kit& kit) {
   std::string templates;
   for (const auto& line : text.templates) templates += "  " + line + "\n";
   write_file(options.get("templates"), templates);
+  write_file(options.get("measures"), text.vector_measures);
+  write_file(options.get("centres"), std::string(ccs::comparison_header) + "\n" +
+                                         text.receiver_centres);
   write_file(options.get("out"), text.cell);
   return 0;
+}
+
+// ----------------------------------------------------------------------------
+// CCS vector check
+// ----------------------------------------------------------------------------
+std::string read_text(const fs::path& path) {
+  std::ifstream file(path);
+  if (!file) throw Error(path.string() + " can't be read");
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+std::string describe_worst(const std::string& what, const std::vector<ccs::Comparison>& items,
+                           double scale, const std::string& unit) {
+  const auto& worst = ccs::worst(items);
+  std::ostringstream text;
+  text << std::setprecision(4) << what << " worst " << worst.error() * scale << " " << unit
+       << " against a bound of " << worst.bound * scale << " " << unit << " at " << worst.item;
+  return text.str();
+}
+
+int command_ccs_check(const Options& options, const Kit&) {
+  const auto library = liberty::parse_file(options.get("library"));
+  const auto header = liberty::read_header(library);
+  auto vectors = ccs::read_vectors(library, header.units);
+
+  std::vector<ccs::VectorMeasure> measures;
+  for (const auto& file : split(options.get("measures"))) {
+    const auto read = ccs::read_measures(read_text(file), file);
+    measures.insert(measures.end(), read.begin(), read.end());
+  }
+
+  // A count limits the check to the first vectors of the library and their
+  // own measures, for a fault run on one vector.
+  if (options.values.count("count")) {
+    const size_t count = std::stoul(options.get("count"));
+    if (count == 0) throw Error("--count must be at least 1");
+    if (vectors.size() > count) vectors.resize(count);
+    std::vector<ccs::VectorMeasure> kept;
+    for (const auto& measure : measures)
+      for (const auto& vector : vectors)
+        if (measure.key.matches(vector.key)) kept.push_back(measure);
+    measures = kept;
+  }
+
+  const auto check = ccs::check_vectors(vectors, measures);
+  const double vdd = header.nom_voltage * header.units.voltage;
+  const auto rail = ccs::check_rail_charge(vectors, vdd);
+  write_file(options.get("out"), std::string(ccs::comparison_header) + "\n" +
+                                     ccs::comparison_rows("charge", check.charge) +
+                                     ccs::comparison_rows("half_time", check.half_time) +
+                                     ccs::comparison_rows("rail_charge", rail));
+  size_t misses = 0;
+  for (const auto* list : {&check.charge, &check.half_time, &rail})
+    for (const auto& item : *list) misses += item.passes() ? 0 : 1;
+  std::cout << options.get("library") << ": " << vectors.size() << " vectors, " << misses
+            << " misses\n  " << describe_worst("charge", check.charge, 1e15, "fC") << "\n  "
+            << describe_worst("half-charge time", check.half_time, 1e12, "ps") << "\n  "
+            << describe_worst("charge against C times VDD", rail, 1e15, "fC") << "\n";
+  return misses == 0 ? 0 : 1;
+}
+
+int command_ccs_points(const Options& options, const Kit& kit) {
+  const auto inputs = cell_inputs(options, kit);
+  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
+  const std::string corner = options.get("corner");
+  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
+  if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
+  const auto written = liberty::parse_file(options.get("library"));
+  const auto* written_cell = written.type == "cell" ? &written : written.group("cell", cell);
+  if (!written_cell) throw Error(options.get("library") + " holds no cell " + cell);
+
+  spice::Runner runner(kit, runner_options(options, kit, "ccs-points", corner, cell));
+  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
+  const auto check =
+      characterise::check_ccs_points(context, cell_arcs, subcircuit, netlist, *written_cell);
+  write_file(options.get("out"), std::string(ccs::comparison_header) + "\n" +
+                                     ccs::comparison_rows("step_charge", check.charge) +
+                                     ccs::comparison_rows("step_half_time", check.half_time) +
+                                     ccs::comparison_rows("step_receiver", check.step_receiver) +
+                                     ccs::comparison_rows("receiver", check.receiver));
+  size_t misses = 0;
+  for (const auto* list : {&check.charge, &check.half_time, &check.step_receiver, &check.receiver})
+    for (const auto& item : *list) misses += item.passes() ? 0 : 1;
+  std::cout << cell << " at " << corner << ": " << misses << " misses\n  "
+            << describe_worst("step charge", check.charge, 1e15, "fC") << "\n  "
+            << describe_worst("step half-charge time", check.half_time, 1e12, "ps") << "\n  "
+            << describe_worst("step receiver capacitance", check.step_receiver, 1e15, "fF")
+            << "\n  "
+            << describe_worst("receiver capacitance", check.receiver, 1e15, "fF") << "\n";
+  return misses == 0 ? 0 : 1;
+}
+
+// Worst item of each kind over check files, each relative to its own bound.
+int command_check_summary(const Options& options) {
+  std::map<std::string, std::vector<ccs::Comparison>> kinds;
+  for (const auto& file : split(options.get("files")))
+    for (const auto& [kind, comparison] : ccs::read_comparison_rows(read_text(file), file))
+      kinds[kind].push_back(comparison);
+  if (kinds.empty()) throw Error("no check files given");
+  size_t misses = 0;
+  for (const auto& [kind, items] : kinds) {
+    const bool time = kind.find("time") != std::string::npos;
+    const bool capacitance = kind.find("receiver") != std::string::npos;
+    std::cout << "  " << std::setw(15) << std::left << kind << " " << items.size() << " items, "
+              << describe_worst("", items, time ? 1e12 : 1e15,
+                                time ? "ps" : capacitance ? "fF" : "fC")
+              << "\n";
+    for (const auto& item : items) misses += item.passes() ? 0 : 1;
+  }
+  std::cout << "  " << misses << " misses\n";
+  return misses == 0 ? 0 : 1;
 }
 
 }  // namespace
@@ -599,6 +721,9 @@ int main(int argc, char** argv) {
     if (options.command == "fit") return command_fit(options, kit);
     if (options.command == "ageing-report") return command_ageing_report(options, kit);
     if (options.command == "char") return command_char(options, kit);
+    if (options.command == "ccs-check") return command_ccs_check(options, kit);
+    if (options.command == "ccs-points") return command_ccs_points(options, kit);
+    if (options.command == "check-summary") return command_check_summary(options);
     throw Error("unknown command " + options.command + "\n" + usage);
   } catch (const std::exception& error) {
     std::cerr << "ogive: " << error.what() << "\n";

@@ -534,8 +534,12 @@ Runner::Runner(const Kit& kit, RunnerOptions options)
 }
 
 RunOutput Runner::run(const Deck& deck, const std::vector<std::string>& expected_measures,
-                      const std::vector<std::string>& output_files) {
+                      const std::vector<std::string>& output_files,
+                      const FileTransform& transform, const std::string& transform_tag) {
+  if (transform && transform_tag.empty())
+    throw Error("a file transform needs a tag for the cache key");
   std::string key = cache_key(deck, fingerprint_, version_);
+  if (transform) key = sha256_hex(key + "\ntransform " + transform_tag);
   fs::path entry_path = options_.cache_folder / (key + ".run");
 
   // cache hit
@@ -603,6 +607,13 @@ RunOutput Runner::run(const Deck& deck, const std::vector<std::string>& expected
   for (const std::string& name : output_files) {
     if (!read_whole(folder / name, entry.files[name]))
       throw failure("output file " + name + " missing");
+    if (transform) {
+      try {
+        entry.files[name] = transform(name, entry.files[name]);
+      } catch (const std::exception& error) {
+        throw failure("output file " + name + ": " + error.what());
+      }
+    }
   }
 
   // cache entry, renamed into place

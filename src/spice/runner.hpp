@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -67,9 +68,14 @@ public:
   // Runs the deck in the worker's folder, or reads the cached run. Throws
   // RunFailure when ngspice exits non-zero, prints an error, a measure reports
   // failed, or an expected measure is missing or not finite. Requested files
-  // are read from the run folder after the run.
+  // are read from the run folder after the run, and passed through the
+  // transform, when given, before they are cached. The transform's tag is
+  // part of the cache key, so a new tag never reads an old entry.
+  using FileTransform = std::function<std::string(const std::string& name,
+                                                  const std::string& text)>;
   RunOutput run(const Deck& deck, const std::vector<std::string>& expected_measures,
-                const std::vector<std::string>& output_files = {});
+                const std::vector<std::string>& output_files = {},
+                const FileTransform& transform = {}, const std::string& transform_tag = {});
 
   const std::string& fingerprint() const { return fingerprint_; }
 

@@ -29,6 +29,17 @@ TEST(Refine, JustInsideAndPastTheFloor) {
 
 TEST(Refine, NotFiniteFails) {
   EXPECT_THROW(characterise::interval_misses(std::nan(""), 1e-12, RefineLimits{}), Error);
+  EXPECT_THROW(characterise::receiver_misses(2e-15, std::nan(""), RefineLimits{}), Error);
+}
+
+// receiver pieces, half of 5 % or 0.2 fF
+TEST(Refine, ReceiverJustInsideAndPastBothBounds) {
+  const RefineLimits limits;
+  EXPECT_FALSE(characterise::receiver_misses(10.24e-15, 10e-15, limits));
+  EXPECT_TRUE(characterise::receiver_misses(10.26e-15, 10e-15, limits));
+  EXPECT_TRUE(characterise::receiver_misses(9.74e-15, 10e-15, limits));
+  EXPECT_FALSE(characterise::receiver_misses(2.09e-15, 2e-15, limits));
+  EXPECT_TRUE(characterise::receiver_misses(2.11e-15, 2e-15, limits));
 }
 
 TEST(Refine, MidpointsRespectTheBudget) {

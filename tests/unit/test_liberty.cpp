@@ -320,7 +320,13 @@ TEST(LibertyKit, Sg13g2Header) {
 
 TEST(LibertyKit, StaReadsSky130Header) {
   Group library = parse_file(pdk_file(sky130_lib));
-  std::string log = sta_output(write_header(library, "aged", {"VPWR"}, {"VGND"}), "VPWR", "VGND");
+  const std::string header = write_header(library, "aged", {"VPWR"}, {"VGND"});
+
+  // the kit's own supplies, and VDD once for OpenSTA's CCS calculators
+  EXPECT_NE(header.find("voltage_map (VDD, 1.8"), std::string::npos) << header;
+  EXPECT_EQ(header.find("voltage_map (VDD,"), header.rfind("voltage_map (VDD,"));
+  EXPECT_NE(header.find("voltage_map (\"VPWR\""), std::string::npos) << header;
+  std::string log = sta_output(header, "VPWR", "VGND");
   EXPECT_EQ(log.find("Warning"), std::string::npos) << log;
   EXPECT_EQ(log.find("Error"), std::string::npos) << log;
 }
@@ -329,6 +335,7 @@ TEST(LibertyKit, StaReadsSg13g2Header) {
   Group library = parse_file(pdk_file(sg13g2_lib));
   std::string header = write_header(library, "aged", {"VDD"}, {"VSS"});
   EXPECT_NE(header.find("voltage_map (VDD, 1.2);"), std::string::npos) << header;
+  EXPECT_EQ(header.find("voltage_map (VDD,"), header.rfind("voltage_map (VDD,"));
   std::string log = sta_output(header, "VDD", "VSS");
   EXPECT_EQ(log.find("Warning"), std::string::npos) << log;
   EXPECT_EQ(log.find("Error"), std::string::npos) << log;

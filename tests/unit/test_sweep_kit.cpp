@@ -189,3 +189,49 @@ TEST_F(SweepKitRun, Sky130QuarterStepAgrees) { quarter_step_agrees("sky130hd"); 
 TEST_F(SweepKitRun, Sg13g2QuarterStepAgrees) { quarter_step_agrees("ihp-sg13g2"); }
 
 }  // namespace
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// CCS charge of inv_1 against C times VDD
+// ----------------------------------------------------------------------------
+// At 50 fF the load takes C times VDD on each edge, positive into the load on
+// a rising output, and the cell's own output capacitance takes none of it.
+TEST_F(SweepKitRun, Sky130InverterChargeIsLoadTimesSupply) {
+  const Kit kit = load_kit(source_dir / "kits" / "sky130hd" / "kit.toml");
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  const double vdd = header.nom_voltage * header.units.voltage;
+  const auto cell = spice::read_subcircuit(kit.netlist, kit.cell_prefix + "inv_1");
+  const fs::path netlist = write_cell(cell);
+
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"A"};
+  cell_arcs.outputs = {"Y"};
+  arcs::Arc arc;
+  arc.related_pin = "A";
+  arc.pin = "Y";
+  arc.states = {arcs::SideState{{}, false}};
+  cell_arcs.arcs = {arc};
+
+  spice::Runner runner(kit, options("charge"));
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+  const double load = 50e-15;
+  const std::pair<double, double> range{100e-12, 100e-12};
+  const auto points = characterise::run_points(
+      context, cell_arcs, cell, netlist,
+      {{0, 0, true, 100e-12, load, range}, {0, 0, false, 100e-12, load, range}});
+  ASSERT_EQ(points.size(), 2u);
+
+  // input rise gives the falling output, which discharges the load
+  for (size_t k = 0; k < 2; ++k) {
+    const double expected = (k == 0 ? -1.0 : 1.0) * load * vdd;
+    EXPECT_NEAR(points[k].charge, expected, 0.01 * load * vdd) << "ngspice, point " << k;
+    EXPECT_NEAR(ccs::charge(points[k].current.current), expected, 0.01 * load * vdd)
+        << "written vector, point " << k;
+  }
+}
+
+}  // namespace

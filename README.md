@@ -10,7 +10,7 @@ Two commands cover normal use. The first characterises the CI sample of both kit
 
     make -j$(nproc) sample
 
-The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample and runs `signoff run` on both sample configurations:
+The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample, runs the own CCS checks (`make checks`, which prints the worst item of each kit and corner) and runs `signoff run` on both sample configurations:
 
     make check
 
@@ -43,11 +43,12 @@ The folders follow the flow.
 | `src/arcs` | vector search |
 | `src/characterise` | NLDM tables, grid refinement, capacitance, power, leakage, cell writer |
 | `src/ageing` | power laws, duty factor, shifted netlists, Id-Vg confirmation, lifetime fit |
-| `src/ccs` | current waveforms, their reduction and receiver capacitance |
+| `src/ccs` | current waveforms, their reduction, receiver capacitance and the vector check |
 | `src/report` | benchmark table of the run ledger |
 | `src/main` | the `ogive` command |
 | `decks` | ngspice deck templates |
 | `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
+| `sta` | OpenSTA Tcl and the net on which `ccs_ceff` and `prima` are shown to use the CCS data |
 | `signoff` | sign-off configurations, locked limits, `pending` |
 | `tests/unit`, `tests/cases` | GoogleTest sources and the project's own test inputs |
 | `doc` | method, ageing sheet, changes to the architecture and design review |
