@@ -8,7 +8,7 @@ KITS    := sky130hd ihp-sg13g2
 CORNERS := fresh age1y age10y
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sample tool unit signoff checks check bench clean $(KITS:%=sample-%) $(KITS:%=all-%) \
+.PHONY: all sample tool unit signoff checks check bench two-stage clean $(KITS:%=sample-%) $(KITS:%=all-%) \
         $(KITS:%=checks-%)
 
 # ----------------------------------------------------------------------------
@@ -47,6 +47,7 @@ checks: $(KITS:%=checks-%)
 	    for cell in $$cells; do \
 	      files="$$files $(BUILD)/$$kit/checks/ccs_points_$${corner}_$$cell.csv"; \
 	      files="$$files $(BUILD)/$$kit/$$corner/cells/$$cell.centres.csv"; \
+	      files="$$files $(BUILD)/$$kit/checks/power_$${corner}_$$cell.csv"; \
 	    done; \
 	    echo "== $$kit $$corner"; \
 	    $(OGIVE) check-summary --kit kits/$$kit/kit.toml --files "$$files" || status=1; \
@@ -60,7 +61,12 @@ checks: $(KITS:%=checks-%)
 	exit $$status
 
 $(KITS:%=checks-%): checks-%: sample-%
-	-$(MAKE) -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD) checks
+	-$(MAKE) -k -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD) checks
+
+# Driving-stage delay of inv_1 into each kit's largest sample cell, OpenSTA
+# against ngspice at every corner. A measurement, not a check.
+two-stage: sample
+	bash sta/two_stage.sh $(BUILD) $(BUILD)/two_stage.md
 
 # ----------------------------------------------------------------------------
 # sign-off

@@ -97,6 +97,12 @@ $(KITDIR)/checks/ccs_points_$(1)_%.csv: $(KITDIR)/$(1)/cells/%.lib $(KITDIR)/arc
                                        $(KITDIR)/$(1)/netlist/%.sp $(OGIVE)
 	$(OGIVE) ccs-points --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* \
 	  --arcs $(KITDIR)/arcs/$$*.toml --netlist $(KITDIR)/$(1)/netlist/$$*.sp --library $$< --out $$@
+
+# internal energy and leakage against a deck of their own
+$(KITDIR)/checks/power_$(1)_%.csv: $(KITDIR)/$(1)/cells/%.lib $(KITDIR)/arcs/%.toml \
+                                  $(KITDIR)/$(1)/netlist/%.sp decks/power_check.sp $(OGIVE)
+	$(OGIVE) power-check --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* \
+	  --arcs $(KITDIR)/arcs/$$*.toml --netlist $(KITDIR)/$(1)/netlist/$$*.sp --library $$< --out $$@
 endef
 
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -104,9 +110,12 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 .DEFAULT_GOAL := libraries
 .PHONY: libraries checks
 checks: $(foreach corner,$(CORNERS),$(KITDIR)/checks/ccs_vectors_$(corner).csv \
-          $(CELLS:%=$(KITDIR)/checks/ccs_points_$(corner)_%.csv))
+          $(CELLS:%=$(KITDIR)/checks/ccs_points_$(corner)_%.csv) \
+          $(CELLS:%=$(KITDIR)/checks/power_$(corner)_%.csv))
 
 libraries: $(foreach corner,$(CORNERS),$(KITDIR)/$(corner)/$(LIBNAME)__$(corner).lib) \
            $(if $(AGED),$(KITDIR)/ageing.md)
 .SECONDARY:
 .DELETE_ON_ERROR:
+# A check file is kept when its check misses, so that the summary shows why.
+.PRECIOUS: $(KITDIR)/checks/%.csv $(KITDIR)/%.centres.csv

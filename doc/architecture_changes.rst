@@ -5,7 +5,7 @@ ogive-drift changes to the architecture
 1. Design
 =========
 
-The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, and C11 and C12 with the CCS data and its checks. Each is covered by the run or test named in the design review.
+The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, C11 and C12 with the CCS data and its checks, and C13 and C14 with the pin capacitance for each edge and the power check. Each is covered by the run or test named in the design review.
 
 2. Changes
 ==========
@@ -41,7 +41,7 @@ The changes are listed below with the section of the architecture they replace.
      - The arcs of a cell are written as TOML (``build/KIT/arcs/CELL.toml``). Each cell fragment comes with its table templates as one-line groups (``CELL.tmpl``), and make merges the header, the sorted unique templates and the cells.
    * - C8
      - 4, stop time and maximum step (replaces the stop and step of C1)
-     - Two probes run for every arc, side state, input edge and load of a cell and corner, a load added by refinement included, at the smallest and the largest slew of the arc's grid. Later refinement rounds reuse them. The slow probe takes a fiftieth of its input edge as its maximum step (within 1 ps and 50 ps) and the fast probe a fiftieth of its own (within 0.1 ps and 2 ps). Each probe stops where the output crosses 2 % of its final rail after the input edge has started (ngspice ``stop when time > t when v(out) < level``), so its 30 ns limit only ends an output that never settles. The stop condition is deleted right after the probe, because it outlives its run and even ``destroy all``. A point runs for its input edge plus 50 ps plus 1.5 times the longer of the two probes' settling times after the end of their input edges. The settling time after the end of the input edge shortens as the input slows, because the output has moved further by then, so the longer of the two ends bounds every slew between them. Every point measures its output one step before its stop time. A run cut short fails that measure, and an output more than 2 % of the supply away from its final rail there fails the cell. The maximum step of a point is a twenty-fifth of the output transition between the slew thresholds (not derated) at the nearest smaller slew of the same load already run, in an earlier round or earlier in the same deck, or of the fast probe at the smallest slew. It lies within 0.1 ps and 20 ps and is scaled by 0.98713 as in C1. The output transition grows with the input slew, so a neighbour at a smaller slew gives a step no coarser than the point's own transition would. Points of a deck run by rising slew at each load. Every finished plot is freed with ``destroy all`` after its measures, because ngspice slows down as stored plots accumulate. Internal energy subtracts VDD times the load capacitance times the output's swing over the run, as section 4.4 of the architecture asks, because the shorter runs leave the largest loads further from the rail.
+     - Two probes run for every arc, side state, input edge and load of a cell and corner, a load added by refinement included, at the smallest and the largest slew of the arc's grid. Later refinement rounds reuse them. The slow probe takes a fiftieth of its input edge as its maximum step (within 1 ps and 50 ps) and the fast probe a fiftieth of its own (within 0.1 ps and 2 ps). Each probe stops where the output crosses 2 % of its final rail once the input has crossed its delay threshold (ngspice ``stop when v(a) > level when v(y) < level``), so its 30 ns limit only ends an output that never settles. A condition on time is not used, because ngspice drops it as a breakpoint in the past in every run of a deck after the first. The stop condition is deleted right after the probe, because it outlives its run and even ``destroy all``. A point runs for its input edge plus 50 ps plus 1.5 times the longer of the two probes' settling times after the end of their input edges. The settling time after the end of the input edge shortens as the input slows, because the output has moved further by then, so the longer of the two ends bounds every slew between them. Every point measures its output one step before its stop time. A run cut short fails that measure, and an output more than 2 % of the supply away from its final rail there fails the cell. The maximum step of a point is a twenty-fifth of the output transition between the slew thresholds (not derated) at the nearest smaller slew of the same load already run, in an earlier round or earlier in the same deck, or of the fast probe at the smallest slew. It lies within 0.1 ps and 20 ps and is scaled by 0.98713 as in C1. The output transition grows with the input slew, so a neighbour at a smaller slew gives a step no coarser than the point's own transition would. Points of a deck run by rising slew at each load. Every finished plot is freed with ``destroy all`` after its measures, because ngspice slows down as stored plots accumulate. Internal energy subtracts VDD times the load capacitance times the output's swing over the run, as section 4.4 of the architecture asks, because the shorter runs leave the largest loads further from the rail.
    * - C9
      - 5.4, fit
      - ``ogive fit`` runs the fresh cell and the four stress times in one deck with one model load. Its netlist carries a gate-series source on every device, and the values of the sources are altered before the points of each stress time (0 V for the fresh cell). Every source is read back after its alter, and a value that differs from the engine's by more than 1 uV stops the fit.
@@ -54,3 +54,9 @@ The changes are listed below with the section of the architecture they replace.
    * - C12
      - 6, CCS checks
      - ``ogive ccs-check`` reads every vector back from the merged library of a corner and compares its trapezoidal charge and half-charge time with ngspice's measures of its own run, within 3 % or 1 fC and half the raw step at the half-charge time plus 0.1 ps. A vector without measures, or measures without a vector, fails. It also compares every vector's charge with its load times VDD, positive on a rising output, within 3 % or 1 fC, which holds the sign and units of the groups to the physics. ``ogive ccs-points`` runs, for every arc and input edge of a cell and corner, the slowest and the fastest grid point, the fastest slew at the largest load and the centre of the last grid cell (off the grid in both axes and in the last interval) at the sweep's step and at a quarter of it. It compares their charges and half-charge times within the same bounds, and their receiver pieces within 5 % or 0.2 fF. At the centre of the last cell it also compares both receiver pieces of the written table, interpolated bilinearly, with the direct run, within 5 % or 0.2 fF. ``ogive char`` compares both pieces at every other cell centre that refinement ran with the mean of the cell's corners, within the same bound. Results go to ``build/KIT/checks/``, ``make checks`` prints the worst item of each kind for each kit and corner, and every miss fails.
+   * - C13
+     - 4.4, pin capacitance and leakage
+     - ``rise_capacitance`` and ``fall_capacitance`` are the first receiver piece at the kit's middle slew and load: the charge that the pin takes from its first slew threshold to its delay threshold, over that voltage step. The window of section 4.4 is thus the part of the slew window that a driver must charge before its delay is measured. On a two-stage case of each kit (inv_1 driving clkinv_8 or buf_8 through 5 fF), timed by OpenSTA and run in ngspice, the whole slew window left the driving-stage error of sg13g2 at +9.0 and +11.4 ps, against +6.4 and +7.1 ps for the charge over the whole swing. ``capacitance`` is the mean of the two edges. Leakage takes g of section 4.4 as 1e-15 S, because at ngspice's default of 1e-12 S the gmin at the inner node of a stack moves that node, and sky130 nand2_1 with both inputs low came out 0.078 pW against 0.059 pW at 1e-16 S. Internal energy subtracts VDD times ngspice's integral of the load current over the run.
+   * - C14
+     - 10, power check
+     - ``ogive power-check`` compares, for every arc and input edge, the written internal energy at the centre of the middle cell of its power table, interpolated bilinearly, with a deck of its own (``decks/power_check.sp``). That deck runs one transient 20 ns past the end of the input edge with a step of at most 2 ps, requires the output to end within 0.2 % of the supply of its rail, and subtracts the leakage of the final state from an operating point at a gmin of 1e-16 S. The bound is 5 % or 0.5 fJ. The leakage of every input state is compared with an operating point at 1e-16 S within 2 %. Results go to ``build/KIT/checks/``, and every miss fails ``make checks``.

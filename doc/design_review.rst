@@ -171,7 +171,7 @@ The changes C8 to C10 were reviewed by a reviewer who had only the specification
    * - E2
      - A clock-to-output probe of sky130 dfxtp_1 stops at 0 s, because the DC solution already puts Q past the settling level on one of the two edges.
      - high
-     - The condition is armed only after the input edge starts (``stop when time > t when v(out) < level``). Built for combinational arcs. For sequential arcs the time will be that of the related clock edge.
+     - The condition is armed only once the input has crossed its delay threshold (``stop when v(a) > level when v(y) < level``). Built for combinational arcs. For sequential arcs the related clock pin will arm it. A first form armed on time (``stop when time > t``) was dropped by ngspice as a breakpoint in the past in every run of a deck after the first, which left half of the probes of the sample running to 30 ns; their figures were the same, because a probe measures the first crossing.
      - Not built yet (sequential sweep); the rule stands in the dfxtp_1 and dfrbp_1 rows of signoff/pending.
    * - E3
      - The sheet gave no probe for a load that refinement adds. With the probes of the smaller neighbouring load, clkinv_8 (A rise, 10 ps, 0.875 pF between 0.369 and 1.382 pF) would stop at 1149 ps with Y at 0.251 V and the load current at 49 % of its peak.

@@ -50,7 +50,7 @@ For each input and output pair, every assignment of the other inputs under which
 
 All points of a cell share one deck per refinement round, so the models are loaded once per round. The input edge follows the kit's ``normalized_driver_waveform`` for the slew at hand, or a straight ramp whose time between the slew thresholds equals the index value where the kit ships none.
 
-Two probes are run once for every arc, side state, input edge and load of a cell and corner, at the smallest and the largest slew of the arc's grid, and later rounds reuse them. Each probe stops where the output crosses 2 % of its final rail (ngspice ``stop when``). A probe whose output never settles ends at 30 ns and fails its measure, so the cell fails. From the two probes the flow keeps the longer time from the end of the input edge to settling, and the output transition of the fast probe.
+Two probes are run once for every arc, side state, input edge and load of a cell and corner, at the smallest and the largest slew of the arc's grid, and later rounds reuse them. Each probe stops where the output crosses 2 % of its final rail once the input has crossed its delay threshold (ngspice ``stop when v(a) > level when v(y) < level``). A probe whose output never settles ends at 30 ns and fails its measure, so the cell fails. From the two probes the flow keeps the longer time from the end of the input edge to settling, and the output transition of the fast probe.
 
 The run time and the maximum step of each point are listed in the table below.
 
@@ -90,7 +90,55 @@ The grid of each arc starts from the kit's own indices for that cell and arc. Ea
 
 Side states whose delay and transition tables lie within 1 % or 0.5 ps of each other form one group. Where an arc has more than one group, each group gets a conditional arc with the greatest entries of its states, and every arc also gets an unconditional one with the greatest entries over all states.
 
-Pin capacitance is the charge into the pin over the supply swing, at the kit's middle slew and load of the first arc of that pin, for rising and falling inputs. Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less VDD times the charge delivered into the load where the output rises. That charge is the load capacitance times the output's own swing over the run, because a run that ends after settling leaves the load a few millivolts short of the rail, and C times VDD squared would then be too large. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is linear in gmin, so each state is solved at 1e-12 S and at 5e-13 S and the leakage is 2 F(g/2) - F(g). For sky130_fd_sc_hd__inv_1 with A low the sample library of the ``make bench`` run at commit da043b4 holds 0.222 pW, where the committed sample before it, solved at the default gmin alone, held 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
+``rise_capacitance`` and ``fall_capacitance`` are the charge that the pin takes while its input edge moves from its first slew threshold to its delay threshold, over the voltage of that step, at the kit's middle slew and load of the first arc of the pin. This is the first receiver piece of that point, and it is what a driver must deliver before its delay is measured. The charge over the whole swing depends only on the end states, so it gives both edges one figure and loses the Miller charge of each edge. ``capacitance`` is the mean of the two. The GoogleTest case ``PinCapacitance.MillerChargeOnOneEdgeMatchesHandCalculation`` runs ``tests/cases/miller/miller_gate.sp``, a 2 fF gate capacitance and a 1 fF Miller capacitance to a node that steps at 35 % of VDD, and must give 6.333 fF for a rising and 3 fF for a falling input.
+
+The rule was chosen by a two-stage case of each kit (``make two-stage``, inv_1 driving clkinv_8 or buf_8 through 5 fF with 20 fF beyond), whose driving-stage delay OpenSTA (``dmp_ceff_elmore``) and ngspice give at every corner. The errors of the fresh corner are listed below for the three rules that were run on the sample: the committed libraries of commit 75062ce, a sample build with the whole-window rule that is not kept, and the committed libraries that carry the present rule. With it the error stays within 3.6 ps (2.1 %) at every corner of both kits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule for the receiving pin
+     - sky130 input rise
+     - sky130 input fall
+     - sg13g2 input rise
+     - sg13g2 input fall
+   * - charge over the whole swing
+     - +15.8 ps
+     - -8.4 ps
+     - +6.4 ps
+     - +7.1 ps
+   * - charge over the whole slew window
+     - +9.9 ps
+     - -9.3 ps
+     - +9.0 ps
+     - +11.4 ps
+   * - first slew threshold to delay threshold
+     - +2.3 ps
+     - -2.6 ps
+     - +1.5 ps
+     - +1.7 ps
+
+Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less VDD times the charge that ngspice integrates into the load where the output rises. C times VDD squared is not used, because a run that ends after settling leaves the load a few millivolts short of the rail. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is nearly linear in gmin, so each state is solved at 1e-15 S and at 5e-16 S and the leakage is 2 F(g/2) - F(g). At ngspice's default of 1e-12 S the gmin at the inner node of a transistor stack moves that node, and sky130 nand2_1 with both inputs low came out 0.078 pW against 0.059 pW at 1e-16 S in the power check of the sample, so the smaller gmin is used. For sky130_fd_sc_hd__inv_1 with A low the sample library of the ``make bench`` run at commit da043b4 holds 0.222 pW, where the committed sample before it, solved at the default gmin alone, held 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
+
+``ogive power-check`` holds both figures to a second simulation in a deck of its own (``decks/power_check.sp``), which shares neither the stop rule nor a cache entry with the sweep. The checks are listed in the table below, and ``make checks`` prints the worst item of each kit and corner and fails on every miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Points
+     - Second simulation
+     - Bound
+   * - internal energy
+     - each arc and input edge at the centre of the middle cell of its written power table, interpolated bilinearly
+     - one transient that runs 20 ns past the input edge with a step of at most 2 ps, whose output must end within 0.2 % of the supply of its rail, less the leakage of the final state at a gmin of 1e-16 S
+     - 5 % or 0.5 fJ
+   * - leakage
+     - every input state of the written ``leakage_power``
+     - an operating point at a gmin of 1e-16 S
+     - 2 %
+
+The GoogleTest case ``PowerCheck.SwitchedCapacitorMatchesHandCalculation`` runs the second simulation on ``tests/cases/power/switched_cap.sp``, where a rising input charges a 10 fF node from 1.8 V (32.4 fJ) and a falling one draws nothing, and whose leakage is 6.48 pW in both states. A written cell without its internal power or without a leakage state fails the check.
 
 7. Runs
 =======

@@ -13,26 +13,6 @@ namespace ogive::characterise {
 
 namespace {
 
-liberty::Table read_table(const liberty::Group& group, const liberty::Units& units, double scale,
-                          const std::string& where) {
-  const auto* index_1 = group.value("index_1");
-  const auto* index_2 = group.value("index_2");
-  const auto* values = group.attribute("values");
-  if (!index_1 || !index_2 || !values) throw Error(where + ": table without indices or values");
-  liberty::Table table;
-  for (double value : liberty::parse_number_list(*index_1)) table.index_1.push_back(value * units.time);
-  for (double value : liberty::parse_number_list(*index_2))
-    table.index_2.push_back(value * units.capacitance);
-  for (const auto& row : values->values) {
-    std::vector<double> line;
-    for (double value : liberty::parse_number_list(row.text)) line.push_back(value * scale);
-    if (line.size() != table.index_2.size()) throw Error(where + ": a row of the wrong length");
-    table.values.push_back(line);
-  }
-  if (table.values.size() != table.index_1.size()) throw Error(where + ": wrong number of rows");
-  return table;
-}
-
 const liberty::Group* timing_group(const liberty::Group& cell, const arcs::Arc& arc) {
   const auto* pin = cell.group("pin", arc.pin);
   if (!pin) return nullptr;
@@ -53,6 +33,27 @@ std::string label(const std::string& cell, const arcs::Arc& arc, bool input_rise
 
 }  // namespace
 
+liberty::Table read_written_table(const liberty::Group& group, const liberty::Units& units,
+                                  double scale, const std::string& where) {
+  const auto* index_1 = group.value("index_1");
+  const auto* index_2 = group.value("index_2");
+  const auto* values = group.attribute("values");
+  if (!index_1 || !index_2 || !values) throw Error(where + ": table without indices or values");
+  liberty::Table table;
+  for (double value : liberty::parse_number_list(*index_1))
+    table.index_1.push_back(value * units.time);
+  for (double value : liberty::parse_number_list(*index_2))
+    table.index_2.push_back(value * units.capacitance);
+  for (const auto& row : values->values) {
+    std::vector<double> line;
+    for (double value : liberty::parse_number_list(row.text)) line.push_back(value * scale);
+    if (line.size() != table.index_2.size()) throw Error(where + ": a row of the wrong length");
+    table.values.push_back(line);
+  }
+  if (table.values.size() != table.index_1.size()) throw Error(where + ": wrong number of rows");
+  return table;
+}
+
 CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs& cell_arcs,
                                const spice::Subcircuit& cell,
                                const std::filesystem::path& netlist,
@@ -70,7 +71,7 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
     const auto* timing = timing_group(written_cell, arc);
     if (!timing) throw Error(cell.name + ": no written timing group for " + arc.related_pin +
                              " to " + arc.pin);
-    const auto grid = read_table(*timing->groups_of("cell_rise").at(0), units, 1.0,
+    const auto grid = read_written_table(*timing->groups_of("cell_rise").at(0), units, 1.0,
                                  cell.name + " cell_rise");
     const auto& slews = grid.index_1;
     const auto& loads = grid.index_2;
@@ -119,7 +120,7 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
       const std::string kind = "receiver_capacitance" + std::to_string(piece) + "_" + edge;
       const auto groups = timing->groups_of(kind);
       if (groups.empty()) throw Error(item + ": no " + kind);
-      const auto table = read_table(*groups.front(), units, units.capacitance, item + " " + kind);
+      const auto table = read_written_table(*groups.front(), units, units.capacitance, item + " " + kind);
       check.receiver.push_back({item + "/" + kind, table.at(request.slew, request.load), direct,
                                 ccs::capacitance_bound(direct)});
     }

@@ -389,11 +389,14 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
                                        : settle_fraction * sweep.vdd;
       const auto [in, out, in_edge, out_edge, in_level, out_level, lower_level, upper_level] =
           point_levels(sweep, arc, key.input_rise, output_rise);
-      const std::string settled = "stop when time > " + number(start_time) + " when " + out +
+      const std::string settled = "stop when " + in + (key.input_rise ? " > " : " < ") +
+                                  number(in_level) + " when " + out +
                                   (output_rise ? " > " : " < ") + number(level) + "\n";
 
-      // Both probes stop where the output settles after the input edge starts,
-      // so probe_span only limits an output that never does. A stop condition
+      // Both probes stop where the output settles once the input has crossed
+      // its delay threshold, so probe_span only limits an output that never
+      // does. A condition on time is not used, because ngspice drops it as a
+      // breakpoint in the past in every run after the first. A stop condition
       // outlives its run and even destroy all, so it is deleted at once.
       body << "* probe " << name << "\n" << static_inputs(sweep, state.inputs)
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
@@ -494,16 +497,12 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
              << " targ " << out << " val=" << number(lower_level) << out_edge << "\n";
       // The output one step before the stop time also proves that the run was
       // not cut short. At the stop time itself the rounded time can fall
-      // outside, so the load's own end values come from the vector.
+      // outside.
       body << "let final_time = stop_time - point_step\n"
            << "meas tran f" << id << " find " << out << " at=$&final_time\n"
-           << "let b" << id << " = " << out << "[0]\nprint b" << id << "\n"
-           << "let e" << id << " = " << out << "[length(time) - 1]\nprint e" << id << "\n"
-           << "set " << probe << "_last = \"$&s" << id << "\"\n"
-           << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
-           << ") from=" << number(start_time) << "\n";
+           << "set " << probe << "_last = \"$&s" << id << "\"\n";
       expected.insert(expected.end(),
-                      {"w" + id, "d" + id, "s" + id, "c" + id, "f" + id, "b" + id, "e" + id});
+                      {"w" + id, "d" + id, "s" + id, "f" + id});
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
         const std::string name = "q" + id + "n" + std::to_string(p);
         body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
@@ -553,7 +552,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
           }
           body << "destroy all\n";
         }
-        body << "option gmin=" << number(leakage_gmin) << "\n";
+        body << "option gmin=" << number(default_gmin) << "\n";
       }
     }
 
@@ -617,7 +616,6 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       PointResult point;
       point.delay = output.measures.at("d" + id);
       point.transition = output.measures.at("s" + id) / header.thresholds.slew_derate;
-      point.input_charge = output.measures.at("c" + id);
       point.window = output.measures.at("w" + id);
       point.final_output = output.measures.at("f" + id);
       if (jobs.ccs) {
@@ -637,7 +635,6 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
           throw Error(sweep.cell.name + ": cached figures of " + file + " are garbled");
         point.current = ccs::parse_vector(text.substr(first_line + 1), file);
       }
-      point.output_swing = output.measures.at("e" + id) - output.measures.at("b" + id);
       for (size_t p = 0; p < sweep.power_ports.size(); ++p)
         point.energy -= sweep.vdd * output.measures.at("q" + id + "n" + std::to_string(p));
       if (!(point.transition > 0))
@@ -973,11 +970,12 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           for (size_t j = 0; j < grid.loads.values.size(); ++j) {
             const double load = grid.loads.values[j];
             const auto& point = results.at({a, s, input_rise, grid.slews.values[i], load});
-            // The supply energy that charged the load is taken from the
-            // load's own swing in the window, because a run that stops at
-            // settling leaves the load a few millivolts short of the rail.
+            // The supply energy that charged the load is VDD times the charge
+            // that ngspice integrated into the load over the run, because a
+            // run that stops at settling leaves the load a few millivolts
+            // short of the rail.
             double energy = point.energy - final_leakage * point.window;
-            if (output_rise) energy -= sweep.vdd * load * point.output_swing;
+            if (output_rise) energy -= sweep.vdd * point.charge;
             (output_rise ? set.cell_rise : set.cell_fall).values[i][j] = point.delay;
             (output_rise ? set.rise_transition : set.fall_transition).values[i][j] =
                 point.transition;
@@ -1064,7 +1062,11 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           }
   }
 
-  // pin capacitance at the kit's middle slew and load
+  // Pin capacitance at the kit's middle slew and load is the first receiver
+  // piece, the charge a driver delivers from the first slew threshold to the
+  // delay threshold. The charge over the whole swing depends only on the end
+  // states and loses the Miller charge of each edge, and the slew window as a
+  // whole still carries the charge that arrives after the delay point.
   for (const auto& input : cell_arcs.inputs) {
     size_t a = 0;
     while (a < cell_arcs.arcs.size() && cell_arcs.arcs[a].related_pin != input) ++a;
@@ -1075,8 +1077,8 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     const double load = kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance;
     const auto& rise = results.at({a, 0, true, slew, load});
     const auto& fall = results.at({a, 0, false, slew, load});
-    result.rise_capacitance[input] = -rise.input_charge / sweep.vdd;
-    result.fall_capacitance[input] = fall.input_charge / sweep.vdd;
+    result.rise_capacitance[input] = rise.receiver1;
+    result.fall_capacitance[input] = fall.receiver1;
   }
   return result;
 }

@@ -32,10 +32,8 @@ struct PointResult {
   double delay = 0;
   double transition = 0;
   double energy = 0;          // from the power supplies over the window
-  double input_charge = 0;    // into the related pin over the window
   double window = 0;          // s
   double final_output = 0;    // output voltage one step before the stop time
-  double output_swing = 0;    // output voltage at the stop time less at the start
 
   // CCS, where the deck asked for it
   double charge = 0;          // ngspice's integral of the load current, C
@@ -55,10 +53,13 @@ struct Axis {
 // of its final rail.
 bool output_settled(double final_output, bool output_rise, double vdd);
 
-// Leakage is solved at ngspice's default gmin and at half of it. The gmin
-// conductances carry a current linear in gmin, so 2 F(g/2) - F(g) is the
-// device current alone.
-constexpr double leakage_gmin = 1e-12;   // S
+// Leakage is solved at a gmin of 1e-15 S and at half of it. The gmin
+// conductances carry a current nearly linear in gmin, so 2 F(g/2) - F(g) is
+// the device current alone. At ngspice's default of 1e-12 S the gmin at the
+// inner node of a stack moves its voltage, and sky130 nand2_1 with both
+// inputs low came out 0.078 pW against 0.059 pW.
+constexpr double leakage_gmin = 1e-15;   // S
+constexpr double default_gmin = 1e-12;   // ngspice's own, restored after each solve
 double without_gmin(double at_gmin, double at_half_gmin);
 
 // Midpoint test of one interval: the interpolated value of every quantity
@@ -161,6 +162,40 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
                                     const spice::Subcircuit& cell,
                                     const std::filesystem::path& netlist,
                                     const std::vector<PointRequest>& requests);
+
+// A written table in SI units: indices as slew and load, values times scale.
+liberty::Table read_written_table(const liberty::Group& group, const liberty::Units& units,
+                                  double scale, const std::string& where);
+
+// Internal energy of each arc and input edge at the centre of its middle grid
+// cell, interpolated from the written table, against a deck of its own that
+// runs to full settling (5 % or 0.5 fJ), and the leakage of every input state
+// against an operating point at a gmin of 1e-16 S (2 %).
+struct PowerCheck {
+  std::vector<ccs::Comparison> energy, leakage;
+};
+double energy_bound(double direct);    // 5 % or 0.5 fJ
+double leakage_bound(double direct);   // 2 %
+PowerCheck check_power(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                       const spice::Subcircuit& cell, const std::filesystem::path& netlist,
+                       const liberty::Group& written_cell);
+
+// The second simulation of the power check: internal energy of chosen points
+// (J) and leakage of every input state (W).
+struct SettledEnergy {
+  size_t arc = 0;
+  bool input_rise = true;
+  double slew = 0;   // s
+  double load = 0;   // F
+};
+std::vector<double> settled_energies(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                     const spice::Subcircuit& cell,
+                                     const std::filesystem::path& netlist,
+                                     const std::vector<SettledEnergy>& points);
+std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
+                                                const arcs::CellArcs& cell_arcs,
+                                                const spice::Subcircuit& cell,
+                                                const std::filesystem::path& netlist);
 
 // Charge, half-charge time and receiver pieces of each arc and input edge at
 // its slowest and fastest grid point, at its fastest slew and largest load

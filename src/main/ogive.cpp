@@ -54,6 +54,7 @@ const char* usage =
     "         [--grid-from FILE]   (take the refined grids of a written cell, unrefined)\n"
     "  ccs-check --library LIB --measures \"FILE ...\" --out CSV [--count N]\n"
     "  ccs-points --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
+    "  power-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  check-summary --files \"CSV ...\"   (worst item of each kind)\n"
     "options: --build DIR (build), --decks DIR (decks)\n";
 
@@ -683,6 +684,32 @@ int command_ccs_points(const Options& options, const Kit& kit) {
   return misses == 0 ? 0 : 1;
 }
 
+int command_power_check(const Options& options, const Kit& kit) {
+  const auto inputs = cell_inputs(options, kit);
+  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
+  const std::string corner = options.get("corner");
+  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
+  if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
+  const auto written = liberty::parse_file(options.get("library"));
+  const auto* written_cell = written.type == "cell" ? &written : written.group("cell", cell);
+  if (!written_cell) throw Error(options.get("library") + " holds no cell " + cell);
+
+  spice::Runner runner(kit, runner_options(options, kit, "power-check", corner, cell));
+  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
+  const auto check =
+      characterise::check_power(context, cell_arcs, subcircuit, netlist, *written_cell);
+  write_file(options.get("out"), std::string(ccs::comparison_header) + "\n" +
+                                     ccs::comparison_rows("energy", check.energy) +
+                                     ccs::comparison_rows("leakage", check.leakage));
+  size_t misses = 0;
+  for (const auto* list : {&check.energy, &check.leakage})
+    for (const auto& item : *list) misses += item.passes() ? 0 : 1;
+  std::cout << cell << " at " << corner << ": " << misses << " misses\n  "
+            << describe_worst("internal energy", check.energy, 1e15, "fJ") << "\n  "
+            << describe_worst("leakage", check.leakage, 1e12, "pW") << "\n";
+  return misses == 0 ? 0 : 1;
+}
+
 // Worst item of each kind over check files, each relative to its own bound.
 int command_check_summary(const Options& options) {
   std::map<std::string, std::vector<ccs::Comparison>> kinds;
@@ -694,9 +721,15 @@ int command_check_summary(const Options& options) {
   for (const auto& [kind, items] : kinds) {
     const bool time = kind.find("time") != std::string::npos;
     const bool capacitance = kind.find("receiver") != std::string::npos;
+    const bool energy = kind == "energy";
+    const bool leakage = kind == "leakage";
     std::cout << "  " << std::setw(15) << std::left << kind << " " << items.size() << " items, "
-              << describe_worst("", items, time ? 1e12 : 1e15,
-                                time ? "ps" : capacitance ? "fF" : "fC")
+              << describe_worst("", items, time || leakage ? 1e12 : 1e15,
+                                time       ? "ps"
+                                : leakage  ? "pW"
+                                : energy   ? "fJ"
+                                : capacitance ? "fF"
+                                              : "fC")
               << "\n";
     for (const auto& item : items) misses += item.passes() ? 0 : 1;
   }
@@ -723,6 +756,7 @@ int main(int argc, char** argv) {
     if (options.command == "char") return command_char(options, kit);
     if (options.command == "ccs-check") return command_ccs_check(options, kit);
     if (options.command == "ccs-points") return command_ccs_points(options, kit);
+    if (options.command == "power-check") return command_power_check(options, kit);
     if (options.command == "check-summary") return command_check_summary(options);
     throw Error("unknown command " + options.command + "\n" + usage);
   } catch (const std::exception& error) {

@@ -95,3 +95,27 @@ TEST(Settled, JustInsideAndPastTheLimitOnBothRails) {
   EXPECT_FALSE(characterise::output_settled(1.8 - 0.035, false, 1.8));
   EXPECT_THROW(characterise::output_settled(NAN, true, 1.8), Error);
 }
+
+// ----------------------------------------------------------------------------
+// power check bounds
+// ----------------------------------------------------------------------------
+TEST(PowerBounds, JustInsideAndPast) {
+  struct Case {
+    const char* item;
+    double bound;
+    double expected;
+  };
+  const Case cases[] = {
+      {"energy 100 fJ",  characterise::energy_bound(100e-15),  5e-15},
+      {"energy floor",   characterise::energy_bound(-2e-15),   0.5e-15},
+      {"leakage 10 pW",  characterise::leakage_bound(10e-12),  0.2e-12},
+  };
+  for (const Case& c : cases) {
+    EXPECT_NEAR(c.bound, c.expected, 1e-9 * c.expected) << c.item;
+    const double direct = 10 * c.bound;
+    const ccs::Comparison inside{c.item, direct + 0.999 * c.bound, direct, c.bound};
+    const ccs::Comparison outside{c.item, direct - 1.001 * c.bound, direct, c.bound};
+    EXPECT_TRUE(inside.passes()) << c.item;
+    EXPECT_FALSE(outside.passes()) << c.item;
+  }
+}

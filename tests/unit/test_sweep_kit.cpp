@@ -12,6 +12,7 @@
 
 #include "arcs/search.hpp"
 #include "characterise/characterise.hpp"
+#include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/text.hpp"
 #include "liberty/header.hpp"
@@ -232,6 +233,158 @@ TEST_F(SweepKitRun, Sky130InverterChargeIsLoadTimesSupply) {
     EXPECT_NEAR(ccs::charge(points[k].current.current), expected, 0.01 * load * vdd)
         << "written vector, point " << k;
   }
+}
+
+}  // namespace
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// pin capacitance of an own netlist with Miller charge on one edge only
+// ----------------------------------------------------------------------------
+// M steps at 35 % of VDD. Between the first slew threshold and the delay
+// threshold (20 to 50 %) a rising input swings M by the full VDD against
+// 0.3 VDD of its own, so it sees Cg + Cm + Cm / 0.3 = 6.333 fF. A falling
+// input (80 to 50 %) reaches 35 % only later and sees Cg + Cm = 3 fF.
+TEST(PinCapacitance, MillerChargeOnOneEdgeMatchesHandCalculation) {
+  const fs::path cases = source_dir / "tests/cases/miller";
+  std::random_device random;
+  const fs::path root = fs::temp_directory_path() /
+                        ("ogive_miller_" + std::to_string(::getpid()) + "_" +
+                         std::to_string(random()));
+  fs::create_directories(root);
+
+  Kit kit;
+  kit.name = "case";
+  kit.model_lines = {".include \"" + (cases / "models.sp").string() + "\""};
+  kit.model_paths = {cases / "models.sp"};
+  kit.power_supplies = {"VDD"};
+  kit.ground_supplies = {"VSS"};
+
+  liberty::KitHeader header;
+  header.nom_voltage = 1.8;
+  header.nom_temperature = 25;
+  header.units.voltage = 1;
+  header.units.time = 1e-9;
+  header.units.capacitance = 1e-12;
+  auto& th = header.thresholds;
+  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
+  th.slew_lower_rise = th.slew_lower_fall = 20;
+  th.slew_upper_rise = th.slew_upper_fall = 80;
+
+  const fs::path netlist = cases / "miller_gate.sp";
+  const auto cell = spice::read_subcircuit(netlist, "case_miller");
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"A"};
+  cell_arcs.outputs = {"Y"};
+  arcs::Arc arc;
+  arc.related_pin = "A";
+  arc.pin = "Y";
+  arc.states = {arcs::SideState{{}, false}};
+  cell_arcs.arcs = {arc};
+
+  spice::RunnerOptions options;
+  options.run_folder = root / "run";
+  options.cache_folder = root / "cache";
+  spice::Runner runner(kit, options);
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+  const std::pair<double, double> range{200e-12, 200e-12};
+  const auto points = characterise::run_points(
+      context, cell_arcs, cell, netlist,
+      {{0, 0, true, 200e-12, 5e-15, range}, {0, 0, false, 200e-12, 5e-15, range}});
+  ASSERT_EQ(points.size(), 2u);
+
+  EXPECT_NEAR(points[0].receiver1, 6.333e-15, 0.02 * 6.333e-15);
+  EXPECT_NEAR(points[1].receiver1, 3e-15, 0.02 * 3e-15);
+  fs::remove_all(root);
+}
+
+}  // namespace
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// power check against a hand calculation
+// ----------------------------------------------------------------------------
+// A rising A charges Cint = 10 fF from VDD = 1.8 V: 32.4 fJ of internal
+// energy once the load's own charge is taken away, and a falling A draws
+// nothing. In either state one open switch of each pair holds 1.8 V, so the
+// leakage is 2 * 1.8 V * 1.8 V / 1e12 ohm = 6.48 pW.
+TEST(PowerCheck, SwitchedCapacitorMatchesHandCalculation) {
+  const fs::path cases = source_dir / "tests/cases/power";
+  std::random_device random;
+  const fs::path root = fs::temp_directory_path() /
+                        ("ogive_power_" + std::to_string(::getpid()) + "_" +
+                         std::to_string(random()));
+  fs::create_directories(root);
+
+  Kit kit;
+  kit.name = "case";
+  kit.model_lines = {".include \"" + (cases / "models.sp").string() + "\""};
+  kit.model_paths = {cases / "models.sp"};
+  kit.power_supplies = {"VDD"};
+  kit.ground_supplies = {"VSS"};
+
+  liberty::KitHeader header;
+  header.nom_voltage = 1.8;
+  header.nom_temperature = 25;
+  header.units.voltage = 1;
+  header.units.time = 1e-9;
+  header.units.capacitance = 1e-12;
+  auto& th = header.thresholds;
+  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
+  th.slew_lower_rise = th.slew_lower_fall = 20;
+  th.slew_upper_rise = th.slew_upper_fall = 80;
+
+  const fs::path netlist = cases / "switched_cap.sp";
+  const auto cell = spice::read_subcircuit(netlist, "case_switched");
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"A"};
+  cell_arcs.outputs = {"Y"};
+  arcs::Arc arc;
+  arc.related_pin = "A";
+  arc.pin = "Y";
+  arc.states = {arcs::SideState{{}, true}};
+  cell_arcs.arcs = {arc};
+
+  spice::RunnerOptions options;
+  options.run_folder = root / "run";
+  options.cache_folder = root / "cache";
+  spice::Runner runner(kit, options);
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+
+  const auto energies = characterise::settled_energies(
+      context, cell_arcs, cell, netlist, {{0, true, 100e-12, 5e-15}, {0, false, 100e-12, 5e-15}});
+  ASSERT_EQ(energies.size(), 2u);
+  EXPECT_NEAR(energies[0], 32.4e-15, 0.02 * 32.4e-15);
+  EXPECT_NEAR(energies[1], 0.0, 0.02 * 32.4e-15);
+
+  const auto leakage = characterise::low_gmin_leakage(context, cell_arcs, cell, netlist);
+  ASSERT_EQ(leakage.size(), 2u);
+  for (const auto& [state, power] : leakage)
+    EXPECT_NEAR(power, 6.48e-12, 0.02 * 6.48e-12) << arcs::when_string(state);
+
+  // a written cell without its internal power, or without a leakage state,
+  // fails the check
+  const std::string table = R"(index_1 ("0.1, 0.2"); index_2 ("0.001, 0.01");
+          values ("0.03, 0.03", "0.03, 0.03");)";
+  const auto no_power = liberty::parse(R"(cell (case_switched) {
+    leakage_power () { value : 6.48e-12; when : "A"; }
+    pin (Y) { timing () { related_pin : "A"; } }
+  })", "no power");
+  EXPECT_THROW(characterise::check_power(context, cell_arcs, cell, netlist, no_power), Error);
+  const auto no_leakage = liberty::parse(R"(cell (case_switched) {
+    leakage_power () { value : 6.48e-12; when : "A"; }
+    pin (Y) { internal_power () { related_pin : "A";
+        rise_power (t) { )" + table + R"( }
+        fall_power (t) { )" + table + R"( } } }
+  })", "one leakage state");
+  EXPECT_THROW(characterise::check_power(context, cell_arcs, cell, netlist, no_leakage), Error);
+  fs::remove_all(root);
 }
 
 }  // namespace

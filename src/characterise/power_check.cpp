@@ -1,0 +1,277 @@
+// ----------------------------------------------------------------------------
+// power_check.cpp  internal energy and leakage against a second deck
+// ----------------------------------------------------------------------------
+#include "characterise/characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "spice/deck.hpp"
+
+namespace ogive::characterise {
+
+namespace {
+
+// The second deck runs every edge this long past its end, far beyond the
+// settling of the largest sample load, and fails a point whose output is
+// then still more than 0.2 % of the supply from its rail.
+constexpr double settle_span = 20e-9;
+constexpr double settled_fraction = 0.002;
+constexpr double check_gmin = 1e-16;     // S
+constexpr double edge_start = 10e-12;
+
+std::string number(double value) { return spice::spice_number(value); }
+
+struct PowerDeck {
+  std::string text;
+  std::vector<std::string> expected;
+  std::vector<std::string> power_ports;
+  double vdd = 0;
+};
+
+std::string static_levels(const arcs::Vector& levels, double vdd) {
+  std::ostringstream body;
+  for (const auto& [name, value] : levels)
+    body << "alter @vin_" << lower(name) << "[pwl] = [ 0 " << number(value ? vdd : 0.0) << " 1 "
+         << number(value ? vdd : 0.0) << " ]\n";
+  return body.str();
+}
+
+PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                     const spice::Subcircuit& cell, const std::filesystem::path& netlist,
+                     const std::vector<SettledEnergy>& points, bool leakage) {
+  const auto& header = context.header;
+  PowerDeck deck;
+  deck.vdd = header.nom_voltage * header.units.voltage;
+  std::ostringstream models, sources, loads, body;
+  for (const auto& line : context.kit.model_lines) models << line << "\n";
+  for (const auto& port : cell.ports) {
+    if (contains(context.kit.power_supplies, port)) {
+      sources << "Vsupply_" << port << " " << port << " 0 " << number(deck.vdd) << "\n";
+      deck.power_ports.push_back(port);
+    } else if (contains(context.kit.ground_supplies, port)) {
+      sources << "Vsupply_" << port << " " << port << " 0 0\n";
+    }
+  }
+  if (deck.power_ports.empty()) throw Error(cell.name + ": no power supply port");
+  for (const auto& input : cell_arcs.inputs)
+    sources << "Vin_" << input << " " << input << " 0 pwl(0 0 1 0)\n";
+  for (const auto& output : cell_arcs.outputs)
+    loads << "Vload_" << output << " " << output << " " << output << "_load 0\n"
+          << "Cload_" << output << " " << output << "_load 0 1e-15\n";
+
+  // energy points
+  for (size_t k = 0; k < points.size(); ++k) {
+    const auto& point = points[k];
+    const auto& arc = cell_arcs.arcs.at(point.arc);
+    const auto& state = arc.states.front();
+    const Edge edge = input_edge(header, point.slew, point.input_rise);
+    const double stop = edge_start + edge.full + settle_span;
+    const double step = std::clamp(edge.full / 50.0, 0.1e-12, 2e-12) * 0.98713;
+    const std::string id = std::to_string(k);
+    const std::string out = "v(" + lower(arc.pin) + ")";
+    arcs::Vector final_state = state.inputs;
+    final_state[arc.related_pin] = point.input_rise;
+
+    body << "* energy " << id << "\n" << static_levels(state.inputs, deck.vdd)
+         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
+         << "\n"
+         << "alter cload_" << lower(arc.pin) << " = " << number(point.load) << "\n"
+         << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
+         << "meas tran load" << id << " integ i(vload_" << lower(arc.pin)
+         << ") from=" << number(edge_start) << "\n"
+         << "meas tran end" << id << " find " << out << " at=" << number(stop - 1e-12) << "\n";
+    deck.expected.insert(deck.expected.end(), {"load" + id, "end" + id});
+    for (size_t p = 0; p < deck.power_ports.size(); ++p) {
+      const std::string name = "supply" + id + "n" + std::to_string(p);
+      body << "meas tran " << name << " integ i(vsupply_" << lower(deck.power_ports[p])
+           << ") from=" << number(edge_start) << "\n";
+      deck.expected.push_back(name);
+    }
+    body << "destroy all\n" << static_levels(final_state, deck.vdd)
+         << "option gmin=" << number(check_gmin) << "\nop\n";
+    for (size_t p = 0; p < deck.power_ports.size(); ++p) {
+      const std::string name = "rest" + id + "n" + std::to_string(p);
+      body << "let " << name << " = -i(vsupply_" << lower(deck.power_ports[p]) << ")\nprint "
+           << name << "\n";
+      deck.expected.push_back(name);
+    }
+    body << "option gmin=" << number(default_gmin) << "\ndestroy all\n";
+  }
+
+  // leakage of every input state
+  if (leakage) {
+    const size_t count = size_t(1) << cell_arcs.inputs.size();
+    body << "option gmin=" << number(check_gmin) << "\n";
+    for (size_t v = 0; v < count; ++v) {
+      arcs::Vector vector;
+      for (size_t i = 0; i < cell_arcs.inputs.size(); ++i) vector[cell_arcs.inputs[i]] = (v >> i) & 1;
+      body << "* leakage " << v << "\n" << static_levels(vector, deck.vdd) << "op\n";
+      for (size_t p = 0; p < deck.power_ports.size(); ++p) {
+        const std::string name = "leak" + std::to_string(v) + "n" + std::to_string(p);
+        body << "let " << name << " = -i(vsupply_" << lower(deck.power_ports[p]) << ")\nprint "
+             << name << "\n";
+        deck.expected.push_back(name);
+      }
+      body << "destroy all\n";
+    }
+  }
+
+  std::string ports;
+  for (const auto& port : cell.ports) ports += port + " ";
+  deck.text = spice::render(spice::load_template(context.decks, "power_check"),
+                            {{"cell", cell.name},
+                             {"models", models.str()},
+                             {"netlist", std::filesystem::absolute(netlist).string()},
+                             {"temperature", number(header.nom_temperature)},
+                             {"sources", sources.str()},
+                             {"ports", ports},
+                             {"loads", loads.str()},
+                             {"body", body.str()}});
+  return deck;
+}
+
+spice::RunOutput run_power_deck(const CharContext& context, const PowerDeck& deck,
+                                const std::filesystem::path& netlist) {
+  spice::Deck run;
+  run.text = deck.text;
+  run.includes.push_back(std::filesystem::absolute(netlist));
+  return context.runner.run(run, deck.expected);
+}
+
+const liberty::Group* power_group(const liberty::Group& cell, const arcs::Arc& arc) {
+  const auto* pin = cell.group("pin", arc.pin);
+  if (!pin) return nullptr;
+  for (const auto* power : pin->groups_of("internal_power")) {
+    const auto* related = power->value("related_pin");
+    if (related && *related == arc.related_pin && !power->value("when")) return power;
+  }
+  return nullptr;
+}
+
+}  // namespace
+
+double energy_bound(double direct) { return std::max(0.05 * std::fabs(direct), 0.5e-15); }
+double leakage_bound(double direct) { return 0.02 * std::fabs(direct); }
+
+// ----------------------------------------------------------------------------
+// second simulation
+// ----------------------------------------------------------------------------
+std::vector<double> settled_energies(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                     const spice::Subcircuit& cell,
+                                     const std::filesystem::path& netlist,
+                                     const std::vector<SettledEnergy>& points) {
+  const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, points, false);
+  const auto output = run_power_deck(context, deck, netlist);
+  std::vector<double> energies;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const std::string id = std::to_string(k);
+    const auto& point = points[k];
+    const auto& arc = cell_arcs.arcs.at(point.arc);
+    const bool output_rise = point.input_rise == arc.states.front().positive;
+    const Edge edge = input_edge(context.header, point.slew, point.input_rise);
+    const double window = edge.full + settle_span;
+
+    const double end = output.measures.at("end" + id);
+    const double rail = output_rise ? deck.vdd : 0.0;
+    if (std::fabs(end - rail) > settled_fraction * deck.vdd)
+      throw Error(cell.name + ": power check point " + id + " ends at " + number(end) +
+                  " V, not settled");
+    double supply = 0, rest = 0;
+    for (size_t p = 0; p < deck.power_ports.size(); ++p) {
+      supply -= output.measures.at("supply" + id + "n" + std::to_string(p));
+      rest += output.measures.at("rest" + id + "n" + std::to_string(p));
+    }
+    double energy = deck.vdd * supply - deck.vdd * rest * window;
+    if (output_rise) energy -= deck.vdd * output.measures.at("load" + id);
+    energies.push_back(energy);
+  }
+  return energies;
+}
+
+std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
+                                                const arcs::CellArcs& cell_arcs,
+                                                const spice::Subcircuit& cell,
+                                                const std::filesystem::path& netlist) {
+  const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, true);
+  const auto output = run_power_deck(context, deck, netlist);
+  std::map<arcs::Vector, double> leakage;
+  const size_t count = size_t(1) << cell_arcs.inputs.size();
+  for (size_t v = 0; v < count; ++v) {
+    arcs::Vector vector;
+    for (size_t i = 0; i < cell_arcs.inputs.size(); ++i) vector[cell_arcs.inputs[i]] = (v >> i) & 1;
+    double power = 0;
+    for (size_t p = 0; p < deck.power_ports.size(); ++p)
+      power += deck.vdd * output.measures.at("leak" + std::to_string(v) + "n" + std::to_string(p));
+    leakage[vector] = power;
+  }
+  return leakage;
+}
+
+// ----------------------------------------------------------------------------
+// check against the written cell
+// ----------------------------------------------------------------------------
+PowerCheck check_power(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                       const spice::Subcircuit& cell, const std::filesystem::path& netlist,
+                       const liberty::Group& written_cell) {
+  const auto& units = context.header.units;
+
+  // the centre of the middle grid cell of every arc, both edges
+  std::vector<SettledEnergy> points;
+  std::vector<double> written;
+  std::vector<std::string> items;
+  for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+    const auto& arc = cell_arcs.arcs[a];
+    const auto* power = power_group(written_cell, arc);
+    if (!power) throw Error(cell.name + ": no written internal_power for " + arc.related_pin +
+                            " to " + arc.pin);
+    for (bool input_rise : {true, false}) {
+      const bool output_rise = input_rise == arc.states.front().positive;
+      const std::string kind = output_rise ? "rise_power" : "fall_power";
+      const auto groups = power->groups_of(kind);
+      if (groups.empty()) throw Error(cell.name + ": no " + kind + " for " + arc.related_pin);
+      const auto table = read_written_table(*groups.front(), units, units.energy(),
+                                            cell.name + " " + kind);
+      if (table.index_1.size() < 2 || table.index_2.size() < 2)
+        throw Error(cell.name + ": " + kind + " grid too small");
+      const size_t i = (table.index_1.size() - 2) / 2, j = (table.index_2.size() - 2) / 2;
+      const double slew = 0.5 * (table.index_1[i] + table.index_1[i + 1]);
+      const double load = 0.5 * (table.index_2[j] + table.index_2[j + 1]);
+      points.push_back({a, input_rise, slew, load});
+      written.push_back(table.at(slew, load));
+      char where[160];
+      std::snprintf(where, sizeof where, "%s/%s-%s/input %s/%.4g ps %.4g fF", cell.name.c_str(),
+                    arc.related_pin.c_str(), arc.pin.c_str(), input_rise ? "rise" : "fall",
+                    slew * 1e12, load * 1e15);
+      items.push_back(where);
+    }
+  }
+
+  PowerCheck check;
+  const auto direct = settled_energies(context, cell_arcs, cell, netlist, points);
+  for (size_t k = 0; k < points.size(); ++k)
+    check.energy.push_back({items[k], written[k], direct[k], energy_bound(direct[k])});
+
+  // every leakage state of the written cell
+  const auto states = low_gmin_leakage(context, cell_arcs, cell, netlist);
+  const auto written_states = written_cell.groups_of("leakage_power");
+  for (const auto& [vector, power] : states) {
+    const std::string when = arcs::when_string(vector);
+    const liberty::Group* found = nullptr;
+    for (const auto* group : written_states) {
+      const auto* text = group->value("when");
+      if (text && *text == when) found = group;
+    }
+    if (!found || !found->value("value"))
+      throw Error(cell.name + ": no written leakage_power for " + when);
+    const double value = std::stod(*found->value("value")) * units.leakage_power;
+    check.leakage.push_back({cell.name + "/leakage/" + when, value, power, leakage_bound(power)});
+  }
+  return check;
+}
+
+}  // namespace ogive::characterise

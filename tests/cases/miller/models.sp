@@ -1,0 +1,1 @@
+* models.sp  the Miller case needs no device models

@@ -1,0 +1,1 @@
+* models.sp  the switched case needs no device models

@@ -14,7 +14,7 @@ The second is the test command. It builds the tool, runs the GoogleTest suite, c
 
     make check
 
-`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `make bench` runs the sample from an empty cache in `build/bench` and writes `build/bench.md`, a table of transients, model loads, ngspice core-seconds, peak memory and written table points for each kit and corner. It measures the flow and is never part of a test. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
+`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `make bench` runs the sample from an empty cache in `build/bench` and writes `build/bench.md`, a table of transients, model loads, ngspice core-seconds, peak memory and written table points for each kit and corner. It measures the flow and is never part of a test. `make two-stage` times inv_1 driving each kit's largest sample cell in OpenSTA and in ngspice at every corner and writes `build/two_stage.md`, also a measurement. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
 
 ## 2. Tools
 
