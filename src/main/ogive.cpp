@@ -653,61 +653,81 @@ int command_ccs_check(const Options& options, const Kit&) {
   return misses == 0 ? 0 : 1;
 }
 
-int command_ccs_points(const Options& options, const Kit& kit) {
-  const auto inputs = cell_inputs(options, kit);
-  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
-  const std::string corner = options.get("corner");
-  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
-  if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
-  const auto written = liberty::parse_file(options.get("library"));
-  const auto* written_cell = written.type == "cell" ? &written : written.group("cell", cell);
-  if (!written_cell) throw Error(options.get("library") + " holds no cell " + cell);
+// ----------------------------------------------------------------------------
+// checks that run one written cell again
+// ----------------------------------------------------------------------------
+struct CheckSection {
+  std::string kind;    // in the comparison file
+  std::string label;   // in the printed summary
+  double scale = 1;
+  std::string unit;
+  std::vector<ccs::Comparison> items;
+};
 
-  spice::Runner runner(kit, runner_options(options, kit, "ccs-points", corner, cell));
-  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
-  const auto check =
-      characterise::check_ccs_points(context, cell_arcs, subcircuit, netlist, *written_cell);
-  write_file(options.get("out"), std::string(ccs::comparison_header) + "\n" +
-                                     ccs::comparison_rows("step_charge", check.charge) +
-                                     ccs::comparison_rows("step_half_time", check.half_time) +
-                                     ccs::comparison_rows("step_receiver", check.step_receiver) +
-                                     ccs::comparison_rows("receiver", check.receiver));
+// Writes the comparison file, prints the worst item of each section and
+// fails on any miss.
+int report_sections(const Options& options, const std::string& title,
+                    const std::vector<CheckSection>& sections) {
+  std::string text = std::string(ccs::comparison_header) + "\n";
   size_t misses = 0;
-  for (const auto* list : {&check.charge, &check.half_time, &check.step_receiver, &check.receiver})
-    for (const auto& item : *list) misses += item.passes() ? 0 : 1;
-  std::cout << cell << " at " << corner << ": " << misses << " misses\n  "
-            << describe_worst("step charge", check.charge, 1e15, "fC") << "\n  "
-            << describe_worst("step half-charge time", check.half_time, 1e12, "ps") << "\n  "
-            << describe_worst("step receiver capacitance", check.step_receiver, 1e15, "fF")
-            << "\n  "
-            << describe_worst("receiver capacitance", check.receiver, 1e15, "fF") << "\n";
+  for (const auto& section : sections) {
+    text += ccs::comparison_rows(section.kind, section.items);
+    for (const auto& item : section.items) misses += item.passes() ? 0 : 1;
+  }
+  write_file(options.get("out"), text);
+  std::cout << title << ": " << misses << " misses\n";
+  for (const auto& section : sections)
+    std::cout << "  " << describe_worst(section.label, section.items, section.scale, section.unit)
+              << "\n";
   return misses == 0 ? 0 : 1;
 }
 
-int command_power_check(const Options& options, const Kit& kit) {
-  const auto inputs = cell_inputs(options, kit);
-  const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
-  const std::string corner = options.get("corner");
-  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
-  if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
-  const auto written = liberty::parse_file(options.get("library"));
-  const auto* written_cell = written.type == "cell" ? &written : written.group("cell", cell);
-  if (!written_cell) throw Error(options.get("library") + " holds no cell " + cell);
+// Kit inputs, arcs, the written cell and a runner of its own.
+struct CellCheck {
+  CellInputs inputs;
+  std::string corner;
+  arcs::CellArcs cell_arcs;
+  liberty::Group written;
+  const liberty::Group* written_cell = nullptr;
+  spice::Runner runner;
+  characterise::CharContext context;
 
-  spice::Runner runner(kit, runner_options(options, kit, "power-check", corner, cell));
-  characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
-  const auto check =
-      characterise::check_power(context, cell_arcs, subcircuit, netlist, *written_cell);
-  write_file(options.get("out"), std::string(ccs::comparison_header) + "\n" +
-                                     ccs::comparison_rows("energy", check.energy) +
-                                     ccs::comparison_rows("leakage", check.leakage));
-  size_t misses = 0;
-  for (const auto* list : {&check.energy, &check.leakage})
-    for (const auto& item : *list) misses += item.passes() ? 0 : 1;
-  std::cout << cell << " at " << corner << ": " << misses << " misses\n  "
-            << describe_worst("internal energy", check.energy, 1e15, "fJ") << "\n  "
-            << describe_worst("leakage", check.leakage, 1e12, "pW") << "\n";
-  return misses == 0 ? 0 : 1;
+  CellCheck(const Options& options, const Kit& kit, const std::string& command)
+      : inputs(cell_inputs(options, kit)),
+        corner(options.get("corner")),
+        cell_arcs(arcs::read_arcs(options.get("arcs"))),
+        written(liberty::parse_file(options.get("library"))),
+        runner(kit, runner_options(options, kit, command, corner, inputs.cell)),
+        context{kit, inputs.header, options.get_or("decks", "decks"), runner, {}, {}} {
+    if (cell_arcs.cell != inputs.cell)
+      throw Error("arcs file is for " + cell_arcs.cell + ", not " + inputs.cell);
+    written_cell = written.type == "cell" ? &written : written.group("cell", inputs.cell);
+    if (!written_cell) throw Error(options.get("library") + " holds no cell " + inputs.cell);
+  }
+  std::string title() const { return inputs.cell + " at " + corner; }
+};
+
+int command_ccs_points(const Options& options, const Kit& kit) {
+  CellCheck check(options, kit, "ccs-points");
+  const auto result = characterise::check_ccs_points(check.context, check.cell_arcs,
+                                                     check.inputs.subcircuit,
+                                                     check.inputs.netlist, *check.written_cell);
+  return report_sections(
+      options, check.title(),
+      {{"step_charge", "step charge", 1e15, "fC", result.charge},
+       {"step_half_time", "step half-charge time", 1e12, "ps", result.half_time},
+       {"step_receiver", "step receiver capacitance", 1e15, "fF", result.step_receiver},
+       {"receiver", "receiver capacitance", 1e15, "fF", result.receiver}});
+}
+
+int command_power_check(const Options& options, const Kit& kit) {
+  CellCheck check(options, kit, "power-check");
+  const auto result = characterise::check_power(check.context, check.cell_arcs,
+                                                check.inputs.subcircuit, check.inputs.netlist,
+                                                *check.written_cell);
+  return report_sections(options, check.title(),
+                         {{"energy", "internal energy", 1e15, "fJ", result.energy},
+                          {"leakage", "leakage", 1e12, "pW", result.leakage}});
 }
 
 // Worst item of each kind over check files, each relative to its own bound.

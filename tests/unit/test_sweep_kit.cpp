@@ -28,6 +28,21 @@ using namespace ogive;
 
 const fs::path source_dir = OGIVE_SOURCE_DIR;
 
+// Arcs of a cell with one input A and one output Y.
+arcs::CellArcs one_arc(const spice::Subcircuit& cell, bool positive) {
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"A"};
+  cell_arcs.outputs = {"Y"};
+  arcs::Arc arc;
+  arc.related_pin = "A";
+  arc.pin = "Y";
+  arc.states = {arcs::SideState{{}, positive}};
+  cell_arcs.arcs = {arc};
+  return cell_arcs;
+}
+
 class SweepKitRun : public ::testing::Test {
 protected:
   void SetUp() override {
@@ -74,11 +89,7 @@ void SweepKitRun::leakage_against_low_gmin(const std::string& kit_name) {
   const fs::path netlist = write_cell(cell);
 
   spice::Runner runner(kit, options("product"));
-  arcs::CellArcs cell_arcs;
-  cell_arcs.cell = cell.name;
-  cell_arcs.ports = cell.ports;
-  cell_arcs.inputs = {"A"};
-  cell_arcs.outputs = {"Y"};
+  const auto cell_arcs = one_arc(cell, false);
   characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
   const auto leakage = characterise::leakage_states(context, cell_arcs, cell, netlist);
   ASSERT_EQ(leakage.size(), 2u);
@@ -206,16 +217,7 @@ TEST_F(SweepKitRun, Sky130InverterChargeIsLoadTimesSupply) {
   const auto cell = spice::read_subcircuit(kit.netlist, kit.cell_prefix + "inv_1");
   const fs::path netlist = write_cell(cell);
 
-  arcs::CellArcs cell_arcs;
-  cell_arcs.cell = cell.name;
-  cell_arcs.ports = cell.ports;
-  cell_arcs.inputs = {"A"};
-  cell_arcs.outputs = {"Y"};
-  arcs::Arc arc;
-  arc.related_pin = "A";
-  arc.pin = "Y";
-  arc.states = {arcs::SideState{{}, false}};
-  cell_arcs.arcs = {arc};
+  const auto cell_arcs = one_arc(cell, false);
 
   spice::Runner runner(kit, options("charge"));
   characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
@@ -240,6 +242,50 @@ TEST_F(SweepKitRun, Sky130InverterChargeIsLoadTimesSupply) {
 namespace {
 
 // ----------------------------------------------------------------------------
+// cells of tests/cases on a kit without device models
+// ----------------------------------------------------------------------------
+// One arc A to Y at 1.8 V with 20, 50 and 80 % thresholds, in a folder of its
+// own that goes when the test ends.
+struct CaseCell {
+  fs::path root;
+  Kit kit;
+  liberty::KitHeader header;
+  fs::path netlist;
+  spice::Subcircuit cell;
+  arcs::CellArcs cell_arcs;
+
+  CaseCell(const std::string& folder, const std::string& file, const std::string& name,
+           bool positive) {
+    const fs::path cases = source_dir / "tests/cases" / folder;
+    std::random_device random;
+    root = fs::temp_directory_path() / ("ogive_" + folder + "_" + std::to_string(::getpid()) +
+                                        "_" + std::to_string(random()));
+    fs::create_directories(root);
+
+    kit.name = "case";
+    kit.model_lines = {".include \"" + (cases / "models.sp").string() + "\""};
+    kit.model_paths = {cases / "models.sp"};
+    kit.power_supplies = {"VDD"};
+    kit.ground_supplies = {"VSS"};
+
+    header.nom_voltage = 1.8;
+    header.nom_temperature = 25;
+    header.units.voltage = 1;
+    header.units.time = 1e-9;
+    header.units.capacitance = 1e-12;
+    auto& th = header.thresholds;
+    th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
+    th.slew_lower_rise = th.slew_lower_fall = 20;
+    th.slew_upper_rise = th.slew_upper_fall = 80;
+
+    netlist = cases / file;
+    cell = spice::read_subcircuit(netlist, name);
+    cell_arcs = one_arc(cell, positive);
+  }
+  ~CaseCell() { fs::remove_all(root); }
+};
+
+// ----------------------------------------------------------------------------
 // pin capacitance of an own netlist with Miller charge on one edge only
 // ----------------------------------------------------------------------------
 // M steps at 35 % of VDD. Between the first slew threshold and the delay
@@ -247,43 +293,8 @@ namespace {
 // 0.3 VDD of its own, so it sees Cg + Cm + Cm / 0.3 = 6.333 fF. A falling
 // input (80 to 50 %) reaches 35 % only later and sees Cg + Cm = 3 fF.
 TEST(PinCapacitance, MillerChargeOnOneEdgeMatchesHandCalculation) {
-  const fs::path cases = source_dir / "tests/cases/miller";
-  std::random_device random;
-  const fs::path root = fs::temp_directory_path() /
-                        ("ogive_miller_" + std::to_string(::getpid()) + "_" +
-                         std::to_string(random()));
-  fs::create_directories(root);
-
-  Kit kit;
-  kit.name = "case";
-  kit.model_lines = {".include \"" + (cases / "models.sp").string() + "\""};
-  kit.model_paths = {cases / "models.sp"};
-  kit.power_supplies = {"VDD"};
-  kit.ground_supplies = {"VSS"};
-
-  liberty::KitHeader header;
-  header.nom_voltage = 1.8;
-  header.nom_temperature = 25;
-  header.units.voltage = 1;
-  header.units.time = 1e-9;
-  header.units.capacitance = 1e-12;
-  auto& th = header.thresholds;
-  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
-  th.slew_lower_rise = th.slew_lower_fall = 20;
-  th.slew_upper_rise = th.slew_upper_fall = 80;
-
-  const fs::path netlist = cases / "miller_gate.sp";
-  const auto cell = spice::read_subcircuit(netlist, "case_miller");
-  arcs::CellArcs cell_arcs;
-  cell_arcs.cell = cell.name;
-  cell_arcs.ports = cell.ports;
-  cell_arcs.inputs = {"A"};
-  cell_arcs.outputs = {"Y"};
-  arcs::Arc arc;
-  arc.related_pin = "A";
-  arc.pin = "Y";
-  arc.states = {arcs::SideState{{}, false}};
-  cell_arcs.arcs = {arc};
+  CaseCell test("miller", "miller_gate.sp", "case_miller", false);
+  const auto& [root, kit, header, netlist, cell, cell_arcs] = test;
 
   spice::RunnerOptions options;
   options.run_folder = root / "run";
@@ -298,7 +309,6 @@ TEST(PinCapacitance, MillerChargeOnOneEdgeMatchesHandCalculation) {
 
   EXPECT_NEAR(points[0].receiver1, 6.333e-15, 0.02 * 6.333e-15);
   EXPECT_NEAR(points[1].receiver1, 3e-15, 0.02 * 3e-15);
-  fs::remove_all(root);
 }
 
 }  // namespace
@@ -313,43 +323,8 @@ namespace {
 // nothing. In either state one open switch of each pair holds 1.8 V, so the
 // leakage is 2 * 1.8 V * 1.8 V / 1e12 ohm = 6.48 pW.
 TEST(PowerCheck, SwitchedCapacitorMatchesHandCalculation) {
-  const fs::path cases = source_dir / "tests/cases/power";
-  std::random_device random;
-  const fs::path root = fs::temp_directory_path() /
-                        ("ogive_power_" + std::to_string(::getpid()) + "_" +
-                         std::to_string(random()));
-  fs::create_directories(root);
-
-  Kit kit;
-  kit.name = "case";
-  kit.model_lines = {".include \"" + (cases / "models.sp").string() + "\""};
-  kit.model_paths = {cases / "models.sp"};
-  kit.power_supplies = {"VDD"};
-  kit.ground_supplies = {"VSS"};
-
-  liberty::KitHeader header;
-  header.nom_voltage = 1.8;
-  header.nom_temperature = 25;
-  header.units.voltage = 1;
-  header.units.time = 1e-9;
-  header.units.capacitance = 1e-12;
-  auto& th = header.thresholds;
-  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
-  th.slew_lower_rise = th.slew_lower_fall = 20;
-  th.slew_upper_rise = th.slew_upper_fall = 80;
-
-  const fs::path netlist = cases / "switched_cap.sp";
-  const auto cell = spice::read_subcircuit(netlist, "case_switched");
-  arcs::CellArcs cell_arcs;
-  cell_arcs.cell = cell.name;
-  cell_arcs.ports = cell.ports;
-  cell_arcs.inputs = {"A"};
-  cell_arcs.outputs = {"Y"};
-  arcs::Arc arc;
-  arc.related_pin = "A";
-  arc.pin = "Y";
-  arc.states = {arcs::SideState{{}, true}};
-  cell_arcs.arcs = {arc};
+  CaseCell test("power", "switched_cap.sp", "case_switched", true);
+  const auto& [root, kit, header, netlist, cell, cell_arcs] = test;
 
   spice::RunnerOptions options;
   options.run_folder = root / "run";
@@ -384,7 +359,6 @@ TEST(PowerCheck, SwitchedCapacitorMatchesHandCalculation) {
         fall_power (t) { )" + table + R"( } } }
   })", "one leakage state");
   EXPECT_THROW(characterise::check_power(context, cell_arcs, cell, netlist, no_leakage), Error);
-  fs::remove_all(root);
 }
 
 }  // namespace
