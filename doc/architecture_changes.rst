@@ -56,7 +56,7 @@ The changes are listed below with the section of the architecture they replace.
      - ``ogive ccs-check`` reads every vector back from the merged library of a corner and compares its trapezoidal charge and half-charge time with ngspice's measures of its own run, within 3 % or 1 fC and half the raw step at the half-charge time plus 0.1 ps. A vector without measures, or measures without a vector, fails. It also compares every vector's charge with its load times VDD, positive on a rising output, within 3 % or 1 fC, which holds the sign and units of the groups to the physics. ``ogive ccs-points`` runs, for every arc and input edge of a cell and corner, the slowest and the fastest grid point, the fastest slew at the largest load and the centre of the last grid cell (off the grid in both axes and in the last interval) at the sweep's step and at a quarter of it. It compares their charges and half-charge times within the same bounds, and their receiver pieces within 5 % or 0.2 fF. At the centre of the last cell it also compares both receiver pieces of the written table, interpolated bilinearly, with the direct run, within 5 % or 0.2 fF. ``ogive char`` compares both pieces at every other cell centre that refinement ran with the mean of the cell's corners, within the same bound. Results go to ``build/KIT/checks/``, ``make checks`` prints the worst item of each kind for each kit and corner, and every miss fails.
    * - C13
      - 4.4, pin capacitance and leakage
-     - ``rise_capacitance`` and ``fall_capacitance`` are the first receiver piece at the kit's middle slew and load: the charge that the pin takes from its first slew threshold to its delay threshold, over that voltage step. The window of section 4.4 is thus the part of the slew window that a driver must charge before its delay is measured. On a two-stage case of each kit (inv_1 driving clkinv_8 or buf_8 through 5 fF), timed by OpenSTA and run in ngspice, the whole slew window left the driving-stage error of sg13g2 at +9.0 and +11.4 ps, against +6.4 and +7.1 ps for the charge over the whole swing. ``capacitance`` is the mean of the two edges. Leakage takes g of section 4.4 as 1e-15 S, because at ngspice's default of 1e-12 S the gmin at the inner node of a stack moves that node, and sky130 nand2_1 with both inputs low came out 0.078 pW against 0.059 pW at 1e-16 S. Internal energy subtracts VDD times ngspice's integral of the load current over the run.
+     - ``rise_capacitance`` and ``fall_capacitance`` are the first receiver piece at the kit's middle slew and load: the charge that the pin takes from its first slew threshold to its delay threshold, over that voltage step. The window of section 4.4 is thus the part of the slew window that a driver must charge before its delay is measured. On a two-stage case of each kit (inv_1 driving clkinv_8 or buf_8 through 5 fF), timed by OpenSTA and run in ngspice, the whole slew window left the driving-stage error of sg13g2 at +9.0 and +11.4 ps, against +6.4 and +7.1 ps for the charge over the whole swing. ``capacitance`` is the charge over the whole swing over VDD, the mean of both edges' runs, because a power estimate needs that charge. Leakage takes g of section 4.4 as 1e-15 S, because at ngspice's default of 1e-12 S the gmin at the inner node of a stack moves that node, and sky130 nand2_1 with both inputs low came out 0.078 pW against 0.059 pW at 1e-16 S. Internal energy subtracts, where the output rises, VDD times ngspice's integral of the load current over the run.
    * - C14
      - 10, power check
-     - ``ogive power-check`` compares, for every arc and input edge, the written internal energy at the centre of the middle cell of its power table, interpolated bilinearly, with a deck of its own (``decks/power_check.sp``). That deck runs one transient 20 ns past the end of the input edge with a step of at most 2 ps, requires the output to end within 0.2 % of the supply of its rail, and subtracts the leakage of the final state from an operating point at a gmin of 1e-16 S. The bound is 5 % or 0.5 fJ. The leakage of every input state is compared with an operating point at 1e-16 S within 2 %. Results go to ``build/KIT/checks/``, and every miss fails ``make checks``.
+     - ``ogive power-check`` compares, for every arc and input edge, the written internal energy at the centre of the middle cell of its power table, interpolated bilinearly, with a deck of its own (``decks/power_check.sp``). That deck runs one transient 20 ns past the end of the input edge with a step of at most 2 ps, requires the output to end within 0.2 % of the supply of its rail, and subtracts the leakage of the final state from an operating point at a gmin of 1e-16 S and, where the output rises, VDD times the load capacitance times the output's own swing, a route apart from the sweep's current integral. The bound is 5 % of the energy's magnitude or 0.5 fJ. The written ``rise_capacitance`` and ``fall_capacitance`` of every input pin are compared with ngspice's own integral of the pin current between ngspice's own threshold crossings, at the kit's middle slew and load, within 5 % or 0.2 fF. The leakage of every input state is compared with an operating point at 1e-16 S within 2 %. Results go to ``build/KIT/checks/``, and every miss fails ``make checks``.

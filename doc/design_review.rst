@@ -238,3 +238,43 @@ The changes C11 and C12 were reviewed by a reviewer who had only the specificati
      - low
      - Not a fault of the library. The script runs ``report_dcalc`` in a child process and proves CCS use from OpenSTA's ``ccs_dcalc`` trace. Receiver capacitance is held to ngspice by the own checks instead.
      - ``sta/ccs_dcalc.tcl``.
+
+7. Findings on the pin capacitance and the power check
+======================================================
+
+The changes C13 and C14 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran short ngspice cases of its own. Leakage at g = 1e-15 S held on sky130 nand2_1 with both inputs low (61.80 fW against 61.67 fW at 1e-18 S) and on a2111oi_2 with four devices in series (5448.44 fW against 5448.44 fW), and every operating point converged. sg13g2 buf_8 at 2.4 pF ended within 1 uV of its rail after the 20 ns of the power check, and interpolation at the middle cell of its power table was within 0.3 %. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - H1
+     - ``capacitance`` as the mean of the two first pieces is far from the charge over the whole swing, which signoff compares within a factor of 1.35 and power tools use. On sg13g2 inv_1 (0.3294 ns, 64.8 fF) the pieces are 2.83 and 2.76 fF against 3.75 fF over the swing, a ratio of 1.36 on the falling edge, and the mean is 25 % short for power.
+     - high
+     - ``capacitance`` is the charge over the whole swing over VDD. ``rise_capacitance`` and ``fall_capacitance`` stay at the first piece.
+     - signoff's pin capacitance items on both sample configurations, in CI.
+   * - H2
+     - With the first piece as the load, the slew that a delay calculator gives at the receiving pin comes out low: 87.7 ps against 99.8 ps for inv_1 into clkinv_8 (-12.1 %), and 118.6 ps against 130.4 ps into sg13g2 buf_8 (-9.0 %). The next stage's delay then drops by 4.5 ps on sky130, while the two stages together stay within 4.6 ps (175.5 against 180.1 ps).
+     - medium
+     - No fix yet. The driving-stage delay, which the rule was chosen for, came within 3.6 ps at every corner of both kits. The slew at the receiving pin will be judged by the solver and OpenSTA comparison of section 7 of the architecture and by the timed paths, neither built yet.
+     - Not built yet; stands in signoff/pending as ogive:part:pin-capacitance-slew.
+   * - H3
+     - C13 left out that the load's energy is subtracted on rising outputs only. Read literally, sg13g2 buf_8 (input fall, 0.4851 ns, 691.2 fF) would get 1037.1 fJ against 41.8 fJ, and if the check subtracted the load the same way it could not catch it.
+     - medium
+     - The sheet now says it, the sweep subtracts only where the output rises, and the power check takes the load's energy from the load capacitance and the output's own swing, a route apart from the sweep's current integral.
+     - PowerCheck.SwitchedCapacitorMatchesHandCalculation, whose falling output must give 0 fJ and not minus the load's 16.2 fJ.
+   * - H4
+     - No check held ``rise_capacitance`` and ``fall_capacitance`` themselves. On sky130 clkinv_8 they are 18.78 and 13.81 fF, and swapped they would still pass signoff's factor of 1.35 against 18.00 fF.
+     - medium
+     - ``ogive power-check`` compares both edges of every input pin with ngspice's own integral of the pin current between ngspice's own threshold crossings, within 5 % or 0.2 fF.
+     - PinCapacitance.MillerChargeOnOneEdgeMatchesHandCalculation (6.333 and 3 fF by both routes), and the ``pin_capacitance`` rows of ``make checks``.
+   * - H5
+     - The 0.5 fJ floor lets a small cell's energy halve unseen (sg13g2 inv_1, falling output, -0.855 fJ), the middle cell of a table was not defined, and it was not said whether 5 % is of the magnitude of a negative energy.
+     - low
+     - The floor is the bound of the architecture and stays. The middle cell is interval (n - 2) / 2 of an axis of n points, and 5 % is of the magnitude.
+     - PowerBounds.JustInsideAndPast.

@@ -90,7 +90,7 @@ The grid of each arc starts from the kit's own indices for that cell and arc. Ea
 
 Side states whose delay and transition tables lie within 1 % or 0.5 ps of each other form one group. Where an arc has more than one group, each group gets a conditional arc with the greatest entries of its states, and every arc also gets an unconditional one with the greatest entries over all states.
 
-``rise_capacitance`` and ``fall_capacitance`` are the charge that the pin takes while its input edge moves from its first slew threshold to its delay threshold, over the voltage of that step, at the kit's middle slew and load of the first arc of the pin. This is the first receiver piece of that point, and it is what a driver must deliver before its delay is measured. The charge over the whole swing depends only on the end states, so it gives both edges one figure and loses the Miller charge of each edge. ``capacitance`` is the mean of the two. The GoogleTest case ``PinCapacitance.MillerChargeOnOneEdgeMatchesHandCalculation`` runs ``tests/cases/miller/miller_gate.sp``, a 2 fF gate capacitance and a 1 fF Miller capacitance to a node that steps at 35 % of VDD, and must give 6.333 fF for a rising and 3 fF for a falling input.
+``rise_capacitance`` and ``fall_capacitance`` are the charge that the pin takes while its input edge moves from its first slew threshold to its delay threshold, over the voltage of that step, at the kit's middle slew and load of the first arc of the pin. This is the first receiver piece of that point, and it is what a driver must deliver before its delay is measured. The charge over the whole swing depends only on the end states, so it gives both edges one figure and loses the Miller charge of each edge, but it is the charge that a power estimate needs, so ``capacitance`` is that charge over VDD, the mean of the two edges' runs. The GoogleTest case ``PinCapacitance.MillerChargeOnOneEdgeMatchesHandCalculation`` runs ``tests/cases/miller/miller_gate.sp``, a 2 fF gate capacitance and a 1 fF Miller capacitance to a node that steps at 35 % of VDD, and must give 6.333 fF for a rising and 3 fF for a falling input.
 
 The rule was chosen by a two-stage case of each kit (``make two-stage``, inv_1 driving clkinv_8 or buf_8 through 5 fF with 20 fF beyond), whose driving-stage delay OpenSTA (``dmp_ceff_elmore``) and ngspice give at every corner. The errors of the fresh corner are listed below for the three rules that were run on the sample: the committed libraries of commit 75062ce, a sample build with the whole-window rule that is not kept, and the committed libraries that carry the present rule. With it the error stays within 3.6 ps (2.1 %) at every corner of both kits.
 
@@ -130,9 +130,13 @@ Internal energy is the charge drawn from the power supplies over the run times V
      - Second simulation
      - Bound
    * - internal energy
-     - each arc and input edge at the centre of the middle cell of its written power table, interpolated bilinearly
-     - one transient that runs 20 ns past the input edge with a step of at most 2 ps, whose output must end within 0.2 % of the supply of its rail, less the leakage of the final state at a gmin of 1e-16 S
-     - 5 % or 0.5 fJ
+     - each arc and input edge at the centre of the middle cell of its written power table (interval (n - 2) / 2 of an axis of n points), interpolated bilinearly
+     - one transient that runs 20 ns past the input edge with a step of at most 2 ps, whose output must end within 0.2 % of the supply of its rail, less the leakage of the final state at a gmin of 1e-16 S and, on a rising output, less VDD times the load capacitance times the output's own swing
+     - 5 % of its magnitude or 0.5 fJ
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - every input pin at the kit's middle slew and load
+     - ngspice's integral of the pin's source current between ngspice's own crossings of the first slew threshold and the delay threshold
+     - 5 % or 0.2 fF
    * - leakage
      - every input state of the written ``leakage_power``
      - an operating point at a gmin of 1e-16 S

@@ -500,9 +500,11 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // outside.
       body << "let final_time = stop_time - point_step\n"
            << "meas tran f" << id << " find " << out << " at=$&final_time\n"
-           << "set " << probe << "_last = \"$&s" << id << "\"\n";
+           << "set " << probe << "_last = \"$&s" << id << "\"\n"
+           << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
+           << ") from=" << number(start_time) << "\n";
       expected.insert(expected.end(),
-                      {"w" + id, "d" + id, "s" + id, "f" + id});
+                      {"w" + id, "d" + id, "s" + id, "f" + id, "c" + id});
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
         const std::string name = "q" + id + "n" + std::to_string(p);
         body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
@@ -618,6 +620,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       point.transition = output.measures.at("s" + id) / header.thresholds.slew_derate;
       point.window = output.measures.at("w" + id);
       point.final_output = output.measures.at("f" + id);
+      point.input_charge = output.measures.at("c" + id);
       if (jobs.ccs) {
         const auto& key = jobs.points[k];
         const Edge edge = input_edge(header, key.slew, key.input_rise);
@@ -1062,11 +1065,11 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           }
   }
 
-  // Pin capacitance at the kit's middle slew and load is the first receiver
-  // piece, the charge a driver delivers from the first slew threshold to the
-  // delay threshold. The charge over the whole swing depends only on the end
-  // states and loses the Miller charge of each edge, and the slew window as a
-  // whole still carries the charge that arrives after the delay point.
+  // Pin capacitance at the kit's middle slew and load for each edge is the
+  // first receiver piece, the charge a driver delivers from the first slew
+  // threshold to the delay threshold. The charge over the whole swing depends
+  // only on the end states and loses the Miller charge of each edge, but it is
+  // what a power estimate needs, so it stays as the pin's capacitance.
   for (const auto& input : cell_arcs.inputs) {
     size_t a = 0;
     while (a < cell_arcs.arcs.size() && cell_arcs.arcs[a].related_pin != input) ++a;
@@ -1079,6 +1082,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     const auto& fall = results.at({a, 0, false, slew, load});
     result.rise_capacitance[input] = rise.receiver1;
     result.fall_capacitance[input] = fall.receiver1;
+    result.swing_capacitance[input] = 0.5 * (-rise.input_charge + fall.input_charge) / sweep.vdd;
   }
   return result;
 }

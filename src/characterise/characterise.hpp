@@ -34,6 +34,7 @@ struct PointResult {
   double energy = 0;          // from the power supplies over the window
   double window = 0;          // s
   double final_output = 0;    // output voltage one step before the stop time
+  double input_charge = 0;    // into the related pin over the run
 
   // CCS, where the deck asked for it
   double charge = 0;          // ngspice's integral of the load current, C
@@ -115,7 +116,8 @@ struct CellResult {
   // mean of the cell's corners (bilinear interpolation there)
   std::vector<ccs::Comparison> receiver_centres;
   double area = 0;
-  std::map<std::string, double> rise_capacitance;   // F
+  std::map<std::string, double> rise_capacitance;   // F, first receiver piece
+  std::map<std::string, double> swing_capacitance;  // F, charge over the whole swing
   std::map<std::string, double> fall_capacitance;
   std::vector<std::pair<arcs::Vector, double>> leakage;  // W per input state
   std::vector<ArcTables> arcs;
@@ -167,18 +169,20 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
 liberty::Table read_written_table(const liberty::Group& group, const liberty::Units& units,
                                   double scale, const std::string& where);
 
-// Internal energy of each arc and input edge at the centre of its middle grid
-// cell, interpolated from the written table, against a deck of its own that
-// runs to full settling (5 % or 0.5 fJ), and the leakage of every input state
-// against an operating point at a gmin of 1e-16 S (2 %).
+// Internal energy of each arc and input edge at the centre of the middle cell
+// of its written power table (interval (n - 2) / 2 of an axis of n points),
+// interpolated, against a deck of its own that runs to full settling (5 % of
+// |E| or 0.5 fJ), the rise and fall capacitance of every input pin against
+// ngspice's own measures (5 % or 0.2 fF), and the leakage of every input
+// state against an operating point at a gmin of 1e-16 S (2 %).
 struct PowerCheck {
-  std::vector<ccs::Comparison> energy, leakage;
+  std::vector<ccs::Comparison> energy, leakage, pin;
 };
 double energy_bound(double direct);    // 5 % or 0.5 fJ
 double leakage_bound(double direct);   // 2 %
-PowerCheck check_power(const CharContext& context, const arcs::CellArcs& cell_arcs,
-                       const spice::Subcircuit& cell, const std::filesystem::path& netlist,
-                       const liberty::Group& written_cell);
+PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_cell,
+                       const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+                       const std::filesystem::path& netlist, const liberty::Group& written_cell);
 
 // The second simulation of the power check: internal energy of chosen points
 // (J) and leakage of every input state (W).
@@ -192,6 +196,13 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
                                      const spice::Subcircuit& cell,
                                      const std::filesystem::path& netlist,
                                      const std::vector<SettledEnergy>& points);
+// Pin capacitance of each given edge (arc, edge, slew and load) from the
+// first slew threshold to the delay threshold, by ngspice's own measures.
+std::vector<double> direct_pin_capacitance(const CharContext& context,
+                                           const arcs::CellArcs& cell_arcs,
+                                           const spice::Subcircuit& cell,
+                                           const std::filesystem::path& netlist,
+                                           const std::vector<SettledEnergy>& pins);
 std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
                                                 const arcs::CellArcs& cell_arcs,
                                                 const spice::Subcircuit& cell,

@@ -43,7 +43,8 @@ std::string static_levels(const arcs::Vector& levels, double vdd) {
 
 PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs,
                      const spice::Subcircuit& cell, const std::filesystem::path& netlist,
-                     const std::vector<SettledEnergy>& points, bool leakage) {
+                     const std::vector<SettledEnergy>& points, bool leakage,
+                     const std::vector<SettledEnergy>& pins = {}) {
   const auto& header = context.header;
   PowerDeck deck;
   deck.vdd = header.nom_voltage * header.units.voltage;
@@ -82,10 +83,9 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
          << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(point.load) << "\n"
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
-         << "meas tran load" << id << " integ i(vload_" << lower(arc.pin)
-         << ") from=" << number(edge_start) << "\n"
+         << "meas tran begin" << id << " find " << out << " at=" << number(edge_start) << "\n"
          << "meas tran end" << id << " find " << out << " at=" << number(stop - 1e-12) << "\n";
-    deck.expected.insert(deck.expected.end(), {"load" + id, "end" + id});
+    deck.expected.insert(deck.expected.end(), {"begin" + id, "end" + id});
     for (size_t p = 0; p < deck.power_ports.size(); ++p) {
       const std::string name = "supply" + id + "n" + std::to_string(p);
       body << "meas tran " << name << " integ i(vsupply_" << lower(deck.power_ports[p])
@@ -101,6 +101,38 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
       deck.expected.push_back(name);
     }
     body << "option gmin=" << number(default_gmin) << "\ndestroy all\n";
+  }
+
+  // Pin capacitance of each edge: ngspice's own integral of the source
+  // current between ngspice's own crossings of the first slew threshold and
+  // the delay threshold, a route apart from the sweep's waveform reader.
+  const auto& th = header.thresholds;
+  for (size_t k = 0; k < pins.size(); ++k) {
+    const auto& pin = pins[k];
+    const auto& arc = cell_arcs.arcs.at(pin.arc);
+    const Edge edge = input_edge(header, pin.slew, pin.input_rise);
+    const double first =
+        (pin.input_rise ? th.slew_lower_rise : th.slew_upper_fall) / 100.0 * deck.vdd;
+    const double delay = (pin.input_rise ? th.input_rise : th.input_fall) / 100.0 * deck.vdd;
+    const std::string id = std::to_string(k);
+    const std::string in = "v(" + lower(arc.related_pin) + ")";
+    const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
+    const double stop = edge_start + edge.full + 100e-12;
+    const double step = std::clamp(edge.full / 50.0, 0.1e-12, 2e-12) * 0.98713;
+    body << "* pin " << id << "\n" << static_levels(arc.states.front().inputs, deck.vdd)
+         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
+         << "\n"
+         << "alter cload_" << lower(arc.pin) << " = " << number(pin.load) << "\n"
+         << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
+         << "meas tran pin_first" << id << " when " << in << "=" << number(first) << edge_word
+         << "\n"
+         << "meas tran pin_delay" << id << " when " << in << "=" << number(delay) << edge_word
+         << "\n"
+         << "meas tran pin_charge" << id << " integ i(vin_" << lower(arc.related_pin)
+         << ") from=$&pin_first" << id << " to=$&pin_delay" << id << "\n"
+         << "let pin_capacitance" << id << " = -pin_charge" << id << " / " << number(delay - first)
+         << "\nprint pin_capacitance" << id << "\ndestroy all\n";
+    deck.expected.push_back("pin_capacitance" + id);
   }
 
   // leakage of every input state
@@ -156,6 +188,19 @@ const liberty::Group* power_group(const liberty::Group& cell, const arcs::Arc& a
 }  // namespace
 
 double energy_bound(double direct) { return std::max(0.05 * std::fabs(direct), 0.5e-15); }
+
+std::vector<double> direct_pin_capacitance(const CharContext& context,
+                                           const arcs::CellArcs& cell_arcs,
+                                           const spice::Subcircuit& cell,
+                                           const std::filesystem::path& netlist,
+                                           const std::vector<SettledEnergy>& pins) {
+  const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, false, pins);
+  const auto output = run_power_deck(context, deck, netlist);
+  std::vector<double> capacitance;
+  for (size_t k = 0; k < pins.size(); ++k)
+    capacitance.push_back(output.measures.at("pin_capacitance" + std::to_string(k)));
+  return capacitance;
+}
 double leakage_bound(double direct) { return 0.02 * std::fabs(direct); }
 
 // ----------------------------------------------------------------------------
@@ -186,8 +231,11 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
       supply -= output.measures.at("supply" + id + "n" + std::to_string(p));
       rest += output.measures.at("rest" + id + "n" + std::to_string(p));
     }
+    // The energy that charged the load comes from the load's own swing here,
+    // a route apart from the sweep's integral of the load current.
     double energy = deck.vdd * supply - deck.vdd * rest * window;
-    if (output_rise) energy -= deck.vdd * output.measures.at("load" + id);
+    if (output_rise)
+      energy -= deck.vdd * point.load * (end - output.measures.at("begin" + id));
     energies.push_back(energy);
   }
   return energies;
@@ -215,9 +263,9 @@ std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
 // ----------------------------------------------------------------------------
 // check against the written cell
 // ----------------------------------------------------------------------------
-PowerCheck check_power(const CharContext& context, const arcs::CellArcs& cell_arcs,
-                       const spice::Subcircuit& cell, const std::filesystem::path& netlist,
-                       const liberty::Group& written_cell) {
+PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_cell,
+                       const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+                       const std::filesystem::path& netlist, const liberty::Group& written_cell) {
   const auto& units = context.header.units;
 
   // the centre of the middle grid cell of every arc, both edges
@@ -255,6 +303,31 @@ PowerCheck check_power(const CharContext& context, const arcs::CellArcs& cell_ar
   const auto direct = settled_energies(context, cell_arcs, cell, netlist, points);
   for (size_t k = 0; k < points.size(); ++k)
     check.energy.push_back({items[k], written[k], direct[k], energy_bound(direct[k])});
+
+  // each edge of every input pin at the kit's middle slew and load
+  std::vector<SettledEnergy> pins;
+  std::vector<std::pair<std::string, double>> written_pins;
+  for (const auto& input : cell_arcs.inputs) {
+    size_t a = 0;
+    while (a < cell_arcs.arcs.size() && cell_arcs.arcs[a].related_pin != input) ++a;
+    if (a == cell_arcs.arcs.size()) throw Error(cell.name + ": pin " + input + " has no arc");
+    const auto* grid = kit_cell.grid(input, cell_arcs.arcs[a].pin);
+    if (!grid) throw Error(cell.name + ": the kit has no table for pin " + input);
+    const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
+    const double load = grid->index_2[grid->index_2.size() / 2] * units.capacitance;
+    const auto* pin = written_cell.group("pin", input);
+    for (bool input_rise : {true, false}) {
+      const std::string name = input_rise ? "rise_capacitance" : "fall_capacitance";
+      if (!pin || !pin->value(name)) throw Error(cell.name + ": no written " + name + " of " + input);
+      pins.push_back({a, input_rise, slew, load});
+      written_pins.emplace_back(cell.name + "/" + input + "/" + name,
+                                std::stod(*pin->value(name)) * units.capacitance);
+    }
+  }
+  const auto direct_pins = direct_pin_capacitance(context, cell_arcs, cell, netlist, pins);
+  for (size_t k = 0; k < pins.size(); ++k)
+    check.pin.push_back({written_pins[k].first, written_pins[k].second, direct_pins[k],
+                         ccs::capacitance_bound(direct_pins[k])});
 
   // every leakage state of the written cell
   const auto states = low_gmin_leakage(context, cell_arcs, cell, netlist);

@@ -157,7 +157,8 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
     if (pin.direction == "input") {
       const double rise = result.rise_capacitance.at(pin.name);
       const double fall = result.fall_capacitance.at(pin.name);
-      out << "      capacitance : " << format(0.5 * (rise + fall) / units.capacitance) << ";\n"
+      out << "      capacitance : " << format(result.swing_capacitance.at(pin.name) / units.capacitance)
+          << ";\n"
           << "      rise_capacitance : " << format(rise / units.capacitance) << ";\n"
           << "      fall_capacitance : " << format(fall / units.capacitance) << ";\n";
       out << "    }\n";

@@ -722,11 +722,12 @@ int command_ccs_points(const Options& options, const Kit& kit) {
 
 int command_power_check(const Options& options, const Kit& kit) {
   CellCheck check(options, kit, "power-check");
-  const auto result = characterise::check_power(check.context, check.cell_arcs,
-                                                check.inputs.subcircuit, check.inputs.netlist,
-                                                *check.written_cell);
+  const auto result = characterise::check_power(check.context, check.inputs.kit_cell,
+                                                check.cell_arcs, check.inputs.subcircuit,
+                                                check.inputs.netlist, *check.written_cell);
   return report_sections(options, check.title(),
                          {{"energy", "internal energy", 1e15, "fJ", result.energy},
+                          {"pin_capacitance", "pin capacitance", 1e15, "fF", result.pin},
                           {"leakage", "leakage", 1e12, "pW", result.leakage}});
 }
 
@@ -740,7 +741,8 @@ int command_check_summary(const Options& options) {
   size_t misses = 0;
   for (const auto& [kind, items] : kinds) {
     const bool time = kind.find("time") != std::string::npos;
-    const bool capacitance = kind.find("receiver") != std::string::npos;
+    const bool capacitance = kind.find("receiver") != std::string::npos ||
+                             kind.find("capacitance") != std::string::npos;
     const bool energy = kind == "energy";
     const bool leakage = kind == "leakage";
     std::cout << "  " << std::setw(15) << std::left << kind << " " << items.size() << " items, "

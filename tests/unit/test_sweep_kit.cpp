@@ -309,6 +309,13 @@ TEST(PinCapacitance, MillerChargeOnOneEdgeMatchesHandCalculation) {
 
   EXPECT_NEAR(points[0].receiver1, 6.333e-15, 0.02 * 6.333e-15);
   EXPECT_NEAR(points[1].receiver1, 3e-15, 0.02 * 3e-15);
+
+  // the power check's own route to the same figures
+  const auto direct = characterise::direct_pin_capacitance(
+      context, cell_arcs, cell, netlist, {{0, true, 200e-12, 5e-15}, {0, false, 200e-12, 5e-15}});
+  ASSERT_EQ(direct.size(), 2u);
+  EXPECT_NEAR(direct[0], 6.333e-15, 0.02 * 6.333e-15);
+  EXPECT_NEAR(direct[1], 3e-15, 0.02 * 3e-15);
 }
 
 }  // namespace
@@ -351,14 +358,20 @@ TEST(PowerCheck, SwitchedCapacitorMatchesHandCalculation) {
     leakage_power () { value : 6.48e-12; when : "A"; }
     pin (Y) { timing () { related_pin : "A"; } }
   })", "no power");
-  EXPECT_THROW(characterise::check_power(context, cell_arcs, cell, netlist, no_power), Error);
+  liberty::KitCell kit_cell;
+  kit_cell.name = cell.name;
+  kit_cell.grids = {liberty::KitGrid{"A", "Y", "combinational", {0.1, 0.2}, {0.001, 0.01}}};
+  EXPECT_THROW(
+      characterise::check_power(context, kit_cell, cell_arcs, cell, netlist, no_power), Error);
   const auto no_leakage = liberty::parse(R"(cell (case_switched) {
     leakage_power () { value : 6.48e-12; when : "A"; }
+    pin (A) { rise_capacitance : 0.001; fall_capacitance : 0.001; }
     pin (Y) { internal_power () { related_pin : "A";
         rise_power (t) { )" + table + R"( }
         fall_power (t) { )" + table + R"( } } }
   })", "one leakage state");
-  EXPECT_THROW(characterise::check_power(context, cell_arcs, cell, netlist, no_leakage), Error);
+  EXPECT_THROW(
+      characterise::check_power(context, kit_cell, cell_arcs, cell, netlist, no_leakage), Error);
 }
 
 }  // namespace
