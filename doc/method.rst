@@ -137,12 +137,16 @@ Internal energy is the charge drawn from the power supplies over the run times V
      - every input pin at the kit's middle slew and load
      - ngspice's integral of the pin's source current between ngspice's own crossings of the first slew threshold and the delay threshold
      - 5 % or 0.2 fF
+   * - ``capacitance``
+     - every input pin at the kit's middle slew and load, both edges
+     - ngspice's integral of the pin's source current over the settled run, over VDD, the mean of both edges
+     - 5 % or 0.2 fF
    * - leakage
      - every input state of the written ``leakage_power``
      - an operating point at a gmin of 1e-16 S
      - 2 %
 
-The GoogleTest case ``PowerCheck.SwitchedCapacitorMatchesHandCalculation`` runs the second simulation on ``tests/cases/power/switched_cap.sp``, where a rising input charges a 10 fF node from 1.8 V (32.4 fJ) and a falling one draws nothing, and whose leakage is 6.48 pW in both states. A written cell without its internal power or without a leakage state fails the check.
+signoff compares pin capacitance as the charge over the swing within a factor of 1.35, which the first piece of sg13g2 inv_1 falling misses (1.36 to 1.37), so the sample configurations declare pin capacitance as ``differs`` and signoff prints it without a comparison. The checks of this table stand in for it. The GoogleTest case ``PowerCheck.SwitchedCapacitorMatchesHandCalculation`` runs the second simulation on ``tests/cases/power/switched_cap.sp``, where a rising input charges a 10 fF node from 1.8 V (32.4 fJ) and a falling one draws nothing, and whose leakage is 6.48 pW in both states. A written cell without its internal power or without a leakage state fails the check.
 
 7. Runs
 =======

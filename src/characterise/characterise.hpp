@@ -196,13 +196,18 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
                                      const spice::Subcircuit& cell,
                                      const std::filesystem::path& netlist,
                                      const std::vector<SettledEnergy>& points);
-// Pin capacitance of each given edge (arc, edge, slew and load) from the
-// first slew threshold to the delay threshold, by ngspice's own measures.
-std::vector<double> direct_pin_capacitance(const CharContext& context,
-                                           const arcs::CellArcs& cell_arcs,
-                                           const spice::Subcircuit& cell,
-                                           const std::filesystem::path& netlist,
-                                           const std::vector<SettledEnergy>& pins);
+// Pin capacitance of each given edge (arc, edge, slew and load) by ngspice's
+// own measures: from the first slew threshold to the delay threshold, and the
+// charge over the whole swing, settled, over VDD.
+struct PinCapacitance {
+  double window = 0;   // F
+  double swing = 0;    // F
+};
+std::vector<PinCapacitance> direct_pin_capacitance(const CharContext& context,
+                                                   const arcs::CellArcs& cell_arcs,
+                                                   const spice::Subcircuit& cell,
+                                                   const std::filesystem::path& netlist,
+                                                   const std::vector<SettledEnergy>& pins);
 std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
                                                 const arcs::CellArcs& cell_arcs,
                                                 const spice::Subcircuit& cell,

@@ -117,7 +117,7 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     const std::string id = std::to_string(k);
     const std::string in = "v(" + lower(arc.related_pin) + ")";
     const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
-    const double stop = edge_start + edge.full + 100e-12;
+    const double stop = edge_start + edge.full + settle_span;
     const double step = std::clamp(edge.full / 50.0, 0.1e-12, 2e-12) * 0.98713;
     body << "* pin " << id << "\n" << static_levels(arc.states.front().inputs, deck.vdd)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
@@ -130,9 +130,14 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
          << "\n"
          << "meas tran pin_charge" << id << " integ i(vin_" << lower(arc.related_pin)
          << ") from=$&pin_first" << id << " to=$&pin_delay" << id << "\n"
+         << "meas tran pin_swing" << id << " integ i(vin_" << lower(arc.related_pin)
+         << ") from=" << number(edge_start) << "\n"
          << "let pin_capacitance" << id << " = -pin_charge" << id << " / " << number(delay - first)
-         << "\nprint pin_capacitance" << id << "\ndestroy all\n";
-    deck.expected.push_back("pin_capacitance" + id);
+         << "\nprint pin_capacitance" << id << "\n"
+         << "let pin_swing_capacitance" << id << " = abs(pin_swing" << id << ") / "
+         << number(deck.vdd) << "\nprint pin_swing_capacitance" << id << "\ndestroy all\n";
+    deck.expected.insert(deck.expected.end(),
+                         {"pin_capacitance" + id, "pin_swing_capacitance" + id});
   }
 
   // leakage of every input state
@@ -189,16 +194,17 @@ const liberty::Group* power_group(const liberty::Group& cell, const arcs::Arc& a
 
 double energy_bound(double direct) { return std::max(0.05 * std::fabs(direct), 0.5e-15); }
 
-std::vector<double> direct_pin_capacitance(const CharContext& context,
-                                           const arcs::CellArcs& cell_arcs,
-                                           const spice::Subcircuit& cell,
-                                           const std::filesystem::path& netlist,
-                                           const std::vector<SettledEnergy>& pins) {
+std::vector<PinCapacitance> direct_pin_capacitance(const CharContext& context,
+                                                   const arcs::CellArcs& cell_arcs,
+                                                   const spice::Subcircuit& cell,
+                                                   const std::filesystem::path& netlist,
+                                                   const std::vector<SettledEnergy>& pins) {
   const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, false, pins);
   const auto output = run_power_deck(context, deck, netlist);
-  std::vector<double> capacitance;
+  std::vector<PinCapacitance> capacitance;
   for (size_t k = 0; k < pins.size(); ++k)
-    capacitance.push_back(output.measures.at("pin_capacitance" + std::to_string(k)));
+    capacitance.push_back({output.measures.at("pin_capacitance" + std::to_string(k)),
+                           output.measures.at("pin_swing_capacitance" + std::to_string(k))});
   return capacitance;
 }
 double leakage_bound(double direct) { return 0.02 * std::fabs(direct); }
@@ -326,8 +332,20 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   }
   const auto direct_pins = direct_pin_capacitance(context, cell_arcs, cell, netlist, pins);
   for (size_t k = 0; k < pins.size(); ++k)
-    check.pin.push_back({written_pins[k].first, written_pins[k].second, direct_pins[k],
-                         ccs::capacitance_bound(direct_pins[k])});
+    check.pin.push_back({written_pins[k].first, written_pins[k].second, direct_pins[k].window,
+                         ccs::capacitance_bound(direct_pins[k].window)});
+
+  // capacitance, the charge over the whole swing, against the mean of both
+  // edges' runs
+  for (size_t k = 0; k + 1 < pins.size(); k += 2) {
+    const std::string input = cell_arcs.arcs[pins[k].arc].related_pin;
+    const auto* pin = written_cell.group("pin", input);
+    if (!pin->value("capacitance")) throw Error(cell.name + ": no written capacitance of " + input);
+    const double direct = 0.5 * (direct_pins[k].swing + direct_pins[k + 1].swing);
+    check.pin.push_back({cell.name + "/" + input + "/capacitance",
+                         std::stod(*pin->value("capacitance")) * units.capacitance, direct,
+                         ccs::capacitance_bound(direct)});
+  }
 
   // every leakage state of the written cell
   const auto states = low_gmin_leakage(context, cell_arcs, cell, netlist);

@@ -314,8 +314,12 @@ TEST(PinCapacitance, MillerChargeOnOneEdgeMatchesHandCalculation) {
   const auto direct = characterise::direct_pin_capacitance(
       context, cell_arcs, cell, netlist, {{0, true, 200e-12, 5e-15}, {0, false, 200e-12, 5e-15}});
   ASSERT_EQ(direct.size(), 2u);
-  EXPECT_NEAR(direct[0], 6.333e-15, 0.02 * 6.333e-15);
-  EXPECT_NEAR(direct[1], 3e-15, 0.02 * 3e-15);
+  EXPECT_NEAR(direct[0].window, 6.333e-15, 0.02 * 6.333e-15);
+  EXPECT_NEAR(direct[1].window, 3e-15, 0.02 * 3e-15);
+
+  // Over the whole swing both edges see Cg + Cm + Cm * VDD / VDD = 4 fF.
+  EXPECT_NEAR(direct[0].swing, 4e-15, 0.02 * 4e-15);
+  EXPECT_NEAR(direct[1].swing, 4e-15, 0.02 * 4e-15);
 }
 
 }  // namespace
@@ -365,7 +369,7 @@ TEST(PowerCheck, SwitchedCapacitorMatchesHandCalculation) {
       characterise::check_power(context, kit_cell, cell_arcs, cell, netlist, no_power), Error);
   const auto no_leakage = liberty::parse(R"(cell (case_switched) {
     leakage_power () { value : 6.48e-12; when : "A"; }
-    pin (A) { rise_capacitance : 0.001; fall_capacitance : 0.001; }
+    pin (A) { capacitance : 0.001; rise_capacitance : 0.001; fall_capacitance : 0.001; }
     pin (Y) { internal_power () { related_pin : "A";
         rise_power (t) { )" + table + R"( }
         fall_power (t) { )" + table + R"( } } }
