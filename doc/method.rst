@@ -83,7 +83,7 @@ The rule is proven by the GoogleTest cases ``SweepKitRun.Sky130QuarterStepAgrees
 5. Grid
 =======
 
-The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state, and for both receiver pieces within 2.5 % or 0.1 fF. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint, and a cell whose centre misses is split on both axes. Refinement stops after three rounds or ten added points on an axis. The budget was six points until the receiver pieces joined the tests, when it left the first load interval of sg13g2 inv_1 and nand2_1 (1 to 6.6 fF) unsplit and their cell centres up to 0.36 fF off. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
+The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state, and for both receiver pieces within 2.5 % or 0.1 fF. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint, and a cell whose centre misses is split on both axes. Refinement stops after three rounds or ten added points on an axis. The budget was six points until the receiver pieces joined the tests. In a sample run made then, which is not kept, six left the first load interval of sg13g2 inv_1 and nand2_1 (1 to 6.6 fF) unsplit and their cell centres up to 0.36 fF off. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
 
 6. Side states, capacitance, power and leakage
 ==============================================
@@ -255,4 +255,21 @@ ihp-sg13g2  age1y            3224        5            0           116.7         
 ihp-sg13g2  age10y           3224        5            0           102.3           48        1508            0.068             2.14
 ihp-sg13g2  arcs, duty, fit  165         12           0           7.8             19        -               -                 -
 ihp-sg13g2  total            12391       35           0           380.5           53        4524            0.084             2.74
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+
+The table below was written by ``make bench`` at commit ecaffd2, with the CCS data of every point, receiver pieces in refinement and ten points per axis, on the same machine held to two cores. The sample stage took 771 s of wall time, above the 501 s of da043b4 because refinement now writes 14734 table points where it wrote 9120, at 0.093 ngspice core-seconds per written point.
+
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+Kit         Runs             Transients  Model loads  Cache hits  ngspice core-s  Peak MiB  Written points  Core-s per point  Transients per point
+==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+sky130hd    fresh            8894        12           0           287.4           92        2248            0.128             3.96
+sky130hd    age1y            4828        5            0           214.0           97        2248            0.095             2.15
+sky130hd    age10y           4828        5            0           161.5           98        2248            0.072             2.15
+sky130hd    arcs, duty, fit  165         12           0           74.1            84        -               -                 -
+sky130hd    total            18715       34           0           737.1           98        6744            0.109             2.78
+ihp-sg13g2  fresh            9870        13           0           242.9           64        2618            0.093             3.77
+ihp-sg13g2  age1y            5586        7            0           178.9           77        2686            0.067             2.08
+ihp-sg13g2  age10y           5586        7            0           199.8           76        2686            0.074             2.08
+ihp-sg13g2  arcs, duty, fit  165         12           0           6.2             19        -               -                 -
+ihp-sg13g2  total            21207       39           0           627.8           77        7990            0.079             2.65
 ==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
