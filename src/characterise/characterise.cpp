@@ -21,6 +21,11 @@ namespace ogive::characterise {
 namespace {
 
 constexpr double start_time = 10e-12;       // input edge starts here
+// ngspice-45 stops with "timestep too small" at the stop time of some runs
+// when the maximum step is a round number (2 ps, 0.62 ps) and the time points
+// fall on the decimal grid of the edges and the stop time, so every step is
+// scaled by an irregular factor.
+constexpr double step_scale = 0.98713;
 constexpr double probe_span = 30e-9;        // a probe that never settles ends here
 // A point runs for its input edge and 1.5 times the longer settling time
 // after the end of the edge of its two probes.
@@ -172,6 +177,8 @@ Edge input_edge(const liberty::KitHeader& header, double slew_si, bool rise) {
   return cornered;
 }
 
+double edge_step(double full) { return std::clamp(full / 50.0, 0.1e-12, 2e-12) * step_scale; }
+
 std::string pwl_vector(const Edge& edge, double start) {
   std::ostringstream text;
   text << "[ 0 " << number(edge.volts.front());
@@ -204,15 +211,6 @@ std::string dc_vector(double volts) {
   return "[ 0 " + number(volts) + " 1 " + number(volts) + " ]";
 }
 
-// The output edge can be far faster than a slow input edge (a buffer at a
-// small load), so the step is capped at 2 ps as well as at a fiftieth of the input edge.
-// ngspice-45 stops with "timestep too small" at the stop time of some runs
-// when the maximum step is a round number (2 ps, 0.62 ps) and the time points
-// fall on the decimal grid of the edges and the stop time, so every step is
-// scaled by an irregular factor.
-constexpr double step_scale = 0.98713;
-
-double max_step(double full) { return std::clamp(full / 50.0, 0.1e-12, 2e-12) * step_scale; }
 
 // A point's maximum step is a twenty-fifth of the output transition at the
 // nearest smaller slew of its load already run, within these bounds. The
@@ -421,8 +419,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(fast, start_time)
            << "\n"
            << settled
-           << "tran " << number(max_step(fast.full)) << " "
-           << number(start_time + fast.full + probe_span) << " 0 " << number(max_step(fast.full))
+           << "tran " << number(edge_step(fast.full)) << " "
+           << number(start_time + fast.full + probe_span) << " 0 " << number(edge_step(fast.full))
            << "\n"
            << "delete all\n"
            << "meas tran " << name << "_fast_in when " << in << "=" << number(in_level) << in_edge
@@ -724,7 +722,7 @@ bool midpoint_misses(const Results& results, size_t arc, size_t states, const Po
         key.input_rise = rise;
         return results.at(key);
       };
-      const auto a = at(first), b = at(second), m = at(middle);
+      const auto &a = at(first), &b = at(second), &m = at(middle);
       if (interval_misses(0.5 * (a.delay + b.delay), m.delay, limits)) return true;
       if (interval_misses(0.5 * (a.transition + b.transition), m.transition, limits)) return true;
       if (receiver_misses(0.5 * (a.receiver1 + b.receiver1), m.receiver1, limits)) return true;
@@ -744,9 +742,9 @@ bool centre_misses(const Results& results, size_t arc, size_t states, double sle
       auto at = [&](double slew, double load) -> const PointResult& {
         return results.at(PointKey{arc, s, rise, slew, load});
       };
-      const auto a = at(slew_low, load_low), b = at(slew_low, load_high);
-      const auto c = at(slew_high, load_low), d = at(slew_high, load_high);
-      const auto m = at(0.5 * (slew_low + slew_high), 0.5 * (load_low + load_high));
+      const auto &a = at(slew_low, load_low), &b = at(slew_low, load_high);
+      const auto &c = at(slew_high, load_low), &d = at(slew_high, load_high);
+      const auto& m = at(0.5 * (slew_low + slew_high), 0.5 * (load_low + load_high));
       if (interval_misses(0.25 * (a.delay + b.delay + c.delay + d.delay), m.delay, limits))
         return true;
       if (interval_misses(0.25 * (a.transition + b.transition + c.transition + d.transition),

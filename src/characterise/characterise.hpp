@@ -83,6 +83,10 @@ struct Edge {
 Edge input_edge(const liberty::KitHeader& header, double slew_si, bool rise);
 std::string pwl_vector(const Edge& edge, double start);   // ngspice alter vector
 
+// Maximum step of a run that must resolve its own input edge: a fiftieth of
+// the edge, within 0.1 ps and 2 ps.
+double edge_step(double full);
+
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);
 

@@ -72,7 +72,7 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     const auto& state = arc.states.front();
     const Edge edge = input_edge(header, point.slew, point.input_rise);
     const double stop = edge_start + edge.full + settle_span;
-    const double step = std::clamp(edge.full / 50.0, 0.1e-12, 2e-12) * 0.98713;
+    const double step = edge_step(edge.full);
     const std::string id = std::to_string(k);
     const std::string out = "v(" + lower(arc.pin) + ")";
     arcs::Vector final_state = state.inputs;
@@ -118,7 +118,7 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     const std::string in = "v(" + lower(arc.related_pin) + ")";
     const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
     const double stop = edge_start + edge.full + settle_span;
-    const double step = std::clamp(edge.full / 50.0, 0.1e-12, 2e-12) * 0.98713;
+    const double step = edge_step(edge.full);
     body << "* pin " << id << "\n" << static_levels(arc.states.front().inputs, deck.vdd)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
          << "\n"
