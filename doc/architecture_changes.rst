@@ -5,7 +5,7 @@ ogive-drift changes to the architecture
 1. Design
 =========
 
-The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, C11 and C12 with the CCS data and its checks, and C13 and C14 with the pin capacitance for each edge and the power check. Each is covered by the run or test named in the design review.
+The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, C11 and C12 with the CCS data and its checks, C13 and C14 with the pin capacitance for each edge and the power check, and C15 to C19 with the three-state cells. Each is covered by the run or test named in the design review.
 
 2. Changes
 ==========
@@ -60,3 +60,18 @@ The changes are listed below with the section of the architecture they replace.
    * - C14
      - 10, power check
      - ``ogive power-check`` compares, for every arc and input edge, the written internal energy at the centre of the middle cell of its power table, interpolated bilinearly, with a deck of its own (``decks/power_check.sp``). That deck runs one transient 20 ns past the end of the input edge with a step of at most 2 ps, requires the output to end within 0.2 % of the supply of its rail, and subtracts the leakage of the final state from an operating point at a gmin of 1e-16 S and, where the output rises, VDD times the load capacitance times the output's own swing, a route apart from the sweep's current integral. The bound is 5 % of the energy's magnitude or 0.5 fJ. The written ``rise_capacitance`` and ``fall_capacitance`` of every input pin are compared with ngspice's own integral of the pin current between ngspice's own threshold crossings, at the kit's middle slew and load, within 5 % or 0.2 fF. The leakage of every input state is compared with an operating point at 1e-16 S within 2 %. Results go to ``build/KIT/checks/``, and every miss fails ``make checks``.
+   * - C15
+     - 4.1, vector search
+     - A related pin whose edge takes an output between a driven level and high impedance, with every other input held, gives a ``three_state_enable`` state (from high impedance to the level) and a ``three_state_disable`` state (from the level to high impedance). Each state carries the driven level and the edge of the related pin that does it. That edge sets the sense: ``positive_unate`` where the related pin rises, ``negative_unate`` where it falls. A three-state state has one input edge, so its arc fills ``cell_rise`` from the states that drive 1 and ``cell_fall`` from those that drive 0 (enable), or ``cell_rise`` from the states that release 0 and ``cell_fall`` from those that release 1 (disable, 0Z and 1Z in Liberty). Each entry is the greatest over the states that fill it, and three-state arcs are written without ``when``. The kit grid of an arc is found by related pin, pin and timing type, because the enable and disable groups share the first two.
+   * - C16
+     - 4, enable bench
+     - An enable point holds the output at the opposite rail of its driven level until 5 ps before its input edge starts, through a behavioural current source of 1 mS times a control voltage, which ramps from 1 to 0 between 4 and 5 ps and is 0 in every other run. The output then floats at that rail until the driver turns on, which is the start that signoff simulates. The enable point is otherwise a point of the sweep (probes, stop, step, CCS vectors, receiver pieces of the related pin, energy and refinement).
+   * - C17
+     - 4, disable bench
+     - A disable point has a deck of its own. The output pin drives the least load of the arc's kit grid and a 10 kOhm resistor to the opposite rail of its driven level. The delay runs from the related pin's delay threshold to the time at which the output has moved by 10 % of the supply from its level just before the input edge. The run stops there (``stop when`` armed by the input threshold), or at 30 ns, which fails the point. The maximum step is a fiftieth of the input edge within 0.1 ps and 0.5 ps. The written delay does not depend on the load, because after release the net moves as the next driver or keeper makes it, so each slew's delay is written for every load of the kit grid. ``rise_transition`` and ``fall_transition`` are written as zero on the same grid, because a released output has no transition of its own, and the arc carries no CCS vector and no receiver pieces. A delay can be negative where a slow input edge weakens the driver before the input reaches its threshold, and it is written as measured. Refinement tests the midpoint of every slew interval (2.5 % or 1 ps) and adds points to the slew axis only. An aged corner takes the fresh corner's slews and tests every midpoint once.
+   * - C18
+     - 4.4, three-state pin capacitance
+     - The ``capacitance`` of a three-state output is the charge that a voltage source delivers into the pin over a 0 to VDD ramp at the kit's middle slew, settled, over VDD, with the output in high impedance. It is measured in every input state in which the output is in high impedance, and the greatest is written. Output pins without ``three_state`` carry no capacitance.
+   * - C19
+     - 5.1, duty of three-state arcs
+     - The duty period of a three-state arc toggles its related pin as for any arc. While the output is in high impedance, the 1 mS hold of C16 pulls it to the opposite rail of its driven level, switched on over 1 ps after the disabling edge ends and off 5 ps before the enabling edge starts, as the other driver of a bus would. The output thus swings fully in each period, and the period is 20 times the slower of the two output transitions, as for any arc (C3).

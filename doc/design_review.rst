@@ -27,7 +27,7 @@ The findings on the architecture, with the fix that was made and the test or run
      - The CI sample contained no flip-flop and no three-state cell. The flip-flop to flip-flop path could not be linked and ``dfflibmap`` found no flip-flop, so both own checks would fail on every landing.
      - high
      - Each kit adds its three-state cell and a flip-flop to the sample (dfxtp_1 as a support cell on sky130, dfrbp_1 on sg13g2). The CI path and Yosys designs use sample cells only (sections 2, 8 and 9).
-     - The sample path and the Yosys mapping, run by CI on every landing. The added sample cells and both designs are not built yet; listed in signoff/pending.
+     - The sample path and the Yosys mapping, run by CI on every landing. The three-state cells are in the sample. The flip-flops and both designs are not built yet; listed in signoff/pending.
    * - R2
      - Drain and source come in either order in sky130 netlists (inv_1 has ``X0 VGND A Y``). A reversed NMOS never shows a positive drain-to-source voltage, so its duty and shift were zero and the Id-Vg rule that aged current must be lower stopped the cell. The fault hand calculation used that device and could not fail.
      - high
@@ -37,7 +37,7 @@ The findings on the architecture, with the fix that was made and the test or run
      - A DC vector search leaves a floating output at an arbitrary level. sg13g2_ebufn_2 with TE_B high put Z at 0.63 V or 1.10 V and read as Z = A OR TE_B, and dfrbp_1 read as Q = NOT CLK. Removal has no clock-to-output edge, so its pass criterion could never be met.
      - high
      - Each vector is solved twice with the output pulled by 100 kohm to one rail and then the other, which exposes high impedance. Sequential state is read only from transients that start in a known state, and removal passes while the output stays at its reset rail (sections 4.1 and 4.3).
-     - The weak-pull search is built and covered by the GoogleTest case VectorSearch.WeakPullsFindHighImpedance on the three-state inverter in tests/cases/tristate/, and by the signoff logic check. Sequential state from transients is not built yet; listed in signoff/pending. Its planned tests run on ebufn_2, ebufn_4 and dfrbp_1 with expected arcs written from the kit function.
+     - The weak-pull search is built and covered by the GoogleTest case VectorSearch.WeakPullsFindHighImpedance on the three-state inverter in tests/cases/tristate/, and by the signoff logic check. The search gives the arcs of ebufn_4 and ebufn_2 in the sample flow, compared with the kit's ``three_state`` statement, and ThreeStateSearch.InvertingCellGivesItsArcsInOrder holds them to a list written out from the function. Sequential state from transients is not built yet; listed in signoff/pending.
    * - R4
      - The cache key was the deck text alone. A new ageing amplitude rewrites the included netlist but leaves the deck text as it was, so every aged transient came from the old cache and still fell inside the signoff bound.
      - high
@@ -132,7 +132,7 @@ The changes C1 to C7 of the sheet of changes to the architecture were reviewed b
      - C1 on a three-state disable arc. sky130_fd_sc_hd__ebufn_4 with Z driven high and TE_B rising in 10 ps kicks Z to 2.008 V at 0.5 fF and holds 1.992 V after 20 ns, so the 2 % settling probe never settles and the run fails.
      - high
      - Disable arcs get a bench of their own with a pull to the opposite rail, and an end point where the output has moved 10 %. They are left out of the settling probe and of the current-tail test.
-     - Not built yet (three-state cells); the rule stands in the ebufn rows of signoff/pending.
+     - Built as C17. The disable bench has its own stop and step and is outside the settling probe and the current-tail test. DisableDelay.IdealSwitchMatchesTheExponential and the disable rows of ``ogive ccs-points`` on both cells of the sample.
    * - D2
      - C2 tested only the midpoints of grid lines. On clkinv_8 (output rise, 122 to 282 ps, 26.3 to 98.5 fF) the centre of a cell missed by 5.25 % while its lines missed by 1.3 to 3.9 %, so two axes just under 2.5 % can leave a centre above the 5 % bound. Aged corners inherited the grid with no test at all.
      - medium
@@ -182,7 +182,7 @@ The changes C8 to C10 were reviewed by a reviewer who had only the specification
      - Three-state arcs have no rail to settle on. sky130 ebufn_4 enable arcs start from a floating Z at 1.344 V or 0.448 V, so the delay and transition measures fail, and a disable probe reaches 1.93 V at 30 ns and never settles.
      - medium
      - An enable bench holds the output at the opposite rail before the edge, and disable arcs get the bench of D1 with their own stop and step.
-     - Not built yet (three-state cells); the rule stands in the ebufn_4 and ebufn_2 rows of signoff/pending.
+     - Built as C16 and C17. The sample flow runs ebufn_4 and ebufn_2 at every corner, and signoff's arcs check simulates their enable arcs from the held start.
    * - E5
      - The 0.1-year and 3-year shifts of ``ogive fit`` are set by alter and never pass an Id-Vg run. A misnamed source printed "Error: no such device or model name" and the run went on with the previous value.
      - medium
@@ -278,3 +278,33 @@ The changes C13 and C14 were reviewed by a reviewer who had only the specificati
      - low
      - The floor is the bound of the architecture and stays. The middle cell is interval (n - 2) / 2 of an axis of n points, and 5 % is of the magnitude.
      - PowerBounds.JustInsideAndPast.
+
+8. Findings on the three-state cells
+====================================
+
+The changes C15 to C19 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran short ngspice cases of its own on both cells at the fresh corner. C16 held. On sky130 ebufn_4 at 10 ps and 1.5 ns and at 5.7 and 224.9 fF, the enable delay from the held start was within 10.4 ps (2.5 %) of a run in which the cell had been enabled at the opposite level, disabled and then switched, and the output sat within 1 nV of its rail at release. C18 held. Rising and falling ramps in both floating states of each cell gave the largest charge with A high and a rising ramp (6.46 fF on sky130, 5.72 fF on sg13g2), which the greatest over states writes. The Liberty conventions of C15 held. OpenSTA builds a ``positive_unate`` disable arc as 0 to Z from ``cell_rise`` and 1 to Z from ``cell_fall``, and both kits write the enable arc of TE_B as ``negative_unate`` and the disable arc as ``positive_unate``. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - J1
+     - The 10 kohm pull of C17 is a heavy load on the stacked pull-ups, so the end point marks where the driver loses to the bench rather than where it releases. Before the edge Z sits at 1.417 V on sky130 and 1.001 V on sg13g2. At the largest slew the released 1 crosses its end level 608 ps (sky130, 1.5 ns) and 783 ps (sg13g2, 2.5 ns) before the input threshold, and the resistor sets the figure: -680, -608, -548, -265 and +72 ps on sky130 at 8, 10, 12, 30 and 100 kohm. The driver's own current, with Z held at VDD / 2 and timed to 10 % of its pre-edge value, gave 35.3, 19.0 and -103.6 ps on sky130 at the smallest, middle and largest slews, near the kit's 41.4, 34.2 and -94.4 ps.
+     - high
+     - No fix in this issue. The bench is the one the issue names, a pull resistor and a fixed output movement, and its test is the ideal switch opening into the resistor and the load. Every resistor tried moves the slow released 1 far from the kits, because a larger resistor that waits for a deeper turn-off adds a time constant in proportion (241 and 293 ps at 10 ps slew with 100 kohm). The driver-current definition is to be decided with a signoff run limited to its arcs check.
+     - Stands in ``signoff/pending`` as ``ogive:part:disable-definition`` with the figures of this case.
+   * - J2
+     - The duty stimulus of C19 counts hot-carrier stress on an output NMOS that carries almost no current. On sky130 ebufn_4 driving 0, while the hold keeps Z at VDD, the floating node ``a_393_47#`` sits at 1.11 to 1.14 V, so X3 and its three parallel devices see a gate-source voltage of 0.661 to 0.743 V against a threshold of 0.692 V. X3's duty is 0.116, of which 0.086 falls in the disabled half, and a change of the threshold by 20 mV gives 0.076 or 0.256.
+     - medium
+     - No fix in this issue. The binary test of the duty rule applies to every cell, and a current floor for hot-carrier stress changes the aged corners of the whole sample.
+     - Stands in ``signoff/pending`` as ``ogive:part:duty-floating-node``.
+   * - J3
+     - The sg13g2 ebufn_2 disable group of the kit carries two load axes, 5.50 to 604.5 fF for ``cell_rise`` and 8.40 to 607.4 fF for ``cell_fall``, so the least load of the arc's grid is not one value.
+     - low
+     - None. The written disable tables are flat in load and share the grid of the first kit table, so both edges are run at 5.50 fF. A load 2.9 fF larger would add under 4 ps of the pull's time constant to the released 1.
+     - The disable rows of ``ogive ccs-points`` on sg13g2 ebufn_2.

@@ -218,8 +218,69 @@ The half-charge time of a written vector and of ngspice are both taken with the 
 
 ``sta/ccs_dcalc.tcl`` shows on one net (``sta/ccs_net.v``, inv_1 driving clkinv_8 through the RC ladder of ``sta/ccs_net.spef``) that OpenSTA's ``ccs_ceff`` and ``prima`` use the CCS data of the sky130 fresh library. It fails unless OpenSTA reads the files without a warning, traces the CCS waveforms of the driver on both edges (``ccs_dcalc`` debug) and gives a gate delay that differs from ``dmp_ceff_elmore``. OpenSTA 3.1.0 crashes in ``report_dcalc`` under ``ccs_ceff`` on an arc with parasitics, so each report runs in a child process. It reads receiver capacitance but takes the pin capacitance as the load, so the receiver tables are held to ngspice by the own checks alone.
 
-9. Cost
-=======
+9. Three-state outputs
+======================
+
+An output that the vector search finds in high impedance for some input vector is a three-state output. Its pin carries ``three_state``, the condition under which it floats, and ``capacitance``, measured with the driver off. The pin that switches it between a driven level and high impedance gives two arcs besides the data arcs, as listed in the table below for sky130_fd_sc_hd__ebufn_4 (``Z = A`` while ``TE_B`` is low). Each state of a three-state arc has one input edge, and each table entry is the greatest over the states that fill it. Three-state arcs are written without ``when``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - ``timing_type``
+     - ``timing_sense``
+     - ``cell_rise``
+     - ``cell_fall``
+     - Bench
+   * - A to Z
+     - ``combinational``
+     - ``positive_unate``
+     - A rising, TE_B low
+     - A falling, TE_B low
+     - arc sweep
+   * - TE_B to Z
+     - ``three_state_enable``
+     - ``negative_unate``
+     - Z to 1 (A high), TE_B falling
+     - Z to 0 (A low), TE_B falling
+     - arc sweep with the output held
+   * - TE_B to Z
+     - ``three_state_disable``
+     - ``positive_unate``
+     - 0 to Z (A low), TE_B rising
+     - 1 to Z (A high), TE_B rising
+     - disable bench
+
+An enable point is a point of the arc sweep in every respect (probes, stop, step, CCS vectors, receiver pieces, energy and refinement), except that the output is held at the opposite rail of its driven level until 5 ps before the input edge starts. The hold is a behavioural current source of 1 mS times a control voltage that ramps from 1 to 0 between 4 and 5 ps. The output then floats at that rail until the driver turns on, which is the start that signoff simulates.
+
+A disable point has a deck of its own (``decks/three_state.sp``). The output drives a load capacitor and a resistor to the opposite rail of its driven level. The level just before the input edge comes from an operating point, and the delay runs from the related pin's delay threshold to the time at which the output has moved from that level by a fixed fraction of the supply. The run stops there, once the input has crossed its threshold (``stop when`` with both conditions), or at 30 ns past the edge, which fails the point. The maximum step is a fiftieth of the input edge within 0.1 ps and 0.5 ps. The values of the bench and their reasons are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - pull resistor
+     - 10 kohm to the opposite rail
+     - The resistor sets both how far the driver must weaken before the output moves and the time constant that the released net adds. At 10 kohm an ideal switch would add 13 to 16 ps on sky130 ebufn_4 at the least load, with the pin's own driver-off capacitance, and the disable delays at the smallest slew (43 and 32 ps on sky130, 42 and 26 ps on sg13g2, for 0 to Z and 1 to Z) lie near the kits' own (48 and 41 ps, 46 and 28 ps). At 100 kohm the time constant took the sky130 delays at 10 ps to 241 and 293 ps, in runs of the bench made while it was chosen, which are not kept.
+   * - end of the delay
+     - 10 % of the supply from the pre-edge level, towards the pull's rail
+     - A fixed voltage gives both edges and both kits one rule. A tenth of the supply lies well past ngspice's tolerances and keeps the time constant's share small.
+   * - load
+     - the least load of the arc's kit grid
+     - After release the net moves as the next driver or keeper on the bus makes it, so a larger load only adds the bench's own time constant. The least load keeps that share smallest, and it is a load the kit itself characterises.
+
+Because the delay does not depend on the load, each slew's delay is written for every load of the kit grid. ``rise_transition`` and ``fall_transition`` are zero on the same grid, because a released output has no transition of its own, and the arc carries no CCS vector and no receiver tables. Refinement tests the midpoint of every slew interval against a direct run (2.5 % or 1 ps) and adds points to the slew axis only. A slow input edge weakens the driver before the input reaches its own threshold, so disable delays can be negative, and they are written as measured. At the largest slew the released 1 gives -611 ps on sky130 ebufn_4 and -785 ps on sg13g2 ebufn_2, where the kits' own tables read -94 ps and +96 ps. The pull-up of each cell is weak against 10 kohm (2.7 and 2.0 kohm from the pre-edge levels of 1.417 and 1.001 V), so the output moves by a tenth of the supply once the driver has lost about 40 % of its strength. This fault of the bench is J1 of section 8 of the design review, and it stands in ``signoff/pending``.
+
+The ``capacitance`` of a three-state output is the charge that a voltage source delivers into the pin over a 0 to VDD ramp at the kit's middle slew, settled, over VDD, in every input state that floats the output, and the greatest of them is written. The GoogleTest case ``ThreeStateCapacitance.Sky130Ebufn4MatchesDeviceCapacitances`` holds the measurement with A low to a sum of the BSIM4 junction, overlap and channel capacitances of the devices joined to Z at Z = VDD / 2, within 30 %. The disable bench itself is held to an ideal switch that opens into the pull resistor and a 100 fF load (``DisableDelay.IdealSwitchMatchesTheExponential``), whose crossing time RC ln(span / (span - 0.1 VDD)) is 105.37 ps from either level. The arcs of the inverting three-state cell ``tests/cases/tristate/tristate_inverter.sp`` are compared with a list written out by hand from its function (``ThreeStateSearch.InvertingCellGivesItsArcsInOrder``).
+
+The internal energy of an enable arc is written as for any arc, from the sweep's own runs. A disable arc has no internal power group, because its energy has no output edge to be filed under, and it stands in ``signoff/pending``.
+
+The checks of the CCS data and of power cover three-state arcs as follows. ``ogive ccs-points`` runs every state of an enable arc and compares the written receiver tables with the greatest piece of the states that share the input edge. It runs each disable state at the centre of its last and middle slew intervals, which also lie off the grid in load, against the written table (5 % or 2 ps), and again at a quarter of the step (2.5 % or 1 ps). ``ogive power-check`` holds each output edge of an enable arc to its own deck, with the same hold and with every hold off for the leakage of the final state.
+
+10. Cost
+========
 
 ``make bench`` runs the sample flow of both kits from an empty cache in ``build/bench`` and writes ``build/bench.md``. It reads the run ledgers and counts the written table points of each merged library, which are the entries of its ``cell_rise`` and ``cell_fall`` tables (each comes from one transient, which also gives the transition). The ngspice core-seconds are those of the ngspice processes alone, so the time of ``ogive`` itself and of make is not counted. The runs of ``ogive arcs``, ``ogive duty`` and ``ogive fit`` serve every corner and have a row of their own. The benchmark is a measurement and never gates CI.
 

@@ -24,6 +24,9 @@ constexpr double probe_span = 30e-9;
 constexpr double period_per_transition = 20.0;
 constexpr double least_edges_per_period = 8.0;
 constexpr double step_scale = 0.98713;   // keeps steps off the decimal grid, as in the arc sweep
+constexpr double hold_conductance = 1e-3;   // S, as the arc sweep's enable hold
+constexpr double hold_release = 5e-12;
+constexpr double hold_ramp = 1e-12;
 
 std::string number(double value) { return spice::spice_number(value); }
 
@@ -35,6 +38,7 @@ std::string probe_name(const spice::Subcircuit& cell, const std::string& net) {
 
 std::string arc_name(const arcs::Arc& arc, size_t state) {
   std::string name = arc.related_pin + "-" + arc.pin;
+  if (arc.three_state()) name += "~" + arc.timing_type.substr(std::string("three_state_").size());
   if (arc.states.size() > 1) name += ":" + arcs::when_string(arc.states[state].inputs);
   return name;
 }
@@ -104,6 +108,18 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
   for (const auto& output : cell_arcs.outputs)
     loads << "Cload_" << output << " " << output << " 0 1e-15\n";
 
+  // While a three-state output is in high impedance a 1 mS hold pulls it to
+  // the opposite rail of its driven level, as the other driver of a bus
+  // would, so that it swings fully in every period.
+  std::vector<std::string> held;
+  for (const auto& pin : cell_arcs.pins)
+    if (pin.direction == "output" && !pin.three_state.empty()) held.push_back(pin.name);
+  for (const auto& output : held)
+    loads << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
+          << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
+          << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
+          << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
+
   // every net a device touches
   std::set<std::string> nets;
   for (const auto& device : cell.devices) {
@@ -120,7 +136,9 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
   std::vector<std::string> expected, files;
   size_t index = 0;
   for (const auto& arc : cell_arcs.arcs) {
-    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin);
+    // A disable state toggles the same vector as its enable state.
+    if (arc.disable()) continue;
+    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
     if (!grid) throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin +
                            " to " + arc.pin);
     const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
@@ -141,9 +159,33 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
              << " 1 " << number(value ? vdd : 0.0) << " ]\n";
       body << "alter cload_" << lower(arc.pin) << " = " << number(load) << "\n";
 
+      // Hold controls of a three-state arc: off while the output is driven,
+      // on over 1 ps after a disabling edge ends, off 5 ps before an
+      // enabling edge starts.
+      const bool three_state = arc.three_state();
+      const std::string hold = "@vholdon_" + lower(arc.pin) + "[pwl]";
+      for (const auto& output : held)
+        body << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 0 1 0 ]\n";
+      if (three_state)
+        body << "alter vhold_" << lower(arc.pin) << " dc = "
+             << number(state.driven_high ? 0.0 : vdd) << "\n";
+      auto hold_edge = [&](bool input_rise, const characterise::Edge& edge) {
+        if (!three_state) return std::string();
+        const bool enabling = input_rise == state.positive;
+        const double off = start_time - hold_release;
+        const double on = start_time + edge.full;
+        return "alter " + hold + " = " +
+               (enabling ? "[ 0 1 " + number(off - hold_ramp) + " 1 " + number(off) + " 0 ]"
+                         : "[ 0 0 " + number(on) + " 0 " + number(on + hold_ramp) + " 1 ]") +
+               "\n";
+      };
+
       // output transitions of both edges
       for (bool input_rise : {true, false}) {
-        const bool output_rise = input_rise == state.positive;
+        const bool enabling = input_rise == state.positive;
+        const bool output_rise = !three_state ? input_rise == state.positive
+                                 : enabling   ? state.driven_high
+                                              : !state.driven_high;
         const double lower_level =
             (output_rise ? th.slew_lower_rise : th.slew_lower_fall) / 100.0 * vdd;
         const double upper_level =
@@ -153,6 +195,7 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
         const auto& edge = input_rise ? rise : fall;
         body << "alter @vin_" << lower(arc.related_pin)
              << "[pwl] = " << characterise::pwl_vector(edge, start_time) << "\n"
+             << hold_edge(input_rise, edge)
              << "tran " << number(step * 10) << " " << number(start_time + edge.full + probe_span)
              << " 0 " << number(step * 10) << "\n"
              << "meas tran " << name << " trig " << out << " val="
@@ -177,7 +220,22 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
            << "let t4 = t3 + " << number(fall.full) << "\n"
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = [ 0 " << number(v_low)
            << " $&t1 " << number(v_low) << " $&t2 " << number(v_high) << " $&t3 "
-           << number(v_high) << " $&t4 " << number(v_low) << " ]\n"
+           << number(v_high) << " $&t4 " << number(v_low) << " ]\n";
+      if (three_state) {
+        // high impedance after the rise where it disables, else before it
+        // and after the fall
+        body << "let h1 = t1 - " << number(hold_release) << "\n"
+             << "let h0 = h1 - " << number(hold_ramp) << "\n"
+             << "let h2 = t2 + " << number(hold_ramp) << "\n"
+             << "let h3 = t3 - " << number(hold_release) << "\n"
+             << "let h5 = h3 - " << number(hold_ramp) << "\n"
+             << "let h4 = t4 + " << number(hold_ramp) << "\n";
+        if (state.positive)
+          body << "alter " << hold << " = [ 0 1 $&h0 1 $&h1 0 $&t4 0 $&h4 1 ]\n";
+        else
+          body << "alter " << hold << " = [ 0 0 $&t2 0 $&h2 1 $&h5 1 $&h3 0 ]\n";
+      }
+      body
            << "tran " << number(step) << " $&period" << id << " 0 " << number(step) << "\n"
            << "wrdata duty" << id << ".txt" << probes << "\n";
       expected.push_back("period" + id);

@@ -56,6 +56,26 @@ std::string Arc::timing_sense() const {
   return any_positive ? "positive_unate" : "negative_unate";
 }
 
+bool Arc::three_state() const {
+  return timing_type == "three_state_enable" || timing_type == "three_state_disable";
+}
+
+bool Arc::disable() const { return timing_type == "three_state_disable"; }
+
+std::vector<bool> input_edges(const Arc& arc, const SideState& state) {
+  if (arc.three_state()) return {state.positive};
+  return {true, false};
+}
+
+bool output_rises(const Arc& arc, const SideState& state, bool input_rise) {
+  if (!arc.three_state()) return input_rise == state.positive;
+  if (input_rise != state.positive)
+    throw Error("arc " + arc.related_pin + " to " + arc.pin + " has no " +
+                (input_rise ? "rising" : "falling") + " input edge in state " +
+                when_string(state.inputs));
+  return arc.disable() ? !state.driven_high : state.driven_high;
+}
+
 std::vector<Arc> arcs_from_truth(const std::vector<std::string>& inputs,
                                  const std::vector<std::string>& outputs,
                                  const std::vector<Row>& rows) {
@@ -65,27 +85,45 @@ std::vector<Arc> arcs_from_truth(const std::vector<std::string>& inputs,
     throw Error("truth table incomplete: " + std::to_string(by_vector.size()) + " of " +
                 std::to_string(size_t(1) << inputs.size()) + " vectors");
 
+  // One edge of the related pin between a driven level and high impedance
+  // is an enable one way and a disable the other.
   std::vector<Arc> arcs;
   for (const auto& output : outputs) {
     for (const auto& related : inputs) {
-      Arc arc;
-      arc.related_pin = related;
-      arc.pin = output;
+      Arc arc, enable, disable;
+      arc.related_pin = enable.related_pin = disable.related_pin = related;
+      arc.pin = enable.pin = disable.pin = output;
+      enable.timing_type = "three_state_enable";
+      disable.timing_type = "three_state_disable";
       for (const auto& [vector, row] : by_vector) {
         if (vector.at(related)) continue;
         Vector raised = vector;
         raised[related] = true;
         const Level before = row->outputs.at(output);
         const Level after = by_vector.at(raised)->outputs.at(output);
-        if (before == Level::high_impedance || after == Level::high_impedance) continue;
         if (before == after) continue;
         SideState state;
         for (const auto& [name, value] : vector)
           if (name != related) state.inputs[name] = value;
-        state.positive = (after == Level::high);
-        arc.states.push_back(state);
+        if (before == Level::high_impedance) {
+          state.driven_high = after == Level::high;
+          state.positive = true;
+          enable.states.push_back(state);
+          state.positive = false;
+          disable.states.push_back(state);
+        } else if (after == Level::high_impedance) {
+          state.driven_high = before == Level::high;
+          state.positive = false;
+          enable.states.push_back(state);
+          state.positive = true;
+          disable.states.push_back(state);
+        } else {
+          state.positive = after == Level::high;
+          arc.states.push_back(state);
+        }
       }
-      if (!arc.states.empty()) arcs.push_back(arc);
+      for (const auto* found : {&arc, &enable, &disable})
+        if (!found->states.empty()) arcs.push_back(*found);
     }
   }
   return arcs;
@@ -282,9 +320,11 @@ CellArcs search(const SearchContext& context, const liberty::KitCell& kit_cell,
     if (pg.type == "primary_ground" && ground.empty()) ground = pg.name;
   }
   if (power.empty() || ground.empty()) throw Error(cell.name + ": no primary supply pair");
-  for (const auto& input : result.inputs) result.pins.push_back({input, "input", "", power, ground});
-  for (const auto& output : result.outputs)
-    result.pins.push_back({output, "output", kit_cell.pin(output)->function, power, ground});
+  for (const auto& input : result.inputs) result.pins.push_back({input, "input", "", power, ground, ""});
+  for (const auto& output : result.outputs) {
+    const auto* pin = kit_cell.pin(output);
+    result.pins.push_back({output, "output", pin->function, power, ground, pin->three_state});
+  }
   return result;
 }
 
@@ -331,7 +371,8 @@ void write_arcs(const std::filesystem::path& path, const CellArcs& arcs) {
   for (const auto& pin : arcs.pins)
     pins.push_back(toml::table{{"name", pin.name}, {"direction", pin.direction},
                                {"function", pin.function}, {"related_power", pin.related_power},
-                               {"related_ground", pin.related_ground}});
+                               {"related_ground", pin.related_ground},
+                               {"three_state", pin.three_state}});
   root.insert("pin", pins);
 
   toml::array pg_pins;
@@ -345,7 +386,8 @@ void write_arcs(const std::filesystem::path& path, const CellArcs& arcs) {
     for (const auto& state : arc.states) {
       toml::table inputs;
       for (const auto& [name, value] : state.inputs) inputs.insert(name, value);
-      states.push_back(toml::table{{"inputs", inputs}, {"positive", state.positive}});
+      states.push_back(toml::table{{"inputs", inputs}, {"positive", state.positive},
+                                   {"driven_high", state.driven_high}});
     }
     arc_list.push_back(toml::table{{"related_pin", arc.related_pin}, {"pin", arc.pin},
                                    {"timing_type", arc.timing_type}, {"state", states}});
@@ -384,7 +426,7 @@ CellArcs read_arcs(const std::filesystem::path& path) {
     const toml::node_view<const toml::node> pin{node};
     arcs.pins.push_back({read_string(pin, "name"), read_string(pin, "direction"),
                          read_string(pin, "function"), read_string(pin, "related_power"),
-                         read_string(pin, "related_ground")});
+                         read_string(pin, "related_ground"), read_string(pin, "three_state")});
   }
   for (const auto& node : *pg_pins) {
     const toml::node_view<const toml::node> pg{node};
@@ -402,9 +444,12 @@ CellArcs read_arcs(const std::filesystem::path& path) {
       const toml::node_view<const toml::node> state{state_node};
       SideState side;
       const auto positive = state["positive"].value<bool>();
+      const auto driven_high = state["driven_high"].value<bool>();
       const auto* inputs = state["inputs"].as_table();
-      if (!positive || !inputs) throw Error("arcs file " + path.string() + ": garbled state");
+      if (!positive || !driven_high || !inputs)
+        throw Error("arcs file " + path.string() + ": garbled state");
       side.positive = *positive;
+      side.driven_high = *driven_high;
       for (const auto& [key, value] : *inputs) {
         const auto level = value.value<bool>();
         if (!level) throw Error("arcs file " + path.string() + ": garbled state input");

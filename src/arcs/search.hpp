@@ -22,7 +22,9 @@ enum class Level { low, high, high_impedance };
 
 struct SideState {
   Vector inputs;        // every input but the related pin
-  bool positive = true; // output follows the related pin
+  bool positive = true; // output follows the related pin; three-state: the related
+                        // pin's rise enables or disables
+  bool driven_high = false;  // three-state: the output level while driven
 };
 
 struct Arc {
@@ -31,7 +33,17 @@ struct Arc {
   std::string timing_type = "combinational";
   std::vector<SideState> states;
   std::string timing_sense() const;  // positive_unate, negative_unate, non_unate
+  bool three_state() const;          // three_state_enable or three_state_disable
+  bool disable() const;
 };
+
+// Input edges of one state: both for a combinational arc, the one that
+// enables or disables for a three-state arc.
+std::vector<bool> input_edges(const Arc& arc, const SideState& state);
+
+// Output edge of a state and input edge. A disable state's edge is that of
+// Liberty's tables: leaving 0 (0Z) is a rise, leaving 1 (1Z) a fall.
+bool output_rises(const Arc& arc, const SideState& state, bool input_rise);
 
 struct PgPin {
   std::string name;
@@ -44,6 +56,7 @@ struct Pin {
   std::string function;        // outputs, as confirmed
   std::string related_power;
   std::string related_ground;
+  std::string three_state;     // outputs, as confirmed; empty when always driven
 };
 
 struct CellArcs {

@@ -392,31 +392,50 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
     low = low == 0 ? 0 : std::min(low - 1, count - 2);
     return value_at(raw, low, t);
   };
+  // The slides minimise the sum of squares of the two errors, which has no
+  // kink where they are equal, and each slide is searched on three nested
+  // grids. On sg13g2 ebufn_2 at 2.5 ns and 604 fF the half-charge time moved
+  // by 0.1 ps for every 1 ps of one sample's slide, finer than one grid of
+  // 64 positions between its neighbours could place it.
+  double charge_error = 0, time_error = 0;
   auto reduced_cost = [&](const Waveform& part) {
-    const double charge_error =
-        (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
-    const double time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
-    return std::max(std::fabs(charge_error), std::fabs(time_error));
+    charge_error = (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
+    time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
+    return charge_error * charge_error + time_error * time_error;
   };
   double reduced_least = reduced_cost(reduced);
-  for (int round = 0; round < 4 && reduced_least > 0.5; ++round)
+  auto within_half = [&] { return std::fabs(charge_error) <= 0.5 && std::fabs(time_error) <= 0.5; };
+  for (int round = 0; round < 8 && !within_half(); ++round)
     for (std::size_t j = 1; j + 1 < reduced.time.size(); ++j) {
       if (pinned[j]) continue;
-      const double low = reduced.time[j - 1], high = reduced.time[j + 1];
       const double was_time = reduced.time[j], was_value = reduced.value[j];
       double best_time = was_time;
-      for (int step = 1; step < 64; ++step) {
-        const double t = low + (high - low) * step / 64.0;
-        reduced.time[j] = t;
-        reduced.value[j] = interpolated(t);
-        const double trial = reduced_cost(reduced);
-        if (trial < reduced_least) {
-          reduced_least = trial;
-          best_time = t;
+      // A slide stays a sixty-fourth of the interval, and at least 10 fs, off
+      // each neighbour, so that the written times (seven digits in ns) stay
+      // strictly increasing.
+      const double span = reduced.time[j + 1] - reduced.time[j - 1];
+      const double gap = std::max(span / 64.0, 10e-15);
+      const double lowest = reduced.time[j - 1] + gap, highest = reduced.time[j + 1] - gap;
+      if (!(lowest < highest)) continue;
+      double low = lowest, high = highest;
+      for (int level = 0; level < 3; ++level) {
+        const double step_width = (high - low) / 64.0;
+        for (int step = 0; step <= 64; ++step) {
+          const double t = low + step_width * step;
+          reduced.time[j] = t;
+          reduced.value[j] = interpolated(t);
+          const double trial = reduced_cost(reduced);
+          if (trial < reduced_least) {
+            reduced_least = trial;
+            best_time = t;
+          }
         }
+        low = std::max(lowest, best_time - step_width);
+        high = std::min(highest, best_time + step_width);
       }
       reduced.time[j] = best_time;
       reduced.value[j] = best_time == was_time ? was_value : interpolated(best_time);
+      reduced_cost(reduced);
     }
 
   // Charge and half-charge time against the raw waveform

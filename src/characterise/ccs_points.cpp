@@ -4,7 +4,9 @@
 #include "characterise/characterise.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
+#include <map>
 
 #include "common/error.hpp"
 #include "liberty/parser.hpp"
@@ -18,17 +20,23 @@ const liberty::Group* timing_group(const liberty::Group& cell, const arcs::Arc& 
   if (!pin) return nullptr;
   for (const auto* timing : pin->groups_of("timing")) {
     const auto* related = timing->value("related_pin");
-    if (related && *related == arc.related_pin && !timing->value("when")) return timing;
+    const auto* type = timing->value("timing_type");
+    if (related && *related == arc.related_pin && !timing->value("when") &&
+        (type ? *type : "combinational") == arc.timing_type)
+      return timing;
   }
   return nullptr;
 }
 
-std::string label(const std::string& cell, const arcs::Arc& arc, bool input_rise, double slew,
-                  double load) {
+std::string label(const std::string& cell, const arcs::Arc& arc, size_t state, bool input_rise,
+                  double slew, double load) {
   char text[64];
   std::snprintf(text, sizeof text, "%.4g ps %.4g fF", slew * 1e12, load * 1e15);
-  return cell + "/" + arc.related_pin + "-" + arc.pin + "/input " +
-         (input_rise ? "rise" : "fall") + "/" + text;
+  std::string name = arc.related_pin + "-" + arc.pin;
+  if (arc.three_state())
+    name += "~" + arc.timing_type.substr(std::string("three_state_").size()) + ":" +
+            arcs::when_string(arc.states[state].inputs);
+  return cell + "/" + name + "/input " + (input_rise ? "rise" : "fall") + "/" + text;
 }
 
 }  // namespace
@@ -65,7 +73,9 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
   // of the last grid cell, off the grid in both axes, for every arc and edge
   std::vector<PointRequest> requests;
   std::vector<size_t> off_grid;   // request index of each last-cell centre
-  std::vector<const liberty::Group*> timings;
+  std::vector<const liberty::Group*> timings(cell_arcs.arcs.size(), nullptr);
+  std::vector<DisableRequest> disables;
+  std::vector<std::pair<double, double>> disable_at;   // written slew and load
   for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
     const auto& arc = cell_arcs.arcs[a];
     const auto* timing = timing_group(written_cell, arc);
@@ -80,14 +90,35 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
     const std::pair<double, double> range{slews.front(), slews.back()};
     const double off_slew = 0.5 * (slews[slews.size() - 2] + slews.back());
     const double off_load = 0.5 * (loads[loads.size() - 2] + loads.back());
-    for (bool rise : {true, false}) {
-      requests.push_back({a, 0, rise, slews.back(), loads.back(), range});
-      requests.push_back({a, 0, rise, slews.front(), loads.front(), range});
-      requests.push_back({a, 0, rise, slews.front(), loads.back(), range});
-      off_grid.push_back(requests.size());
-      requests.push_back({a, 0, rise, off_slew, off_load, range});
+    timings[a] = timing;
+
+    // A disable arc is run on its own bench off the grid in the last and the
+    // middle slew interval. Its tables are flat in load, so the written
+    // point also lies off the grid in load.
+    if (arc.disable()) {
+      const size_t middle = (slews.size() - 2) / 2;
+      for (size_t s = 0; s < arc.states.size(); ++s)
+        for (const double slew : {off_slew, 0.5 * (slews[middle] + slews[middle + 1])}) {
+          disables.push_back({a, s, slew, loads.front()});
+          disable_at.emplace_back(slew, off_load);
+        }
+      continue;
     }
-    timings.push_back(timing);
+
+    // every edge of a combinational arc in its first state, every state of
+    // a three-state arc in its one edge
+    std::vector<std::pair<size_t, bool>> cases;
+    if (arc.three_state())
+      for (size_t s = 0; s < arc.states.size(); ++s) cases.emplace_back(s, arc.states[s].positive);
+    else
+      cases = {{0, true}, {0, false}};
+    for (const auto& [state, rise] : cases) {
+      requests.push_back({a, state, rise, slews.back(), loads.back(), range});
+      requests.push_back({a, state, rise, slews.front(), loads.front(), range});
+      requests.push_back({a, state, rise, slews.front(), loads.back(), range});
+      off_grid.push_back(requests.size());
+      requests.push_back({a, state, rise, off_slew, off_load, range});
+    }
   }
 
   CharContext quarter_context = context;
@@ -99,7 +130,8 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
   for (size_t k = 0; k < requests.size(); ++k) {
     const auto& request = requests[k];
     const auto& arc = cell_arcs.arcs[request.arc];
-    const std::string item = label(cell.name, arc, request.input_rise, request.slew, request.load);
+    const std::string item =
+        label(cell.name, arc, request.state, request.input_rise, request.slew, request.load);
     check.charge.push_back({item, normal[k].charge, quarter[k].charge,
                             ccs::charge_bound(quarter[k].charge)});
     check.half_time.push_back({item, normal[k].half_time, quarter[k].half_time,
@@ -110,22 +142,62 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
     check.step_receiver.push_back({item + "/receiver_capacitance2", normal[k].receiver2,
                                    quarter[k].receiver2,
                                    ccs::capacitance_bound(quarter[k].receiver2)});
+  }
 
-    // receiver pieces of the written tables at the off-grid point
-    if (std::find(off_grid.begin(), off_grid.end(), k) == off_grid.end()) continue;
-    const auto* timing = timings[request.arc];
-    const std::string edge = request.input_rise ? "rise" : "fall";
-    for (const auto& [piece, direct] :
-         {std::make_pair(1, normal[k].receiver1), std::make_pair(2, normal[k].receiver2)}) {
+  // receiver pieces of the written tables at the off-grid point, against the
+  // greatest over the states that share the arc and input edge, because a
+  // three-state arc writes one table for all of them
+  std::map<std::pair<size_t, bool>, std::vector<size_t>> off_grid_groups;
+  for (size_t k : off_grid) off_grid_groups[{requests[k].arc, requests[k].input_rise}].push_back(k);
+  for (const auto& [key, members] : off_grid_groups) {
+    const auto& [arc_index, input_rise] = key;
+    const auto* timing = timings[arc_index];
+    const std::string edge = input_rise ? "rise" : "fall";
+    for (int piece : {1, 2}) {
+      auto value = [&](size_t k) { return piece == 1 ? normal[k].receiver1 : normal[k].receiver2; };
+      std::vector<double> values;
+      for (size_t k : members) values.push_back(value(k));
+      const size_t worst = members[greatest_index(values)];
+      const auto& request = requests[worst];
+      const std::string item = label(cell.name, cell_arcs.arcs[arc_index], request.state,
+                                     input_rise, request.slew, request.load);
       const std::string kind = "receiver_capacitance" + std::to_string(piece) + "_" + edge;
       const auto groups = timing->groups_of(kind);
       if (groups.empty()) throw Error(item + ": no " + kind);
       const auto table = read_written_table(*groups.front(), units, units.capacitance, item + " " + kind);
-      check.receiver.push_back({item + "/" + kind, table.at(request.slew, request.load), direct,
-                                ccs::capacitance_bound(direct)});
+      check.receiver.push_back({item + "/" + kind, table.at(request.slew, request.load),
+                                value(worst), ccs::capacitance_bound(value(worst))});
+    }
+  }
+
+  // disable delays: the written table against a direct run, and the run
+  // against one at a quarter of its step
+  if (!disables.empty()) {
+    const auto normal_disables = disable_points(context, cell_arcs, cell, netlist, disables);
+    const auto quarter_disables =
+        disable_points(quarter_context, cell_arcs, cell, netlist, disables);
+    for (size_t k = 0; k < disables.size(); ++k) {
+      const auto& request = disables[k];
+      const auto& arc = cell_arcs.arcs[request.arc];
+      const auto& state = arc.states[request.state];
+      const bool output_rise = arcs::output_rises(arc, state, state.positive);
+      const std::string kind = output_rise ? "cell_rise" : "cell_fall";
+      const auto [slew, load] = disable_at[k];
+      const std::string item =
+          label(cell.name, arc, request.state, state.positive, slew, load) + "/" + kind;
+      const auto groups = timings[request.arc]->groups_of(kind);
+      if (groups.empty()) throw Error(item + ": not written");
+      const auto table = read_written_table(*groups.front(), units, units.time, item);
+      const double direct = normal_disables[k].delay;
+      check.disable.push_back({item, table.at(slew, load), direct, disable_bound(direct)});
+      check.step_disable.push_back({item, direct, quarter_disables[k].delay,
+                                    step_disable_bound(quarter_disables[k].delay)});
     }
   }
   return check;
 }
+
+double disable_bound(double direct) { return std::max(0.05 * std::fabs(direct), 2e-12); }
+double step_disable_bound(double direct) { return std::max(0.025 * std::fabs(direct), 1e-12); }
 
 }  // namespace ogive::characterise

@@ -122,6 +122,16 @@ liberty::Table worst_of(const std::vector<liberty::Table>& tables) {
   return worst;
 }
 
+size_t greatest_index(const std::vector<double>& values) {
+  if (values.empty()) throw Error("greatest of no values");
+  size_t greatest = 0;
+  for (size_t k = 0; k < values.size(); ++k) {
+    if (!std::isfinite(values[k])) throw Error("greatest of values that are not finite");
+    if (values[k] > values[greatest]) greatest = k;
+  }
+  return greatest;
+}
+
 // ----------------------------------------------------------------------------
 // input edges
 // ----------------------------------------------------------------------------
@@ -232,6 +242,7 @@ struct Sweep {
   std::filesystem::path netlist;
   double vdd;
   std::vector<std::string> power_ports;
+  std::vector<std::string> held_outputs;   // three-state outputs, held before an enable
 };
 
 std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
@@ -240,6 +251,35 @@ std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
     body << "alter @vin_" << lower(name) << "[pwl] = " << dc_vector(value ? sweep.vdd : 0.0)
          << "\n";
   return body.str();
+}
+
+// An enable point starts with its output at the opposite rail of its driven
+// level, held there by a 1 mS pull whose control ramps to zero 5 ps before
+// the input edge starts. A floating output would start wherever leakage left
+// it. The hold is off in every other run.
+constexpr double hold_conductance = 1e-3;   // S
+constexpr double hold_release = 5e-12;      // before the input edge
+constexpr double hold_ramp = 1e-12;
+
+std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::SideState* state) {
+  std::ostringstream body;
+  for (const auto& output : sweep.held_outputs) {
+    const std::string name = lower(output);
+    if (arc && state && arc->timing_type == "three_state_enable" && arc->pin == output) {
+      const double off = start_time - hold_release;
+      body << "alter vhold_" << name << " dc = " << number(state->driven_high ? 0.0 : sweep.vdd)
+           << "\n"
+           << "alter @vholdon_" << name << "[pwl] = [ 0 1 " << number(off - hold_ramp) << " 1 "
+           << number(off) << " 0 ]\n";
+    } else {
+      body << "alter @vholdon_" << name << "[pwl] = " << dc_vector(0.0) << "\n";
+    }
+  }
+  return body.str();
+}
+
+std::string point_setup(const Sweep& sweep, const arcs::Arc& arc, const arcs::SideState& state) {
+  return static_inputs(sweep, state.inputs) + hold_lines(sweep, &arc, &state);
 }
 
 // Settling time after the input edge, the longer of the largest and the
@@ -255,10 +295,13 @@ using Probes = std::map<ProbeKey, Probe>;
 Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
                  const spice::Subcircuit& cell, const std::filesystem::path& netlist) {
   Sweep sweep{context, cell_arcs, cell, std::filesystem::absolute(netlist),
-              context.header.nom_voltage * context.header.units.voltage, {}};
+              context.header.nom_voltage * context.header.units.voltage, {}, {}};
   for (const auto& port : cell.ports)
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
+  for (const auto& pin : cell_arcs.pins)
+    if (pin.direction == "output" && !pin.three_state.empty())
+      sweep.held_outputs.push_back(pin.name);
   return sweep;
 }
 
@@ -333,6 +376,11 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   for (const auto& output : sweep.cell_arcs.outputs)
     loads << "Vload_" << output << " " << output << " " << output << "_load 0\n"
           << "Cload_" << output << " " << output << "_load 0 1e-15\n";
+  for (const auto& output : sweep.held_outputs)
+    loads << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
+          << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
+          << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
+          << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
 
   std::vector<std::string> expected;
   std::vector<std::string> files;
@@ -378,7 +426,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
 
       const auto& arc = sweep.cell_arcs.arcs[key.arc];
       const auto& state = arc.states[key.state];
-      const bool output_rise = key.input_rise == state.positive;
+      const bool output_rise = arcs::output_rises(arc, state, key.input_rise);
       const double slew = largest_slew[{key.arc, key.state, key.input_rise}];
       const Edge edge = input_edge(header, slew, key.input_rise);
       const Edge fast = input_edge(header, smallest_slew[{key.arc, key.state, key.input_rise}],
@@ -396,7 +444,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // does. A condition on time is not used, because ngspice drops it as a
       // breakpoint in the past in every run after the first. A stop condition
       // outlives its run and even destroy all, so it is deleted at once.
-      body << "* probe " << name << "\n" << static_inputs(sweep, state.inputs)
+      body << "* probe " << name << "\n" << point_setup(sweep, arc, state)
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
            << "\n"
            << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
@@ -458,14 +506,14 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       const auto& key = jobs.points[k];
       const auto& arc = sweep.cell_arcs.arcs[key.arc];
       const auto& state = arc.states[key.state];
-      const bool output_rise = key.input_rise == state.positive;
+      const bool output_rise = arcs::output_rises(arc, state, key.input_rise);
       const Edge edge = input_edge(header, key.slew, key.input_rise);
       const std::string id = prefix + std::to_string(k);
       const std::string probe = probe_names.at({key.arc, key.state, key.input_rise, key.load});
       const auto [in, out, in_edge, out_edge, in_level, out_level, lower_level, upper_level] =
           point_levels(sweep, arc, key.input_rise, output_rise);
 
-      body << "* point " << id << "\n" << static_inputs(sweep, state.inputs)
+      body << "* point " << id << "\n" << point_setup(sweep, arc, state)
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
            << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
            << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
@@ -536,6 +584,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
     const auto& inputs = sweep.cell_arcs.inputs;
     const size_t count = size_t(1) << inputs.size();
     if (jobs.leakage) {
+      body << hold_lines(sweep, nullptr, nullptr);
       for (size_t v = 0; v < count; ++v) {
         arcs::Vector vector;
         for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
@@ -594,7 +643,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   };
   const auto output =
       files.empty() ? context.runner.run(deck, expected)
-                    : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-2");
+                    : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-5");
 
   std::vector<DeckResults> all_results;
   for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
@@ -644,7 +693,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // a stop time too short for the output shows here
       const auto& key = jobs.points[k];
       const auto& arc = sweep.cell_arcs.arcs[key.arc];
-      if (!output_settled(point.final_output, key.input_rise == arc.states[key.state].positive,
+      if (!output_settled(point.final_output,
+                          arcs::output_rises(arc, arc.states[key.state], key.input_rise),
                           sweep.vdd))
         throw Error(sweep.cell.name + ": output at " + number(point.final_output) +
                     " V at the end of point " + id + ", not settled at its rail");
@@ -703,8 +753,10 @@ std::vector<PointKey> needed_points(const arcs::CellArcs& cell_arcs,
         for (double slew : slews) pairs.emplace_back(slew, 0.5 * (loads[j] + loads[j + 1]));
       }
     }
-    for (size_t s = 0; s < cell_arcs.arcs[a].states.size(); ++s)
-      for (bool rise : {true, false})
+    const auto& arc = cell_arcs.arcs[a];
+    if (arc.disable()) continue;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      for (bool rise : arcs::input_edges(arc, arc.states[s]))
         for (const auto& [slew, load] : pairs) points.push_back({a, s, rise, slew, load});
   }
   return points;
@@ -712,10 +764,11 @@ std::vector<PointKey> needed_points(const arcs::CellArcs& cell_arcs,
 
 // True when any quantity of any state and edge misses at the midpoint
 // between (first) and (second).
-bool midpoint_misses(const Results& results, size_t arc, size_t states, const PointKey& first,
-                     const PointKey& second, const PointKey& middle, const RefineLimits& limits) {
-  for (size_t s = 0; s < states; ++s) {
-    for (bool rise : {true, false}) {
+bool midpoint_misses(const Results& results, size_t arc, const arcs::Arc& arc_def,
+                     const PointKey& first, const PointKey& second, const PointKey& middle,
+                     const RefineLimits& limits) {
+  for (size_t s = 0; s < arc_def.states.size(); ++s) {
+    for (bool rise : arcs::input_edges(arc_def, arc_def.states[s])) {
       auto at = [&](PointKey key) -> const PointResult& {
         key.arc = arc;
         key.state = s;
@@ -734,11 +787,11 @@ bool midpoint_misses(const Results& results, size_t arc, size_t states, const Po
 
 // True when any quantity of any state and edge misses at the centre of a
 // grid cell, where bilinear interpolation is the mean of the four corners.
-bool centre_misses(const Results& results, size_t arc, size_t states, double slew_low,
-                   double slew_high, double load_low, double load_high,
+bool centre_misses(const Results& results, size_t arc, const arcs::Arc& arc_def,
+                   double slew_low, double slew_high, double load_low, double load_high,
                    const RefineLimits& limits) {
-  for (size_t s = 0; s < states; ++s) {
-    for (bool rise : {true, false}) {
+  for (size_t s = 0; s < arc_def.states.size(); ++s) {
+    for (bool rise : arcs::input_edges(arc_def, arc_def.states[s])) {
       auto at = [&](double slew, double load) -> const PointResult& {
         return results.at(PointKey{arc, s, rise, slew, load});
       };
@@ -815,6 +868,143 @@ TableSet worst_set(const std::vector<const TableSet*>& sets) {
   return worst;
 }
 
+bool has_edge(const arcs::Arc& arc, const arcs::SideState& state, bool input_rise) {
+  const auto edges = arcs::input_edges(arc, state);
+  return std::find(edges.begin(), edges.end(), input_rise) != edges.end();
+}
+
+// A three-state state gives one input edge and one output edge, so each
+// table is the greatest over the states that give it.
+TableSet three_state_set(const arcs::Arc& arc, const std::vector<TableSet>& per_state) {
+  TableSet set = per_state.front();
+  for (bool output_rise : {true, false}) {
+    std::vector<const TableSet*> members;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      if (arcs::output_rises(arc, arc.states[s], arc.states[s].positive) == output_rise)
+        members.push_back(&per_state[s]);
+    if (members.empty()) continue;
+    const TableSet worst = worst_set(members);
+    if (output_rise) {
+      set.cell_rise = worst.cell_rise;
+      set.rise_transition = worst.rise_transition;
+      set.rise_power = worst.rise_power;
+      set.current_rise = worst.current_rise;
+    } else {
+      set.cell_fall = worst.cell_fall;
+      set.fall_transition = worst.fall_transition;
+      set.fall_power = worst.fall_power;
+      set.current_fall = worst.current_fall;
+    }
+  }
+  for (bool input_rise : {true, false}) {
+    std::vector<const TableSet*> members;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      if (arc.states[s].positive == input_rise) members.push_back(&per_state[s]);
+    if (members.empty()) continue;
+    const TableSet worst = worst_set(members);
+    if (input_rise) {
+      set.receiver1_rise = worst.receiver1_rise;
+      set.receiver2_rise = worst.receiver2_rise;
+    } else {
+      set.receiver1_fall = worst.receiver1_fall;
+      set.receiver2_fall = worst.receiver2_fall;
+    }
+  }
+  return set;
+}
+
+using DisableKey = std::tuple<size_t, size_t, double>;   // arc, state, slew
+
+// Disable delays of every disable arc, its slew axis refined as the sweep
+// refines its grids, and the first receiver piece of the given pin runs.
+std::map<DisableKey, DisableResult> run_disables(const CharContext& context,
+                                                 const arcs::CellArcs& cell_arcs,
+                                                 const spice::Subcircuit& cell,
+                                                 const std::filesystem::path& netlist,
+                                                 std::vector<ArcGrid>& grids, int rounds,
+                                                 const std::vector<DisableRequest>& pins,
+                                                 std::vector<DisableResult>& pin_results) {
+  std::map<DisableKey, DisableResult> delays;
+  std::map<size_t, std::set<std::pair<double, double>>> checked;
+  for (int round = 0; round <= rounds; ++round) {
+    const bool last = round == rounds;
+    std::vector<DisableRequest> requests = round == 0 ? pins : std::vector<DisableRequest>{};
+    std::vector<DisableKey> keys;
+    for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+      const auto& arc = cell_arcs.arcs[a];
+      if (!arc.disable()) continue;
+      const auto& slews = grids[a].slews.values;
+      std::vector<double> wanted = slews;
+      for (size_t i = 0; !last && i + 1 < slews.size(); ++i)
+        if (!checked[a].count({slews[i], slews[i + 1]}))
+          wanted.push_back(0.5 * (slews[i] + slews[i + 1]));
+      for (size_t s = 0; s < arc.states.size(); ++s)
+        for (double slew : wanted)
+          if (!delays.count({a, s, slew}) &&
+              std::find(keys.begin(), keys.end(), DisableKey{a, s, slew}) == keys.end()) {
+            keys.emplace_back(a, s, slew);
+            requests.push_back({a, s, slew, grids[a].loads.values.front()});
+          }
+    }
+    if (!requests.empty()) {
+      const auto results = disable_points(context, cell_arcs, cell, netlist, requests);
+      const size_t offset = round == 0 ? pins.size() : 0;
+      if (round == 0) pin_results.assign(results.begin(), results.begin() + pins.size());
+      for (size_t k = 0; k < keys.size(); ++k) delays[keys[k]] = results[offset + k];
+    }
+    if (last) break;
+
+    bool changed = false;
+    for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+      const auto& arc = cell_arcs.arcs[a];
+      if (!arc.disable()) continue;
+      auto& axis = grids[a].slews;
+      const auto slews = axis.values;
+      std::vector<bool> missed(slews.size() - 1, false);
+      for (size_t i = 0; i + 1 < slews.size(); ++i) {
+        if (checked[a].count({slews[i], slews[i + 1]})) continue;
+        const double middle = 0.5 * (slews[i] + slews[i + 1]);
+        for (size_t s = 0; s < arc.states.size(); ++s)
+          missed[i] = missed[i] ||
+                      interval_misses(0.5 * (delays.at({a, s, slews[i]}).delay +
+                                             delays.at({a, s, slews[i + 1]}).delay),
+                                      delays.at({a, s, middle}).delay, context.limits);
+        checked[a].insert({slews[i], slews[i + 1]});
+      }
+      const auto refined = insert_midpoints(axis, missed, context.limits.points_per_axis);
+      axis.added += int(refined.size() - slews.size());
+      changed = changed || refined.size() != slews.size();
+      axis.values = refined;
+    }
+    if (!changed) break;
+  }
+  return delays;
+}
+
+// Disable tables: the delay of each slew for every load, zero transitions.
+TableSet disable_set(const arcs::Arc& arc, size_t a, const ArcGrid& grid,
+                     const std::map<DisableKey, DisableResult>& delays) {
+  TableSet set;
+  for (auto member : {&TableSet::cell_rise, &TableSet::cell_fall, &TableSet::rise_transition,
+                      &TableSet::fall_transition, &TableSet::rise_power, &TableSet::fall_power,
+                      &TableSet::receiver1_rise, &TableSet::receiver2_rise,
+                      &TableSet::receiver1_fall, &TableSet::receiver2_fall})
+    set.*member = make_table(grid);
+  std::map<bool, std::vector<liberty::Table>> by_edge;
+  for (size_t s = 0; s < arc.states.size(); ++s) {
+    const bool output_rise = arcs::output_rises(arc, arc.states[s], arc.states[s].positive);
+    liberty::Table table = make_table(grid);
+    for (size_t i = 0; i < grid.slews.values.size(); ++i) {
+      const double delay = delays.at({a, s, grid.slews.values[i]}).delay;
+      for (double& value : table.values[i]) value = delay;
+    }
+    by_edge[output_rise].push_back(table);
+  }
+  for (const auto& [output_rise, tables] : by_edge)
+    (output_rise ? set.cell_rise : set.cell_fall) = worst_of(tables);
+  return set;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -831,12 +1021,12 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
   std::vector<ArcGrid> grids;
   const int rounds = context.fixed_grids.empty() ? context.limits.rounds : 1;
   for (const auto& arc : cell_arcs.arcs) {
-    const auto* kit_grid = kit_cell.grid(arc.related_pin, arc.pin);
+    const auto* kit_grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
     if (!kit_grid)
       throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin + " to " +
                   arc.pin);
     if (!context.fixed_grids.empty()) {
-      const auto found = context.fixed_grids.find({arc.related_pin, arc.pin});
+      const auto found = context.fixed_grids.find({arc.related_pin, arc.pin, arc.timing_type});
       if (found == context.fixed_grids.end())
         throw Error(cell.name + ": the given grids have no arc " + arc.related_pin + " to " +
                     arc.pin);
@@ -888,7 +1078,8 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     bool changed = false;
     for (size_t a = 0; a < grids.size(); ++a) {
       auto& grid = grids[a];
-      const size_t states = cell_arcs.arcs[a].states.size();
+      const auto& arc_def = cell_arcs.arcs[a];
+      if (arc_def.disable()) continue;
       const auto slews = grid.slews.values;
       const auto loads = grid.loads.values;
 
@@ -899,7 +1090,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           const std::pair<double, double> centre{0.5 * (slews[i] + slews[i + 1]),
                                                  0.5 * (loads[j] + loads[j + 1])};
           if (grid.checked_cells.count(centre)) continue;
-          if (centre_misses(results, a, states, slews[i], slews[i + 1], loads[j], loads[j + 1],
+          if (centre_misses(results, a, arc_def, slews[i], slews[i + 1], loads[j], loads[j + 1],
                             context.limits)) {
             slew_missed[i] = true;
             load_missed[j] = true;
@@ -911,7 +1102,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
         const double middle = 0.5 * (slews[i] + slews[i + 1]);
         for (double load : loads)
           slew_missed[i] = slew_missed[i] ||
-                           midpoint_misses(results, a, states, {a, 0, true, slews[i], load},
+                           midpoint_misses(results, a, arc_def, {a, 0, true, slews[i], load},
                                            {a, 0, true, slews[i + 1], load},
                                            {a, 0, true, middle, load}, context.limits);
         grid.checked_slews.insert({slews[i], slews[i + 1]});
@@ -921,7 +1112,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
         const double middle = 0.5 * (loads[j] + loads[j + 1]);
         for (double slew : slews)
           load_missed[j] = load_missed[j] ||
-                           midpoint_misses(results, a, states, {a, 0, true, slew, loads[j]},
+                           midpoint_misses(results, a, arc_def, {a, 0, true, slew, loads[j]},
                                            {a, 0, true, slew, loads[j + 1]},
                                            {a, 0, true, slew, middle}, context.limits);
         grid.checked_loads.insert({loads[j], loads[j + 1]});
@@ -946,10 +1137,43 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
   result.area = area;
   for (const auto& [vector, power] : leakage) result.leakage.emplace_back(vector, power);
 
+  // disable arcs and the input edges that only they give, on a bench of
+  // their own
+  std::vector<DisableRequest> pin_requests;
+  std::vector<std::pair<std::string, bool>> pin_edges;
+  for (const auto& input : cell_arcs.inputs)
+    for (bool rise : {true, false}) {
+      bool swept = false;
+      for (const auto& arc : cell_arcs.arcs)
+        for (const auto& state : arc.states)
+          if (!arc.disable() && arc.related_pin == input && has_edge(arc, state, rise))
+            swept = true;
+      if (swept) continue;
+      for (size_t a = 0; a < cell_arcs.arcs.size() && std::find(pin_edges.begin(), pin_edges.end(), std::make_pair(input, rise)) == pin_edges.end(); ++a) {
+        const auto& arc = cell_arcs.arcs[a];
+        if (!arc.disable() || arc.related_pin != input) continue;
+        for (size_t s = 0; s < arc.states.size(); ++s) {
+          if (arc.states[s].positive != rise) continue;
+          const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
+          pin_requests.push_back({a, s, kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time,
+                                  kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance});
+          pin_edges.emplace_back(input, rise);
+          break;
+        }
+      }
+    }
+  std::vector<DisableResult> pin_results;
+  const auto disables =
+      run_disables(context, cell_arcs, cell, netlist, grids, rounds, pin_requests, pin_results);
+
   // tables per state
   for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
     const auto& arc = cell_arcs.arcs[a];
     const auto& grid = grids[a];
+    if (arc.disable()) {
+      result.arcs.push_back({arc, {}, disable_set(arc, a, grid, disables)});
+      continue;
+    }
     std::vector<TableSet> per_state;
     for (size_t s = 0; s < arc.states.size(); ++s) {
       TableSet set;
@@ -962,8 +1186,8 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
       for (auto member : {&TableSet::current_rise, &TableSet::current_fall})
         (set.*member)
             .assign(grid.slews.values.size(), std::vector<CcsPoint>(grid.loads.values.size()));
-      for (bool input_rise : {true, false}) {
-        const bool output_rise = input_rise == arc.states[s].positive;
+      for (bool input_rise : arcs::input_edges(arc, arc.states[s])) {
+        const bool output_rise = arcs::output_rises(arc, arc.states[s], input_rise);
         arcs::Vector final_state = arc.states[s].inputs;
         final_state[arc.related_pin] = input_rise;
         const double final_leakage = leakage.at(final_state);
@@ -994,6 +1218,11 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           }
       }
       per_state.push_back(set);
+    }
+
+    if (arc.three_state()) {
+      result.arcs.push_back({arc, {}, three_state_set(arc, per_state)});
+      continue;
     }
 
     // side-state groups
@@ -1035,8 +1264,9 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     const auto& arc = cell_arcs.arcs[a];
     const auto& slews = grids[a].slews.values;
     const auto& loads = grids[a].loads.values;
+    if (arc.disable()) continue;
     for (size_t s = 0; s < arc.states.size(); ++s)
-      for (bool rise : {true, false})
+      for (bool rise : arcs::input_edges(arc, arc.states[s]))
         for (size_t i = 0; i + 1 < slews.size(); ++i)
           for (size_t j = 0; j + 1 < loads.size(); ++j) {
             const double slew = 0.5 * (slews[i] + slews[i + 1]);
@@ -1068,19 +1298,55 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
   // threshold to the delay threshold. The charge over the whole swing depends
   // only on the end states and loses the Miller charge of each edge, but it is
   // what a power estimate needs, so it stays as the pin's capacitance.
+  // An edge that only a disable arc gives takes its piece from the disable
+  // bench, and the swing charge then comes from the other edge alone.
   for (const auto& input : cell_arcs.inputs) {
-    size_t a = 0;
-    while (a < cell_arcs.arcs.size() && cell_arcs.arcs[a].related_pin != input) ++a;
-    if (a == cell_arcs.arcs.size())
-      throw Error(cell.name + ": pin " + input + " has no arc to measure its capacitance");
-    const auto* kit_grid = kit_cell.grid(input, cell_arcs.arcs[a].pin);
+    double swing = 0;
+    int swings = 0;
+    for (bool rise : {true, false}) {
+      auto& written = rise ? result.rise_capacitance : result.fall_capacitance;
+      const auto from_disable = std::find(pin_edges.begin(), pin_edges.end(),
+                                          std::make_pair(input, rise));
+      if (from_disable != pin_edges.end()) {
+        written[input] = pin_results.at(size_t(from_disable - pin_edges.begin())).receiver1;
+        continue;
+      }
+      const PointResult* point = nullptr;
+      for (size_t a = 0; a < cell_arcs.arcs.size() && !point; ++a) {
+        const auto& arc = cell_arcs.arcs[a];
+        if (arc.disable() || arc.related_pin != input) continue;
+        for (size_t s = 0; s < arc.states.size() && !point; ++s) {
+          if (!has_edge(arc, arc.states[s], rise)) continue;
+          const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
+          const double slew = kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time;
+          const double load = kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance;
+          point = &results.at({a, s, rise, slew, load});
+        }
+      }
+      if (!point)
+        throw Error(cell.name + ": pin " + input + " has no arc to measure its capacitance");
+      written[input] = point->receiver1;
+      swing += (rise ? -point->input_charge : point->input_charge) / sweep.vdd;
+      ++swings;
+    }
+    if (swings == 0) throw Error(cell.name + ": pin " + input + " has no swept edge");
+    result.swing_capacitance[input] = swing / swings;
+  }
+
+  // three-state outputs with the driver off, the greatest over the states
+  for (const auto& pin : cell_arcs.pins) {
+    if (pin.direction != "output" || pin.three_state.empty()) continue;
+    const arcs::Arc* disable = nullptr;
+    for (const auto& arc : cell_arcs.arcs)
+      if (arc.disable() && arc.pin == pin.name && !disable) disable = &arc;
+    if (!disable) throw Error(cell.name + ": three-state pin " + pin.name + " has no disable arc");
+    const auto* kit_grid = kit_cell.grid(disable->related_pin, pin.name, disable->timing_type);
     const double slew = kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time;
-    const double load = kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance;
-    const auto& rise = results.at({a, 0, true, slew, load});
-    const auto& fall = results.at({a, 0, false, slew, load});
-    result.rise_capacitance[input] = rise.receiver1;
-    result.fall_capacitance[input] = fall.receiver1;
-    result.swing_capacitance[input] = 0.5 * (-rise.input_charge + fall.input_charge) / sweep.vdd;
+    double greatest = 0;
+    for (const auto& [vector, value] :
+         off_state_capacitance(context, cell_arcs, cell, netlist, pin.name, slew))
+      greatest = std::max(greatest, value);
+    result.output_capacitance[pin.name] = greatest;
   }
   return result;
 }
@@ -1140,7 +1406,8 @@ GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Un
         slews.push_back(value * units.time);
       for (double value : liberty::parse_number_list(*table->value("index_2")))
         loads.push_back(value * units.capacitance);
-      grids[{*related, pin->name()}] = {slews, loads};
+      const auto* type = timing->value("timing_type");
+      grids[{*related, pin->name(), type ? *type : "combinational"}] = {slews, loads};
     }
   }
   if (grids.empty()) throw Error(cell_fragment.string() + ": no timing group");
@@ -1161,14 +1428,17 @@ std::vector<std::vector<MiddleDelay>> middle_delays(
   DeckJobs jobs;
   for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
     const auto& arc = cell_arcs.arcs[a];
-    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin);
+    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
     if (!grid)
       throw Error(cell.name + ": the kit has no timing table for " + arc.related_pin + " to " +
                   arc.pin);
     const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
     const double load = grid->index_2[grid->index_2.size() / 2] * units.capacitance;
+    // Disable arcs have a bench of their own and no point of the sweep.
+    if (arc.disable()) continue;
     for (size_t s = 0; s < arc.states.size(); ++s)
-      for (bool rise : {true, false}) jobs.points.push_back({a, s, rise, slew, load});
+      for (bool rise : arcs::input_edges(arc, arc.states[s]))
+        jobs.points.push_back({a, s, rise, slew, load});
   }
 
   // one part for each set of source values, on the instance X1 of the deck
@@ -1204,8 +1474,10 @@ std::vector<std::vector<MiddleDelay>> middle_delays(
     for (const auto& key : jobs.points) {
       const auto& arc = cell_arcs.arcs[key.arc];
       std::string name = arc.related_pin + "-" + arc.pin;
+      if (arc.three_state())
+        name += "~" + arc.timing_type.substr(std::string("three_state_").size());
       if (arc.states.size() > 1) name += ":" + arcs::when_string(arc.states[key.state].inputs);
-      delays.push_back({name, key.input_rise == arc.states[key.state].positive,
+      delays.push_back({name, arcs::output_rises(arc, arc.states[key.state], key.input_rise),
                         part.points.at(key).delay});
     }
     all_delays.push_back(delays);

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "arcs/search.hpp"
@@ -90,6 +91,10 @@ double edge_step(double full);
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);
 
+// Position of the greatest value, the first of equal ones. Empty or not
+// finite: Error.
+size_t greatest_index(const std::vector<double>& values);
+
 // One written output-current vector with ngspice's own figures of its run.
 // Times are from the start of the input edge.
 struct CcsPoint {
@@ -123,12 +128,13 @@ struct CellResult {
   std::map<std::string, double> rise_capacitance;   // F, first receiver piece
   std::map<std::string, double> swing_capacitance;  // F, charge over the whole swing
   std::map<std::string, double> fall_capacitance;
+  std::map<std::string, double> output_capacitance;  // F, three-state outputs, driver off
   std::vector<std::pair<arcs::Vector, double>> leakage;  // W per input state
   std::vector<ArcTables> arcs;
 };
 
-// Index axes of one arc (related pin, pin), SI units.
-using GridMap = std::map<std::pair<std::string, std::string>,
+// Index axes of one arc (related pin, pin, timing type), SI units.
+using GridMap = std::map<std::tuple<std::string, std::string, std::string>,
                          std::pair<std::vector<double>, std::vector<double>>>;
 
 struct CharContext {
@@ -195,6 +201,7 @@ struct SettledEnergy {
   bool input_rise = true;
   double slew = 0;   // s
   double load = 0;   // F
+  size_t state = 0;
 };
 std::vector<double> settled_energies(const CharContext& context, const arcs::CellArcs& cell_arcs,
                                      const spice::Subcircuit& cell,
@@ -221,9 +228,15 @@ std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
 // its slowest and fastest grid point, at its fastest slew and largest load
 // and at the centre of its last grid cell, against a run at a quarter of the
 // step, and the written receiver pieces at that centre against its direct run.
+// A disable arc's written delay, interpolated, against a direct run off the
+// grid in the last and the middle slew interval (5 % or 2 ps), and that run
+// against one at a quarter of its step (2.5 % or 1 ps).
 struct CcsPointCheck {
   std::vector<ccs::Comparison> charge, half_time, step_receiver, receiver;
+  std::vector<ccs::Comparison> disable, step_disable;
 };
+double disable_bound(double direct);
+double step_disable_bound(double direct);
 CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs& cell_arcs,
                                const spice::Subcircuit& cell,
                                const std::filesystem::path& netlist,
@@ -242,6 +255,38 @@ std::vector<std::vector<MiddleDelay>> middle_delays(
     const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
     const std::filesystem::path& netlist,
     const std::vector<std::map<std::string, double>>& source_values);
+
+// A disable point releases the output into the least load of its grid and
+// a pull to the opposite rail of its driven level. Its delay ends where the
+// output has moved by a tenth of the supply from its level just before the
+// input edge, which the pull holds off the rail.
+constexpr double disable_pull = 10e3;       // ohm
+constexpr double disable_fraction = 0.1;    // of VDD
+struct DisableRequest {
+  size_t arc = 0;
+  size_t state = 0;
+  double slew = 0;   // s
+  double load = 0;   // F
+};
+struct DisableResult {
+  double delay = 0;         // s
+  double start_level = 0;   // V, output before the edge
+  double receiver1 = 0;     // F, first receiver piece of the related pin
+};
+// Level at which a disable delay ends; an Error where the start leaves no room.
+double disable_end_level(double start_level, bool driven_high, double vdd);
+std::vector<DisableResult> disable_points(const CharContext& context,
+                                          const arcs::CellArcs& cell_arcs,
+                                          const spice::Subcircuit& cell,
+                                          const std::filesystem::path& netlist,
+                                          const std::vector<DisableRequest>& requests);
+
+// Charge into a three-state output over a settled 0 to VDD ramp of the given
+// slew, over VDD, in every input state in which the output is in high
+// impedance.
+std::vector<std::pair<arcs::Vector, double>> off_state_capacitance(
+    const CharContext& context, const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+    const std::filesystem::path& netlist, const std::string& output, double slew);
 
 // Cell group text and the one-line templates it uses.
 // Cell group text, the one-line templates it uses, and ngspice's own figures

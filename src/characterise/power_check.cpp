@@ -23,6 +23,10 @@ constexpr double settle_span = 20e-9;
 constexpr double settled_fraction = 0.002;
 constexpr double check_gmin = 1e-16;     // S
 constexpr double edge_start = 10e-12;
+// An enable point holds its output at the opposite rail until 5 ps before
+// its edge, as the sweep does, but through a conductance of its own.
+constexpr double hold_conductance = 1e-3;   // S
+constexpr double hold_off = 5e-12;
 
 std::string number(double value) { return spice::spice_number(value); }
 
@@ -64,12 +68,40 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
   for (const auto& output : cell_arcs.outputs)
     loads << "Vload_" << output << " " << output << " " << output << "_load 0\n"
           << "Cload_" << output << " " << output << "_load 0 1e-15\n";
+  std::vector<std::string> held;
+  for (const auto& pin : cell_arcs.pins)
+    if (pin.direction == "output" && !pin.three_state.empty()) held.push_back(pin.name);
+  for (const auto& output : held)
+    loads << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
+          << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
+          << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
+          << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
+  auto holds = [&](const arcs::Arc& arc, const arcs::SideState& state) {
+    std::ostringstream lines;
+    for (const auto& output : held) {
+      if (arc.timing_type == "three_state_enable" && arc.pin == output)
+        lines << "alter vhold_" << lower(output) << " dc = "
+              << number(state.driven_high ? 0.0 : deck.vdd) << "\n"
+              << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 1 "
+              << number(edge_start - hold_off - 1e-12) << " 1 " << number(edge_start - hold_off)
+              << " 0 ]\n";
+      else
+        lines << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 0 1 0 ]\n";
+    }
+    return lines.str();
+  };
+  auto holds_off = [&] {
+    std::ostringstream lines;
+    for (const auto& output : held)
+      lines << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 0 1 0 ]\n";
+    return lines.str();
+  };
 
   // energy points
   for (size_t k = 0; k < points.size(); ++k) {
     const auto& point = points[k];
     const auto& arc = cell_arcs.arcs.at(point.arc);
-    const auto& state = arc.states.front();
+    const auto& state = arc.states.at(point.state);
     const Edge edge = input_edge(header, point.slew, point.input_rise);
     const double stop = edge_start + edge.full + settle_span;
     const double step = edge_step(edge.full);
@@ -79,6 +111,7 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     final_state[arc.related_pin] = point.input_rise;
 
     body << "* energy " << id << "\n" << static_levels(state.inputs, deck.vdd)
+         << holds(arc, state)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
          << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(point.load) << "\n"
@@ -92,7 +125,8 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
            << ") from=" << number(edge_start) << "\n";
       deck.expected.push_back(name);
     }
-    body << "destroy all\n" << static_levels(final_state, deck.vdd)
+    // the final state's leakage with every hold off
+    body << "destroy all\n" << static_levels(final_state, deck.vdd) << holds_off()
          << "option gmin=" << number(check_gmin) << "\nop\n";
     for (size_t p = 0; p < deck.power_ports.size(); ++p) {
       const std::string name = "rest" + id + "n" + std::to_string(p);
@@ -119,7 +153,8 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
     const double stop = edge_start + edge.full + settle_span;
     const double step = edge_step(edge.full);
-    body << "* pin " << id << "\n" << static_levels(arc.states.front().inputs, deck.vdd)
+    body << "* pin " << id << "\n" << static_levels(arc.states.at(pin.state).inputs, deck.vdd)
+         << holds(arc, arc.states.at(pin.state))
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
          << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(pin.load) << "\n"
@@ -143,7 +178,7 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
   // leakage of every input state
   if (leakage) {
     const size_t count = size_t(1) << cell_arcs.inputs.size();
-    body << "option gmin=" << number(check_gmin) << "\n";
+    body << holds_off() << "option gmin=" << number(check_gmin) << "\n";
     for (size_t v = 0; v < count; ++v) {
       arcs::Vector vector;
       for (size_t i = 0; i < cell_arcs.inputs.size(); ++i) vector[cell_arcs.inputs[i]] = (v >> i) & 1;
@@ -223,7 +258,7 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
     const std::string id = std::to_string(k);
     const auto& point = points[k];
     const auto& arc = cell_arcs.arcs.at(point.arc);
-    const bool output_rise = point.input_rise == arc.states.front().positive;
+    const bool output_rise = arcs::output_rises(arc, arc.states.at(point.state), point.input_rise);
     const Edge edge = input_edge(context.header, point.slew, point.input_rise);
     const double window = edge.full + settle_span;
 
@@ -283,8 +318,20 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
     const auto* power = power_group(written_cell, arc);
     if (!power) throw Error(cell.name + ": no written internal_power for " + arc.related_pin +
                             " to " + arc.pin);
-    for (bool input_rise : {true, false}) {
-      const bool output_rise = input_rise == arc.states.front().positive;
+    // each output edge once: a combinational arc's first state, the first
+    // state of a three-state arc that gives the edge
+    if (arc.disable()) continue;
+    std::vector<std::pair<size_t, bool>> cases;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      for (bool input_rise : arcs::input_edges(arc, arc.states[s])) {
+        const bool output_rise = arcs::output_rises(arc, arc.states[s], input_rise);
+        bool seen = false;
+        for (const auto& [other, other_rise] : cases)
+          seen = seen || arcs::output_rises(arc, arc.states[other], other_rise) == output_rise;
+        if (!seen) cases.emplace_back(s, input_rise);
+      }
+    for (const auto& [state, input_rise] : cases) {
+      const bool output_rise = arcs::output_rises(arc, arc.states[state], input_rise);
       const std::string kind = output_rise ? "rise_power" : "fall_power";
       const auto groups = power->groups_of(kind);
       if (groups.empty()) throw Error(cell.name + ": no " + kind + " for " + arc.related_pin);
@@ -295,7 +342,7 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
       const size_t i = (table.index_1.size() - 2) / 2, j = (table.index_2.size() - 2) / 2;
       const double slew = 0.5 * (table.index_1[i] + table.index_1[i + 1]);
       const double load = 0.5 * (table.index_2[j] + table.index_2[j + 1]);
-      points.push_back({a, input_rise, slew, load});
+      points.push_back({a, input_rise, slew, load, state});
       written.push_back(table.at(slew, load));
       char where[160];
       std::snprintf(where, sizeof where, "%s/%s-%s/input %s/%.4g ps %.4g fF", cell.name.c_str(),
@@ -313,19 +360,32 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   // each edge of every input pin at the kit's middle slew and load
   std::vector<SettledEnergy> pins;
   std::vector<std::pair<std::string, double>> written_pins;
+  // Each edge runs in the first state that has it, a disable state last.
   for (const auto& input : cell_arcs.inputs) {
-    size_t a = 0;
-    while (a < cell_arcs.arcs.size() && cell_arcs.arcs[a].related_pin != input) ++a;
-    if (a == cell_arcs.arcs.size()) throw Error(cell.name + ": pin " + input + " has no arc");
-    const auto* grid = kit_cell.grid(input, cell_arcs.arcs[a].pin);
-    if (!grid) throw Error(cell.name + ": the kit has no table for pin " + input);
-    const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
-    const double load = grid->index_2[grid->index_2.size() / 2] * units.capacitance;
     const auto* pin = written_cell.group("pin", input);
     for (bool input_rise : {true, false}) {
+      size_t a = 0, state = 0;
+      bool found = false;
+      for (bool disable : {false, true})
+        for (size_t k = 0; k < cell_arcs.arcs.size() && !found; ++k) {
+          const auto& arc = cell_arcs.arcs[k];
+          if (arc.related_pin != input || arc.disable() != disable) continue;
+          for (size_t s = 0; s < arc.states.size() && !found; ++s) {
+            const auto edges = arcs::input_edges(arc, arc.states[s]);
+            if (std::find(edges.begin(), edges.end(), input_rise) == edges.end()) continue;
+            a = k;
+            state = s;
+            found = true;
+          }
+        }
+      if (!found) throw Error(cell.name + ": pin " + input + " has no arc");
+      const auto* grid = kit_cell.grid(input, cell_arcs.arcs[a].pin, cell_arcs.arcs[a].timing_type);
+      if (!grid) throw Error(cell.name + ": the kit has no table for pin " + input);
+      const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
+      const double load = grid->index_2[grid->index_2.size() / 2] * units.capacitance;
       const std::string name = input_rise ? "rise_capacitance" : "fall_capacitance";
       if (!pin || !pin->value(name)) throw Error(cell.name + ": no written " + name + " of " + input);
-      pins.push_back({a, input_rise, slew, load});
+      pins.push_back({a, input_rise, slew, load, state});
       written_pins.emplace_back(cell.name + "/" + input + "/" + name,
                                 std::stod(*pin->value(name)) * units.capacitance);
     }

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <sstream>
+#include <tuple>
 
 #include "ccs/check.hpp"
 #include "characterise/characterise.hpp"
@@ -123,6 +124,17 @@ std::string sdf_of(const std::vector<arcs::Vector>& states) {
   return text;
 }
 
+// Output and input edges that the states of an arc give.
+std::tuple<bool, bool, bool, bool> edges_of(const arcs::Arc& arc) {
+  bool output_rise = false, output_fall = false, input_rise = false, input_fall = false;
+  for (const auto& state : arc.states)
+    for (bool rise : arcs::input_edges(arc, state)) {
+      (rise ? input_rise : input_fall) = true;
+      (arcs::output_rises(arc, state, rise) ? output_rise : output_fall) = true;
+    }
+  return {output_rise, output_fall, input_rise, input_fall};
+}
+
 }  // namespace
 
 CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
@@ -165,6 +177,10 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
       continue;
     }
     out << "      function : \"" << pin.function << "\";\n";
+    if (!pin.three_state.empty())
+      out << "      three_state : \"" << pin.three_state << "\";\n"
+          << "      capacitance : "
+          << format(result.output_capacitance.at(pin.name) / units.capacitance) << ";\n";
     double largest_load = 0;
     for (const auto& arc : result.arcs)
       if (arc.arc.pin == pin.name)
@@ -183,29 +199,46 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
       if (!arc.when.empty())
         out << "        when : \"" << when_of(arc.when) << "\";\n"
             << "        sdf_cond : \"" << sdf_of(arc.when) << "\";\n";
-      writer.table("        ", "cell_rise", delay, tables.cell_rise, units.time);
-      writer.table("        ", "rise_transition", delay, tables.rise_transition, units.time);
-      writer.table("        ", "cell_fall", delay, tables.cell_fall, units.time);
-      writer.table("        ", "fall_transition", delay, tables.fall_transition, units.time);
-      writer.table("        ", "receiver_capacitance1_rise", delay, tables.receiver1_rise,
-                   units.capacitance);
-      writer.table("        ", "receiver_capacitance2_rise", delay, tables.receiver2_rise,
-                   units.capacitance);
-      writer.table("        ", "receiver_capacitance1_fall", delay, tables.receiver1_fall,
-                   units.capacitance);
-      writer.table("        ", "receiver_capacitance2_fall", delay, tables.receiver2_fall,
-                   units.capacitance);
-      writer.currents("        ", "output_current_rise", tables.cell_rise, tables.current_rise);
-      writer.currents("        ", "output_current_fall", tables.cell_fall, tables.current_fall);
+      // A three-state state has one input and one output edge, and a disable
+      // arc no receiver pieces or vectors.
+      const auto [output_rise, output_fall, input_rise, input_fall] = edges_of(arc.arc);
+      const bool driven = !arc.arc.disable();
+      if (output_rise) {
+        writer.table("        ", "cell_rise", delay, tables.cell_rise, units.time);
+        writer.table("        ", "rise_transition", delay, tables.rise_transition, units.time);
+      }
+      if (output_fall) {
+        writer.table("        ", "cell_fall", delay, tables.cell_fall, units.time);
+        writer.table("        ", "fall_transition", delay, tables.fall_transition, units.time);
+      }
+      if (driven && input_rise) {
+        writer.table("        ", "receiver_capacitance1_rise", delay, tables.receiver1_rise,
+                     units.capacitance);
+        writer.table("        ", "receiver_capacitance2_rise", delay, tables.receiver2_rise,
+                     units.capacitance);
+      }
+      if (driven && input_fall) {
+        writer.table("        ", "receiver_capacitance1_fall", delay, tables.receiver1_fall,
+                     units.capacitance);
+        writer.table("        ", "receiver_capacitance2_fall", delay, tables.receiver2_fall,
+                     units.capacitance);
+      }
+      if (driven && output_rise)
+        writer.currents("        ", "output_current_rise", tables.cell_rise, tables.current_rise);
+      if (driven && output_fall)
+        writer.currents("        ", "output_current_fall", tables.cell_fall, tables.current_fall);
       out << "      }\n";
     }
     for (const auto& arc : result.arcs) {
-      if (arc.arc.pin != pin.name || !arc.when.empty()) continue;
+      if (arc.arc.pin != pin.name || !arc.when.empty() || arc.arc.disable()) continue;
+      const auto [output_rise, output_fall, input_rise, input_fall] = edges_of(arc.arc);
       const std::string power = writer.power_template(arc.tables.rise_power);
       out << "      internal_power () {\n"
           << "        related_pin : \"" << arc.arc.related_pin << "\";\n";
-      writer.table("        ", "rise_power", power, arc.tables.rise_power, units.energy());
-      writer.table("        ", "fall_power", power, arc.tables.fall_power, units.energy());
+      if (output_rise)
+        writer.table("        ", "rise_power", power, arc.tables.rise_power, units.energy());
+      if (output_fall)
+        writer.table("        ", "fall_power", power, arc.tables.fall_power, units.energy());
       out << "      }\n";
     }
     out << "    }\n";
@@ -213,11 +246,13 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
   out << "  }\n";
   // ngspice's figures of every written vector, SI units
   std::ostringstream measures;
-  for (const auto& arc : result.arcs)
+  for (const auto& arc : result.arcs) {
+    if (arc.arc.disable()) continue;
+    const auto [output_rise, output_fall, input_rise, input_fall] = edges_of(arc.arc);
     for (const auto& [edge, grid, vectors] :
          {std::make_tuple("rise", &arc.tables.cell_rise, &arc.tables.current_rise),
           std::make_tuple("fall", &arc.tables.cell_fall, &arc.tables.current_fall)})
-      for (size_t i = 0; i < grid->index_1.size(); ++i)
+      for (size_t i = 0; i < grid->index_1.size() && (std::string(edge) == "rise" ? output_rise : output_fall); ++i)
         for (size_t j = 0; j < grid->index_2.size(); ++j) {
           const auto& point = vectors->at(i).at(j);
           char line[512];
@@ -228,6 +263,7 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
                         point.current.raw_step);
           measures << line;
         }
+  }
   return {out.str(), writer.templates, measures.str(),
           ccs::comparison_rows("receiver_centre", result.receiver_centres)};
 }

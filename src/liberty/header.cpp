@@ -408,9 +408,12 @@ const KitPin* KitCell::pin(const std::string& pin_name) const {
   return nullptr;
 }
 
-const KitGrid* KitCell::grid(const std::string& related_pin, const std::string& pin_name) const {
+const KitGrid* KitCell::grid(const std::string& related_pin, const std::string& pin_name,
+                             const std::string& timing_type) const {
   for (const KitGrid& item : grids)
-    if (item.related_pin == related_pin && item.pin == pin_name) return &item;
+    if (item.related_pin == related_pin && item.pin == pin_name &&
+        (timing_type.empty() || item.timing_type == timing_type))
+      return &item;
   return nullptr;
 }
 

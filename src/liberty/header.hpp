@@ -96,7 +96,9 @@ struct KitCell {
   std::vector<KitGrid> grids;
   bool sequential = false;      // has ff, latch or statetable
   const KitPin* pin(const std::string& pin_name) const;
-  const KitGrid* grid(const std::string& related_pin, const std::string& pin) const;
+  // The first timing group of the pair, or of that timing type where given.
+  const KitGrid* grid(const std::string& related_pin, const std::string& pin,
+                      const std::string& timing_type = "") const;
 };
 
 KitCell read_kit_cell(const Group& library, const std::string& cell_name);

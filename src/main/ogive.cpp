@@ -712,12 +712,19 @@ int command_ccs_points(const Options& options, const Kit& kit) {
   const auto result = characterise::check_ccs_points(check.context, check.cell_arcs,
                                                      check.inputs.subcircuit,
                                                      check.inputs.netlist, *check.written_cell);
-  return report_sections(
-      options, check.title(),
-      {{"step_charge", "step charge", 1e15, "fC", result.charge},
-       {"step_half_time", "step half-charge time", 1e12, "ps", result.half_time},
-       {"step_receiver", "step receiver capacitance", 1e15, "fF", result.step_receiver},
-       {"receiver", "receiver capacitance", 1e15, "fF", result.receiver}});
+  std::vector<CheckSection> sections = {
+      {"step_charge", "step charge", 1e15, "fC", result.charge},
+      {"step_half_time", "step half-charge time", 1e12, "ps", result.half_time},
+      {"step_receiver", "step receiver capacitance", 1e15, "fF", result.step_receiver},
+      {"receiver", "receiver capacitance", 1e15, "fF", result.receiver}};
+  // a cell with a disable arc must report its disable delays
+  const auto& arcs_of_cell = check.cell_arcs.arcs;
+  if (std::any_of(arcs_of_cell.begin(), arcs_of_cell.end(),
+                  [](const arcs::Arc& arc) { return arc.disable(); })) {
+    sections.push_back({"disable_time", "disable delay", 1e12, "ps", result.disable});
+    sections.push_back({"step_disable_time", "step disable delay", 1e12, "ps", result.step_disable});
+  }
+  return report_sections(options, check.title(), sections);
 }
 
 int command_power_check(const Options& options, const Kit& kit) {

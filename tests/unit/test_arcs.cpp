@@ -70,13 +70,26 @@ TEST(TruthArcs, XorIsNonUnate) {
   EXPECT_EQ(list[0].timing_sense(), "non_unate");
 }
 
-TEST(TruthArcs, HighImpedanceRowsGiveNoArc) {
+// Z = !A while EN is high, floating while EN is low: the data arc holds EN
+// high, and EN gives an enable arc (EN rising enables, positive_unate) and a
+// disable arc (EN falling disables, negative_unate), each in both A states.
+TEST(TruthArcs, HighImpedanceRowsGiveEnableAndDisableArcs) {
   const auto rows = table({"A", "EN"}, "Z", [](const arcs::Vector& v) { return !v.at("A"); },
                           [](const arcs::Vector& v) { return !v.at("EN"); });
   const auto list = arcs::arcs_from_truth({"A", "EN"}, {"Z"}, rows);
-  ASSERT_EQ(list.size(), 1u);
+  ASSERT_EQ(list.size(), 3u);
   EXPECT_EQ(list[0].related_pin, "A");
+  EXPECT_EQ(list[0].timing_type, "combinational");
+  ASSERT_EQ(list[0].states.size(), 1u);
   EXPECT_TRUE(list[0].states[0].inputs.at("EN"));
+  EXPECT_EQ(list[1].related_pin, "EN");
+  EXPECT_EQ(list[1].timing_type, "three_state_enable");
+  EXPECT_EQ(list[1].timing_sense(), "positive_unate");
+  EXPECT_EQ(list[1].states.size(), 2u);
+  EXPECT_EQ(list[2].related_pin, "EN");
+  EXPECT_EQ(list[2].timing_type, "three_state_disable");
+  EXPECT_EQ(list[2].timing_sense(), "negative_unate");
+  EXPECT_EQ(list[2].states.size(), 2u);
 }
 
 TEST(TruthArcs, IncompleteTableFails) {

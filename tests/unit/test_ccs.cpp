@@ -118,6 +118,30 @@ TEST(CcsReduce, PeakAndTailWithinLimits) {
   EXPECT_LE(std::fabs(ccs::half_charge_time(reduced) - ccs::half_charge_time(raw)), 0.1 * ps);
 }
 
+// A smooth rise, a flat top and an exponential tail on a 59 ps raw step,
+// reduced to 20 samples. No choice among the raw samples meets both limits,
+// so some samples slide between raw samples, and every slide keeps at least
+// 10 fs from its neighbours.
+TEST(CcsReduce, SlidesMeetBothLimitsAndKeepTimesApart) {
+  Waveform raw;
+  for (int k = 0; k <= 170; ++k) {
+    const double t = k * 59 * ps;
+    const double rise = 1.0 / (1.0 + std::exp(-(t - 2100 * ps) / (250 * ps)));
+    const double tail = t < 3400 * ps ? 1.0 : std::exp(-(t - 3400 * ps) / (1200 * ps));
+    raw.time.push_back(t);
+    raw.value.push_back(2e-4 * rise * tail);
+  }
+  const Waveform reduced = ccs::reduce(raw, {20, 0.005, 0.1 * ps});
+  size_t off_raw = 0;
+  for (size_t k = 0; k < reduced.time.size(); ++k) {
+    if (!std::binary_search(raw.time.begin(), raw.time.end(), reduced.time[k])) ++off_raw;
+    if (k > 0) EXPECT_GE(reduced.time[k] - reduced.time[k - 1], 10e-15) << k;
+  }
+  EXPECT_GT(off_raw, 0u);
+  EXPECT_LE(std::fabs(ccs::charge(reduced) / ccs::charge(raw) - 1), 0.005);
+  EXPECT_LE(std::fabs(ccs::half_charge_time(reduced) - ccs::half_charge_time(raw)), 0.1 * ps);
+}
+
 // Three samples must keep both ends and the peak, so the reduction of this
 // four-sample pulse is forced and its misses are known.
 Waveform forced_pulse() {

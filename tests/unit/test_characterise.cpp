@@ -65,6 +65,28 @@ TEST(Worst, UnequalValuesInBothOrders) {
   }
 }
 
+// Disable delays can be negative, and the greatest of two is still the one
+// nearer zero.
+TEST(Worst, NegativeValuesInBothOrders) {
+  liberty::Table early{{1, 2}, {1, 2}, {{-5, -1}, {-1, -1}}};
+  liberty::Table late{{1, 2}, {1, 2}, {{-4, -2}, {-1, -3}}};
+  for (const auto& order : {std::vector<liberty::Table>{early, late},
+                            std::vector<liberty::Table>{late, early}}) {
+    const auto worst = characterise::worst_of(order);
+    EXPECT_EQ(worst.values[0][0], -4);
+    EXPECT_EQ(worst.values[0][1], -1);
+    EXPECT_EQ(worst.values[1][1], -1);
+  }
+}
+
+TEST(Worst, GreatestIndexInBothOrders) {
+  EXPECT_EQ(characterise::greatest_index({7.2e-15, 7.8e-15}), 1u);
+  EXPECT_EQ(characterise::greatest_index({7.8e-15, 7.2e-15}), 0u);
+  EXPECT_EQ(characterise::greatest_index({-2.0, -3.0}), 0u);
+  EXPECT_THROW(characterise::greatest_index({}), Error);
+  EXPECT_THROW(characterise::greatest_index({1.0, std::nan("")}), Error);
+}
+
 TEST(Worst, DifferentGridsFail) {
   liberty::Table a{{1, 2}, {1, 2}, {{5, 1}, {1, 1}}};
   liberty::Table b{{1, 3}, {1, 2}, {{5, 1}, {1, 1}}};

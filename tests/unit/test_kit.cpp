@@ -39,7 +39,7 @@ TEST(Kit, LoadsSky130hd) {
   EXPECT_EQ(kit.library, "sky130_fd_sc_hd");
   ASSERT_FALSE(kit.cells.empty());
   EXPECT_EQ(kit.cells.front(), "sky130_fd_sc_hd__inv_1");
-  EXPECT_EQ(kit.sample.size(), 4u);
+  EXPECT_EQ(kit.sample.size(), 5u);
   EXPECT_TRUE(kit.spiceinit.empty());
   ASSERT_EQ(kit.model_lines.size(), 1u);
   EXPECT_EQ(kit.model_lines[0].find('$'), std::string::npos);
@@ -57,7 +57,7 @@ TEST(Kit, LoadsSg13g2) {
   ogive::Kit kit = ogive::load_kit(kit_file("ihp-sg13g2"));
 
   EXPECT_EQ(kit.library, "sg13g2_stdcell");
-  EXPECT_EQ(kit.cells.back(), "sg13g2_buf_8");
+  EXPECT_EQ(kit.cells.back(), "sg13g2_ebufn_2");
   EXPECT_TRUE(fs::is_regular_file(kit.spiceinit));
   EXPECT_EQ(kit.environment.at("PDK"), "ihp-sg13g2");
   EXPECT_EQ(kit.model_paths.size(), 2u);
