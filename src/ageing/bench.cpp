@@ -24,7 +24,6 @@ constexpr double probe_span = 30e-9;
 constexpr double period_per_transition = 20.0;
 constexpr double least_edges_per_period = 8.0;
 constexpr double step_scale = 0.98713;   // keeps steps off the decimal grid, as in the arc sweep
-constexpr double hold_conductance = 1e-3;   // S, as the arc sweep's enable hold
 constexpr double hold_release = 5e-12;
 constexpr double hold_ramp = 1e-12;
 
@@ -111,14 +110,8 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
   // While a three-state output is in high impedance a 1 mS hold pulls it to
   // the opposite rail of its driven level, as the other driver of a bus
   // would, so that it swings fully in every period.
-  std::vector<std::string> held;
-  for (const auto& pin : cell_arcs.pins)
-    if (pin.direction == "output" && !pin.three_state.empty()) held.push_back(pin.name);
-  for (const auto& output : held)
-    loads << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
-          << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
-          << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
-          << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
+  const auto held = characterise::three_state_outputs(cell_arcs);
+  loads << characterise::hold_elements(held);
 
   // every net a device touches
   std::set<std::string> nets;

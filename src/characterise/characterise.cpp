@@ -199,15 +199,7 @@ std::string pwl_vector(const Edge& edge, double start) {
   return text.str();
 }
 
-
-namespace {
-
-// Time at which an input edge crosses its delay threshold, the reference
-// time of its current vectors.
-double reference_crossing(const liberty::KitHeader& header, const Edge& edge, double start,
-                          bool rise, double vdd) {
-  const double level =
-      (rise ? header.thresholds.input_rise : header.thresholds.input_fall) / 100.0 * vdd;
+double edge_crossing(const Edge& edge, double start, double level) {
   for (size_t j = 0; j + 1 < edge.times.size(); ++j) {
     const double v0 = edge.volts[j], v1 = edge.volts[j + 1];
     if ((level - v0) * (level - v1) > 0 || v0 == v1) continue;
@@ -219,6 +211,35 @@ double reference_crossing(const liberty::KitHeader& header, const Edge& edge, do
 
 std::string dc_vector(double volts) {
   return "[ 0 " + number(volts) + " 1 " + number(volts) + " ]";
+}
+
+std::vector<std::string> three_state_outputs(const arcs::CellArcs& cell_arcs) {
+  std::vector<std::string> outputs;
+  for (const auto& pin : cell_arcs.pins)
+    if (pin.direction == "output" && !pin.three_state.empty()) outputs.push_back(pin.name);
+  return outputs;
+}
+
+std::string hold_elements(const std::vector<std::string>& outputs) {
+  std::ostringstream lines;
+  for (const auto& output : outputs)
+    lines << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
+          << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
+          << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
+          << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
+  return lines.str();
+}
+
+
+namespace {
+
+// Time at which an input edge crosses its delay threshold, the reference
+// time of its current vectors.
+double reference_crossing(const liberty::KitHeader& header, const Edge& edge, double start,
+                          bool rise, double vdd) {
+  const double level =
+      (rise ? header.thresholds.input_rise : header.thresholds.input_fall) / 100.0 * vdd;
+  return edge_crossing(edge, start, level);
 }
 
 
@@ -257,7 +278,6 @@ std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
 // level, held there by a 1 mS pull whose control ramps to zero 5 ps before
 // the input edge starts. A floating output would start wherever leakage left
 // it. The hold is off in every other run.
-constexpr double hold_conductance = 1e-3;   // S
 constexpr double hold_release = 5e-12;      // before the input edge
 constexpr double hold_ramp = 1e-12;
 
@@ -299,9 +319,7 @@ Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
   for (const auto& port : cell.ports)
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
-  for (const auto& pin : cell_arcs.pins)
-    if (pin.direction == "output" && !pin.three_state.empty())
-      sweep.held_outputs.push_back(pin.name);
+  sweep.held_outputs = three_state_outputs(cell_arcs);
   return sweep;
 }
 
@@ -376,11 +394,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   for (const auto& output : sweep.cell_arcs.outputs)
     loads << "Vload_" << output << " " << output << " " << output << "_load 0\n"
           << "Cload_" << output << " " << output << "_load 0 1e-15\n";
-  for (const auto& output : sweep.held_outputs)
-    loads << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
-          << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
-          << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
-          << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
+  loads << hold_elements(sweep.held_outputs);
 
   std::vector<std::string> expected;
   std::vector<std::string> files;

@@ -88,6 +88,20 @@ std::string pwl_vector(const Edge& edge, double start);   // ngspice alter vecto
 // the edge, within 0.1 ps and 2 ps.
 double edge_step(double full);
 
+// Time at which an input edge that starts at the given time crosses a level;
+// never: Error.
+double edge_crossing(const Edge& edge, double start, double level);
+
+// ngspice alter vector of a constant source.
+std::string dc_vector(double volts);
+
+// Three-state outputs of a cell, and for each a behavioural pull of
+// hold_conductance towards the voltage of Vhold_PIN, switched on by the
+// voltage of Vholdon_PIN (0 to 1).
+constexpr double hold_conductance = 1e-3;   // S
+std::vector<std::string> three_state_outputs(const arcs::CellArcs& cell_arcs);
+std::string hold_elements(const std::vector<std::string>& outputs);
+
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);
 

@@ -24,20 +24,6 @@ constexpr double ramp_settle = 1e-9;
 
 std::string number(double value) { return spice::spice_number(value); }
 
-double crossing(const Edge& edge, double start, double level) {
-  for (size_t j = 0; j + 1 < edge.times.size(); ++j) {
-    const double v0 = edge.volts[j], v1 = edge.volts[j + 1];
-    if ((level - v0) * (level - v1) > 0 || v0 == v1) continue;
-    return start + edge.times[j] - edge.times.front() +
-           (level - v0) / (v1 - v0) * (edge.times[j + 1] - edge.times[j]);
-  }
-  throw Error("input edge never crosses " + number(level) + " V");
-}
-
-std::string dc_vector(double volts) {
-  return "[ 0 " + number(volts) + " 1 " + number(volts) + " ]";
-}
-
 struct Bench {
   std::ostringstream body;
   std::vector<std::string> expected;
@@ -163,8 +149,8 @@ std::vector<DisableResult> disable_points(const CharContext& context,
          << (input_rise ? " rise=1" : " fall=1") << " targ " << out << " val=$end_level"
          << (state.driven_high ? " fall=1" : " rise=1") << "\n"
          << "meas tran first" << id << " integ i(vin_" << lower(arc.related_pin)
-         << ") from=" << number(crossing(edge, start_time, first))
-         << " to=" << number(crossing(edge, start_time, in_level)) << "\n"
+         << ") from=" << number(edge_crossing(edge, start_time, first))
+         << " to=" << number(edge_crossing(edge, start_time, in_level)) << "\n"
          << "let r1_" << id << " = -first" << id << " / " << number(in_level - first) << "\n"
          << "print r1_" << id << "\n"
          << "destroy all\n";
