@@ -55,7 +55,7 @@ The kits ship no ageing data, so both laws of each kit are assumptions. Their ex
 
 For each arc, one switching period of its sensitised vector is simulated on the fresh netlist at the kit's middle slew and load. The related pin rises at a quarter of the period and falls at three quarters, with the side state held. The period is 20 times the slower output transition and never less than eight input edges. Source and drain are assigned by potential at every time point. A PMOS is under stress while its source-to-gate voltage exceeds its threshold magnitude, and an NMOS while it conducts in saturation. Thresholds come from the fresh Id-Vg run of the same device. A cell's netlist uses, for each transistor, the largest duty over the cell's arcs.
 
-A three-state arc toggles its enable pin in the same way, in each state of its data inputs. While the output floats, it is pulled to the opposite rail of its driven level through 1 mS, switched on over 1 ps after the disabling edge ends and off 5 ps before the enabling edge starts, as another driver of the bus would. The output then swings fully in every period. The enable and disable arcs of a pin share one vector, so the disable arc is not run again. A floating internal node can settle near a device's threshold while the output is held, and the binary stress test is then sensitive to the threshold (design review J2).
+A three-state arc toggles its enable pin in the same way, in each state of its data inputs. While the output floats, it is pulled to the opposite rail of its driven level through 1 mS, switched on over 1 ps after the disabling edge ends and off 5 ps before the enabling edge starts, as another driver of the bus would. The output then swings fully in every period. The enable and disable arcs of a pin share one vector, so the disable arc is not run again. The lifetime fit of section 5 covers the data and enable arcs of a three-state cell but not its disable arcs, which stand in ``signoff/pending``. A floating internal node can settle near a device's threshold while the output is held, and the binary stress test is then sensitive to the threshold (design review J2).
 
 4. Confirmation
 ===============

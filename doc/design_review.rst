@@ -296,7 +296,7 @@ The changes C15 to C19 were reviewed by a reviewer who had only the specificatio
    * - J1
      - The 10 kohm pull of C17 is a heavy load on the stacked pull-ups, so the end point marks where the driver loses to the bench rather than where it releases. Before the edge Z sits at 1.417 V on sky130 and 1.001 V on sg13g2. At the largest slew the released 1 crosses its end level 608 ps (sky130, 1.5 ns) and 783 ps (sg13g2, 2.5 ns) before the input threshold, and the resistor sets the figure: -680, -608, -548, -265 and +72 ps on sky130 at 8, 10, 12, 30 and 100 kohm. The driver's own current, with Z held at VDD / 2 and timed to 10 % of its pre-edge value, gave 35.3, 19.0 and -103.6 ps on sky130 at the smallest, middle and largest slews, near the kit's 41.4, 34.2 and -94.4 ps.
      - high
-     - No fix in this issue. The bench is the one the issue names, a pull resistor and a fixed output movement, and its test is the ideal switch opening into the resistor and the load. Every resistor tried moves the slow released 1 far from the kits, because a larger resistor that waits for a deeper turn-off adds a time constant in proportion (241 and 293 ps at 10 ps slew with 100 kohm). The driver-current definition is to be decided with a signoff run limited to its arcs check.
+     - No fix in this issue. The bench is the one the issue names, a pull resistor and a fixed output movement, and its test is the ideal switch opening into the resistor and the load. Every resistor tried moves the slow released 1 far from the kits, because a larger resistor that waits for a deeper turn-off adds a time constant in proportion (241 and 293 ps at 10 ps slew with 100 kohm, in runs of the bench that are not kept). The driver-current definition is to be decided with a signoff run limited to its arcs check.
      - Stands in ``signoff/pending`` as ``ogive:part:disable-definition`` with the figures of this case.
    * - J2
      - The duty stimulus of C19 counts hot-carrier stress on an output NMOS that carries almost no current. On sky130 ebufn_4 driving 0, while the hold keeps Z at VDD, the floating node ``a_393_47#`` sits at 1.11 to 1.14 V, so X3 and its three parallel devices see a gate-source voltage of 0.661 to 0.743 V against a threshold of 0.692 V. X3's duty is 0.116, of which 0.086 falls in the disabled half, and a change of the threshold by 20 mV gives 0.076 or 0.256.

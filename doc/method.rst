@@ -263,7 +263,7 @@ A disable point has a deck of its own (``decks/three_state.sp``). The output dri
      - Reason
    * - pull resistor
      - 10 kohm to the opposite rail
-     - The resistor sets both how far the driver must weaken before the output moves and the time constant that the released net adds. At 10 kohm an ideal switch would add 13 to 16 ps on sky130 ebufn_4 at the least load, with the pin's own driver-off capacitance, and the disable delays at the smallest slew (43 and 32 ps on sky130, 42 and 26 ps on sg13g2, for 0 to Z and 1 to Z) lie near the kits' own (48 and 41 ps, 46 and 28 ps). At 100 kohm the time constant took the sky130 delays at 10 ps to 241 and 293 ps, in runs of the bench made while it was chosen, which are not kept.
+     - The resistor sets both how far the driver must weaken before the output moves and the time constant that the released net adds. At 10 kohm an ideal switch would add 13 to 16 ps on sky130 ebufn_4 at the least load, with the pin's own driver-off capacitance, and the disable delays at the smallest slew in the committed sample libraries of commit 38f9d3f (43 and 32 ps on sky130, 42 and 26 ps on sg13g2, for 0 to Z and 1 to Z) lie near the kits' own (48 and 41 ps, 46 and 28 ps). At 100 kohm the time constant took the sky130 delays at 10 ps to 241 and 293 ps, in runs of the bench made while it was chosen, which are not kept.
    * - end of the delay
      - 10 % of the supply from the pre-edge level, towards the pull's rail
      - A fixed voltage gives both edges and both kits one rule. A tenth of the supply lies well past ngspice's tolerances and keeps the time constant's share small.
@@ -271,9 +271,11 @@ A disable point has a deck of its own (``decks/three_state.sp``). The output dri
      - the least load of the arc's kit grid
      - After release the net moves as the next driver or keeper on the bus makes it, so a larger load only adds the bench's own time constant. The least load keeps that share smallest, and it is a load the kit itself characterises.
 
-Because the delay does not depend on the load, each slew's delay is written for every load of the kit grid. ``rise_transition`` and ``fall_transition`` are zero on the same grid, because a released output has no transition of its own, and the arc carries no CCS vector and no receiver tables. Refinement tests the midpoint of every slew interval against a direct run (2.5 % or 1 ps) and adds points to the slew axis only. A slow input edge weakens the driver before the input reaches its own threshold, so disable delays can be negative, and they are written as measured. At the largest slew the released 1 gives -611 ps on sky130 ebufn_4 and -785 ps on sg13g2 ebufn_2, where the kits' own tables read -94 ps and +96 ps. The pull-up of each cell is weak against 10 kohm (2.7 and 2.0 kohm from the pre-edge levels of 1.417 and 1.001 V), so the output moves by a tenth of the supply once the driver has lost about 40 % of its strength. This fault of the bench is J1 of section 8 of the design review, and it stands in ``signoff/pending``.
+Because the delay does not depend on the load, each slew's delay is written for every load of the kit grid. ``rise_transition`` and ``fall_transition`` are zero on the same grid, because a released output has no transition of its own, and the arc carries no CCS vector and no receiver tables. Refinement tests the midpoint of every slew interval against a direct run (2.5 % or 1 ps) and adds points to the slew axis only. A slow input edge weakens the driver before the input reaches its own threshold, so disable delays can be negative, and they are written as measured. At the largest slew the released 1 gives -611 ps on sky130 ebufn_4 and -785 ps on sg13g2 ebufn_2 in the same libraries, where the kits' own tables read -94 ps and +96 ps. The pull-up of each cell is weak against 10 kohm (2.7 and 2.0 kohm from the pre-edge levels of 1.417 and 1.001 V that the fresh disable bench of that sample run solved), so the output moves by a tenth of the supply once the driver has lost about 40 % of its strength. This fault of the bench is J1 of section 8 of the design review, and it stands in ``signoff/pending``.
 
 The ``capacitance`` of a three-state output is the charge that a voltage source delivers into the pin over a 0 to VDD ramp at the kit's middle slew, settled, over VDD, in every input state that floats the output, and the greatest of them is written. The GoogleTest case ``ThreeStateCapacitance.Sky130Ebufn4MatchesDeviceCapacitances`` holds the measurement with A low to a sum of the BSIM4 junction, overlap and channel capacitances of the devices joined to Z at Z = VDD / 2, within 30 %. The disable bench itself is held to an ideal switch that opens into the pull resistor and a 100 fF load (``DisableDelay.IdealSwitchMatchesTheExponential``), whose crossing time RC ln(span / (span - 0.1 VDD)) is 105.37 ps from either level. The arcs of the inverting three-state cell ``tests/cases/tristate/tristate_inverter.sp`` are compared with a list written out by hand from its function (``ThreeStateSearch.InvertingCellGivesItsArcsInOrder``).
+
+An input edge that only a disable arc gives (TE_B rising) takes its ``rise_capacitance`` from the first receiver piece of the disable bench, run at the kit's middle slew and load of the disable arc, and the pin's ``capacitance`` then comes from the swept edge alone. That edge has no receiver tables, because the disable arc carries none, and it stands in ``signoff/pending``.
 
 The internal energy of an enable arc is written as for any arc, from the sweep's own runs. A disable arc has no internal power group, because its energy has no output edge to be filed under, and it stands in ``signoff/pending``.
 

@@ -24,8 +24,6 @@ constexpr double probe_span = 30e-9;
 constexpr double period_per_transition = 20.0;
 constexpr double least_edges_per_period = 8.0;
 constexpr double step_scale = 0.98713;   // keeps steps off the decimal grid, as in the arc sweep
-constexpr double hold_release = 5e-12;
-constexpr double hold_ramp = 1e-12;
 
 std::string number(double value) { return spice::spice_number(value); }
 
@@ -165,7 +163,8 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
       auto hold_edge = [&](bool input_rise, const characterise::Edge& edge) {
         if (!three_state) return std::string();
         const bool enabling = input_rise == state.positive;
-        const double off = start_time - hold_release;
+        using characterise::hold_ramp;
+        const double off = start_time - characterise::hold_release;
         const double on = start_time + edge.full;
         return "alter " + hold + " = " +
                (enabling ? "[ 0 1 " + number(off - hold_ramp) + " 1 " + number(off) + " 0 ]"
@@ -217,12 +216,12 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
       if (three_state) {
         // high impedance after the rise where it disables, else before it
         // and after the fall
-        body << "let h1 = t1 - " << number(hold_release) << "\n"
-             << "let h0 = h1 - " << number(hold_ramp) << "\n"
-             << "let h2 = t2 + " << number(hold_ramp) << "\n"
-             << "let h3 = t3 - " << number(hold_release) << "\n"
-             << "let h5 = h3 - " << number(hold_ramp) << "\n"
-             << "let h4 = t4 + " << number(hold_ramp) << "\n";
+        body << "let h1 = t1 - " << number(characterise::hold_release) << "\n"
+             << "let h0 = h1 - " << number(characterise::hold_ramp) << "\n"
+             << "let h2 = t2 + " << number(characterise::hold_ramp) << "\n"
+             << "let h3 = t3 - " << number(characterise::hold_release) << "\n"
+             << "let h5 = h3 - " << number(characterise::hold_ramp) << "\n"
+             << "let h4 = t4 + " << number(characterise::hold_ramp) << "\n";
         if (state.positive)
           body << "alter " << hold << " = [ 0 1 $&h0 1 $&h1 0 $&t4 0 $&h4 1 ]\n";
         else

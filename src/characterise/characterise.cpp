@@ -220,6 +220,20 @@ std::vector<std::string> three_state_outputs(const arcs::CellArcs& cell_arcs) {
   return outputs;
 }
 
+std::pair<size_t, size_t> pin_edge_arc(const arcs::CellArcs& cell_arcs, const std::string& input,
+                                       bool rise) {
+  for (bool disable : {false, true})
+    for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+      const auto& arc = cell_arcs.arcs[a];
+      if (arc.related_pin != input || arc.disable() != disable) continue;
+      for (size_t s = 0; s < arc.states.size(); ++s) {
+        const auto edges = arcs::input_edges(arc, arc.states[s]);
+        if (std::find(edges.begin(), edges.end(), rise) != edges.end()) return {a, s};
+      }
+    }
+  throw Error("pin " + input + " has no arc with a " + (rise ? "rising" : "falling") + " edge");
+}
+
 std::string hold_elements(const std::vector<std::string>& outputs) {
   std::ostringstream lines;
   for (const auto& output : outputs)
@@ -278,8 +292,6 @@ std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
 // level, held there by a 1 mS pull whose control ramps to zero 5 ps before
 // the input edge starts. A floating output would start wherever leakage left
 // it. The hold is off in every other run.
-constexpr double hold_release = 5e-12;      // before the input edge
-constexpr double hold_ramp = 1e-12;
 
 std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::SideState* state) {
   std::ostringstream body;
@@ -882,11 +894,6 @@ TableSet worst_set(const std::vector<const TableSet*>& sets) {
   return worst;
 }
 
-bool has_edge(const arcs::Arc& arc, const arcs::SideState& state, bool input_rise) {
-  const auto edges = arcs::input_edges(arc, state);
-  return std::find(edges.begin(), edges.end(), input_rise) != edges.end();
-}
-
 // A three-state state gives one input edge and one output edge, so each
 // table is the greatest over the states that give it.
 TableSet three_state_set(const arcs::Arc& arc, const std::vector<TableSet>& per_state) {
@@ -1157,24 +1164,13 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
   std::vector<std::pair<std::string, bool>> pin_edges;
   for (const auto& input : cell_arcs.inputs)
     for (bool rise : {true, false}) {
-      bool swept = false;
-      for (const auto& arc : cell_arcs.arcs)
-        for (const auto& state : arc.states)
-          if (!arc.disable() && arc.related_pin == input && has_edge(arc, state, rise))
-            swept = true;
-      if (swept) continue;
-      for (size_t a = 0; a < cell_arcs.arcs.size() && std::find(pin_edges.begin(), pin_edges.end(), std::make_pair(input, rise)) == pin_edges.end(); ++a) {
-        const auto& arc = cell_arcs.arcs[a];
-        if (!arc.disable() || arc.related_pin != input) continue;
-        for (size_t s = 0; s < arc.states.size(); ++s) {
-          if (arc.states[s].positive != rise) continue;
-          const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
-          pin_requests.push_back({a, s, kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time,
-                                  kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance});
-          pin_edges.emplace_back(input, rise);
-          break;
-        }
-      }
+      const auto [a, s] = pin_edge_arc(cell_arcs, input, rise);
+      const auto& arc = cell_arcs.arcs[a];
+      if (!arc.disable()) continue;
+      const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
+      pin_requests.push_back({a, s, kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time,
+                              kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance});
+      pin_edges.emplace_back(input, rise);
     }
   std::vector<DisableResult> pin_results;
   const auto disables =
@@ -1325,22 +1321,14 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
         written[input] = pin_results.at(size_t(from_disable - pin_edges.begin())).receiver1;
         continue;
       }
-      const PointResult* point = nullptr;
-      for (size_t a = 0; a < cell_arcs.arcs.size() && !point; ++a) {
-        const auto& arc = cell_arcs.arcs[a];
-        if (arc.disable() || arc.related_pin != input) continue;
-        for (size_t s = 0; s < arc.states.size() && !point; ++s) {
-          if (!has_edge(arc, arc.states[s], rise)) continue;
-          const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
-          const double slew = kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time;
-          const double load = kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance;
-          point = &results.at({a, s, rise, slew, load});
-        }
-      }
-      if (!point)
-        throw Error(cell.name + ": pin " + input + " has no arc to measure its capacitance");
-      written[input] = point->receiver1;
-      swing += (rise ? -point->input_charge : point->input_charge) / sweep.vdd;
+      const auto [a, s] = pin_edge_arc(cell_arcs, input, rise);
+      const auto& arc = cell_arcs.arcs[a];
+      const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
+      const double slew = kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time;
+      const double load = kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance;
+      const auto& point = results.at({a, s, rise, slew, load});
+      written[input] = point.receiver1;
+      swing += (rise ? -point.input_charge : point.input_charge) / sweep.vdd;
       ++swings;
     }
     if (swings == 0) throw Error(cell.name + ": pin " + input + " has no swept edge");

@@ -99,8 +99,16 @@ std::string dc_vector(double volts);
 // hold_conductance towards the voltage of Vhold_PIN, switched on by the
 // voltage of Vholdon_PIN (0 to 1).
 constexpr double hold_conductance = 1e-3;   // S
+constexpr double hold_release = 5e-12;      // off before an enabling edge starts
+constexpr double hold_ramp = 1e-12;         // switching time of the hold
 std::vector<std::string> three_state_outputs(const arcs::CellArcs& cell_arcs);
 std::string hold_elements(const std::vector<std::string>& outputs);
+
+// Arc and state that measure one edge of an input pin: the first state of a
+// swept arc that has the edge, else the first disable state that has it.
+// None: Error.
+std::pair<size_t, size_t> pin_edge_arc(const arcs::CellArcs& cell_arcs, const std::string& input,
+                                       bool rise);
 
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);

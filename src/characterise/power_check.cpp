@@ -360,25 +360,11 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   // each edge of every input pin at the kit's middle slew and load
   std::vector<SettledEnergy> pins;
   std::vector<std::pair<std::string, double>> written_pins;
-  // Each edge runs in the first state that has it, a disable state last.
+  // Each edge runs in the state that the written figure was measured in.
   for (const auto& input : cell_arcs.inputs) {
     const auto* pin = written_cell.group("pin", input);
     for (bool input_rise : {true, false}) {
-      size_t a = 0, state = 0;
-      bool found = false;
-      for (bool disable : {false, true})
-        for (size_t k = 0; k < cell_arcs.arcs.size() && !found; ++k) {
-          const auto& arc = cell_arcs.arcs[k];
-          if (arc.related_pin != input || arc.disable() != disable) continue;
-          for (size_t s = 0; s < arc.states.size() && !found; ++s) {
-            const auto edges = arcs::input_edges(arc, arc.states[s]);
-            if (std::find(edges.begin(), edges.end(), input_rise) == edges.end()) continue;
-            a = k;
-            state = s;
-            found = true;
-          }
-        }
-      if (!found) throw Error(cell.name + ": pin " + input + " has no arc");
+      const auto [a, state] = pin_edge_arc(cell_arcs, input, input_rise);
       const auto* grid = kit_cell.grid(input, cell_arcs.arcs[a].pin, cell_arcs.arcs[a].timing_type);
       if (!grid) throw Error(cell.name + ": the kit has no table for pin " + input);
       const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;

@@ -249,10 +249,10 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
   for (const auto& arc : result.arcs) {
     if (arc.arc.disable()) continue;
     const auto [output_rise, output_fall, input_rise, input_fall] = edges_of(arc.arc);
-    for (const auto& [edge, grid, vectors] :
-         {std::make_tuple("rise", &arc.tables.cell_rise, &arc.tables.current_rise),
-          std::make_tuple("fall", &arc.tables.cell_fall, &arc.tables.current_fall)})
-      for (size_t i = 0; i < grid->index_1.size() && (std::string(edge) == "rise" ? output_rise : output_fall); ++i)
+    for (const auto& [edge, grid, vectors, present] :
+         {std::make_tuple("rise", &arc.tables.cell_rise, &arc.tables.current_rise, output_rise),
+          std::make_tuple("fall", &arc.tables.cell_fall, &arc.tables.current_fall, output_fall)})
+      for (size_t i = 0; present && i < grid->index_1.size(); ++i)
         for (size_t j = 0; j < grid->index_2.size(); ++j) {
           const auto& point = vectors->at(i).at(j);
           char line[512];

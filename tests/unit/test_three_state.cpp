@@ -12,6 +12,7 @@
 #include <gtest/gtest.h>
 
 #include "arcs/search.hpp"
+#include "ccs/waveform.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
@@ -65,6 +66,23 @@ liberty::KitHeader case_header() {
   th.slew_upper_rise = th.slew_upper_fall = 80;
   return header;
 }
+
+// A runner of its own on the switch driver of tests/cases/tristate.
+struct SwitchBench {
+  fs::path root;
+  Kit kit = case_kit();
+  liberty::KitHeader header = case_header();
+  spice::Runner runner;
+  characterise::CharContext context;
+  fs::path netlist = source_dir / "tests/cases/tristate/switch_driver.sp";
+  spice::Subcircuit cell = spice::read_subcircuit(netlist, "case_switch_driver");
+
+  explicit SwitchBench(const std::string& name)
+      : root(scratch(name)),
+        runner(kit, spice::RunnerOptions{root / "run", root / "cache"}),
+        context{kit, header, source_dir / "decks", runner, {}, {}} {}
+  ~SwitchBench() { fs::remove_all(root); }
+};
 
 struct ExpectedArc {
   std::string related_pin;
@@ -149,17 +167,8 @@ TEST(ThreeStateSearch, FloatingAndIncompleteTables) {
 // 105.37 ps from either level, V0 being 1.8 V x 10000 / 10001 or
 // 1.8 V x 1 / 10001.
 TEST(DisableDelay, IdealSwitchMatchesTheExponential) {
-  const fs::path root = scratch("disable");
-  const Kit kit = case_kit();
-  const auto header = case_header();
-  spice::RunnerOptions options;
-  options.run_folder = root / "run";
-  options.cache_folder = root / "cache";
-  spice::Runner runner(kit, options);
-  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
-
-  const auto netlist = source_dir / "tests/cases/tristate/switch_driver.sp";
-  const auto cell = spice::read_subcircuit(netlist, "case_switch_driver");
+  SwitchBench bench("disable");
+  const auto& cell = bench.cell;
   arcs::CellArcs cell_arcs;
   cell_arcs.cell = cell.name;
   cell_arcs.ports = cell.ports;
@@ -178,7 +187,7 @@ TEST(DisableDelay, IdealSwitchMatchesTheExponential) {
 
   const double r = characterise::disable_pull, c = 100e-15, vdd = 1.8;
   const auto results = characterise::disable_points(
-      context, cell_arcs, cell, netlist, {{0, 0, 100e-12, c}, {0, 1, 100e-12, c}});
+      bench.context, cell_arcs, cell, bench.netlist, {{0, 0, 100e-12, c}, {0, 1, 100e-12, c}});
   ASSERT_EQ(results.size(), 2u);
   for (size_t k = 0; k < 2; ++k) {
     const double start = k == 0 ? vdd * r / (r + 1) : vdd / (r + 1);
@@ -188,7 +197,6 @@ TEST(DisableDelay, IdealSwitchMatchesTheExponential) {
     EXPECT_NEAR(results[k].start_level, start, 1e-4) << k;
     EXPECT_NEAR(results[k].delay, expected, 0.005 * expected) << k;
   }
-  fs::remove_all(root);
 }
 
 // The end level lies a tenth of the supply from the start, towards the
@@ -205,16 +213,7 @@ TEST(DisableDelay, EndLevelJustInsideAndPastTheRails) {
 
 // A missing or garbled disable request fails.
 TEST(DisableDelay, RequestOutsideTheArcsFails) {
-  const Kit kit = case_kit();
-  const auto header = case_header();
-  const fs::path root = scratch("disable_request");
-  spice::RunnerOptions options;
-  options.run_folder = root / "run";
-  options.cache_folder = root / "cache";
-  spice::Runner runner(kit, options);
-  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
-  const auto netlist = source_dir / "tests/cases/tristate/switch_driver.sp";
-  const auto cell = spice::read_subcircuit(netlist, "case_switch_driver");
+  SwitchBench bench("disable_request");
   arcs::CellArcs cell_arcs;
   cell_arcs.inputs = {"A", "EN"};
   cell_arcs.outputs = {"Y"};
@@ -223,11 +222,61 @@ TEST(DisableDelay, RequestOutsideTheArcsFails) {
   combinational.pin = "Y";
   combinational.states = {arcs::SideState{{{"EN", true}}, true, false}};
   cell_arcs.arcs = {combinational};
-  EXPECT_THROW(characterise::disable_points(context, cell_arcs, cell, netlist, {{0, 0, 1e-10, 1e-14}}),
-               Error);
-  EXPECT_THROW(characterise::disable_points(context, cell_arcs, cell, netlist, {{3, 0, 1e-10, 1e-14}}),
-               Error);
-  fs::remove_all(root);
+  for (const characterise::DisableRequest& request :
+       {characterise::DisableRequest{0, 0, 1e-10, 1e-14}, characterise::DisableRequest{3, 0, 1e-10, 1e-14}})
+    EXPECT_THROW(characterise::disable_points(bench.context, cell_arcs, bench.cell, bench.netlist,
+                                              {request}),
+                 Error);
+}
+
+// The bounds of the disable rows of ccs-points, just inside and just past
+// the fraction and the floor.
+TEST(DisableDelay, BoundsJustInsideAndPast) {
+  struct Case {
+    const char* item;
+    double bound;
+    double expected;
+  };
+  const Case cases[] = {
+      {"table 100 ps",       characterise::disable_bound(100e-12),       5e-12},
+      {"table -100 ps",      characterise::disable_bound(-100e-12),      5e-12},
+      {"table floor",        characterise::disable_bound(20e-12),        2e-12},
+      {"step 100 ps",        characterise::step_disable_bound(100e-12),  2.5e-12},
+      {"step floor",         characterise::step_disable_bound(-20e-12),  1e-12},
+  };
+  for (const Case& c : cases) {
+    EXPECT_NEAR(c.bound, c.expected, 1e-9 * c.expected) << c.item;
+    const ccs::Comparison inside{c.item, 30e-12 + 0.999 * c.bound, 30e-12, c.bound};
+    const ccs::Comparison outside{c.item, 30e-12 - 1.001 * c.bound, 30e-12, c.bound};
+    EXPECT_TRUE(inside.passes()) << c.item;
+    EXPECT_FALSE(outside.passes()) << c.item;
+  }
+}
+
+// An edge that a swept arc gives is measured there, whatever the order of
+// the arcs, and an edge that only a disable arc gives on the disable bench.
+TEST(ThreeStateSearch, PinEdgeFromSweptArcBeforeDisable) {
+  arcs::Arc enable, disable;
+  enable.related_pin = disable.related_pin = "EN";
+  enable.pin = disable.pin = "Y";
+  enable.timing_type = "three_state_enable";
+  disable.timing_type = "three_state_disable";
+  enable.states = {arcs::SideState{{{"A", false}}, true, true}};
+  disable.states = {arcs::SideState{{{"A", false}}, false, true},
+                    arcs::SideState{{{"A", true}}, false, false}};
+  for (bool disable_first : {false, true}) {
+    arcs::CellArcs cell_arcs;
+    cell_arcs.inputs = {"A", "EN"};
+    cell_arcs.arcs = disable_first ? std::vector<arcs::Arc>{disable, enable}
+                                   : std::vector<arcs::Arc>{enable, disable};
+    const size_t enable_index = disable_first ? 1 : 0, disable_index = 1 - enable_index;
+    EXPECT_EQ(characterise::pin_edge_arc(cell_arcs, "EN", true),
+              (std::pair<size_t, size_t>{enable_index, 0}));
+    EXPECT_EQ(characterise::pin_edge_arc(cell_arcs, "EN", false),
+              (std::pair<size_t, size_t>{disable_index, 0}));
+    EXPECT_THROW(characterise::pin_edge_arc(cell_arcs, "A", true), Error);
+    EXPECT_THROW(characterise::pin_edge_arc(cell_arcs, "nopin", false), Error);
+  }
 }
 
 // ----------------------------------------------------------------------------
