@@ -62,12 +62,36 @@ bool Arc::three_state() const {
 
 bool Arc::disable() const { return timing_type == "three_state_disable"; }
 
+bool Arc::sequential() const {
+  return timing_type == "rising_edge" || timing_type == "falling_edge" ||
+         timing_type == "clear" || timing_type == "preset";
+}
+
+bool Arc::constraint() const {
+  for (const char* stem : {"setup_", "hold_", "recovery_", "removal_"})
+    if (timing_type.rfind(stem, 0) == 0) return true;
+  return false;
+}
+
 std::vector<bool> input_edges(const Arc& arc, const SideState& state) {
-  if (arc.three_state()) return {state.positive};
+  if (arc.three_state() || arc.constraint()) return {state.positive};
+  if (arc.timing_type == "rising_edge") return {true};
+  if (arc.timing_type == "falling_edge") return {false};
+  if (arc.sequential()) return {state.positive == state.driven_high};
   return {true, false};
 }
 
 bool output_rises(const Arc& arc, const SideState& state, bool input_rise) {
+  if (arc.constraint()) throw Error("constraint " + arc.related_pin + " to " + arc.pin +
+                                    " has no output edge");
+  if (arc.sequential()) {
+    const auto edges = input_edges(arc, state);
+    if (input_rise != edges.front())
+      throw Error("arc " + arc.related_pin + " to " + arc.pin + " has no " +
+                  (input_rise ? "rising" : "falling") + " input edge in state " +
+                  when_string(state.inputs));
+    return state.driven_high;
+  }
   if (!arc.three_state()) return input_rise == state.positive;
   if (input_rise != state.positive)
     throw Error("arc " + arc.related_pin + " to " + arc.pin + " has no " +
@@ -380,19 +404,32 @@ void write_arcs(const std::filesystem::path& path, const CellArcs& arcs) {
     pg_pins.push_back(toml::table{{"name", pg.name}, {"type", pg.type}});
   root.insert("pg_pin", pg_pins);
 
-  toml::array arc_list;
-  for (const auto& arc : arcs.arcs) {
-    toml::array states;
-    for (const auto& state : arc.states) {
-      toml::table inputs;
-      for (const auto& [name, value] : state.inputs) inputs.insert(name, value);
-      states.push_back(toml::table{{"inputs", inputs}, {"positive", state.positive},
-                                   {"driven_high", state.driven_high}});
+  const auto arc_array = [](const std::vector<Arc>& list) {
+    toml::array arc_list;
+    for (const auto& arc : list) {
+      toml::array states;
+      for (const auto& state : arc.states) {
+        toml::table inputs, preload;
+        for (const auto& [name, value] : state.inputs) inputs.insert(name, value);
+        for (const auto& [name, value] : state.preload) preload.insert(name, value);
+        states.push_back(toml::table{{"inputs", inputs}, {"positive", state.positive},
+                                     {"driven_high", state.driven_high},
+                                     {"preload", preload}});
+      }
+      arc_list.push_back(toml::table{{"related_pin", arc.related_pin}, {"pin", arc.pin},
+                                     {"timing_type", arc.timing_type}, {"state", states}});
     }
-    arc_list.push_back(toml::table{{"related_pin", arc.related_pin}, {"pin", arc.pin},
-                                   {"timing_type", arc.timing_type}, {"state", states}});
-  }
-  root.insert("arc", arc_list);
+    return arc_list;
+  };
+  root.insert("arc", arc_array(arcs.arcs));
+  root.insert("constraint", arc_array(arcs.constraints));
+  if (!arcs.reg.empty())
+    root.insert("register",
+                toml::table{{"state", arcs.reg.state}, {"inverse", arcs.reg.inverse},
+                            {"clock", arcs.reg.clock}, {"rising", arcs.reg.rising},
+                            {"data", arcs.reg.data}, {"clear", arcs.reg.clear},
+                            {"preset", arcs.reg.preset}, {"clear_level", arcs.reg.clear_level},
+                            {"preset_level", arcs.reg.preset_level}});
 
   std::filesystem::create_directories(path.parent_path());
   const auto temporary = path.string() + ".tmp";
@@ -421,7 +458,9 @@ CellArcs read_arcs(const std::filesystem::path& path) {
   const auto* pins = root["pin"].as_array();
   const auto* pg_pins = root["pg_pin"].as_array();
   const auto* arc_list = root["arc"].as_array();
-  if (!pins || !pg_pins || !arc_list) throw Error("arcs file " + path.string() + ": garbled");
+  const auto* constraint_list = root["constraint"].as_array();
+  if (!pins || !pg_pins || !arc_list || !constraint_list)
+    throw Error("arcs file " + path.string() + ": garbled");
   for (const auto& node : *pins) {
     const toml::node_view<const toml::node> pin{node};
     arcs.pins.push_back({read_string(pin, "name"), read_string(pin, "direction"),
@@ -432,32 +471,58 @@ CellArcs read_arcs(const std::filesystem::path& path) {
     const toml::node_view<const toml::node> pg{node};
     arcs.pg_pins.push_back({read_string(pg, "name"), read_string(pg, "type")});
   }
-  for (const auto& node : *arc_list) {
-    const toml::node_view<const toml::node> item{node};
-    Arc arc;
-    arc.related_pin = read_string(item, "related_pin");
-    arc.pin = read_string(item, "pin");
-    arc.timing_type = read_string(item, "timing_type");
-    const auto* states = item["state"].as_array();
-    if (!states) throw Error("arcs file " + path.string() + ": arc without states");
-    for (const auto& state_node : *states) {
-      const toml::node_view<const toml::node> state{state_node};
-      SideState side;
-      const auto positive = state["positive"].value<bool>();
-      const auto driven_high = state["driven_high"].value<bool>();
-      const auto* inputs = state["inputs"].as_table();
-      if (!positive || !driven_high || !inputs)
-        throw Error("arcs file " + path.string() + ": garbled state");
-      side.positive = *positive;
-      side.driven_high = *driven_high;
-      for (const auto& [key, value] : *inputs) {
-        const auto level = value.value<bool>();
-        if (!level) throw Error("arcs file " + path.string() + ": garbled state input");
-        side.inputs[std::string(key.str())] = *level;
+  const auto read_list = [&](const toml::array& list, std::vector<Arc>& into) {
+    for (const auto& node : list) {
+      const toml::node_view<const toml::node> item{node};
+      Arc arc;
+      arc.related_pin = read_string(item, "related_pin");
+      arc.pin = read_string(item, "pin");
+      arc.timing_type = read_string(item, "timing_type");
+      const auto* states = item["state"].as_array();
+      if (!states) throw Error("arcs file " + path.string() + ": arc without states");
+      for (const auto& state_node : *states) {
+        const toml::node_view<const toml::node> state{state_node};
+        SideState side;
+        const auto positive = state["positive"].value<bool>();
+        const auto driven_high = state["driven_high"].value<bool>();
+        const auto* inputs = state["inputs"].as_table();
+        const auto* preload = state["preload"].as_table();
+        if (!positive || !driven_high || !inputs || !preload)
+          throw Error("arcs file " + path.string() + ": garbled state");
+        side.positive = *positive;
+        side.driven_high = *driven_high;
+        for (const auto& [table, vector] : {std::make_pair(inputs, &side.inputs),
+                                            std::make_pair(preload, &side.preload)})
+          for (const auto& [key, value] : *table) {
+            const auto level = value.value<bool>();
+            if (!level) throw Error("arcs file " + path.string() + ": garbled state input");
+            (*vector)[std::string(key.str())] = *level;
+          }
+        arc.states.push_back(side);
       }
-      arc.states.push_back(side);
+      into.push_back(arc);
     }
-    arcs.arcs.push_back(arc);
+  };
+  read_list(*arc_list, arcs.arcs);
+  read_list(*constraint_list, arcs.constraints);
+
+  if (const auto* reg = root["register"].as_table()) {
+    const toml::node_view<const toml::node> item{*reg};
+    arcs.reg.state = read_string(item, "state");
+    arcs.reg.inverse = read_string(item, "inverse");
+    arcs.reg.clock = read_string(item, "clock");
+    arcs.reg.data = read_string(item, "data");
+    arcs.reg.clear = read_string(item, "clear");
+    arcs.reg.preset = read_string(item, "preset");
+    const auto rising = item["rising"].value<bool>();
+    const auto clear_level = item["clear_level"].value<bool>();
+    const auto preset_level = item["preset_level"].value<bool>();
+    if (!rising || !clear_level || !preset_level)
+      throw Error("arcs file " + path.string() + ": garbled register");
+    arcs.reg.rising = *rising;
+    arcs.reg.clear_level = *clear_level;
+    arcs.reg.preset_level = *preset_level;
+    if (arcs.reg.clock.empty()) throw Error("arcs file " + path.string() + ": register without clock");
   }
   return arcs;
 }

@@ -23,8 +23,12 @@ enum class Level { low, high, high_impedance };
 struct SideState {
   Vector inputs;        // every input but the related pin
   bool positive = true; // output follows the related pin; three-state: the related
-                        // pin's rise enables or disables
-  bool driven_high = false;  // three-state: the output level while driven
+                        // pin's rise enables or disables; constraint: the
+                        // constrained pin rises (rise_constraint)
+  bool driven_high = false;  // three-state: the output level while driven;
+                             // sequential: the output level after the edge
+  Vector preload;       // sequential: inputs while the clock pulse loads the
+                        // opposite state before the edge; empty otherwise
 };
 
 struct Arc {
@@ -35,10 +39,26 @@ struct Arc {
   std::string timing_sense() const;  // positive_unate, negative_unate, non_unate
   bool three_state() const;          // three_state_enable or three_state_disable
   bool disable() const;
+  bool sequential() const;           // rising_edge, falling_edge, clear or preset
+  bool constraint() const;           // setup_, hold_, recovery_ or removal_
+};
+
+// The kit's ff group as the transients confirmed it. Pins by name; an
+// asynchronous pin is asserted at its given level.
+struct Register {
+  std::string state, inverse;        // ff variables (IQ, IQ_N)
+  std::string clock;                 // clocked_on
+  bool rising = true;
+  std::string data;                  // next_state, one pin
+  std::string clear, preset;         // empty when the cell has none
+  bool clear_level = false, preset_level = false;
+  bool empty() const { return clock.empty(); }
 };
 
 // Input edges of one state: both for a combinational arc, the one that
-// enables or disables for a three-state arc.
+// enables or disables for a three-state arc, the clock edge of a clocked arc,
+// the asserting edge of a clear or preset arc, the constrained pin's edge of
+// a constraint.
 std::vector<bool> input_edges(const Arc& arc, const SideState& state);
 
 // Output edge of a state and input edge. A disable state's edge is that of
@@ -67,6 +87,8 @@ struct CellArcs {
   std::vector<Pin> pins;
   std::vector<PgPin> pg_pins;
   std::vector<Arc> arcs;
+  Register reg;                       // sequential cells
+  std::vector<Arc> constraints;       // setup, hold, recovery and removal
 };
 
 // Truth table rows: one input vector and the level of every output.
