@@ -427,6 +427,19 @@ KitCell read_kit_cell(const Group& library, const std::string& cell_name) {
                       !cell->groups_of("ff_bank").empty() || !cell->groups_of("latch_bank").empty() ||
                       !cell->groups_of("statetable").empty();
 
+  const auto flops = cell->groups_of("ff");
+  if (flops.size() == 1) {
+    const Group& flop = *flops.front();
+    if (flop.names.size() != 2) throw Error(where(flop) + " of cell " + cell_name + " needs two variables");
+    result.ff_state = flop.names[0].text;
+    result.ff_inverse = flop.names[1].text;
+    for (const auto& [key, into] : {std::make_pair("clocked_on", &result.clocked_on),
+                                    std::make_pair("next_state", &result.next_state),
+                                    std::make_pair("clear", &result.clear),
+                                    std::make_pair("preset", &result.preset)})
+      if (const std::string* text = flop.value(key)) *into = *text;
+  }
+
   std::vector<Template> templates;
   for (const Group& group : library.groups)
     if (group.type == "lu_table_template") templates.push_back(read_template(group));
@@ -461,6 +474,7 @@ KitCell read_kit_cell(const Group& library, const std::string& cell_name) {
             break;
           }
       if (table != nullptr) {
+        grid.template_name = table->name();
         grid.index_1 = numbers_of(*table, "index_1");
         grid.index_2 = numbers_of(*table, "index_2");
         if ((grid.index_1.empty() || grid.index_2.empty()) && table->name() != "scalar") {

@@ -88,6 +88,7 @@ struct KitGrid {
   std::string timing_type;
   std::vector<double> index_1;  // input transition
   std::vector<double> index_2;  // output load
+  std::string template_name;    // of the table the indices came from
 };
 
 struct KitCell {
@@ -95,6 +96,8 @@ struct KitCell {
   std::vector<KitPin> pins;
   std::vector<KitGrid> grids;
   bool sequential = false;      // has ff, latch or statetable
+  // ff group, as the kit states it; empty strings where absent
+  std::string ff_state, ff_inverse, clocked_on, next_state, clear, preset;
   const KitPin* pin(const std::string& pin_name) const;
   // The first timing group of the pair, or of that timing type where given.
   const KitGrid* grid(const std::string& related_pin, const std::string& pin,
