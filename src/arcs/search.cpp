@@ -332,11 +332,11 @@ CellArcs search(const SearchContext& context, const liberty::KitCell& kit_cell,
     else throw Error(cell.name + ": pin " + port + " direction " + pin->direction +
                      " is not handled yet");
   }
-  if (kit_cell.sequential) throw Error(cell.name + ": sequential cells are not handled yet");
-
-  const auto rows = solve_truth_table(context, cell, netlist, result.inputs, result.outputs);
-  confirm_function(kit_cell, rows);
-  result.arcs = arcs_from_truth(result.inputs, result.outputs, rows);
+  if (!kit_cell.sequential) {
+    const auto rows = solve_truth_table(context, cell, netlist, result.inputs, result.outputs);
+    confirm_function(kit_cell, rows);
+    result.arcs = arcs_from_truth(result.inputs, result.outputs, rows);
+  }
 
   std::string power, ground;
   for (const auto& pg : result.pg_pins) {
@@ -349,6 +349,7 @@ CellArcs search(const SearchContext& context, const liberty::KitCell& kit_cell,
     const auto* pin = kit_cell.pin(output);
     result.pins.push_back({output, "output", pin->function, power, ground, pin->three_state});
   }
+  if (kit_cell.sequential) search_register(context, kit_cell, cell, netlist, result);
   return result;
 }
 

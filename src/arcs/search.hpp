@@ -123,11 +123,59 @@ struct SearchContext {
   spice::Runner& runner;
 };
 
+// ----------------------------------------------------------------------------
+// registers
+// ----------------------------------------------------------------------------
+// Register of the kit's ff group. clocked_on, next_state, clear and preset
+// must each name one input pin (clear and preset with ! where asserted low);
+// anything else is an Error, as is an input the group does not name.
+Register register_from_kit(const liberty::KitCell& kit_cell, const std::vector<std::string>& inputs);
+
+// An output whose function is the register's inverse; neither: Error.
+bool output_inverted(const Register& reg, const std::string& pin, const std::string& function);
+
+// Output level for a stored value.
+bool stored_level(const Register& reg, const CellArcs& cell_arcs, const std::string& output,
+                  bool stored);
+
+// Clock, clear and preset arcs, and the constraints, of a register. States
+// of a clear or preset arc are the levels of the other inputs under which
+// the asynchronous pin moves the output from the loaded state, as the
+// transients found them.
+void register_arcs(CellArcs& cell_arcs,
+                   const std::map<std::string, std::vector<Vector>>& asynchronous_states);
+
+// Times of the sequence that loads a known state: the clock pulses with the
+// inputs at their preload levels, the inputs then move to the state's levels
+// (the clock last), and the measured edge starts at edge.
+struct Sequence {
+  double ramp = 20e-12;            // 0 to 100 % of every preload edge
+  double clock_rise = 20e-12;
+  double clock_fall = 420e-12;
+  double inputs_move = 520e-12;
+  double clock_move = 620e-12;
+  double edge = 800e-12;
+};
+
+// ngspice alter vector of one input over a sequence, ending with the given
+// measured edge points (time, volts) from the sequence's edge on, or holding
+// its state level where there are none.
+std::string sequence_vector(const Sequence& sequence, const Register& reg, const SideState& state,
+                            const std::string& input, double vdd,
+                            const std::vector<std::pair<double, double>>& measured);
+
 std::vector<Row> solve_truth_table(const SearchContext& context,
                                    const spice::Subcircuit& cell,
                                    const std::filesystem::path& netlist,
                                    const std::vector<std::string>& inputs,
                                    const std::vector<std::string>& outputs);
+
+// Register, clock and asynchronous arcs and constraints of a sequential
+// cell, from transients that start from a loaded state; a disagreement with
+// the kit's ff group is an Error.
+void search_register(const SearchContext& context, const liberty::KitCell& kit_cell,
+                     const spice::Subcircuit& cell, const std::filesystem::path& netlist,
+                     CellArcs& result);
 
 CellArcs search(const SearchContext& context, const liberty::KitCell& kit_cell,
                 const spice::Subcircuit& cell, const std::filesystem::path& netlist);
