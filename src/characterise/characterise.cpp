@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -220,18 +221,27 @@ std::vector<std::string> three_state_outputs(const arcs::CellArcs& cell_arcs) {
   return outputs;
 }
 
-std::pair<size_t, size_t> pin_edge_arc(const arcs::CellArcs& cell_arcs, const std::string& input,
-                                       bool rise) {
+std::optional<std::pair<size_t, size_t>> find_pin_edge_arc(const arcs::CellArcs& cell_arcs,
+                                                           const std::string& input, bool rise) {
   for (bool disable : {false, true})
     for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
       const auto& arc = cell_arcs.arcs[a];
       if (arc.related_pin != input || arc.disable() != disable) continue;
       for (size_t s = 0; s < arc.states.size(); ++s) {
         const auto edges = arcs::input_edges(arc, arc.states[s]);
-        if (std::find(edges.begin(), edges.end(), rise) != edges.end()) return {a, s};
+        if (std::find(edges.begin(), edges.end(), rise) != edges.end())
+          return std::make_pair(a, s);
       }
     }
-  throw Error("pin " + input + " has no arc with a " + (rise ? "rising" : "falling") + " edge");
+  return std::nullopt;
+}
+
+std::pair<size_t, size_t> pin_edge_arc(const arcs::CellArcs& cell_arcs, const std::string& input,
+                                       bool rise) {
+  const auto found = find_pin_edge_arc(cell_arcs, input, rise);
+  if (!found)
+    throw Error("pin " + input + " has no arc with a " + (rise ? "rising" : "falling") + " edge");
+  return *found;
 }
 
 std::string hold_elements(const std::vector<std::string>& outputs) {
@@ -277,8 +287,25 @@ struct Sweep {
   std::filesystem::path netlist;
   double vdd;
   std::vector<std::string> power_ports;
-  std::vector<std::string> held_outputs;   // three-state outputs, held before an enable
+  std::vector<std::string> held_outputs;   // three-state outputs, held before an enable,
+                                           // and register outputs, held while preloading
 };
+
+// A sequential point loads the opposite state with a clock pulse before its
+// measured edge, which starts at the sequence's edge time. Its outputs are
+// held at their loaded levels by a 10 mS pull until 5 ps before that edge,
+// so that they start at the rail whatever their load, and every measure
+// waits for the edge.
+const arcs::Sequence sweep_sequence{};
+constexpr double register_hold = 10;   // times hold_conductance
+
+double edge_start(const arcs::Arc& arc) {
+  return arc.sequential() ? sweep_sequence.edge : start_time;
+}
+
+std::string after_start(const arcs::Arc& arc) {
+  return arc.sequential() ? " td=" + number(sweep_sequence.edge) : "";
+}
 
 std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
   std::ostringstream body;
@@ -297,7 +324,16 @@ std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::Sid
   std::ostringstream body;
   for (const auto& output : sweep.held_outputs) {
     const std::string name = lower(output);
-    if (arc && state && arc->timing_type == "three_state_enable" && arc->pin == output) {
+    if (arc && state && arc->sequential()) {
+      const auto& reg = sweep.cell_arcs.reg;
+      const bool level =
+          arcs::stored_level(reg, sweep.cell_arcs, output, state->preload.at(reg.data));
+      const double off = edge_start(*arc) - hold_release;
+      const std::string on = number(register_hold);
+      body << "alter vhold_" << name << " dc = " << number(level ? sweep.vdd : 0.0) << "\n"
+           << "alter @vholdon_" << name << "[pwl] = [ 0 " << on << " "
+           << number(off - hold_ramp) << " " << on << " " << number(off) << " 0 ]\n";
+    } else if (arc && state && arc->timing_type == "three_state_enable" && arc->pin == output) {
       const double off = start_time - hold_release;
       body << "alter vhold_" << name << " dc = " << number(state->driven_high ? 0.0 : sweep.vdd)
            << "\n"
@@ -311,7 +347,26 @@ std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::Sid
 }
 
 std::string point_setup(const Sweep& sweep, const arcs::Arc& arc, const arcs::SideState& state) {
-  return static_inputs(sweep, state.inputs) + hold_lines(sweep, &arc, &state);
+  if (!arc.sequential()) return static_inputs(sweep, state.inputs) + hold_lines(sweep, &arc, &state);
+  std::ostringstream body;
+  for (const auto& input : sweep.cell_arcs.inputs)
+    if (input != arc.related_pin)
+      body << "alter @vin_" << lower(input) << "[pwl] = "
+           << arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, state, input, sweep.vdd, {})
+           << "\n";
+  return body.str() + hold_lines(sweep, &arc, &state);
+}
+
+// ngspice alter vector of the related pin: the measured edge, after the
+// preload of a sequential state.
+std::string related_vector(const Sweep& sweep, const arcs::Arc& arc, const arcs::SideState& state,
+                           const Edge& edge) {
+  if (!arc.sequential()) return pwl_vector(edge, start_time);
+  std::vector<std::pair<double, double>> measured;
+  for (size_t k = 0; k < edge.times.size(); ++k)
+    measured.emplace_back(sweep_sequence.edge + edge.times[k] - edge.times.front(), edge.volts[k]);
+  return arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, state, arc.related_pin,
+                               sweep.vdd, measured);
 }
 
 // Settling time after the input edge, the longer of the largest and the
@@ -332,6 +387,7 @@ Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
   sweep.held_outputs = three_state_outputs(cell_arcs);
+  if (!cell_arcs.reg.empty()) sweep.held_outputs = cell_arcs.outputs;
   return sweep;
 }
 
@@ -360,6 +416,7 @@ PointLevels point_levels(const Sweep& sweep, const arcs::Arc& arc, bool input_ri
 struct CcsColumns {
   std::string load, pin_voltage, pin_current;
   bool input_rise = true;
+  double from = 0;   // s, a sequential run's preload is cut off
 };
 
 struct DeckJobs {
@@ -470,17 +527,20 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // does. A condition on time is not used, because ngspice drops it as a
       // breakpoint in the past in every run after the first. A stop condition
       // outlives its run and even destroy all, so it is deleted at once.
+      const double begin = edge_start(arc);
+      const std::string wait = after_start(arc);
       body << "* probe " << name << "\n" << point_setup(sweep, arc, state)
-           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
-           << "\n"
+           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = "
+           << related_vector(sweep, arc, state, edge) << "\n"
            << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
            << settled
            << "tran " << number(probe_step(edge.full)) << " "
-           << number(start_time + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
+           << number(begin + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
            << "\n"
            << "delete all\n"
-           << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge << "\n"
-           << "let " << name << "_slow = " << name << "_at - " << number(start_time + edge.full)
+           << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge
+           << wait << "\n"
+           << "let " << name << "_slow = " << name << "_at - " << number(begin + edge.full)
            << "\n"
            << "set " << name << "_slow = \"$&" << name << "_slow\"\n"
            << "destroy all\n";
@@ -490,20 +550,20 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // so the longer of the two ends bounds every slew between them.
       const std::string fast_trig = output_rise ? number(lower_level) : number(upper_level);
       const std::string fast_targ = output_rise ? number(upper_level) : number(lower_level);
-      body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(fast, start_time)
-           << "\n"
+      body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = "
+           << related_vector(sweep, arc, state, fast) << "\n"
            << settled
            << "tran " << number(edge_step(fast.full)) << " "
-           << number(start_time + fast.full + probe_span) << " 0 " << number(edge_step(fast.full))
+           << number(begin + fast.full + probe_span) << " 0 " << number(edge_step(fast.full))
            << "\n"
            << "delete all\n"
            << "meas tran " << name << "_fast_in when " << in << "=" << number(in_level) << in_edge
-           << "\n"
+           << wait << "\n"
            << "meas tran " << name << "_fast_at when " << out << "=" << number(level) << out_edge
-           << "\n"
+           << wait << "\n"
            << "meas tran " << name << "_fast_slew trig " << out << " val=" << fast_trig << out_edge
-           << " targ " << out << " val=" << fast_targ << out_edge << "\n"
-           << "let " << name << " = " << name << "_fast_at - " << number(start_time + fast.full)
+           << wait << " targ " << out << " val=" << fast_targ << out_edge << wait << "\n"
+           << "let " << name << " = " << name << "_fast_at - " << number(begin + fast.full)
            << "\n"
            << "let slow_tail = $" << name << "_slow\n"
            << "if slow_tail > " << name << "\nlet " << name << " = slow_tail\nend\n"
@@ -539,12 +599,15 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       const auto [in, out, in_edge, out_edge, in_level, out_level, lower_level, upper_level] =
           point_levels(sweep, arc, key.input_rise, output_rise);
 
+      const double begin = edge_start(arc);
+      const std::string wait = after_start(arc);
       body << "* point " << id << "\n" << point_setup(sweep, arc, state)
-           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
+           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = "
+           << related_vector(sweep, arc, state, edge) << "\n"
            << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-           << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
+           << "let stop_time = " << number(begin + edge.full + tail_time) << " + "
            << settle_margin << " * $" << probe << "\n"
-           << "let w" << id << " = stop_time - " << number(start_time) << "\n"
+           << "let w" << id << " = stop_time - " << number(begin) << "\n"
            << "print w" << id << "\n"
            << "let point_t = $" << probe << "_fast_slew\n"
            << "if $" << probe << "_last > point_t\nlet point_t = $" << probe << "_last\nend\n";
@@ -560,13 +623,15 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
            << "let point_step = point_step * " << number(step_scale * context.step_fraction) << "\n"
            << "tran $&point_step $&stop_time 0 $&point_step\n"
            << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge
-           << " targ " << out << " val=" << number(out_level) << out_edge << "\n";
+           << wait << " targ " << out << " val=" << number(out_level) << out_edge << wait << "\n";
       if (output_rise)
         body << "meas tran s" << id << " trig " << out << " val=" << number(lower_level) << out_edge
-             << " targ " << out << " val=" << number(upper_level) << out_edge << "\n";
+             << wait << " targ " << out << " val=" << number(upper_level) << out_edge << wait
+             << "\n";
       else
         body << "meas tran s" << id << " trig " << out << " val=" << number(upper_level) << out_edge
-             << " targ " << out << " val=" << number(lower_level) << out_edge << "\n";
+             << wait << " targ " << out << " val=" << number(lower_level) << out_edge << wait
+             << "\n";
       // The output one step before the stop time also proves that the run was
       // not cut short. At the stop time itself the rounded time can fall
       // outside.
@@ -574,13 +639,13 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
            << "meas tran f" << id << " find " << out << " at=$&final_time\n"
            << "set " << probe << "_last = \"$&s" << id << "\"\n"
            << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
-           << ") from=" << number(start_time) << "\n";
+           << ") from=" << number(begin) << "\n";
       expected.insert(expected.end(),
                       {"w" + id, "d" + id, "s" + id, "f" + id, "c" + id});
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
         const std::string name = "q" + id + "n" + std::to_string(p);
         body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
-             << ") from=" << number(start_time) << "\n";
+             << ") from=" << number(begin) << "\n";
         expected.push_back(name);
       }
 
@@ -589,16 +654,23 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       if (jobs.ccs) {
         const std::string load = "i(vload_" + lower(arc.pin) + ")";
         const std::string pin = lower(arc.related_pin);
-        body << "meas tran h" << id << " integ " << load << "\n"
-             << "let charge_run = integ(" << load << ")\n"
-             << "let half_charge = charge_run[length(charge_run) - 1] / 2\n"
-             << "meas tran t" << id << " when charge_run=$&half_charge\n"
-             << "wrdata i" << id << ".txt " << load << " v(" << pin << ") i(vin_" << pin
+        if (!arc.sequential())
+          body << "meas tran h" << id << " integ " << load << "\n"
+               << "let charge_run = integ(" << load << ")\n"
+               << "let half_charge = charge_run[length(charge_run) - 1] / 2\n"
+               << "meas tran t" << id << " when charge_run=$&half_charge\n";
+        else
+          body << "meas tran h" << id << " integ " << load << " from=" << number(begin) << "\n"
+               << "let charge_run = integ(" << load << ")\n"
+               << "meas tran b" << id << " find charge_run at=" << number(begin) << "\n"
+               << "let half_charge = b" << id << " + h" << id << " / 2\n"
+               << "meas tran t" << id << " when charge_run=$&half_charge" << wait << "\n";
+        body << "wrdata i" << id << ".txt " << load << " v(" << pin << ") i(vin_" << pin
              << ")\n";
         expected.insert(expected.end(), {"h" + id, "t" + id});
         files.push_back("i" + id + ".txt");
         runs_ccs["i" + id + ".txt"] = {load, "v(" + pin + ")", "i(vin_" + pin + ")",
-                                       key.input_rise};
+                                       key.input_rise, arc.sequential() ? begin : 0.0};
       }
 
       // Every finished plot is freed, because ngspice slows down as stored
@@ -653,10 +725,10 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   // written figures and never raw waveforms.
   const auto reduce_current = [&](const std::string& name, const std::string& text) {
     const auto& run = runs_ccs.at(name);
-    const auto vector = ccs::extract_vector(ccs::read_wrdata(text, run.load, name),
-                                            ccs::ReductionLimits{});
-    const auto pin_voltage = ccs::read_wrdata(text, run.pin_voltage, name);
-    auto pin_current = ccs::read_wrdata(text, run.pin_current, name);
+    const auto vector = ccs::extract_vector(
+        ccs::from_time(ccs::read_wrdata(text, run.load, name), run.from), ccs::ReductionLimits{});
+    const auto pin_voltage = ccs::from_time(ccs::read_wrdata(text, run.pin_voltage, name), run.from);
+    auto pin_current = ccs::from_time(ccs::read_wrdata(text, run.pin_current, name), run.from);
     for (double& value : pin_current.value) value = -value;   // from the source into the pin
     const auto pieces = ccs::receiver_capacitance(
         pin_voltage, pin_current, sweep.vdd, run.input_rise,
@@ -699,8 +771,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
         const Edge edge = input_edge(header, key.slew, key.input_rise);
         point.charge = output.measures.at("h" + id);
         point.half_time = output.measures.at("t" + id);
-        point.reference_time =
-            reference_crossing(header, edge, start_time, key.input_rise, sweep.vdd);
+        point.reference_time = reference_crossing(
+            header, edge, edge_start(sweep.cell_arcs.arcs[key.arc]), key.input_rise, sweep.vdd);
         const std::string file = "i" + id + ".txt";
         const std::string& text = output.files.at(file);
         const size_t first_line = text.find('\n');
@@ -894,14 +966,15 @@ TableSet worst_set(const std::vector<const TableSet*>& sets) {
   return worst;
 }
 
-// A three-state state gives one input edge and one output edge, so each
-// table is the greatest over the states that give it.
-TableSet three_state_set(const arcs::Arc& arc, const std::vector<TableSet>& per_state) {
+// A three-state or sequential state gives one input edge and one output
+// edge, so each table is the greatest over the states that give it.
+TableSet single_edge_set(const arcs::Arc& arc, const std::vector<TableSet>& per_state) {
   TableSet set = per_state.front();
+  const auto edge = [&](size_t s) { return arcs::input_edges(arc, arc.states[s]).front(); };
   for (bool output_rise : {true, false}) {
     std::vector<const TableSet*> members;
     for (size_t s = 0; s < arc.states.size(); ++s)
-      if (arcs::output_rises(arc, arc.states[s], arc.states[s].positive) == output_rise)
+      if (arcs::output_rises(arc, arc.states[s], edge(s)) == output_rise)
         members.push_back(&per_state[s]);
     if (members.empty()) continue;
     const TableSet worst = worst_set(members);
@@ -920,7 +993,7 @@ TableSet three_state_set(const arcs::Arc& arc, const std::vector<TableSet>& per_
   for (bool input_rise : {true, false}) {
     std::vector<const TableSet*> members;
     for (size_t s = 0; s < arc.states.size(); ++s)
-      if (arc.states[s].positive == input_rise) members.push_back(&per_state[s]);
+      if (edge(s) == input_rise) members.push_back(&per_state[s]);
     if (members.empty()) continue;
     const TableSet worst = worst_set(members);
     if (input_rise) {
@@ -1161,20 +1234,34 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
   // disable arcs and the input edges that only they give, on a bench of
   // their own
   std::vector<DisableRequest> pin_requests;
-  std::vector<std::pair<std::string, bool>> pin_edges;
+  std::vector<std::pair<std::string, bool>> disable_edges, bench_edges;
+  std::vector<PinEdgeRequest> bench_requests;
   for (const auto& input : cell_arcs.inputs)
     for (bool rise : {true, false}) {
-      const auto [a, s] = pin_edge_arc(cell_arcs, input, rise);
+      const auto found = find_pin_edge_arc(cell_arcs, input, rise);
+      if (!found) {
+        // at the middle slew of the cell's first arc
+        const auto& first = cell_arcs.arcs.front();
+        const auto* kit_grid = kit_cell.grid(first.related_pin, first.pin, first.timing_type);
+        bench_requests.push_back(
+            {input, rise, kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time});
+        bench_edges.emplace_back(input, rise);
+        continue;
+      }
+      const auto [a, s] = *found;
       const auto& arc = cell_arcs.arcs[a];
       if (!arc.disable()) continue;
       const auto* kit_grid = kit_cell.grid(input, arc.pin, arc.timing_type);
       pin_requests.push_back({a, s, kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time,
                               kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance});
-      pin_edges.emplace_back(input, rise);
+      disable_edges.emplace_back(input, rise);
     }
   std::vector<DisableResult> pin_results;
   const auto disables =
       run_disables(context, cell_arcs, cell, netlist, grids, rounds, pin_requests, pin_results);
+  const auto bench_results = bench_requests.empty()
+                                 ? std::vector<PinEdgeResult>{}
+                                 : pin_edges(context, cell_arcs, cell, netlist, bench_requests);
 
   // tables per state
   for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
@@ -1221,17 +1308,18 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
                 point.receiver2;
 
             // vector times from the start of the input edge
-            CcsPoint vector{point.current, point.reference_time - start_time, point.charge,
-                            point.half_time - start_time};
-            for (double& time : vector.current.current.time) time -= start_time;
+            const double begin = edge_start(arc);
+            CcsPoint vector{point.current, point.reference_time - begin, point.charge,
+                            point.half_time - begin};
+            for (double& time : vector.current.current.time) time -= begin;
             (output_rise ? set.current_rise : set.current_fall)[i][j] = vector;
           }
       }
       per_state.push_back(set);
     }
 
-    if (arc.three_state()) {
-      result.arcs.push_back({arc, {}, three_state_set(arc, per_state)});
+    if (arc.three_state() || arc.sequential()) {
+      result.arcs.push_back({arc, {}, single_edge_set(arc, per_state)});
       continue;
     }
 
@@ -1315,10 +1403,19 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     int swings = 0;
     for (bool rise : {true, false}) {
       auto& written = rise ? result.rise_capacitance : result.fall_capacitance;
-      const auto from_disable = std::find(pin_edges.begin(), pin_edges.end(),
+      const auto from_disable = std::find(disable_edges.begin(), disable_edges.end(),
                                           std::make_pair(input, rise));
-      if (from_disable != pin_edges.end()) {
-        written[input] = pin_results.at(size_t(from_disable - pin_edges.begin())).receiver1;
+      if (from_disable != disable_edges.end()) {
+        written[input] = pin_results.at(size_t(from_disable - disable_edges.begin())).receiver1;
+        continue;
+      }
+      const auto from_bench = std::find(bench_edges.begin(), bench_edges.end(),
+                                        std::make_pair(input, rise));
+      if (from_bench != bench_edges.end()) {
+        const auto& bench = bench_results.at(size_t(from_bench - bench_edges.begin()));
+        written[input] = bench.receiver1;
+        swing += bench.swing;
+        ++swings;
         continue;
       }
       const auto [a, s] = pin_edge_arc(cell_arcs, input, rise);

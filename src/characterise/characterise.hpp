@@ -141,8 +141,18 @@ struct ArcTables {
   TableSet tables;                 // SI units
 };
 
+// Rise and fall tables of one constraint arc. The axes follow the kit
+// template's variables (related_pin_transition, constrained_pin_transition
+// in either order); a table is empty where the arc lacks that edge.
+struct ConstraintTables {
+  arcs::Arc arc;
+  std::vector<std::string> variables;   // of index_1 and index_2
+  liberty::Table rise, fall;            // s
+};
+
 struct CellResult {
   std::string cell;
+  std::vector<ConstraintTables> constraints;
   // receiver pieces at every grid-cell centre that was run, against the
   // mean of the cell's corners (bilinear interpolation there)
   std::vector<ccs::Comparison> receiver_centres;
@@ -309,6 +319,24 @@ std::vector<DisableResult> disable_points(const CharContext& context,
 std::vector<std::pair<arcs::Vector, double>> off_state_capacitance(
     const CharContext& context, const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
     const std::filesystem::path& netlist, const std::string& output, double slew);
+
+// Pin capacitance of input edges that no swept arc gives (a register's data
+// pin, the falling clock, the release of an asynchronous pin), with the other
+// inputs quiet: clock and data low, asynchronous pins released. The pieces
+// are those of the receiver model; swing is the settled charge over VDD.
+struct PinEdgeRequest {
+  std::string pin;
+  bool rise = true;
+  double slew = 0;   // s
+};
+struct PinEdgeResult {
+  double receiver1 = 0, receiver2 = 0, swing = 0;   // F
+};
+arcs::Vector quiet_inputs(const arcs::CellArcs& cell_arcs, const std::string& pin);
+std::vector<PinEdgeResult> pin_edges(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                     const spice::Subcircuit& cell,
+                                     const std::filesystem::path& netlist,
+                                     const std::vector<PinEdgeRequest>& requests);
 
 // Cell group text and the one-line templates it uses.
 // Cell group text, the one-line templates it uses, and ngspice's own figures

@@ -60,6 +60,34 @@ struct Writer {
     return name;
   }
 
+  std::string constraint_template(const ConstraintTables& constraint,
+                                  const liberty::Table& table) {
+    if (constraint.variables.size() != 2)
+      throw Error("constraint " + constraint.arc.timing_type + " of " + constraint.arc.pin +
+                  " has not two index variables");
+    const bool related_first = constraint.variables[0] == "related_pin_transition";
+    const std::string name = std::string("ogive_constraint_") + (related_first ? "rc_" : "cr_") +
+                             std::to_string(table.index_1.size()) + "x" +
+                             std::to_string(table.index_2.size());
+    templates.push_back("lu_table_template (" + name + ") { variable_1 : " +
+                        constraint.variables[0] + "; variable_2 : " + constraint.variables[1] +
+                        "; index_1 (\"" + placeholders(table.index_1.size()) +
+                        "\"); index_2 (\"" + placeholders(table.index_2.size()) + "\"); }");
+    return name;
+  }
+  // Both axes of a constraint table are transitions.
+  void constraint_table(const std::string& indent, const std::string& kind,
+                        const std::string& name, const liberty::Table& table) {
+    const auto& units = header.units;
+    out << indent << kind << " (\"" << name << "\") {\n"
+        << indent << "  index_1 (\"" << list(table.index_1, units.time) << "\");\n"
+        << indent << "  index_2 (\"" << list(table.index_2, units.time) << "\");\n"
+        << indent << "  values ( \\\n";
+    for (size_t i = 0; i < table.values.size(); ++i)
+      out << indent << "    \"" << list(table.values[i], units.time) << "\""
+          << (i + 1 < table.values.size() ? ", \\\n" : " \\\n");
+    out << indent << "  );\n" << indent << "}\n";
+  }
   std::string current_template() {
     templates.push_back("output_current_template (ogive_current) { variable_1 : "
                         "input_net_transition; variable_2 : total_output_net_capacitance; "
@@ -161,6 +189,18 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
     out << "    pg_pin (\"" << pg.name << "\") {\n      pg_type : " << pg.type
         << ";\n      voltage_name : \"" << pg.name << "\";\n    }\n";
 
+  // register
+  const auto& reg = cell_arcs.reg;
+  if (!reg.empty()) {
+    out << "    ff (\"" << reg.state << "\", \"" << reg.inverse << "\") {\n"
+        << "      clocked_on : \"" << reg.clock << "\";\n"
+        << "      next_state : \"" << reg.data << "\";\n";
+    if (!reg.clear.empty())
+      out << "      clear : \"" << (reg.clear_level ? "" : "!") << reg.clear << "\";\n";
+    if (!reg.preset.empty())
+      out << "      preset : \"" << (reg.preset_level ? "" : "!") << reg.preset << "\";\n";
+    out << "    }\n";
+  }
   // pins
   for (const auto& pin : cell_arcs.pins) {
     out << "    pin (\"" << pin.name << "\") {\n      direction : " << pin.direction << ";\n"
@@ -169,10 +209,24 @@ CellText write_cell(const CellResult& result, const arcs::CellArcs& cell_arcs,
     if (pin.direction == "input") {
       const double rise = result.rise_capacitance.at(pin.name);
       const double fall = result.fall_capacitance.at(pin.name);
+      if (!reg.empty() && pin.name == reg.clock) out << "      clock : true;\n";
       out << "      capacitance : " << format(result.swing_capacitance.at(pin.name) / units.capacitance)
           << ";\n"
           << "      rise_capacitance : " << format(rise / units.capacitance) << ";\n"
           << "      fall_capacitance : " << format(fall / units.capacitance) << ";\n";
+      for (const auto& constraint : result.constraints) {
+        if (constraint.arc.pin != pin.name) continue;
+        out << "      timing () {\n"
+            << "        related_pin : \"" << constraint.arc.related_pin << "\";\n"
+            << "        timing_type : " << constraint.arc.timing_type << ";\n";
+        for (const auto& [kind, table] : {std::make_pair("rise_constraint", &constraint.rise),
+                                          std::make_pair("fall_constraint", &constraint.fall)}) {
+          if (table->values.empty()) continue;
+          writer.constraint_table("        ", kind, writer.constraint_template(constraint, *table),
+                                  *table);
+        }
+        out << "      }\n";
+      }
       out << "    }\n";
       continue;
     }
