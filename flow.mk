@@ -21,7 +21,7 @@ AGED    := $(filter-out fresh,$(CORNERS))
 $(KITDIR)/fresh/netlist/%.sp: $(KITFILE) $(OGIVE)
 	$(OGIVE) shift --kit $(KITFILE) --build $(BUILD) --corner fresh --cell $* --out $@
 
-$(KITDIR)/arcs/%.toml: $(KITDIR)/fresh/netlist/%.sp decks/vector_search.sp $(OGIVE)
+$(KITDIR)/arcs/%.toml: $(KITDIR)/fresh/netlist/%.sp decks/vector_search.sp decks/arc_sweep.sp $(OGIVE)
 	$(OGIVE) arcs --kit $(KITFILE) --build $(BUILD) --cell $* --netlist $< --out $@
 
 $(KITDIR)/fresh/idvg.csv: $(CELLS:%=$(KITDIR)/fresh/netlist/%.sp) decks/idvg.sp $(OGIVE)

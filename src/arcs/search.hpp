@@ -147,14 +147,17 @@ void register_arcs(CellArcs& cell_arcs,
 
 // Times of the sequence that loads a known state: the clock pulses with the
 // inputs at their preload levels, the inputs then move to the state's levels
-// (the clock last), and the measured edge starts at edge.
+// (the clock last, where the state holds it high), and the measured edge
+// starts at edge.
+// The data moves while the clock is still high, so that the master has the
+// whole low phase to take it before the measured edge.
 struct Sequence {
   double ramp = 20e-12;            // 0 to 100 % of every preload edge
   double clock_rise = 20e-12;
-  double clock_fall = 420e-12;
-  double inputs_move = 520e-12;
-  double clock_move = 620e-12;
-  double edge = 800e-12;
+  double inputs_move = 250e-12;
+  double clock_fall = 320e-12;
+  double clock_move = 420e-12;
+  double edge = 560e-12;
 };
 
 // ngspice alter vector of one input over a sequence, ending with the given

@@ -216,12 +216,12 @@ namespace {
 
 // A search sequence is slower than the characterisation's, so that every
 // internal node settles at any corner: clock high for 2 ns, the measured edge
-// at 5 ns, levels read 0.1 ns before it and 3 ns after it.
+// at 5 ns, levels read 0.1 ns before it, 0.9 ns after it and at the end.
 Sequence search_sequence() {
   Sequence sequence;
   sequence.clock_rise = 0.1e-9;
+  sequence.inputs_move = 1.6e-9;
   sequence.clock_fall = 2.1e-9;
-  sequence.inputs_move = 3.0e-9;
   sequence.clock_move = 4.0e-9;
   sequence.edge = 5.0e-9;
   return sequence;

@@ -36,6 +36,8 @@ std::string label(const std::string& cell, const arcs::Arc& arc, size_t state, b
   if (arc.three_state())
     name += "~" + arc.timing_type.substr(std::string("three_state_").size()) + ":" +
             arcs::when_string(arc.states[state].inputs);
+  else if (arc.sequential())
+    name += "~" + arc.timing_type + ":" + arcs::when_string(arc.states[state].inputs);
   return cell + "/" + name + "/input " + (input_rise ? "rise" : "fall") + "/" + text;
 }
 
@@ -81,8 +83,12 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
     const auto* timing = timing_group(written_cell, arc);
     if (!timing) throw Error(cell.name + ": no written timing group for " + arc.related_pin +
                              " to " + arc.pin);
-    const auto grid = read_written_table(*timing->groups_of("cell_rise").at(0), units, 1.0,
-                                 cell.name + " cell_rise");
+    // a clear or preset arc has one output edge
+    auto delays = timing->groups_of("cell_rise");
+    if (delays.empty()) delays = timing->groups_of("cell_fall");
+    if (delays.empty()) throw Error(cell.name + ": no delay table for " + arc.related_pin +
+                                    " to " + arc.pin);
+    const auto grid = read_written_table(*delays.front(), units, 1.0, cell.name + " delay");
     const auto& slews = grid.index_1;
     const auto& loads = grid.index_2;
     if (slews.size() < 2 || loads.size() < 2)
@@ -108,8 +114,9 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
     // every edge of a combinational arc in its first state, every state of
     // a three-state arc in its one edge
     std::vector<std::pair<size_t, bool>> cases;
-    if (arc.three_state())
-      for (size_t s = 0; s < arc.states.size(); ++s) cases.emplace_back(s, arc.states[s].positive);
+    if (arc.three_state() || arc.sequential())
+      for (size_t s = 0; s < arc.states.size(); ++s)
+        cases.emplace_back(s, arcs::input_edges(arc, arc.states[s]).front());
     else
       cases = {{0, true}, {0, false}};
     for (const auto& [state, rise] : cases) {

@@ -1485,6 +1485,93 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
 }
 
 // ----------------------------------------------------------------------------
+// side states of asynchronous arcs
+// ----------------------------------------------------------------------------
+std::vector<size_t> slowest_states(const std::vector<std::vector<double>>& delays,
+                                   const std::vector<std::vector<double>>& transitions) {
+  if (delays.empty() || delays.size() != transitions.size())
+    throw Error("state probes: no states, or delays and transitions of unequal count");
+  const size_t probes = delays.front().size();
+  for (size_t s = 0; s < delays.size(); ++s)
+    if (delays[s].size() != probes || transitions[s].size() != probes || probes == 0)
+      throw Error("state probes: a state with a different number of probes");
+  const auto tolerance = [](double value) {
+    return std::max(group_fraction * std::fabs(value), group_floor);
+  };
+  std::vector<double> sums(delays.size(), 0.0);
+  for (size_t s = 0; s < delays.size(); ++s)
+    for (double delay : delays[s]) sums[s] += delay;
+  std::vector<size_t> order(delays.size());
+  for (size_t s = 0; s < order.size(); ++s) order[s] = s;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return sums[a] > sums[b]; });
+
+  std::vector<size_t> kept;
+  for (size_t s : order) {
+    bool covered = !kept.empty();
+    for (size_t p = 0; p < probes && covered; ++p) {
+      double delay = -1e300, transition = -1e300;
+      for (size_t k : kept) {
+        delay = std::max(delay, delays[k][p]);
+        transition = std::max(transition, transitions[k][p]);
+      }
+      if (delays[s][p] > delay + tolerance(delay) ||
+          transitions[s][p] > transition + tolerance(transition))
+        covered = false;
+    }
+    if (!covered) kept.push_back(s);
+  }
+  std::sort(kept.begin(), kept.end());
+  return kept;
+}
+
+arcs::CellArcs drop_covered_states(const CharContext& context, const liberty::KitCell& kit_cell,
+                                   const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+                                   const std::filesystem::path& netlist) {
+  const auto& units = context.header.units;
+  std::vector<PointRequest> requests;
+  std::vector<size_t> probed;
+  for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
+    const auto& arc = cell_arcs.arcs[a];
+    if ((arc.timing_type != "clear" && arc.timing_type != "preset") || arc.states.size() < 2)
+      continue;
+    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
+    if (!grid) throw Error(cell.name + ": the kit has no table for " + arc.related_pin + " to " +
+                           arc.pin);
+    std::vector<std::pair<double, double>> probes;
+    for (double slew : {grid->index_1.front(), grid->index_1.back()})
+      for (double load : {grid->index_2.front(), grid->index_2.back()})
+        probes.emplace_back(slew * units.time, load * units.capacitance);
+    probes.emplace_back(grid->index_1[grid->index_1.size() / 2] * units.time,
+                        grid->index_2[grid->index_2.size() / 2] * units.capacitance);
+    const std::pair<double, double> range{grid->index_1.front() * units.time,
+                                          grid->index_1.back() * units.time};
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      for (const auto& [slew, load] : probes)
+        requests.push_back({a, s, arcs::input_edges(arc, arc.states[s]).front(), slew, load,
+                            range});
+    probed.push_back(a);
+  }
+  if (probed.empty()) return cell_arcs;
+
+  const auto results = run_points(context, cell_arcs, cell, netlist, requests);
+  arcs::CellArcs pruned = cell_arcs;
+  size_t k = 0;
+  for (size_t a : probed) {
+    auto& arc = pruned.arcs[a];
+    std::vector<std::vector<double>> delays(arc.states.size()), transitions(arc.states.size());
+    for (size_t s = 0; s < arc.states.size(); ++s)
+      for (size_t p = 0; p < 5; ++p, ++k) {
+        delays[s].push_back(results.at(k).delay);
+        transitions[s].push_back(results.at(k).transition);
+      }
+    std::vector<arcs::SideState> kept;
+    for (size_t s : slowest_states(delays, transitions)) kept.push_back(arc.states[s]);
+    arc.states = kept;
+  }
+  return pruned;
+}
+
+// ----------------------------------------------------------------------------
 // grids of a written cell
 // ----------------------------------------------------------------------------
 GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Units& units) {

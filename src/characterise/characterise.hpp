@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -109,6 +110,8 @@ std::string hold_elements(const std::vector<std::string>& outputs);
 // None: Error.
 std::pair<size_t, size_t> pin_edge_arc(const arcs::CellArcs& cell_arcs, const std::string& input,
                                        bool rise);
+std::optional<std::pair<size_t, size_t>> find_pin_edge_arc(const arcs::CellArcs& cell_arcs,
+                                                           const std::string& input, bool rise);
 
 // Entry-by-entry greatest of tables on one grid.
 liberty::Table worst_of(const std::vector<liberty::Table>& tables);
@@ -206,6 +209,17 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
                                     const spice::Subcircuit& cell,
                                     const std::filesystem::path& netlist,
                                     const std::vector<PointRequest>& requests);
+
+// States of a clear or preset arc whose delays or transitions at the kit
+// grid's four corners and centre all lie within 1 % or 0.5 ps of a slower
+// state's are dropped, the slowest first kept, because one table carries the
+// greatest over them. delays[state][probe] and transitions alike; the states
+// kept, in their order.
+std::vector<size_t> slowest_states(const std::vector<std::vector<double>>& delays,
+                                   const std::vector<std::vector<double>>& transitions);
+arcs::CellArcs drop_covered_states(const CharContext& context, const liberty::KitCell& kit_cell,
+                                   const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+                                   const std::filesystem::path& netlist);
 
 // A written table in SI units: indices as slew and load, values times scale.
 liberty::Table read_written_table(const liberty::Group& group, const liberty::Units& units,

@@ -70,16 +70,49 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
           << "Cload_" << output << " " << output << "_load 0 1e-15\n";
   std::vector<std::string> held;
   for (const auto& pin : cell_arcs.pins)
-    if (pin.direction == "output" && !pin.three_state.empty()) held.push_back(pin.name);
+    if (pin.direction == "output" && (!pin.three_state.empty() || !cell_arcs.reg.empty()))
+      held.push_back(pin.name);
   for (const auto& output : held)
     loads << "Vhold_" << output << " hold_" << output << " 0 dc 0\n"
           << "Vholdon_" << output << " holdon_" << output << " 0 pwl(0 0 1 0)\n"
           << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
           << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
+  // A sequential point loads its state as the sweep does, with its outputs
+  // held at the loaded levels through ten times that conductance.
+  const arcs::Sequence sequence{};
+  auto begin_of = [&](const arcs::Arc& arc) {
+    return arc.sequential() ? sequence.edge : edge_start;
+  };
+  auto levels = [&](const arcs::Arc& arc, const arcs::SideState& state) {
+    if (!arc.sequential()) return static_levels(state.inputs, deck.vdd);
+    std::ostringstream lines;
+    for (const auto& input : cell_arcs.inputs)
+      if (input != arc.related_pin)
+        lines << "alter @vin_" << lower(input) << "[pwl] = "
+              << arcs::sequence_vector(sequence, cell_arcs.reg, state, input, deck.vdd, {}) << "\n";
+    return lines.str();
+  };
+  auto related = [&](const arcs::Arc& arc, const arcs::SideState& state, const Edge& edge) {
+    if (!arc.sequential()) return pwl_vector(edge, edge_start);
+    std::vector<std::pair<double, double>> measured;
+    for (size_t k = 0; k < edge.times.size(); ++k)
+      measured.emplace_back(sequence.edge + edge.times[k] - edge.times.front(), edge.volts[k]);
+    return arcs::sequence_vector(sequence, cell_arcs.reg, state, arc.related_pin, deck.vdd,
+                                 measured);
+  };
   auto holds = [&](const arcs::Arc& arc, const arcs::SideState& state) {
     std::ostringstream lines;
     for (const auto& output : held) {
-      if (arc.timing_type == "three_state_enable" && arc.pin == output)
+      if (arc.sequential()) {
+        const auto& reg = cell_arcs.reg;
+        const bool level =
+            arcs::stored_level(reg, cell_arcs, output, state.preload.at(reg.data));
+        const double off = sequence.edge - hold_off;
+        lines << "alter vhold_" << lower(output) << " dc = " << number(level ? deck.vdd : 0.0)
+              << "\n"
+              << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 10 " << number(off - 1e-12)
+              << " 10 " << number(off) << " 0 ]\n";
+      } else if (arc.timing_type == "three_state_enable" && arc.pin == output)
         lines << "alter vhold_" << lower(output) << " dc = "
               << number(state.driven_high ? 0.0 : deck.vdd) << "\n"
               << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 1 "
@@ -103,26 +136,27 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     const auto& arc = cell_arcs.arcs.at(point.arc);
     const auto& state = arc.states.at(point.state);
     const Edge edge = input_edge(header, point.slew, point.input_rise);
-    const double stop = edge_start + edge.full + settle_span;
+    const double begin = begin_of(arc);
+    const double stop = begin + edge.full + settle_span;
     const double step = edge_step(edge.full);
     const std::string id = std::to_string(k);
     const std::string out = "v(" + lower(arc.pin) + ")";
     arcs::Vector final_state = state.inputs;
     final_state[arc.related_pin] = point.input_rise;
 
-    body << "* energy " << id << "\n" << static_levels(state.inputs, deck.vdd)
+    body << "* energy " << id << "\n" << levels(arc, state)
          << holds(arc, state)
-         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
+         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << related(arc, state, edge)
          << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(point.load) << "\n"
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
-         << "meas tran begin" << id << " find " << out << " at=" << number(edge_start) << "\n"
+         << "meas tran begin" << id << " find " << out << " at=" << number(begin) << "\n"
          << "meas tran end" << id << " find " << out << " at=" << number(stop - 1e-12) << "\n";
     deck.expected.insert(deck.expected.end(), {"begin" + id, "end" + id});
     for (size_t p = 0; p < deck.power_ports.size(); ++p) {
       const std::string name = "supply" + id + "n" + std::to_string(p);
       body << "meas tran " << name << " integ i(vsupply_" << lower(deck.power_ports[p])
-           << ") from=" << number(edge_start) << "\n";
+           << ") from=" << number(begin) << "\n";
       deck.expected.push_back(name);
     }
     // the final state's leakage with every hold off
@@ -143,30 +177,63 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
   const auto& th = header.thresholds;
   for (size_t k = 0; k < pins.size(); ++k) {
     const auto& pin = pins[k];
-    const auto& arc = cell_arcs.arcs.at(pin.arc);
     const Edge edge = input_edge(header, pin.slew, pin.input_rise);
+    if (pin.arc >= cell_arcs.arcs.size()) {
+      // an edge that no arc gives, with the other inputs quiet
+      const std::string input = cell_arcs.inputs.at(pin.state);
+      const double first =
+          (pin.input_rise ? th.slew_lower_rise : th.slew_upper_fall) / 100.0 * deck.vdd;
+      const double delay = (pin.input_rise ? th.input_rise : th.input_fall) / 100.0 * deck.vdd;
+      const std::string id = std::to_string(k);
+      const std::string in = "v(" + lower(input) + ")";
+      const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
+      const double stop = edge_start + edge.full + settle_span;
+      const double step = edge_step(edge.full);
+      body << "* pin " << id << "\n" << static_levels(quiet_inputs(cell_arcs, input), deck.vdd)
+           << holds_off()
+           << "alter @vin_" << lower(input) << "[pwl] = " << pwl_vector(edge, edge_start) << "\n"
+           << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
+           << "meas tran pin_first" << id << " when " << in << "=" << number(first) << edge_word
+           << "\n"
+           << "meas tran pin_delay" << id << " when " << in << "=" << number(delay) << edge_word
+           << "\n"
+           << "meas tran pin_charge" << id << " integ i(vin_" << lower(input)
+           << ") from=$&pin_first" << id << " to=$&pin_delay" << id << "\n"
+           << "meas tran pin_swing" << id << " integ i(vin_" << lower(input) << ") from="
+           << number(edge_start) << "\n"
+           << "let pin_capacitance" << id << " = -pin_charge" << id << " / "
+           << number(delay - first) << "\nprint pin_capacitance" << id << "\n"
+           << "let pin_swing_capacitance" << id << " = abs(pin_swing" << id << ") / "
+           << number(deck.vdd) << "\nprint pin_swing_capacitance" << id << "\ndestroy all\n";
+      deck.expected.insert(deck.expected.end(),
+                           {"pin_capacitance" + id, "pin_swing_capacitance" + id});
+      continue;
+    }
+    const auto& arc = cell_arcs.arcs.at(pin.arc);
     const double first =
         (pin.input_rise ? th.slew_lower_rise : th.slew_upper_fall) / 100.0 * deck.vdd;
     const double delay = (pin.input_rise ? th.input_rise : th.input_fall) / 100.0 * deck.vdd;
     const std::string id = std::to_string(k);
     const std::string in = "v(" + lower(arc.related_pin) + ")";
     const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
-    const double stop = edge_start + edge.full + settle_span;
+    const double begin = begin_of(arc);
+    const std::string wait = arc.sequential() ? " td=" + number(begin) : "";
+    const double stop = begin + edge.full + settle_span;
     const double step = edge_step(edge.full);
-    body << "* pin " << id << "\n" << static_levels(arc.states.at(pin.state).inputs, deck.vdd)
-         << holds(arc, arc.states.at(pin.state))
-         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, edge_start)
+    const auto& state = arc.states.at(pin.state);
+    body << "* pin " << id << "\n" << levels(arc, state) << holds(arc, state)
+         << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << related(arc, state, edge)
          << "\n"
          << "alter cload_" << lower(arc.pin) << " = " << number(pin.load) << "\n"
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
          << "meas tran pin_first" << id << " when " << in << "=" << number(first) << edge_word
-         << "\n"
+         << wait << "\n"
          << "meas tran pin_delay" << id << " when " << in << "=" << number(delay) << edge_word
-         << "\n"
+         << wait << "\n"
          << "meas tran pin_charge" << id << " integ i(vin_" << lower(arc.related_pin)
          << ") from=$&pin_first" << id << " to=$&pin_delay" << id << "\n"
          << "meas tran pin_swing" << id << " integ i(vin_" << lower(arc.related_pin)
-         << ") from=" << number(edge_start) << "\n"
+         << ") from=" << number(begin) << "\n"
          << "let pin_capacitance" << id << " = -pin_charge" << id << " / " << number(delay - first)
          << "\nprint pin_capacitance" << id << "\n"
          << "let pin_swing_capacitance" << id << " = abs(pin_swing" << id << ") / "
@@ -260,7 +327,7 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
     const auto& arc = cell_arcs.arcs.at(point.arc);
     const bool output_rise = arcs::output_rises(arc, arc.states.at(point.state), point.input_rise);
     const Edge edge = input_edge(context.header, point.slew, point.input_rise);
-    const double window = edge.full + settle_span;
+    const double window = edge.full + settle_span;   // from the edge's start, sequential or not
 
     const double end = output.measures.at("end" + id);
     const double rail = output_rise ? deck.vdd : 0.0;
@@ -361,16 +428,30 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   std::vector<SettledEnergy> pins;
   std::vector<std::pair<std::string, double>> written_pins;
   // Each edge runs in the state that the written figure was measured in.
-  for (const auto& input : cell_arcs.inputs) {
+  for (size_t i = 0; i < cell_arcs.inputs.size(); ++i) {
+    const auto& input = cell_arcs.inputs[i];
     const auto* pin = written_cell.group("pin", input);
     for (bool input_rise : {true, false}) {
-      const auto [a, state] = pin_edge_arc(cell_arcs, input, input_rise);
+      const std::string name = input_rise ? "rise_capacitance" : "fall_capacitance";
+      if (!pin || !pin->value(name)) throw Error(cell.name + ": no written " + name + " of " + input);
+      const auto found = find_pin_edge_arc(cell_arcs, input, input_rise);
+      if (!found) {
+        // the quiet-input bench of the characterisation, at the middle slew
+        // of the cell's first arc; the input's index stands in the state
+        const auto& first = cell_arcs.arcs.front();
+        const auto* grid = kit_cell.grid(first.related_pin, first.pin, first.timing_type);
+        if (!grid) throw Error(cell.name + ": the kit has no table for " + first.related_pin);
+        pins.push_back({cell_arcs.arcs.size(), input_rise,
+                        grid->index_1[grid->index_1.size() / 2] * units.time, 0.0, i});
+        written_pins.emplace_back(cell.name + "/" + input + "/" + name,
+                                  std::stod(*pin->value(name)) * units.capacitance);
+        continue;
+      }
+      const auto [a, state] = *found;
       const auto* grid = kit_cell.grid(input, cell_arcs.arcs[a].pin, cell_arcs.arcs[a].timing_type);
       if (!grid) throw Error(cell.name + ": the kit has no table for pin " + input);
       const double slew = grid->index_1[grid->index_1.size() / 2] * units.time;
       const double load = grid->index_2[grid->index_2.size() / 2] * units.capacitance;
-      const std::string name = input_rise ? "rise_capacitance" : "fall_capacitance";
-      if (!pin || !pin->value(name)) throw Error(cell.name + ": no written " + name + " of " + input);
       pins.push_back({a, input_rise, slew, load, state});
       written_pins.emplace_back(cell.name + "/" + input + "/" + name,
                                 std::stod(*pin->value(name)) * units.capacitance);
@@ -384,7 +465,7 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   // capacitance, the charge over the whole swing, against the mean of both
   // edges' runs
   for (size_t k = 0; k + 1 < pins.size(); k += 2) {
-    const std::string input = cell_arcs.arcs[pins[k].arc].related_pin;
+    const std::string input = cell_arcs.inputs.at(k / 2);
     const auto* pin = written_cell.group("pin", input);
     if (!pin->value("capacitance")) throw Error(cell.name + ": no written capacitance of " + input);
     const double direct = 0.5 * (direct_pins[k].swing + direct_pins[k + 1].swing);

@@ -561,7 +561,11 @@ int command_arcs(const Options& options, const Kit& kit) {
   const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
   spice::Runner runner(kit, runner_options(options, kit, "arcs", "", cell));
   arcs::SearchContext context{kit, header, options.get_or("decks", "decks"), runner};
-  const auto result = arcs::search(context, kit_cell, subcircuit, netlist);
+  const auto found = arcs::search(context, kit_cell, subcircuit, netlist);
+  characterise::CharContext probe_context{kit, header, options.get_or("decks", "decks"), runner,
+                                          {}, {}};
+  const auto result =
+      characterise::drop_covered_states(probe_context, kit_cell, found, subcircuit, netlist);
   arcs::write_arcs(options.get("out"), result);
   return 0;
 }

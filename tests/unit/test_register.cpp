@@ -1,0 +1,246 @@
+// ----------------------------------------------------------------------------
+// test_register.cpp  ff groups, register arcs and preload sequences
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "arcs/search.hpp"
+#include "ccs/waveform.hpp"
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+
+using namespace ogive;
+namespace fs = std::filesystem;
+
+namespace {
+
+liberty::KitCell reset_flop() {
+  liberty::KitCell cell;
+  cell.name = "case_dfrbp";
+  cell.sequential = true;
+  cell.ff_state = "IQ";
+  cell.ff_inverse = "IQN";
+  cell.clocked_on = "CLK";
+  cell.next_state = "D";
+  cell.clear = "!RESET_B";
+  return cell;
+}
+
+arcs::CellArcs flop_arcs() {
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = "case_dfrbp";
+  cell_arcs.inputs = {"CLK", "D", "RESET_B"};
+  cell_arcs.outputs = {"Q", "Q_N"};
+  cell_arcs.pins = {{"CLK", "input", "", "VDD", "VSS", ""},
+                    {"D", "input", "", "VDD", "VSS", ""},
+                    {"RESET_B", "input", "", "VDD", "VSS", ""},
+                    {"Q", "output", "IQ", "VDD", "VSS", ""},
+                    {"Q_N", "output", "IQN", "VDD", "VSS", ""}};
+  cell_arcs.reg = arcs::register_from_kit(reset_flop(), cell_arcs.inputs);
+  return cell_arcs;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// ff group
+// ----------------------------------------------------------------------------
+TEST(Register, ResetFlopFromItsGroup) {
+  const auto reg = arcs::register_from_kit(reset_flop(), {"CLK", "D", "RESET_B"});
+  EXPECT_EQ(reg.clock, "CLK");
+  EXPECT_EQ(reg.data, "D");
+  EXPECT_EQ(reg.clear, "RESET_B");
+  EXPECT_FALSE(reg.clear_level);
+  EXPECT_TRUE(reg.preset.empty());
+  EXPECT_TRUE(reg.rising);
+}
+
+TEST(Register, UnhandledGroupsFail) {
+  auto cell = reset_flop();
+  cell.clocked_on = "!CLK";
+  EXPECT_THROW(arcs::register_from_kit(cell, {"CLK", "D", "RESET_B"}), Error);
+  cell = reset_flop();
+  cell.next_state = "(D&DE)|(Q&!DE)";
+  EXPECT_THROW(arcs::register_from_kit(cell, {"CLK", "D", "DE", "RESET_B"}), Error);
+  cell = reset_flop();
+  EXPECT_THROW(arcs::register_from_kit(cell, {"CLK", "D", "RESET_B", "SCE"}), Error);
+  EXPECT_THROW(arcs::register_from_kit(cell, {"CLK", "D"}), Error);
+  cell.next_state.clear();
+  EXPECT_THROW(arcs::register_from_kit(cell, {"CLK", "D", "RESET_B"}), Error);
+}
+
+TEST(Register, OutputFunctionsAndLevels) {
+  const auto cell_arcs = flop_arcs();
+  EXPECT_FALSE(arcs::output_inverted(cell_arcs.reg, "Q", "IQ"));
+  EXPECT_TRUE(arcs::output_inverted(cell_arcs.reg, "Q_N", "IQN"));
+  EXPECT_TRUE(arcs::output_inverted(cell_arcs.reg, "Q_N", "!IQ"));
+  EXPECT_THROW(arcs::output_inverted(cell_arcs.reg, "Q", "D"), Error);
+  EXPECT_TRUE(arcs::stored_level(cell_arcs.reg, cell_arcs, "Q", true));
+  EXPECT_FALSE(arcs::stored_level(cell_arcs.reg, cell_arcs, "Q_N", true));
+}
+
+// ----------------------------------------------------------------------------
+// arcs of a register, written out from the kit's group:
+//   CLK to Q and Q_N, rising_edge, non_unate, one state per data level
+//   RESET_B to Q, clear, positive_unate (Q falls as RESET_B falls)
+//   RESET_B to Q_N, preset, negative_unate (Q_N rises as RESET_B falls)
+//   D setup_rising and hold_rising, both edges; RESET_B recovery_rising and
+//   removal_rising on its rising (releasing) edge with D = 1
+// ----------------------------------------------------------------------------
+TEST(RegisterArcs, ResetFlopGivesItsArcsAndConstraints) {
+  auto cell_arcs = flop_arcs();
+  const arcs::Vector clock_low{{"CLK", false}, {"D", true}};
+  arcs::register_arcs(cell_arcs, {{"RESET_B", {clock_low}}});
+
+  ASSERT_EQ(cell_arcs.arcs.size(), 4u);
+  const auto& clocked = cell_arcs.arcs[0];
+  EXPECT_EQ(clocked.timing_type, "rising_edge");
+  EXPECT_EQ(clocked.timing_sense(), "non_unate");
+  ASSERT_EQ(clocked.states.size(), 2u);
+  EXPECT_EQ(arcs::input_edges(clocked, clocked.states[0]), std::vector<bool>{true});
+  EXPECT_TRUE(arcs::output_rises(clocked, clocked.states[0], true));
+  EXPECT_FALSE(arcs::output_rises(clocked, clocked.states[1], true));
+  EXPECT_EQ(clocked.states[0].preload.at("D"), false);
+  EXPECT_THROW(arcs::output_rises(clocked, clocked.states[0], false), Error);
+
+  const auto& clear = cell_arcs.arcs[1];
+  EXPECT_EQ(clear.related_pin, "RESET_B");
+  EXPECT_EQ(clear.timing_type, "clear");
+  EXPECT_EQ(clear.timing_sense(), "positive_unate");
+  EXPECT_EQ(arcs::input_edges(clear, clear.states[0]), std::vector<bool>{false});
+  EXPECT_FALSE(arcs::output_rises(clear, clear.states[0], false));
+  EXPECT_EQ(clear.states[0].preload.at("D"), true);
+
+  const auto& preset = cell_arcs.arcs[3];
+  EXPECT_EQ(preset.pin, "Q_N");
+  EXPECT_EQ(preset.timing_type, "preset");
+  EXPECT_EQ(preset.timing_sense(), "negative_unate");
+  EXPECT_EQ(arcs::input_edges(preset, preset.states[0]), std::vector<bool>{false});
+  EXPECT_TRUE(arcs::output_rises(preset, preset.states[0], false));
+
+  ASSERT_EQ(cell_arcs.constraints.size(), 4u);
+  EXPECT_EQ(cell_arcs.constraints[0].timing_type, "setup_rising");
+  EXPECT_EQ(cell_arcs.constraints[0].states.size(), 2u);
+  EXPECT_EQ(cell_arcs.constraints[2].timing_type, "recovery_rising");
+  EXPECT_EQ(cell_arcs.constraints[2].pin, "RESET_B");
+  EXPECT_TRUE(cell_arcs.constraints[2].states[0].positive);
+  EXPECT_EQ(cell_arcs.constraints[2].states[0].inputs.at("D"), true);
+  EXPECT_THROW(arcs::output_rises(cell_arcs.constraints[0], cell_arcs.constraints[0].states[0], true),
+               Error);
+}
+
+TEST(RegisterArcs, AsynchronousPinThatMovesNothingFails) {
+  auto cell_arcs = flop_arcs();
+  EXPECT_THROW(arcs::register_arcs(cell_arcs, {}), Error);
+}
+
+TEST(RegisterArcs, FileRoundTripKeepsRegisterAndPreload) {
+  auto cell_arcs = flop_arcs();
+  arcs::register_arcs(cell_arcs, {{"RESET_B", {{{"CLK", false}, {"D", true}}}}});
+  const fs::path path = fs::temp_directory_path() / "ogive_register_arcs.toml";
+  arcs::write_arcs(path, cell_arcs);
+  const auto read = arcs::read_arcs(path);
+  EXPECT_EQ(read.reg.clear, "RESET_B");
+  EXPECT_FALSE(read.reg.clear_level);
+  ASSERT_EQ(read.arcs.size(), 4u);
+  EXPECT_EQ(read.arcs[0].states[1].preload.at("D"), true);
+  ASSERT_EQ(read.constraints.size(), 4u);
+  EXPECT_EQ(read.constraints[3].timing_type, "removal_rising");
+
+  // a file without its constraint list is garbled
+  {
+    std::ifstream in(path);
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    const auto at = text.find("[[constraint]]");
+    ASSERT_NE(at, std::string::npos);
+    std::ofstream out(path);
+    out << text.substr(0, at);
+  }
+  EXPECT_THROW(arcs::read_arcs(path), Error);
+  fs::remove(path);
+}
+
+// ----------------------------------------------------------------------------
+// preload sequence
+// ----------------------------------------------------------------------------
+TEST(Sequence, ClockPulsesAndDataMovesBeforeTheEdge) {
+  const auto cell_arcs = flop_arcs();
+  const arcs::Sequence sequence;
+  arcs::SideState state;
+  state.inputs = {{"D", true}, {"RESET_B", true}};
+  state.preload = {{"D", false}};
+  EXPECT_EQ(arcs::sequence_vector(sequence, cell_arcs.reg, state, "D", 1.2, {}),
+            "[ 0.000000000e+00 0.000000000e+00 2.500000000e-10 0.000000000e+00 "
+            "2.700000000e-10 1.200000000e+00 ]");
+  EXPECT_EQ(arcs::sequence_vector(sequence, cell_arcs.reg, state, "RESET_B", 1.2, {}),
+            "[ 0.000000000e+00 1.200000000e+00 1 1.200000000e+00 ]");
+  const std::string clock = arcs::sequence_vector(sequence, cell_arcs.reg, state, "CLK", 1.2,
+                                                  {{5.6e-10, 0.0}, {5.8e-10, 1.2}});
+  EXPECT_EQ(clock,
+            "[ 0.000000000e+00 0.000000000e+00 2.000000000e-11 0.000000000e+00 "
+            "4.000000000e-11 1.200000000e+00 3.200000000e-10 1.200000000e+00 "
+            "3.400000000e-10 0.000000000e+00 5.600000000e-10 0.000000000e+00 "
+            "5.800000000e-10 1.200000000e+00 ]");
+
+  // a state that holds the clock high raises it again after the pulse
+  arcs::SideState high;
+  high.inputs = {{"CLK", true}, {"D", true}};
+  high.preload = {{"D", true}};
+  const std::string held = arcs::sequence_vector(sequence, cell_arcs.reg, high, "CLK", 1.2, {});
+  EXPECT_NE(held.find("4.200000000e-10 0.000000000e+00 4.400000000e-10 1.200000000e+00"),
+            std::string::npos);
+
+  // a measured edge inside the sequence fails
+  EXPECT_THROW(arcs::sequence_vector(sequence, cell_arcs.reg, state, "CLK", 1.2,
+                                     {{1e-10, 0.0}, {1.2e-10, 1.2}}),
+               Error);
+}
+
+// ----------------------------------------------------------------------------
+// slowest side states
+// ----------------------------------------------------------------------------
+TEST(SlowestStates, CoveredStateDroppedInBothOrders) {
+  // 100 ps against 100.9 ps is within 1 %; 102 ps at one probe is not
+  const std::vector<double> slow{100.9e-12, 200e-12, 300e-12, 400e-12, 500e-12};
+  const std::vector<double> close{100e-12, 199e-12, 299e-12, 399e-12, 499e-12};
+  const std::vector<double> transitions{50e-12, 50e-12, 50e-12, 50e-12, 50e-12};
+  EXPECT_EQ(characterise::slowest_states({slow, close}, {transitions, transitions}),
+            std::vector<size_t>{0});
+  EXPECT_EQ(characterise::slowest_states({close, slow}, {transitions, transitions}),
+            std::vector<size_t>{1});
+
+  auto past = close;
+  past[0] = 102.0e-12;   // 1.1 ps over 100.9 ps, past both 1 % and 0.5 ps
+  EXPECT_EQ(characterise::slowest_states({slow, past}, {transitions, transitions}),
+            (std::vector<size_t>{0, 1}));
+  EXPECT_EQ(characterise::slowest_states({past, slow}, {transitions, transitions}),
+            (std::vector<size_t>{0, 1}));
+
+  // a slower transition alone keeps a state
+  auto slower = transitions;
+  slower[4] = 52e-12;
+  EXPECT_EQ(characterise::slowest_states({slow, close}, {transitions, slower}),
+            (std::vector<size_t>{0, 1}));
+}
+
+TEST(SlowestStates, GarbledProbesFail) {
+  EXPECT_THROW(characterise::slowest_states({}, {}), Error);
+  EXPECT_THROW(characterise::slowest_states({{1e-12, 2e-12}, {1e-12}}, {{1e-12, 2e-12}, {1e-12}}),
+               Error);
+  EXPECT_THROW(characterise::slowest_states({{1e-12}}, {{1e-12}, {1e-12}}), Error);
+}
+
+// ----------------------------------------------------------------------------
+// waveform cut at the measured edge
+// ----------------------------------------------------------------------------
+TEST(WaveformCut, InterpolatesTheFirstSample) {
+  ccs::Waveform raw{{0.0, 1.0, 2.0, 3.0}, {0.0, 10.0, 20.0, 0.0}};
+  const auto cut = ccs::from_time(raw, 1.5);
+  EXPECT_EQ(cut.time, (std::vector<double>{1.5, 2.0, 3.0}));
+  EXPECT_DOUBLE_EQ(cut.value.front(), 15.0);
+  EXPECT_EQ(ccs::from_time(raw, 0.0).time.size(), 4u);
+  EXPECT_EQ(ccs::from_time(raw, 1.0).time, (std::vector<double>{1.0, 2.0, 3.0}));
+  EXPECT_THROW(ccs::from_time(raw, 3.0), Error);
+}
