@@ -162,26 +162,6 @@ Waveform read_wrdata(const std::string& text, const std::string& column,
 // ----------------------------------------------------------------------------
 // charge and peak
 // ----------------------------------------------------------------------------
-Waveform from_time(const Waveform& raw, double start) {
-  if (raw.time.empty() || start <= raw.time.front()) return raw;
-  if (start >= raw.time.back()) throw Error("waveform ends before its cut at " + std::to_string(start));
-  const size_t after = size_t(std::upper_bound(raw.time.begin(), raw.time.end(), start) -
-                              raw.time.begin());
-  Waveform cut;
-  const double t0 = raw.time[after - 1], t1 = raw.time[after];
-  if (start > t0) {
-    cut.time.push_back(start);
-    cut.value.push_back(raw.value[after - 1] +
-                        (raw.value[after] - raw.value[after - 1]) * (start - t0) / (t1 - t0));
-  } else {
-    cut.time.push_back(t0);
-    cut.value.push_back(raw.value[after - 1]);
-  }
-  cut.time.insert(cut.time.end(), raw.time.begin() + long(after), raw.time.end());
-  cut.value.insert(cut.value.end(), raw.value.begin() + long(after), raw.value.end());
-  return cut;
-}
-
 double charge(const Waveform& current) {
   check_waveform(current, "current waveform");
   return running_charge(current).back();

@@ -23,11 +23,6 @@ Waveform read_wrdata(const std::string& text, const std::string& column,
 // A finite number of a text field; anything else is an Error naming where.
 double parse_number(const std::string& field, const std::string& where);
 
-// The waveform from the given time on, with a first sample interpolated
-// there; zero or a time before the first sample keeps it whole. A time past
-// the last sample is an Error.
-Waveform from_time(const Waveform& raw, double start);
-
 // Trapezoidal integral over the whole waveform.
 double charge(const Waveform& current);
 

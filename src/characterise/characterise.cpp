@@ -288,23 +288,37 @@ struct Sweep {
   double vdd;
   std::vector<std::string> power_ports;
   std::vector<std::string> held_outputs;   // three-state outputs, held before an enable,
-                                           // and register outputs, held while preloading
+                                           // and register outputs, held in their state
+  std::vector<std::string> state_nets;     // a register's internal nets
 };
 
-// A sequential point loads the opposite state with a clock pulse before its
-// measured edge, which starts at the sequence's edge time. Its outputs are
-// held at their loaded levels by a 10 mS pull until 5 ps before that edge,
-// so that they start at the rail whatever their load, and every measure
-// waits for the edge.
+// A sequential point starts from a state that a preload transient loaded
+// once for each state and deck: the clock pulses with the data at the level
+// opposite to the one the edge stores, the other inputs then move to the
+// state's levels, and every internal net is read just before the sequence's
+// edge time. A point holds every internal net at its read voltage through
+// 1 S, and every output at its loaded level through 10 mS, until 5 ps before
+// its input edge, so its operating point is that state and its outputs start
+// at the rail whatever their load. The preload is thus run once, not before
+// every point.
 const arcs::Sequence sweep_sequence{};
 constexpr double register_hold = 10;   // times hold_conductance
+constexpr double state_conductance = 1;   // S
 
-double edge_start(const arcs::Arc& arc) {
-  return arc.sequential() ? sweep_sequence.edge : start_time;
+std::vector<std::string> internal_nets(const spice::Subcircuit& cell) {
+  std::set<std::string> nets;
+  for (const auto& device : cell.devices)
+    for (size_t k = 0; k + 1 < device.nodes.size(); ++k)
+      if (!contains(cell.ports, device.nodes[k])) nets.insert(device.nodes[k]);
+  return {nets.begin(), nets.end()};
 }
 
-std::string after_start(const arcs::Arc& arc) {
-  return arc.sequential() ? " td=" + number(sweep_sequence.edge) : "";
+// The state a point of a sequential state starts from: its inputs, the
+// related pin before its edge, and the preload.
+arcs::SideState loaded_state(const arcs::Arc& arc, const arcs::SideState& state) {
+  arcs::SideState loaded = state;
+  loaded.inputs[arc.related_pin] = !arcs::input_edges(arc, state).front();
+  return loaded;
 }
 
 std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
@@ -328,7 +342,7 @@ std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::Sid
       const auto& reg = sweep.cell_arcs.reg;
       const bool level =
           arcs::stored_level(reg, sweep.cell_arcs, output, state->preload.at(reg.data));
-      const double off = edge_start(*arc) - hold_release;
+      const double off = start_time - hold_release;
       const std::string on = number(register_hold);
       body << "alter vhold_" << name << " dc = " << number(level ? sweep.vdd : 0.0) << "\n"
            << "alter @vholdon_" << name << "[pwl] = [ 0 " << on << " "
@@ -346,28 +360,22 @@ std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::Sid
   return body.str();
 }
 
-std::string point_setup(const Sweep& sweep, const arcs::Arc& arc, const arcs::SideState& state) {
-  if (!arc.sequential()) return static_inputs(sweep, state.inputs) + hold_lines(sweep, &arc, &state);
+std::string point_setup(const Sweep& sweep, const arcs::Arc& arc, const arcs::SideState& state,
+                        const std::string& loaded = "") {
+  std::string lines = static_inputs(sweep, state.inputs) + hold_lines(sweep, &arc, &state);
+  if (sweep.state_nets.empty()) return lines;
   std::ostringstream body;
-  for (const auto& input : sweep.cell_arcs.inputs)
-    if (input != arc.related_pin)
-      body << "alter @vin_" << lower(input) << "[pwl] = "
-           << arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, state, input, sweep.vdd, {})
-           << "\n";
-  return body.str() + hold_lines(sweep, &arc, &state);
+  const double off = start_time - hold_release;
+  for (size_t k = 0; k < sweep.state_nets.size(); ++k)
+    body << "alter vstate_" << k << " dc = " << (arc.sequential() ? "$" + loaded + "_" + std::to_string(k) : "0") << "\n";
+  if (arc.sequential())
+    body << "alter @vstateon[pwl] = [ 0 1 " << number(off - hold_ramp) << " 1 " << number(off)
+         << " 0 ]\n";
+  else
+    body << "alter @vstateon[pwl] = " << dc_vector(0.0) << "\n";
+  return lines + body.str();
 }
 
-// ngspice alter vector of the related pin: the measured edge, after the
-// preload of a sequential state.
-std::string related_vector(const Sweep& sweep, const arcs::Arc& arc, const arcs::SideState& state,
-                           const Edge& edge) {
-  if (!arc.sequential()) return pwl_vector(edge, start_time);
-  std::vector<std::pair<double, double>> measured;
-  for (size_t k = 0; k < edge.times.size(); ++k)
-    measured.emplace_back(sweep_sequence.edge + edge.times[k] - edge.times.front(), edge.volts[k]);
-  return arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, state, arc.related_pin,
-                               sweep.vdd, measured);
-}
 
 // Settling time after the input edge, the longer of the largest and the
 // smallest slew, and the output transition of the smallest slew between the
@@ -387,7 +395,10 @@ Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
   sweep.held_outputs = three_state_outputs(cell_arcs);
-  if (!cell_arcs.reg.empty()) sweep.held_outputs = cell_arcs.outputs;
+  if (!cell_arcs.reg.empty()) {
+    sweep.held_outputs = cell_arcs.outputs;
+    sweep.state_nets = internal_nets(cell);
+  }
   return sweep;
 }
 
@@ -416,7 +427,6 @@ PointLevels point_levels(const Sweep& sweep, const arcs::Arc& arc, bool input_ri
 struct CcsColumns {
   std::string load, pin_voltage, pin_current;
   bool input_rise = true;
-  double from = 0;   // s, a sequential run's preload is cut off
 };
 
 struct DeckJobs {
@@ -444,6 +454,33 @@ struct DeckPart {
   std::vector<std::string> read;   // values the preamble prints
 };
 
+// Preload transient of one loaded state: every input follows the sequence
+// with holds off and the smallest load, and each internal net is kept as the
+// variable NAME_K, read 1 ps before the sequence's edge time. Each output's
+// level there is printed as NAME_OUTPUT, so the state is checked.
+std::string load_lines(const Sweep& sweep, const arcs::SideState& loaded, const std::string& name) {
+  std::ostringstream body;
+  const double at = sweep_sequence.edge - 1e-12;
+  body << "* loaded state " << name << "\n" << hold_lines(sweep, nullptr, nullptr)
+       << "alter @vstateon[pwl] = " << dc_vector(0.0) << "\n";
+  for (const auto& output : sweep.cell_arcs.outputs)
+    body << "alter cload_" << lower(output) << " = 1e-15\n";
+  for (const auto& input : sweep.cell_arcs.inputs)
+    body << "alter @vin_" << lower(input) << "[pwl] = "
+         << arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, loaded, input, sweep.vdd, {})
+         << "\n";
+  body << "tran 1e-12 " << number(sweep_sequence.edge) << " 0 1e-12\n";
+  for (size_t k = 0; k < sweep.state_nets.size(); ++k)
+    body << "meas tran " << name << "_" << k << " find v(x1." << sweep.state_nets[k]
+         << ") at=" << number(at) << "\n"
+         << "set " << name << "_" << k << " = \"$&" << name << "_" << k << "\"\n";
+  for (const auto& output : sweep.cell_arcs.outputs)
+    body << "meas tran " << name << "_" << lower(output) << " find v(" << lower(output)
+         << ") at=" << number(at) << "\n";
+  body << "destroy all\n";
+  return body.str();
+}
+
 std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPart>& parts) {
   const auto& context = sweep.context;
   const auto& header = context.header;
@@ -464,11 +501,21 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
     loads << "Vload_" << output << " " << output << " " << output << "_load 0\n"
           << "Cload_" << output << " " << output << "_load 0 1e-15\n";
   loads << hold_elements(sweep.held_outputs);
+  if (!sweep.state_nets.empty()) {
+    loads << "Vstateon stateon 0 pwl(0 0 1 0)\n";
+    for (size_t k = 0; k < sweep.state_nets.size(); ++k) {
+      const std::string net = "x1." + sweep.state_nets[k];
+      loads << "Vstate_" << k << " state_" << k << " 0 dc 0\n"
+            << "Bstate_" << k << " " << net << " 0 I = v(stateon) * (v(" << net << ") - v(state_"
+            << k << ")) * " << number(state_conductance) << "\n";
+    }
+  }
 
   std::vector<std::string> expected;
   std::vector<std::string> files;
   std::map<std::string, CcsColumns> runs_ccs;   // by file
   std::vector<std::map<ProbeKey, std::string>> part_probe_names;
+  std::vector<std::pair<arcs::SideState, std::string>> all_loaded;
   std::vector<std::vector<ProbeKey>> part_new_probes;
   for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
     const DeckJobs& jobs = parts[part_index].jobs;
@@ -476,6 +523,32 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
     body << parts[part_index].preamble;
     expected.insert(expected.end(), parts[part_index].read.begin(),
                     parts[part_index].read.end());
+
+    // one preload transient for each loaded state of the part's sequential
+    // points, its nets kept as variables for the points' holds
+    std::map<std::pair<size_t, size_t>, std::string> loaded_names;
+    std::vector<std::pair<arcs::SideState, std::string>> loaded_states;
+    for (const auto& key : jobs.points) {
+      const auto& arc = sweep.cell_arcs.arcs[key.arc];
+      if (!arc.sequential() || loaded_names.count({key.arc, key.state})) continue;
+      const auto loaded = loaded_state(arc, arc.states[key.state]);
+      std::string name;
+      for (const auto& [known, known_name] : loaded_states)
+        if (known.inputs == loaded.inputs && known.preload == loaded.preload) name = known_name;
+      if (name.empty()) {
+        name = prefix + "loaded" + std::to_string(loaded_states.size());
+        loaded_states.emplace_back(loaded, name);
+        body << load_lines(sweep, loaded, name);
+        for (const auto& output : sweep.cell_arcs.outputs)
+          expected.push_back(name + "_" + lower(output));
+      }
+      loaded_names[{key.arc, key.state}] = name;
+    }
+    all_loaded.insert(all_loaded.end(), loaded_states.begin(), loaded_states.end());
+    const auto loaded_of = [&](size_t arc, size_t state) {
+      const auto found = loaded_names.find({arc, state});
+      return found == loaded_names.end() ? std::string() : found->second;
+    };
 
     // probes, one for each arc, state, edge and load, unless an earlier deck
     // of the same cell ran them
@@ -527,20 +600,18 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // does. A condition on time is not used, because ngspice drops it as a
       // breakpoint in the past in every run after the first. A stop condition
       // outlives its run and even destroy all, so it is deleted at once.
-      const double begin = edge_start(arc);
-      const std::string wait = after_start(arc);
-      body << "* probe " << name << "\n" << point_setup(sweep, arc, state)
-           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = "
-           << related_vector(sweep, arc, state, edge) << "\n"
+      body << "* probe " << name << "\n"
+           << point_setup(sweep, arc, state, loaded_of(key.arc, key.state))
+           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
+           << "\n"
            << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
            << settled
            << "tran " << number(probe_step(edge.full)) << " "
-           << number(begin + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
+           << number(start_time + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
            << "\n"
            << "delete all\n"
-           << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge
-           << wait << "\n"
-           << "let " << name << "_slow = " << name << "_at - " << number(begin + edge.full)
+           << "meas tran " << name << "_at when " << out << "=" << number(level) << out_edge << "\n"
+           << "let " << name << "_slow = " << name << "_at - " << number(start_time + edge.full)
            << "\n"
            << "set " << name << "_slow = \"$&" << name << "_slow\"\n"
            << "destroy all\n";
@@ -550,20 +621,20 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       // so the longer of the two ends bounds every slew between them.
       const std::string fast_trig = output_rise ? number(lower_level) : number(upper_level);
       const std::string fast_targ = output_rise ? number(upper_level) : number(lower_level);
-      body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = "
-           << related_vector(sweep, arc, state, fast) << "\n"
+      body << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(fast, start_time)
+           << "\n"
            << settled
            << "tran " << number(edge_step(fast.full)) << " "
-           << number(begin + fast.full + probe_span) << " 0 " << number(edge_step(fast.full))
+           << number(start_time + fast.full + probe_span) << " 0 " << number(edge_step(fast.full))
            << "\n"
            << "delete all\n"
            << "meas tran " << name << "_fast_in when " << in << "=" << number(in_level) << in_edge
-           << wait << "\n"
+           << "\n"
            << "meas tran " << name << "_fast_at when " << out << "=" << number(level) << out_edge
-           << wait << "\n"
+           << "\n"
            << "meas tran " << name << "_fast_slew trig " << out << " val=" << fast_trig << out_edge
-           << wait << " targ " << out << " val=" << fast_targ << out_edge << wait << "\n"
-           << "let " << name << " = " << name << "_fast_at - " << number(begin + fast.full)
+           << " targ " << out << " val=" << fast_targ << out_edge << "\n"
+           << "let " << name << " = " << name << "_fast_at - " << number(start_time + fast.full)
            << "\n"
            << "let slow_tail = $" << name << "_slow\n"
            << "if slow_tail > " << name << "\nlet " << name << " = slow_tail\nend\n"
@@ -599,15 +670,12 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       const auto [in, out, in_edge, out_edge, in_level, out_level, lower_level, upper_level] =
           point_levels(sweep, arc, key.input_rise, output_rise);
 
-      const double begin = edge_start(arc);
-      const std::string wait = after_start(arc);
-      body << "* point " << id << "\n" << point_setup(sweep, arc, state)
-           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = "
-           << related_vector(sweep, arc, state, edge) << "\n"
+      body << "* point " << id << "\n" << point_setup(sweep, arc, state, loaded_of(key.arc, key.state))
+           << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
            << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
-           << "let stop_time = " << number(begin + edge.full + tail_time) << " + "
+           << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
            << settle_margin << " * $" << probe << "\n"
-           << "let w" << id << " = stop_time - " << number(begin) << "\n"
+           << "let w" << id << " = stop_time - " << number(start_time) << "\n"
            << "print w" << id << "\n"
            << "let point_t = $" << probe << "_fast_slew\n"
            << "if $" << probe << "_last > point_t\nlet point_t = $" << probe << "_last\nend\n";
@@ -623,15 +691,13 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
            << "let point_step = point_step * " << number(step_scale * context.step_fraction) << "\n"
            << "tran $&point_step $&stop_time 0 $&point_step\n"
            << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge
-           << wait << " targ " << out << " val=" << number(out_level) << out_edge << wait << "\n";
+           << " targ " << out << " val=" << number(out_level) << out_edge << "\n";
       if (output_rise)
         body << "meas tran s" << id << " trig " << out << " val=" << number(lower_level) << out_edge
-             << wait << " targ " << out << " val=" << number(upper_level) << out_edge << wait
-             << "\n";
+             << " targ " << out << " val=" << number(upper_level) << out_edge << "\n";
       else
         body << "meas tran s" << id << " trig " << out << " val=" << number(upper_level) << out_edge
-             << wait << " targ " << out << " val=" << number(lower_level) << out_edge << wait
-             << "\n";
+             << " targ " << out << " val=" << number(lower_level) << out_edge << "\n";
       // The output one step before the stop time also proves that the run was
       // not cut short. At the stop time itself the rounded time can fall
       // outside.
@@ -639,13 +705,13 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
            << "meas tran f" << id << " find " << out << " at=$&final_time\n"
            << "set " << probe << "_last = \"$&s" << id << "\"\n"
            << "meas tran c" << id << " integ i(vin_" << lower(arc.related_pin)
-           << ") from=" << number(begin) << "\n";
+           << ") from=" << number(start_time) << "\n";
       expected.insert(expected.end(),
                       {"w" + id, "d" + id, "s" + id, "f" + id, "c" + id});
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
         const std::string name = "q" + id + "n" + std::to_string(p);
         body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
-             << ") from=" << number(begin) << "\n";
+             << ") from=" << number(start_time) << "\n";
         expected.push_back(name);
       }
 
@@ -654,23 +720,16 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       if (jobs.ccs) {
         const std::string load = "i(vload_" + lower(arc.pin) + ")";
         const std::string pin = lower(arc.related_pin);
-        if (!arc.sequential())
-          body << "meas tran h" << id << " integ " << load << "\n"
-               << "let charge_run = integ(" << load << ")\n"
-               << "let half_charge = charge_run[length(charge_run) - 1] / 2\n"
-               << "meas tran t" << id << " when charge_run=$&half_charge\n";
-        else
-          body << "meas tran h" << id << " integ " << load << " from=" << number(begin) << "\n"
-               << "let charge_run = integ(" << load << ")\n"
-               << "meas tran b" << id << " find charge_run at=" << number(begin) << "\n"
-               << "let half_charge = b" << id << " + h" << id << " / 2\n"
-               << "meas tran t" << id << " when charge_run=$&half_charge" << wait << "\n";
-        body << "wrdata i" << id << ".txt " << load << " v(" << pin << ") i(vin_" << pin
+        body << "meas tran h" << id << " integ " << load << "\n"
+             << "let charge_run = integ(" << load << ")\n"
+             << "let half_charge = charge_run[length(charge_run) - 1] / 2\n"
+             << "meas tran t" << id << " when charge_run=$&half_charge\n"
+             << "wrdata i" << id << ".txt " << load << " v(" << pin << ") i(vin_" << pin
              << ")\n";
         expected.insert(expected.end(), {"h" + id, "t" + id});
         files.push_back("i" + id + ".txt");
         runs_ccs["i" + id + ".txt"] = {load, "v(" + pin + ")", "i(vin_" + pin + ")",
-                                       key.input_rise, arc.sequential() ? begin : 0.0};
+                                       key.input_rise};
       }
 
       // Every finished plot is freed, because ngspice slows down as stored
@@ -678,10 +737,40 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       body << "destroy all\n";
     }
 
-    // leakage in every input state, at gmin and at half of it
+    // leakage in every input state, at gmin and at half of it; a register's
+    // states are loaded by transients, because an operating point of its
+    // loops can settle in either state
     const auto& inputs = sweep.cell_arcs.inputs;
     const size_t count = size_t(1) << inputs.size();
-    if (jobs.leakage) {
+    if (jobs.leakage && !sweep.cell_arcs.reg.empty()) {
+      body << hold_lines(sweep, nullptr, nullptr);
+      const auto states = register_states(sweep.cell_arcs);
+      for (size_t v = 0; v < states.size(); ++v) {
+        body << "* leakage " << arcs::when_string(states[v].when) << "\n";
+        for (const auto& input : inputs)
+          body << "alter @vin_" << lower(input) << "[pwl] = "
+               << arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, states[v].sequence,
+                                        input, sweep.vdd, {})
+               << "\n";
+        const double stop = sweep_sequence.edge + leakage_settle;
+        for (const auto& [suffix, gmin] : {std::make_pair("g", leakage_gmin),
+                                           std::make_pair("h", 0.5 * leakage_gmin)}) {
+          body << "option gmin=" << number(gmin) << "\n"
+               << "tran 1e-11 " << number(stop) << " 0 1e-11\n";
+          for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
+            const std::string name =
+                "l" + prefix + std::to_string(v) + "n" + std::to_string(p) + suffix;
+            body << "meas tran " << name << "_run avg i(vsupply_" << lower(sweep.power_ports[p])
+                 << ") from=" << number(stop - leakage_window) << " to=" << number(stop) << "\n"
+                 << "let " << name << " = -" << name << "_run\n"
+                 << "print " << name << "\n";
+            expected.push_back(name);
+          }
+          body << "destroy all\n";
+        }
+        body << "option gmin=" << number(default_gmin) << "\n";
+      }
+    } else if (jobs.leakage) {
       body << hold_lines(sweep, nullptr, nullptr);
       for (size_t v = 0; v < count; ++v) {
         arcs::Vector vector;
@@ -725,10 +814,10 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   // written figures and never raw waveforms.
   const auto reduce_current = [&](const std::string& name, const std::string& text) {
     const auto& run = runs_ccs.at(name);
-    const auto vector = ccs::extract_vector(
-        ccs::from_time(ccs::read_wrdata(text, run.load, name), run.from), ccs::ReductionLimits{});
-    const auto pin_voltage = ccs::from_time(ccs::read_wrdata(text, run.pin_voltage, name), run.from);
-    auto pin_current = ccs::from_time(ccs::read_wrdata(text, run.pin_current, name), run.from);
+    const auto vector = ccs::extract_vector(ccs::read_wrdata(text, run.load, name),
+                                            ccs::ReductionLimits{});
+    const auto pin_voltage = ccs::read_wrdata(text, run.pin_voltage, name);
+    auto pin_current = ccs::read_wrdata(text, run.pin_current, name);
     for (double& value : pin_current.value) value = -value;   // from the source into the pin
     const auto pieces = ccs::receiver_capacitance(
         pin_voltage, pin_current, sweep.vdd, run.input_rise,
@@ -742,6 +831,19 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   const auto output =
       files.empty() ? context.runner.run(deck, expected)
                     : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-5");
+
+  // every loaded state must hold its stored level at its outputs
+  for (const auto& [loaded, name] : all_loaded) {
+    const auto& reg = sweep.cell_arcs.reg;
+    const bool stored = loaded.preload.at(reg.data);
+    for (const auto& pin : sweep.cell_arcs.outputs) {
+      const double volts = output.measures.at(name + "_" + lower(pin));
+      const double rail = arcs::stored_level(reg, sweep.cell_arcs, pin, stored) ? sweep.vdd : 0.0;
+      if (std::fabs(volts - rail) > 0.1 * sweep.vdd)
+        throw Error(sweep.cell.name + ": preload " + arcs::when_string(loaded.inputs) + " leaves " +
+                    pin + " at " + number(volts) + " V, not at its loaded level");
+    }
+  }
 
   std::vector<DeckResults> all_results;
   for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
@@ -771,8 +873,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
         const Edge edge = input_edge(header, key.slew, key.input_rise);
         point.charge = output.measures.at("h" + id);
         point.half_time = output.measures.at("t" + id);
-        point.reference_time = reference_crossing(
-            header, edge, edge_start(sweep.cell_arcs.arcs[key.arc]), key.input_rise, sweep.vdd);
+        point.reference_time =
+            reference_crossing(header, edge, start_time, key.input_rise, sweep.vdd);
         const std::string file = "i" + id + ".txt";
         const std::string& text = output.files.at(file);
         const size_t first_line = text.find('\n');
@@ -798,7 +900,18 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
                     " V at the end of point " + id + ", not settled at its rail");
       results.points[jobs.points[k]] = point;
     }
-    if (jobs.leakage) {
+    if (jobs.leakage && !sweep.cell_arcs.reg.empty()) {
+      const auto states = register_states(sweep.cell_arcs);
+      for (size_t v = 0; v < states.size(); ++v) {
+        double power = 0;
+        for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
+          const std::string name = "l" + prefix + std::to_string(v) + "n" + std::to_string(p);
+          power += sweep.vdd * without_gmin(output.measures.at(name + "g"),
+                                            output.measures.at(name + "h"));
+        }
+        results.leakage[states[v].when] = power;
+      }
+    } else if (jobs.leakage) {
       for (size_t v = 0; v < count; ++v) {
         arcs::Vector vector;
         for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
@@ -970,7 +1083,7 @@ TableSet worst_set(const std::vector<const TableSet*>& sets) {
 // edge, so each table is the greatest over the states that give it.
 TableSet single_edge_set(const arcs::Arc& arc, const std::vector<TableSet>& per_state) {
   TableSet set = per_state.front();
-  const auto edge = [&](size_t s) { return arcs::input_edges(arc, arc.states[s]).front(); };
+  const auto edge = [&](size_t s) -> bool { return arcs::input_edges(arc, arc.states[s]).front(); };
   for (bool output_rise : {true, false}) {
     std::vector<const TableSet*> members;
     for (size_t s = 0; s < arc.states.size(); ++s)
@@ -1287,7 +1400,12 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
         const bool output_rise = arcs::output_rises(arc, arc.states[s], input_rise);
         arcs::Vector final_state = arc.states[s].inputs;
         final_state[arc.related_pin] = input_rise;
-        const double final_leakage = leakage.at(final_state);
+        if (arc.sequential())
+          final_state = register_final_state(cell_arcs, arc, arc.states[s], input_rise);
+        const auto found_leakage = leakage.find(final_state);
+        if (found_leakage == leakage.end())
+          throw Error(cell.name + ": no leakage state " + arcs::when_string(final_state));
+        const double final_leakage = found_leakage->second;
         for (size_t i = 0; i < grid.slews.values.size(); ++i)
           for (size_t j = 0; j < grid.loads.values.size(); ++j) {
             const double load = grid.loads.values[j];
@@ -1308,10 +1426,9 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
                 point.receiver2;
 
             // vector times from the start of the input edge
-            const double begin = edge_start(arc);
-            CcsPoint vector{point.current, point.reference_time - begin, point.charge,
-                            point.half_time - begin};
-            for (double& time : vector.current.current.time) time -= begin;
+            CcsPoint vector{point.current, point.reference_time - start_time, point.charge,
+                            point.half_time - start_time};
+            for (double& time : vector.current.current.time) time -= start_time;
             (output_rise ? set.current_rise : set.current_fall)[i][j] = vector;
           }
       }
@@ -1448,6 +1565,48 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     result.output_capacitance[pin.name] = greatest;
   }
   return result;
+}
+
+// ----------------------------------------------------------------------------
+// register states
+// ----------------------------------------------------------------------------
+std::vector<RegisterState> register_states(const arcs::CellArcs& cell_arcs) {
+  const auto& reg = cell_arcs.reg;
+  if (reg.empty()) throw Error(cell_arcs.cell + ": register states of a cell without one");
+  const auto& inputs = cell_arcs.inputs;
+  std::vector<RegisterState> states;
+  for (size_t v = 0; v < (size_t(1) << inputs.size()); ++v) {
+    arcs::Vector vector;
+    for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
+    const bool cleared = !reg.clear.empty() && vector.at(reg.clear) == reg.clear_level;
+    const bool preset = !reg.preset.empty() && vector.at(reg.preset) == reg.preset_level;
+    if (cleared && preset) continue;
+    for (bool stored : {false, true}) {
+      if (cleared && stored) continue;
+      if (preset && !stored) continue;
+      if (!cleared && !preset && vector.at(reg.clock) && stored != vector.at(reg.data)) continue;
+      RegisterState state;
+      state.sequence.inputs = vector;
+      state.sequence.preload[reg.data] = stored;
+      state.when = vector;
+      for (const auto& output : cell_arcs.outputs)
+        state.when[output] = arcs::stored_level(reg, cell_arcs, output, stored);
+      states.push_back(state);
+    }
+  }
+  return states;
+}
+
+arcs::Vector register_final_state(const arcs::CellArcs& cell_arcs, const arcs::Arc& arc,
+                                  const arcs::SideState& state, bool input_rise) {
+  const auto& reg = cell_arcs.reg;
+  arcs::Vector final_state = state.inputs;
+  final_state[arc.related_pin] = input_rise;
+  const bool stored = arc.timing_type == "rising_edge" ? state.inputs.at(reg.data)
+                                                      : arc.timing_type == "preset";
+  for (const auto& output : cell_arcs.outputs)
+    final_state[output] = arcs::stored_level(reg, cell_arcs, output, stored);
+  return final_state;
 }
 
 // ----------------------------------------------------------------------------

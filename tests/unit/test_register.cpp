@@ -7,7 +7,6 @@
 #include <fstream>
 
 #include "arcs/search.hpp"
-#include "ccs/waveform.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 
@@ -230,17 +229,4 @@ TEST(SlowestStates, GarbledProbesFail) {
   EXPECT_THROW(characterise::slowest_states({{1e-12, 2e-12}, {1e-12}}, {{1e-12, 2e-12}, {1e-12}}),
                Error);
   EXPECT_THROW(characterise::slowest_states({{1e-12}}, {{1e-12}, {1e-12}}), Error);
-}
-
-// ----------------------------------------------------------------------------
-// waveform cut at the measured edge
-// ----------------------------------------------------------------------------
-TEST(WaveformCut, InterpolatesTheFirstSample) {
-  ccs::Waveform raw{{0.0, 1.0, 2.0, 3.0}, {0.0, 10.0, 20.0, 0.0}};
-  const auto cut = ccs::from_time(raw, 1.5);
-  EXPECT_EQ(cut.time, (std::vector<double>{1.5, 2.0, 3.0}));
-  EXPECT_DOUBLE_EQ(cut.value.front(), 15.0);
-  EXPECT_EQ(ccs::from_time(raw, 0.0).time.size(), 4u);
-  EXPECT_EQ(ccs::from_time(raw, 1.0).time, (std::vector<double>{1.0, 2.0, 3.0}));
-  EXPECT_THROW(ccs::from_time(raw, 3.0), Error);
 }
