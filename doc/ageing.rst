@@ -57,6 +57,42 @@ For each arc, one switching period of its sensitised vector is simulated on the 
 
 A three-state arc toggles its enable pin in the same way, in each state of its data inputs. While the output floats, it is pulled to the opposite rail of its driven level through 1 mS, switched on over 1 ps after the disabling edge ends and off 5 ps before the enabling edge starts, as another driver of the bus would. The output then swings fully in every period. The enable and disable arcs of a pin share one vector, so the disable arc is not run again. The lifetime fit of section 5 covers the data and enable arcs of a three-state cell but not its disable arcs, which stand in ``signoff/pending``. A floating internal node can settle near a device's threshold while the output is held, and the binary stress test is then sensitive to the threshold (design review J2).
 
+A sequential arc runs three clock periods, and its duty is taken over the last two. The clock makes its active edge at a quarter of each period and its idle edge at three quarters. The first period loads the state's preload, so the flop enters the window from a known state. A clocked arc (CLK to Q) captures the state's inputs at the first clock edge of the window and the preload again at the second, so both output edges lie inside the window and the window repeats exactly, as in a flop that toggles on every clock. A clear or preset arc asserts its pin for half a clock period in the clock phase that the state names, while the clock keeps running, and the first clock edge after the release reloads the preload. Every input other than the clock and the related pin moves together between the preload's levels and the state's. The arc's output carries the middle load and every other output the bench's 1 fF. The events of one run are listed below in quarters of the clock period, counted from the start of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clocked arc
+     - Clear or preset, clock idle at the assertion
+     - Clear or preset, clock active at the assertion
+   * - clock active edge
+     - 1, 5, 9
+     - 1, 5, 9
+     - 1, 5, 9
+   * - clock idle edge
+     - 3, 7, 11
+     - 3, 7, 11
+     - 3, 7, 11
+   * - inputs to the state's levels
+     - 4
+     - 3.5, 11.5
+     - 5.5
+   * - inputs back to the preload's levels
+     - 8
+     - 4.5
+     - 6.5
+   * - asynchronous pin asserted, released
+     - none
+     - 4, 6
+     - 6, 8
+   * - duty window
+     - 4 to 12
+     - 4 to 12
+     - 4 to 12
+
+The period rule above sets the clock period, with two additions. The eight edges are counted on the longer of the rising and falling input edge, and the period is at least four times the slowest settling of the output, from the start of the clock or asynchronous edge to the output's far slew threshold. The transitions and the settling are measured in a run of the same events at a clock period of 20 ns. In the window, the output must lie beyond the far slew threshold of its level at the state's edge, at the edge that returns it and at the end of the window, or the cell stops with an error. A clocked state whose inputs and preload are those of an earlier state swapped has the earlier window shifted by one clock period, so it is not run again. A clocked arc therefore has one column in the duty file (``CLK-Q``), and a clear or preset arc has one for each state, named with its type (``RESET_B-Q~clear:!CLK&D``). Setup, hold, recovery and removal have no run of their own.
+
 4. Confirmation
 ===============
 

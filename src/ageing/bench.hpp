@@ -17,11 +17,15 @@
 namespace ogive::ageing {
 
 // Duty of every device of a cell in each arc, and the value the netlist uses.
+// Arc names are A-Y, or A-Y:B when an arc has several states. A clear or
+// preset arc carries its type (RESET_B-Q~clear:!CLK&D), a clocked arc does
+// not (CLK-Q:D).
 struct CellDuty {
-  std::vector<std::string> arc_names;                  // A-Y, or A-Y:B when an arc has several states
+  std::vector<std::string> arc_names;
   std::map<std::string, std::vector<double>> per_arc;  // device -> duty per arc
   std::map<std::string, double> used;                  // device -> largest over arcs
   std::map<std::string, double> period;                // arc -> simulated period, s
+                                                       // (clock period of a sequential arc)
 };
 
 struct DutyContext {
@@ -35,6 +39,12 @@ struct DutyContext {
 // at the kit's middle slew and load: the related pin rises at a quarter of
 // the period and falls at three quarters. The period is 20 times the slower
 // output transition, and never less than eight input edges.
+//
+// A sequential arc runs three clock periods. The first loads the state's
+// preload, and the duty is taken over the last two, in which the flop leaves
+// that state and returns to it. The clock period also holds four times the
+// slowest clock-to-output settling. An output that misses a level it must
+// reach in the window is an Error.
 CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_cell,
                        const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
                        const std::filesystem::path& netlist,
