@@ -113,7 +113,7 @@ struct SequentialPlan {
   std::vector<Drive> drives;
   double edge_quarter = 0;     // the state's own input edge
   double return_quarter = 0;   // the clock edge that reloads the preload
-  std::vector<Change> checks;  // output level due at each quarter
+  std::vector<LevelCheck> checks;
 };
 
 bool clocked(const arcs::Arc& arc) {
@@ -578,28 +578,18 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
     const auto plan = plans.find(k);
     if (plan != plans.end()) {
       const auto& pin = plan->second.output;
-      const auto& time = columns.at("time");
-
-      // The printed period carries seven digits, so the run's own stop
-      // time closes the window.
-      const double stop = time.back();
-      if (std::abs(stop - window_end * period / 4) > 1e-5 * period)
-        throw Error(cell.name + ": arc " + duty.arc_names[k] + " stops at " + number(stop) +
-                    " s, not after three periods of " + number(period) + " s");
       const auto found = columns.find(probe_name(cell, pin));
       if (found == columns.end())
         throw Error(cell.name + ": no waveform of output " + pin + " in " + files[k]);
-      for (const auto& check : plan->second.checks) {
-        const double at = std::min(check.quarter * period / 4, stop);
-        const double level = value_at(time, found->second, at);
-        const bool missed = check.level ? level < th.slew_upper_rise / 100.0 * vdd
-                                        : level > th.slew_lower_fall / 100.0 * vdd;
-        if (missed)
-          throw Error(cell.name + ": arc " + duty.arc_names[k] + " leaves " + pin +
-                      " at " + number(level) + " V at " + number(at) + " s, where it must be " +
-                      (check.level ? "high" : "low"));
-      }
-      columns = cut_window(columns, window_begin * period / 4, stop);
+      const auto miss = sequential_miss(columns.at("time"), found->second, period,
+                                        plan->second.checks, th.slew_lower_fall / 100.0 * vdd,
+                                        th.slew_upper_rise / 100.0 * vdd);
+      if (!miss.empty())
+        throw Error(cell.name + ": arc " + duty.arc_names[k] + " leaves " + pin + " " + miss);
+
+      // The printed period carries seven digits, so the run's own stop
+      // time closes the window.
+      columns = cut_window(columns, window_begin * period / 4, columns.at("time").back());
     }
     const auto& time = columns.at("time");
     for (const auto& device : cell.devices) {
@@ -619,6 +609,28 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
   for (const auto& [device, values] : duty.per_arc)
     duty.used[device] = *std::max_element(values.begin(), values.end());
   return duty;
+}
+
+std::string sequential_miss(const std::vector<double>& time, const std::vector<double>& output,
+                            double period, const std::vector<LevelCheck>& checks,
+                            double lower_level, double upper_level) {
+  if (time.size() < 2 || output.size() != time.size())
+    throw Error("sequential run: " + std::to_string(time.size()) + " times for " +
+                std::to_string(output.size()) + " output points");
+  if (!(period > 0)) throw Error("sequential run: period " + number(period) + " s");
+
+  const double stop = time.back();
+  if (std::abs(stop - window_end * period / 4) > 1e-5 * period)
+    return "stopping at " + number(stop) + " s, not after three periods of " + number(period) +
+           " s";
+  for (const auto& check : checks) {
+    const double at = std::min(check.quarter * period / 4, stop);
+    const double level = value_at(time, output, at);
+    if (check.high ? level < upper_level : level > lower_level)
+      return "at " + number(level) + " V at " + number(at) + " s, where it must be " +
+             (check.high ? "high" : "low");
+  }
+  return "";
 }
 
 // ----------------------------------------------------------------------------

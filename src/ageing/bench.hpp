@@ -50,6 +50,20 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
                        const std::filesystem::path& netlist,
                        const std::map<std::string, double>& thresholds);
 
+// Output level due at one time of a sequential run.
+struct LevelCheck {
+  double quarter;   // quarters of the clock period from the start of the run
+  bool high;
+};
+
+// First miss of a sequential run's output, as text, or empty. The run must
+// stop after three clock periods, within 1e-5 of a period, and the output
+// must reach the upper level where it is due high and the lower level where
+// it is due low.
+std::string sequential_miss(const std::vector<double>& time, const std::vector<double>& output,
+                            double period, const std::vector<LevelCheck>& checks,
+                            double lower_level, double upper_level);
+
 void write_duty(const std::filesystem::path& path, const spice::Subcircuit& cell,
                 const Kit& kit, const CellDuty& duty);
 CellDuty read_duty(const std::filesystem::path& path);

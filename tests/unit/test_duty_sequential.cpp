@@ -356,3 +356,54 @@ TEST(SequentialDuty, WrongOutputLevelFailsOnTheWaveform) {
         << error.what();
   }
 }
+
+// ----------------------------------------------------------------------------
+// output levels of a sequential run
+// ----------------------------------------------------------------------------
+// A 1 ns clock period, so the run stops at 3 ns. The output ramps from 0 V
+// at 0 ns to 1.8 V at 3 ns, 0.6 V per ns, and the levels are 0.36 V and
+// 1.44 V, reached at 0.6 ns and 2.4 ns.
+namespace {
+
+const std::vector<double> ramp_time = {0.0, 3e-9};
+const std::vector<double> ramp = {0.0, 1.8};
+constexpr double quarter_ns = 0.25e-9;
+
+std::string ramp_miss(double quarter, bool high) {
+  return ageing::sequential_miss(ramp_time, ramp, 1e-9, {{quarter, high}}, 0.36, 1.44);
+}
+
+}  // namespace
+
+TEST(SequentialLevels, JustPastEachLevel) {
+  // 1 mV either side: 1.67 ps of the ramp
+  const double step = 1e-3 / 0.6e9 / quarter_ns;
+  EXPECT_EQ(ramp_miss(2.4e-9 / quarter_ns + step, true), "");
+  EXPECT_NE(ramp_miss(2.4e-9 / quarter_ns - step, true), "");
+  EXPECT_EQ(ramp_miss(0.6e-9 / quarter_ns - step, false), "");
+  EXPECT_NE(ramp_miss(0.6e-9 / quarter_ns + step, false), "");
+}
+
+TEST(SequentialLevels, FirstMissOfUnequalChecksInEitherOrder) {
+  // low due at 1 ns (0.6 V) and at 2.5 ns (1.5 V), both missed
+  const std::vector<ageing::LevelCheck> late_first = {{10, false}, {4, false}};
+  const std::vector<ageing::LevelCheck> early_first = {{4, false}, {10, false}};
+  const auto late = ageing::sequential_miss(ramp_time, ramp, 1e-9, late_first, 0.36, 1.44);
+  const auto early = ageing::sequential_miss(ramp_time, ramp, 1e-9, early_first, 0.36, 1.44);
+  EXPECT_NE(late.find("at 1.500000000e+00 V"), std::string::npos) << late;
+  EXPECT_NE(early.find("at 6.000000000e-01 V"), std::string::npos) << early;
+}
+
+TEST(SequentialLevels, StopJustPastThreePeriods) {
+  // 1e-5 of a period is 10 fs
+  const double inside = 1e-9 * (1 + 0.9e-5 / 3), outside = 1e-9 * (1 + 1.1e-5 / 3);
+  EXPECT_EQ(ageing::sequential_miss(ramp_time, ramp, inside, {}, 0.36, 1.44), "");
+  EXPECT_NE(ageing::sequential_miss(ramp_time, ramp, outside, {}, 0.36, 1.44), "");
+}
+
+TEST(SequentialLevels, GarbledWaveformsFail) {
+  EXPECT_THROW(ageing::sequential_miss({0.0}, {0.0}, 1e-9, {}, 0.36, 1.44), Error);
+  EXPECT_THROW(ageing::sequential_miss(ramp_time, {0.0}, 1e-9, {}, 0.36, 1.44), Error);
+  EXPECT_THROW(ageing::sequential_miss(ramp_time, ramp, 0.0, {}, 0.36, 1.44), Error);
+  EXPECT_THROW(ageing::sequential_miss(ramp_time, ramp, 1e-9, {{-1, true}}, 0.36, 1.44), Error);
+}
