@@ -218,8 +218,8 @@ SequentialPlan sequential_plan(const arcs::CellArcs& cell_arcs, const arcs::Arc&
   return plan;
 }
 
-// ngspice alter vector of one drive, with linear edges of the given lengths.
-// The time of a quarter is given as text, a number or a $& variable.
+// ngspice alter vector of one drive. The start and end of each edge come as
+// text, a number or a $& variable.
 std::string drive_vector(const Drive& drive, double vdd,
                          const std::function<std::string(double, bool)>& start,
                          const std::function<std::string(double, bool)>& end) {
@@ -233,9 +233,7 @@ std::string drive_vector(const Drive& drive, double vdd,
   return text + " ]";
 }
 
-// columns cut to [begin, end], interpolated at both ends
-using Columns = std::map<std::string, std::vector<double>>;
-
+// linear interpolation inside the run
 double value_at(const std::vector<double>& time, const std::vector<double>& values, double at) {
   const auto upper = std::lower_bound(time.begin(), time.end(), at);
   if (upper == time.end() || (upper == time.begin() && *upper > at))
@@ -245,6 +243,9 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
   const double fraction = (at - time[k - 1]) / (time[k] - time[k - 1]);
   return values[k - 1] + fraction * (values[k] - values[k - 1]);
 }
+
+// columns cut to [begin, end], interpolated at both ends
+using Columns = std::map<std::string, std::vector<double>>;
 
 Columns cut_window(const Columns& columns, double begin, double end) {
   const auto& time = columns.at("time");
