@@ -183,9 +183,9 @@ SequentialPlan sequential_plan(const arcs::CellArcs& cell_arcs, const arcs::Arc&
     // (quarter 4) or its active phase (quarter 6).
     const bool clock_level = level_of(state.inputs, reg.clock, what);
     plan.edge_quarter = clock_level == active_rise ? 6 : 4;
-    Drive related{arc.related_pin, !pin->second, {}};
-    related.changes = {{plan.edge_quarter, pin->second}, {plan.edge_quarter + 2, !pin->second}};
-    plan.drives.push_back(related);
+    plan.drives.push_back({arc.related_pin, !pin->second,
+                           {{plan.edge_quarter, pin->second},
+                            {plan.edge_quarter + 2, !pin->second}}});
     data_on = plan.edge_quarter - 0.5;
     data_off = plan.edge_quarter + 0.5;
   }
@@ -205,7 +205,8 @@ SequentialPlan sequential_plan(const arcs::CellArcs& cell_arcs, const arcs::Arc&
     Drive drive{input, from, {}};
     if (from != to) {
       toggles = true;
-      drive.changes = {{data_on, to}, {data_off, from}};
+      drive.changes.push_back({data_on, to});
+      drive.changes.push_back({data_off, from});
       if (data_on + 8 < window_end) drive.changes.push_back({data_on + 8, to});
     }
     plan.drives.push_back(drive);
