@@ -357,6 +357,8 @@ std::string hold_lines(const Sweep& sweep, const arcs::Arc* arc, const arcs::Sid
       body << "alter @vholdon_" << name << "[pwl] = " << dc_vector(0.0) << "\n";
     }
   }
+  if (!arc && !sweep.state_nets.empty())
+    body << "alter @vstateon[pwl] = " << dc_vector(0.0) << "\n";
   return body.str();
 }
 
@@ -461,8 +463,7 @@ struct DeckPart {
 std::string load_lines(const Sweep& sweep, const arcs::SideState& loaded, const std::string& name) {
   std::ostringstream body;
   const double at = sweep_sequence.edge - 1e-12;
-  body << "* loaded state " << name << "\n" << hold_lines(sweep, nullptr, nullptr)
-       << "alter @vstateon[pwl] = " << dc_vector(0.0) << "\n";
+  body << "* loaded state " << name << "\n" << hold_lines(sweep, nullptr, nullptr);
   for (const auto& output : sweep.cell_arcs.outputs)
     body << "alter cload_" << lower(output) << " = 1e-15\n";
   for (const auto& input : sweep.cell_arcs.inputs)
@@ -737,40 +738,11 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       body << "destroy all\n";
     }
 
-    // leakage in every input state, at gmin and at half of it; a register's
-    // states are loaded by transients, because an operating point of its
-    // loops can settle in either state
+    // leakage in every input state, at gmin and at half of it; a register
+    // takes whichever stored state its operating point settles in
     const auto& inputs = sweep.cell_arcs.inputs;
     const size_t count = size_t(1) << inputs.size();
-    if (jobs.leakage && !sweep.cell_arcs.reg.empty()) {
-      body << hold_lines(sweep, nullptr, nullptr);
-      const auto states = register_states(sweep.cell_arcs);
-      for (size_t v = 0; v < states.size(); ++v) {
-        body << "* leakage " << arcs::when_string(states[v].when) << "\n";
-        for (const auto& input : inputs)
-          body << "alter @vin_" << lower(input) << "[pwl] = "
-               << arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, states[v].sequence,
-                                        input, sweep.vdd, {})
-               << "\n";
-        const double stop = sweep_sequence.edge + leakage_settle;
-        for (const auto& [suffix, gmin] : {std::make_pair("g", leakage_gmin),
-                                           std::make_pair("h", 0.5 * leakage_gmin)}) {
-          body << "option gmin=" << number(gmin) << "\n"
-               << "tran 1e-11 " << number(stop) << " 0 1e-11\n";
-          for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
-            const std::string name =
-                "l" + prefix + std::to_string(v) + "n" + std::to_string(p) + suffix;
-            body << "meas tran " << name << "_run avg i(vsupply_" << lower(sweep.power_ports[p])
-                 << ") from=" << number(stop - leakage_window) << " to=" << number(stop) << "\n"
-                 << "let " << name << " = -" << name << "_run\n"
-                 << "print " << name << "\n";
-            expected.push_back(name);
-          }
-          body << "destroy all\n";
-        }
-        body << "option gmin=" << number(default_gmin) << "\n";
-      }
-    } else if (jobs.leakage) {
+    if (jobs.leakage) {
       body << hold_lines(sweep, nullptr, nullptr);
       for (size_t v = 0; v < count; ++v) {
         arcs::Vector vector;
@@ -900,18 +872,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
                     " V at the end of point " + id + ", not settled at its rail");
       results.points[jobs.points[k]] = point;
     }
-    if (jobs.leakage && !sweep.cell_arcs.reg.empty()) {
-      const auto states = register_states(sweep.cell_arcs);
-      for (size_t v = 0; v < states.size(); ++v) {
-        double power = 0;
-        for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
-          const std::string name = "l" + prefix + std::to_string(v) + "n" + std::to_string(p);
-          power += sweep.vdd * without_gmin(output.measures.at(name + "g"),
-                                            output.measures.at(name + "h"));
-        }
-        results.leakage[states[v].when] = power;
-      }
-    } else if (jobs.leakage) {
+    if (jobs.leakage) {
       for (size_t v = 0; v < count; ++v) {
         arcs::Vector vector;
         for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
@@ -1400,8 +1361,6 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
         const bool output_rise = arcs::output_rises(arc, arc.states[s], input_rise);
         arcs::Vector final_state = arc.states[s].inputs;
         final_state[arc.related_pin] = input_rise;
-        if (arc.sequential())
-          final_state = register_final_state(cell_arcs, arc, arc.states[s], input_rise);
         const auto found_leakage = leakage.find(final_state);
         if (found_leakage == leakage.end())
           throw Error(cell.name + ": no leakage state " + arcs::when_string(final_state));
@@ -1565,48 +1524,6 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
     result.output_capacitance[pin.name] = greatest;
   }
   return result;
-}
-
-// ----------------------------------------------------------------------------
-// register states
-// ----------------------------------------------------------------------------
-std::vector<RegisterState> register_states(const arcs::CellArcs& cell_arcs) {
-  const auto& reg = cell_arcs.reg;
-  if (reg.empty()) throw Error(cell_arcs.cell + ": register states of a cell without one");
-  const auto& inputs = cell_arcs.inputs;
-  std::vector<RegisterState> states;
-  for (size_t v = 0; v < (size_t(1) << inputs.size()); ++v) {
-    arcs::Vector vector;
-    for (size_t i = 0; i < inputs.size(); ++i) vector[inputs[i]] = (v >> i) & 1;
-    const bool cleared = !reg.clear.empty() && vector.at(reg.clear) == reg.clear_level;
-    const bool preset = !reg.preset.empty() && vector.at(reg.preset) == reg.preset_level;
-    if (cleared && preset) continue;
-    for (bool stored : {false, true}) {
-      if (cleared && stored) continue;
-      if (preset && !stored) continue;
-      if (!cleared && !preset && vector.at(reg.clock) && stored != vector.at(reg.data)) continue;
-      RegisterState state;
-      state.sequence.inputs = vector;
-      state.sequence.preload[reg.data] = stored;
-      state.when = vector;
-      for (const auto& output : cell_arcs.outputs)
-        state.when[output] = arcs::stored_level(reg, cell_arcs, output, stored);
-      states.push_back(state);
-    }
-  }
-  return states;
-}
-
-arcs::Vector register_final_state(const arcs::CellArcs& cell_arcs, const arcs::Arc& arc,
-                                  const arcs::SideState& state, bool input_rise) {
-  const auto& reg = cell_arcs.reg;
-  arcs::Vector final_state = state.inputs;
-  final_state[arc.related_pin] = input_rise;
-  const bool stored = arc.timing_type == "rising_edge" ? state.inputs.at(reg.data)
-                                                      : arc.timing_type == "preset";
-  for (const auto& output : cell_arcs.outputs)
-    final_state[output] = arcs::stored_level(reg, cell_arcs, output, stored);
-  return final_state;
 }
 
 // ----------------------------------------------------------------------------

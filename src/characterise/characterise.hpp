@@ -65,23 +65,6 @@ constexpr double leakage_gmin = 1e-15;   // S
 constexpr double default_gmin = 1e-12;   // ngspice's own, restored after each solve
 double without_gmin(double at_gmin, double at_half_gmin);
 
-// Leakage states of a register: every input vector with each stored value
-// that a preload sequence can leave (an asserted clear or preset sets it, a
-// high clock has taken the data), as the inputs plus the level of every
-// output. Each is loaded by the sequence and its supply current averaged
-// over the last leakage_window of a run that ends leakage_settle after the
-// sequence's edge time.
-struct RegisterState {
-  arcs::SideState sequence;   // inputs and the preload that loads the state
-  arcs::Vector when;          // inputs and output levels
-};
-constexpr double leakage_settle = 1.5e-9;
-constexpr double leakage_window = 0.5e-9;
-std::vector<RegisterState> register_states(const arcs::CellArcs& cell_arcs);
-// Inputs and output levels after a clocked, clear or preset state's edge.
-arcs::Vector register_final_state(const arcs::CellArcs& cell_arcs, const arcs::Arc& arc,
-                                  const arcs::SideState& state, bool input_rise);
-
 // Midpoint test of one interval: the interpolated value of every quantity
 // at the midpoint against its direct run.
 bool interval_misses(double interpolated, double direct, const RefineLimits& limits);

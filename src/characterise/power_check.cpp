@@ -242,30 +242,8 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
                          {"pin_capacitance" + id, "pin_swing_capacitance" + id});
   }
 
-  // leakage of every register state, loaded by the sweep's sequence and
-  // left to settle twice as long
-  if (leakage && !cell_arcs.reg.empty()) {
-    body << holds_off() << "option gmin=" << number(check_gmin) << "\n";
-    const auto states = register_states(cell_arcs);
-    const double stop = sequence.edge + 2 * leakage_settle;
-    for (size_t v = 0; v < states.size(); ++v) {
-      body << "* leakage " << arcs::when_string(states[v].when) << "\n";
-      for (const auto& input : cell_arcs.inputs)
-        body << "alter @vin_" << lower(input) << "[pwl] = "
-             << arcs::sequence_vector(sequence, cell_arcs.reg, states[v].sequence, input,
-                                      deck.vdd, {})
-             << "\n";
-      body << "tran 1e-11 " << number(stop) << " 0 1e-11\n";
-      for (size_t p = 0; p < deck.power_ports.size(); ++p) {
-        const std::string name = "leak" + std::to_string(v) + "n" + std::to_string(p);
-        body << "meas tran " << name << "_run avg i(vsupply_" << lower(deck.power_ports[p])
-             << ") from=" << number(stop - leakage_window) << " to=" << number(stop) << "\n"
-             << "let " << name << " = -" << name << "_run\nprint " << name << "\n";
-        deck.expected.push_back(name);
-      }
-      body << "destroy all\n";
-    }
-  } else if (leakage) {
+  // leakage of every input state
+  if (leakage) {
     const size_t count = size_t(1) << cell_arcs.inputs.size();
     body << holds_off() << "option gmin=" << number(check_gmin) << "\n";
     for (size_t v = 0; v < count; ++v) {
@@ -378,16 +356,6 @@ std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
   const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, true);
   const auto output = run_power_deck(context, deck, netlist);
   std::map<arcs::Vector, double> leakage;
-  if (!cell_arcs.reg.empty()) {
-    const auto states = register_states(cell_arcs);
-    for (size_t v = 0; v < states.size(); ++v) {
-      double power = 0;
-      for (size_t p = 0; p < deck.power_ports.size(); ++p)
-        power += deck.vdd * output.measures.at("leak" + std::to_string(v) + "n" + std::to_string(p));
-      leakage[states[v].when] = power;
-    }
-    return leakage;
-  }
   const size_t count = size_t(1) << cell_arcs.inputs.size();
   for (size_t v = 0; v < count; ++v) {
     arcs::Vector vector;

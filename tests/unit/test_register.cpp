@@ -6,7 +6,11 @@
 #include <filesystem>
 #include <fstream>
 
+#include <unistd.h>
+
 #include "arcs/search.hpp"
+#include "spice/netlist.hpp"
+#include "spice/runner.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 
@@ -229,4 +233,77 @@ TEST(SlowestStates, GarbledProbesFail) {
   EXPECT_THROW(characterise::slowest_states({{1e-12, 2e-12}, {1e-12}}, {{1e-12, 2e-12}, {1e-12}}),
                Error);
   EXPECT_THROW(characterise::slowest_states({{1e-12}}, {{1e-12}, {1e-12}}), Error);
+}
+
+// ----------------------------------------------------------------------------
+// search from transients on the ideal flop of tests/cases/ageing
+// ----------------------------------------------------------------------------
+// case_flop captures D on the rising clock and clears on RESET_B low. Written
+// out from that: CLK to Q rising_edge with D = 1 and D = 0; RESET_B to Q
+// clear in every level of CLK and D that leaves the loaded 1 in place, which
+// is all but CLK = 1 with D = 0, where the clock has already taken the 0.
+TEST(RegisterSearch, IdealFlopGivesItsArcsFromTransients) {
+  const fs::path source = OGIVE_SOURCE_DIR;
+  const fs::path models = source / "tests/cases/ageing/models.sp";
+  Kit kit;
+  kit.name = "case";
+  kit.model_lines = {".include \"" + models.string() + "\""};
+  kit.model_paths = {models};
+  kit.power_supplies = {"VDD"};
+  kit.ground_supplies = {"VSS"};
+  kit.nmos_models = {"case_nmos"};
+  kit.pmos_models = {"case_pmos"};
+  liberty::KitHeader header;
+  header.nom_voltage = 1.8;
+  header.nom_temperature = 25;
+  header.units.voltage = 1;
+  header.units.time = 1e-9;
+  header.units.capacitance = 1e-12;
+
+  const fs::path root = fs::temp_directory_path() / ("ogive_register_search_" +
+                                                     std::to_string(::getpid()));
+  spice::RunnerOptions options;
+  options.run_folder = root / "run";
+  options.cache_folder = root / "cache";
+  spice::Runner runner(kit, options);
+  arcs::SearchContext context{kit, header, source / "decks", runner};
+  const fs::path netlist = source / "tests/cases/ageing/ideal_flop.sp";
+  const auto cell = spice::read_subcircuit(netlist, "case_flop");
+
+  auto kit_cell = reset_flop();
+  kit_cell.name = "case_flop";
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = "case_flop";
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"CLK", "D", "RESET_B"};
+  cell_arcs.outputs = {"Q"};
+  cell_arcs.pins = {{"CLK", "input", "", "VDD", "VSS", ""},
+                    {"D", "input", "", "VDD", "VSS", ""},
+                    {"RESET_B", "input", "", "VDD", "VSS", ""},
+                    {"Q", "output", "IQ", "VDD", "VSS", ""}};
+  kit_cell.pins = {{"CLK", "input", "", ""}, {"D", "input", "", ""},
+                   {"RESET_B", "input", "", ""}, {"Q", "output", "IQ", ""}};
+  arcs::search_register(context, kit_cell, cell, netlist, cell_arcs);
+
+  ASSERT_EQ(cell_arcs.arcs.size(), 2u);
+  EXPECT_EQ(cell_arcs.arcs[0].timing_type, "rising_edge");
+  EXPECT_EQ(cell_arcs.arcs[0].states.size(), 2u);
+  const auto& clear = cell_arcs.arcs[1];
+  EXPECT_EQ(clear.timing_type, "clear");
+  std::vector<arcs::Vector> states;
+  for (const auto& state : clear.states) states.push_back(state.inputs);
+  const std::vector<arcs::Vector> expected{{{"CLK", false}, {"D", false}},
+                                           {{"CLK", false}, {"D", true}},
+                                           {{"CLK", true}, {"D", true}}};
+  EXPECT_EQ(states, expected);
+
+  // a kit group whose clear is asserted high disagrees with the transients,
+  // because the cell then stays cleared in every capture trial
+  arcs::CellArcs wrong = cell_arcs;
+  wrong.arcs.clear();
+  wrong.constraints.clear();
+  auto swapped = kit_cell;
+  swapped.clear = "RESET_B";
+  EXPECT_THROW(arcs::search_register(context, swapped, cell, netlist, wrong), Error);
+  fs::remove_all(root);
 }
