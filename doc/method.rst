@@ -281,7 +281,48 @@ The internal energy of an enable arc is written as for any arc, from the sweep's
 
 The checks of the CCS data and of power cover three-state arcs as follows. ``ogive ccs-points`` runs every state of an enable arc and compares the written receiver tables with the greatest piece of the states that share the input edge. It runs each disable state at the centre of its last and middle slew intervals, which also lie off the grid in load, against the written table (5 % or 2 ps), and again at a quarter of the step (2.5 % or 1 ps). ``ogive power-check`` holds each output edge of an enable arc to its own deck, with the same hold and with every hold off for the leakage of the final state.
 
-10. Cost
+10. Flip-flops
+==============
+
+A cell with an ``ff`` group is searched by transients, never by an operating point of its loops. Its ``clocked_on``, ``next_state``, ``clear`` and ``preset`` must each name one input pin, and every input must be one of them, so a scan flop stops with its reason. Each trial loads a known state with a clock pulse while the data holds the opposite level, moves the other inputs to the trial's levels and then gives its measured edge. Every output is read 0.1 ns before the edge, 0.9 ns after it and 2.9 ns after it, and must lie within 10 % of a rail. A capture trial must show the loaded level before the edge, the captured level after it, and the same level once the clock has fallen with the data moved back. A disagreement with the kit's group stops the cell. The arcs of sg13g2_dfrbp_1 are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - ``timing_type``
+     - ``timing_sense``
+     - States
+   * - CLK to Q, CLK to Q_N
+     - ``rising_edge``
+     - ``non_unate``
+     - D = 1 and D = 0, RESET_B high
+   * - RESET_B to Q
+     - ``clear``
+     - ``positive_unate``
+     - every level of CLK and D that leaves the loaded 1 in place, less those covered by a slower one
+   * - RESET_B to Q_N
+     - ``preset``
+     - ``negative_unate``
+     - as for Q
+   * - D to CLK
+     - ``setup_rising``, ``hold_rising``
+     - none
+     - D rising and D falling
+   * - RESET_B to CLK
+     - ``recovery_rising``, ``removal_rising``
+     - none
+     - RESET_B rising with D = 1
+
+A clear or preset state whose delays and transitions at the four corners and the centre of the kit grid all lie within 1 % or 0.5 ps of a slower state is dropped before the full grid runs, because the written table is the greatest over the states that give an edge. On sg13g2_dfrbp_1 this kept CLK = 0 with D = 0 and CLK = 1 with D = 1 of the three states that the search found. Each state of a sequential arc gives one input edge and one output edge, so it is written as the three-state arcs of section 9 are, without ``when``.
+
+A point of the sweep starts from its loaded state without simulating the load. Once in each deck and state, a preload transient pulses the clock from 20 to 320 ps with the data at the level that the edge does not store. The data moves to the state's level at 250 ps, while the clock is still high, so that the master has the whole low phase to take it, and every internal net of the cell is read at 559 ps. The outputs must then lie within 10 % of the supply of their loaded levels, or the cell stops. Each point of that state holds every internal net at its read voltage through a behavioural conductance of 1 S, and every output at its loaded level through 10 mS, until 5 ps before its input edge starts. Its operating point is thus the loaded state, and its outputs start at the rail whatever their load. The point is then a point of the arc sweep in every respect. A first version of the bench ran the preload before every point. It gave the same delays within 0.5 ps on sky130_fd_sc_hd__dfxtp_1 but cost most of each run.
+
+Edges of input pins that no arc gives (D, CLK falling, RESET_B rising) have a bench of their own. The other inputs are quiet (clock and data low, asynchronous pins released), and the pin takes a ramp at the middle slew of the cell's first arc. The first receiver piece gives ``rise_capacitance`` or ``fall_capacitance``, and the settled charge over VDD enters ``capacitance``. Such pins have no ``receiver_capacitance`` tables of their own yet, which stands in ``signoff/pending``.
+
+Leakage of a register comes from an operating point of each input vector, as for any cell, so the stored state is whichever one the solution settles in, and ``when`` names the inputs alone. A transient that loads each stored state was tried first. Two nanoseconds after the clock pulse, the body supply of sky130_fd_sc_hd__dfxtp_1 still carried 6.4 nA of displacement current, and only after 10 ms did the supplies settle to 19 pW, which a run of 25 s per state can't afford.
+
+11. Cost
 ========
 
 ``make bench`` runs the sample flow of both kits from an empty cache in ``build/bench`` and writes ``build/bench.md``. It reads the run ledgers and counts the written table points of each merged library, which are the entries of its ``cell_rise`` and ``cell_fall`` tables (each comes from one transient, which also gives the transition). The ngspice core-seconds are those of the ngspice processes alone, so the time of ``ogive`` itself and of make is not counted. The runs of ``ogive arcs``, ``ogive duty`` and ``ogive fit`` serve every corner and have a row of their own. The benchmark is a measurement and never gates CI.
