@@ -57,7 +57,8 @@ TEST(Kit, LoadsSg13g2) {
   ogive::Kit kit = ogive::load_kit(kit_file("ihp-sg13g2"));
 
   EXPECT_EQ(kit.library, "sg13g2_stdcell");
-  EXPECT_EQ(kit.cells.back(), "sg13g2_ebufn_2");
+  EXPECT_EQ(kit.cells.back(), "sg13g2_dfrbp_1");
+  EXPECT_EQ(kit.sample.back(), "sg13g2_ebufn_2");
   EXPECT_TRUE(fs::is_regular_file(kit.spiceinit));
   EXPECT_EQ(kit.environment.at("PDK"), "ihp-sg13g2");
   EXPECT_EQ(kit.model_paths.size(), 2u);

@@ -145,6 +145,8 @@ void SweepKitRun::quarter_step_agrees(const std::string& kit_name) {
   for (const auto& name : kit.sample) {
     const auto kit_cell = liberty::read_kit_cell(library, name);
     for (const auto& grid : kit_cell.grids) {
+      // combinational arcs; a register's groups hold constraints as well
+      if (grid.timing_type != "combinational") continue;
       const double range = grid.index_1.back() - grid.index_1.front();
       const double best = chosen.index_1.empty()
                               ? -1.0
