@@ -1,0 +1,1 @@
+* The switch flip-flops use behavioural sources only and need no models.
