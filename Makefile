@@ -42,12 +42,16 @@ $(KITS:%=all-%): all-%: tool
 checks: $(KITS:%=checks-%)
 	@status=0; for kit in $(KITS); do \
 	  cells=$$($(OGIVE) cells --kit kits/$$kit/kit.toml --sample) || exit 1; \
+	  registers=$$($(OGIVE) cells --kit kits/$$kit/kit.toml --sample --registers) || exit 1; \
 	  for corner in $(CORNERS); do \
 	    files="$(BUILD)/$$kit/checks/ccs_vectors_$$corner.csv"; \
 	    for cell in $$cells; do \
 	      files="$$files $(BUILD)/$$kit/checks/ccs_points_$${corner}_$$cell.csv"; \
 	      files="$$files $(BUILD)/$$kit/$$corner/cells/$$cell.centres.csv"; \
 	      files="$$files $(BUILD)/$$kit/checks/power_$${corner}_$$cell.csv"; \
+	    done; \
+	    for cell in $$registers; do \
+	      files="$$files $(BUILD)/$$kit/checks/constraints_$${corner}_$$cell.csv"; \
 	    done; \
 	    echo "== $$kit $$corner"; \
 	    $(OGIVE) check-summary --kit kits/$$kit/kit.toml --files "$$files" || status=1; \

@@ -4,6 +4,7 @@
 KITFILE := kits/$(KIT)/kit.toml
 AGEING  := kits/$(KIT)/ageing.toml
 CELLS   := $(shell $(OGIVE) cells --kit $(KITFILE) --build $(BUILD) $(SET))
+REGISTERS := $(shell $(OGIVE) cells --kit $(KITFILE) --build $(BUILD) $(SET) --registers)
 LIBNAME := $(shell $(OGIVE) libname --kit $(KITFILE))
 ifeq ($(strip $(CELLS)),)
 $(error no cells for kit $(KIT))
@@ -75,7 +76,8 @@ $(KITDIR)/$(1)/$(LIBNAME)__$(1).lib: $(KITDIR)/$(1)/parts/header.lib $(CELLS:%=$
 $(KITDIR)/$(1)/parts/header.lib: $(KITFILE) $(OGIVE)
 	$(OGIVE) header --kit $(KITFILE) --build $(BUILD) --corner $(1) --out $$@
 
-$(KITDIR)/$(1)/cells/%.lib: $(KITDIR)/arcs/%.toml $(KITDIR)/$(1)/netlist/%.sp decks/arc_sweep.sp $(OGIVE) \
+$(KITDIR)/$(1)/cells/%.lib: $(KITDIR)/arcs/%.toml $(KITDIR)/$(1)/netlist/%.sp decks/arc_sweep.sp \
+                            decks/constraint_search.sp $(OGIVE) \
                             $(if $(filter fresh,$(1)),,$(KITDIR)/$(1)/idvg.csv $(KITDIR)/fresh/cells/%.lib)
 	$(OGIVE) char --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* --arcs $(KITDIR)/arcs/$$*.toml \
 	  --netlist $(KITDIR)/$(1)/netlist/$$*.sp --out $$@ --templates $(KITDIR)/$(1)/cells/$$*.tmpl \
@@ -98,6 +100,12 @@ $(KITDIR)/checks/ccs_points_$(1)_%.csv: $(KITDIR)/$(1)/cells/%.lib $(KITDIR)/arc
 	$(OGIVE) ccs-points --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* \
 	  --arcs $(KITDIR)/arcs/$$*.toml --netlist $(KITDIR)/$(1)/netlist/$$*.sp --library $$< --out $$@
 
+# every constraint type on and off the grid against a direct search
+$(KITDIR)/checks/constraints_$(1)_%.csv: $(KITDIR)/$(1)/cells/%.lib $(KITDIR)/arcs/%.toml \
+                                        $(KITDIR)/$(1)/netlist/%.sp decks/constraint_search.sp $(OGIVE)
+	$(OGIVE) constraint-check --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* \
+	  --arcs $(KITDIR)/arcs/$$*.toml --netlist $(KITDIR)/$(1)/netlist/$$*.sp --library $$< --out $$@
+
 # internal energy and leakage against a deck of their own
 $(KITDIR)/checks/power_$(1)_%.csv: $(KITDIR)/$(1)/cells/%.lib $(KITDIR)/arcs/%.toml \
                                   $(KITDIR)/$(1)/netlist/%.sp decks/power_check.sp $(OGIVE)
@@ -111,7 +119,8 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 .PHONY: libraries checks
 checks: $(foreach corner,$(CORNERS),$(KITDIR)/checks/ccs_vectors_$(corner).csv \
           $(CELLS:%=$(KITDIR)/checks/ccs_points_$(corner)_%.csv) \
-          $(CELLS:%=$(KITDIR)/checks/power_$(corner)_%.csv))
+          $(CELLS:%=$(KITDIR)/checks/power_$(corner)_%.csv) \
+          $(REGISTERS:%=$(KITDIR)/checks/constraints_$(corner)_%.csv))
 
 libraries: $(foreach corner,$(CORNERS),$(KITDIR)/$(corner)/$(LIBNAME)__$(corner).lib) \
            $(if $(AGED),$(KITDIR)/ageing.md)

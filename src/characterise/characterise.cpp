@@ -2,6 +2,7 @@
 // characterise.cpp  arc sweeps, grid refinement, capacitance, power
 // ----------------------------------------------------------------------------
 #include "characterise/characterise.hpp"
+#include "characterise/constraint.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -1523,6 +1524,11 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
       greatest = std::max(greatest, value);
     result.output_capacitance[pin.name] = greatest;
   }
+
+  // setup, hold, recovery and removal, on a deck of their own
+  if (!cell_arcs.constraints.empty())
+    result.constraints = characterise_constraints(context, kit_cell, cell_arcs, cell, netlist,
+                                                  context.fresh_constraints);
   return result;
 }
 
@@ -1656,20 +1662,24 @@ GridMap read_grids(const std::filesystem::path& cell_fragment, const liberty::Un
   for (const auto* pin : cell.groups_of("pin")) {
     for (const auto* timing : pin->groups_of("timing")) {
       if (timing->value("when")) continue;
+      const auto* type = timing->value("timing_type");
+      arcs::Arc kind;
+      kind.timing_type = type ? *type : "combinational";
+      if (kind.constraint()) continue;
       const auto* related = timing->value("related_pin");
-      const auto* table = timing->groups_of("cell_rise").empty()
-                              ? nullptr
-                              : timing->groups_of("cell_rise").front();
+      // a clear or preset arc has only the edge it drives
+      auto tables = timing->groups_of("cell_rise");
+      if (tables.empty()) tables = timing->groups_of("cell_fall");
+      const auto* table = tables.empty() ? nullptr : tables.front();
       if (!related || !table || !table->value("index_1") || !table->value("index_2"))
         throw Error(cell_fragment.string() + ": timing group of pin " + pin->name() +
-                    " without related_pin or indexed cell_rise");
+                    " without related_pin or indexed delay table");
       std::vector<double> slews, loads;
       for (double value : liberty::parse_number_list(*table->value("index_1")))
         slews.push_back(value * units.time);
       for (double value : liberty::parse_number_list(*table->value("index_2")))
         loads.push_back(value * units.capacitance);
-      const auto* type = timing->value("timing_type");
-      grids[{*related, pin->name(), type ? *type : "combinational"}] = {slews, loads};
+      grids[{*related, pin->name(), kind.timing_type}] = {slews, loads};
     }
   }
   if (grids.empty()) throw Error(cell_fragment.string() + ": no timing group");

@@ -179,6 +179,7 @@ struct CharContext {
   spice::Runner& runner;
   RefineLimits limits;
   GridMap fixed_grids;   // when set, every arc takes its grid from here unrefined
+  std::vector<ConstraintTables> fresh_constraints;   // an aged corner's grids and estimates
   double step_fraction = 1.0;   // of each point's maximum step; below 1 only for step proofs
 };
 

@@ -20,6 +20,7 @@
 #include "ccs/check.hpp"
 #include "arcs/search.hpp"
 #include "characterise/characterise.hpp"
+#include "characterise/constraint.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "common/text.hpp"
@@ -38,7 +39,7 @@ namespace {
 const char* usage =
     "usage: ogive COMMAND --kit kits/KIT/kit.toml [options]\n"
     "  header --corner C --out FILE\n"
-    "  cells [--sample]\n"
+    "  cells [--sample] [--registers]   (--registers: cells with an ff group)\n"
     "  libname\n"
     "  bench  --out FILE   (cost table of a sample run, from the ledger and libraries)\n"
     "  shift  --corner C --cell CELL --out FILE [--duty FILE]\n"
@@ -55,6 +56,7 @@ const char* usage =
     "  ccs-check --library LIB --measures \"FILE ...\" --out CSV [--count N]\n"
     "  ccs-points --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  power-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
+    "  constraint-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  check-summary --files \"CSV ...\"   (worst item of each kind)\n"
     "options: --build DIR (build), --decks DIR (decks)\n";
 
@@ -62,6 +64,7 @@ struct Options {
   std::string command;
   std::map<std::string, std::string> values;
   bool sample = false;
+  bool registers = false;
 
   const std::string& get(const std::string& key) const {
     const auto found = values.find(key);
@@ -82,6 +85,10 @@ Options parse_options(int argc, char** argv) {
     const std::string word = argv[k];
     if (word == "--sample") {
       options.sample = true;
+      continue;
+    }
+    if (word == "--registers") {
+      options.registers = true;
       continue;
     }
     if (word.rfind("--", 0) != 0 || k + 1 >= argc) throw Error("bad option " + word + "\n" + usage);
@@ -154,7 +161,14 @@ int command_header(const Options& options, const Kit& kit) {
 }
 
 int command_cells(const Options& options, const Kit& kit) {
-  for (const auto& cell : options.sample ? kit.sample : kit.cells) std::cout << cell << "\n";
+  const auto& cells = options.sample ? kit.sample : kit.cells;
+  if (!options.registers) {
+    for (const auto& cell : cells) std::cout << cell << "\n";
+    return 0;
+  }
+  const auto library = liberty::parse_file(kit.liberty);
+  for (const auto& cell : cells)
+    if (liberty::read_kit_cell(library, cell).sequential) std::cout << cell << "\n";
   return 0;
 }
 
@@ -580,8 +594,12 @@ int command_char(const Options& options, const Kit& kit) {
 
   spice::Runner runner(kit, runner_options(options, kit, "char", corner, cell));
   characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
-  if (options.values.count("grid-from"))
+  if (options.values.count("grid-from")) {
     context.fixed_grids = characterise::read_grids(options.get("grid-from"), header.units);
+    if (!cell_arcs.constraints.empty())
+      context.fresh_constraints = characterise::read_constraint_tables(
+          liberty::parse_file(options.get("grid-from")), kit_cell, header, cell_arcs);
+  }
   const auto result =
       characterise::characterise(context, kit_cell, cell_arcs, subcircuit, netlist, area);
   const auto text = characterise::write_cell(result, cell_arcs, header);
@@ -731,6 +749,17 @@ int command_ccs_points(const Options& options, const Kit& kit) {
   return report_sections(options, check.title(), sections);
 }
 
+int command_constraint_check(const Options& options, const Kit& kit) {
+  CellCheck check(options, kit, "constraint-check");
+  if (check.cell_arcs.constraints.empty())
+    throw Error(check.cell_arcs.cell + ": no constraint to check");
+  const auto result = characterise::check_constraints(check.context, check.inputs.kit_cell,
+                                                      check.cell_arcs, check.inputs.subcircuit,
+                                                      check.inputs.netlist, *check.written_cell);
+  return report_sections(options, check.title(),
+                         {{"constraint", "constraint", 1e12, "ps", result}});
+}
+
 int command_power_check(const Options& options, const Kit& kit) {
   CellCheck check(options, kit, "power-check");
   const auto result = characterise::check_power(check.context, check.inputs.kit_cell,
@@ -751,7 +780,7 @@ int command_check_summary(const Options& options) {
   if (kinds.empty()) throw Error("no check files given");
   size_t misses = 0;
   for (const auto& [kind, items] : kinds) {
-    const bool time = kind.find("time") != std::string::npos;
+    const bool time = kind.find("time") != std::string::npos || kind == "constraint";
     const bool capacitance = kind.find("receiver") != std::string::npos ||
                              kind.find("capacitance") != std::string::npos;
     const bool energy = kind == "energy";
@@ -790,6 +819,7 @@ int main(int argc, char** argv) {
     if (options.command == "ccs-check") return command_ccs_check(options, kit);
     if (options.command == "ccs-points") return command_ccs_points(options, kit);
     if (options.command == "power-check") return command_power_check(options, kit);
+    if (options.command == "constraint-check") return command_constraint_check(options, kit);
     if (options.command == "check-summary") return command_check_summary(options);
     throw Error("unknown command " + options.command + "\n" + usage);
   } catch (const std::exception& error) {

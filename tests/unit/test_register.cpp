@@ -307,3 +307,43 @@ TEST(RegisterSearch, IdealFlopGivesItsArcsFromTransients) {
   EXPECT_THROW(arcs::search_register(context, swapped, cell, netlist, wrong), Error);
   fs::remove_all(root);
 }
+
+// ----------------------------------------------------------------------------
+// grids of a written register cell
+// ----------------------------------------------------------------------------
+// A clear arc has only cell_fall, and a setup group no delay table; the
+// grids come from the first and the second is passed over.
+TEST(RegisterGrids, ClearArcFromItsFallTableAndConstraintsPassedOver) {
+  const fs::path path = fs::temp_directory_path() / ("ogive_register_grids_" +
+                                                     std::to_string(::getpid()) + ".lib");
+  {
+    std::ofstream file(path);
+    file << "cell (\"case_dfrbp\") {\n"
+            "  pin (\"D\") { direction : input;\n"
+            "    timing () { related_pin : \"CLK\"; timing_type : setup_rising;\n"
+            "      rise_constraint (\"t\") { index_1 (\"0.1, 0.2\"); index_2 (\"0.1, 0.2\");\n"
+            "        values (\"1, 2\", \"3, 4\"); } } }\n"
+            "  pin (\"Q\") { direction : output;\n"
+            "    timing () { related_pin : \"RESET_B\"; timing_type : clear;\n"
+            "      cell_fall (\"t\") { index_1 (\"0.01, 0.5\"); index_2 (\"0.001, 0.3\");\n"
+            "        values (\"1, 2\", \"3, 4\"); } } }\n"
+            "}\n";
+  }
+  liberty::Units units;
+  units.time = 1e-9;
+  units.capacitance = 1e-12;
+  const auto grids = characterise::read_grids(path, units);
+  ASSERT_EQ(grids.size(), 1u);
+  const auto& [slews, loads] = grids.at({"RESET_B", "Q", "clear"});
+  EXPECT_DOUBLE_EQ(slews.back(), 0.5e-9);
+  EXPECT_DOUBLE_EQ(loads.back(), 0.3e-12);
+
+  // a delay group without tables is garbled
+  {
+    std::ofstream file(path);
+    file << "cell (\"case_dfrbp\") { pin (\"Q\") { direction : output;\n"
+            "  timing () { related_pin : \"RESET_B\"; timing_type : clear; } } }\n";
+  }
+  EXPECT_THROW(characterise::read_grids(path, units), Error);
+  fs::remove(path);
+}
