@@ -23,9 +23,9 @@ namespace {
 
 constexpr double start_time = 10e-12;      // first edge of a run starts here
 constexpr double step_scale = 0.98713;     // off the decimal grid, as in the arc sweep
-constexpr double probe_unit = 0.5e-9;      // preload unit of the probe
-constexpr double probe_step = 2e-12;
-constexpr double transition_steps = 50;    // maximum step: output transition over this
+constexpr double probe_unit = 0.3e-9;      // preload unit of the probe
+constexpr double probe_step = 5e-12;
+constexpr double delay_steps = 25;         // maximum step: clock-to-output delay over this
 constexpr int edge_sources = 3;            // in series with each input's level
 constexpr double settle_transitions = 3;   // a run ends this many transitions after its limit
 // Every edge point and every delay lies on a grid of 10 fs. ngspice keeps
@@ -289,7 +289,7 @@ Roles roles_of(const Bench& bench, const arcs::Arc& arc, const arcs::SideState& 
 }
 
 // ngspice text of one deck
-struct Deck {
+struct Body {
   std::ostringstream body;
   std::vector<std::string> expected;
 };
@@ -459,7 +459,7 @@ const char* const state_vectors[] = {
     "cs_span", "cs_lo", "cs_hi",   "cs_n",     "cs_k",     "cs_ready", "cs_path",
     "cs_plow", "cs_phigh", "cs_at"};
 
-std::string probe_lines(const Bench& bench, const arcs::Vector& side, Deck& deck) {
+std::string probe_lines(const Bench& bench, const arcs::Vector& side, Body& deck) {
   const auto& reg = bench.cell_arcs.reg;
   const auto& header = bench.context.header;
   const double vdd = bench.vdd;
@@ -523,8 +523,8 @@ std::string probe_lines(const Bench& bench, const arcs::Vector& side, Deck& deck
        << "if cs_probe_fall > cs_delay\nlet cs_delay = cs_probe_fall\nend\n"
        << "let cs_slew = cs_probe_rise_slew\n"
        << "if cs_probe_fall_slew < cs_slew\nlet cs_slew = cs_probe_fall_slew\nend\n"
-       << "let cs_u = cs_delay + cs_slew\n"
-       << "let cs_step = cs_slew * " << number(step_scale * bench.context.step_fraction / transition_steps)
+       << "let cs_u = cs_delay + 2 * cs_slew\n"
+       << "let cs_step = cs_delay * " << number(step_scale * bench.context.step_fraction / delay_steps)
        << "\n"
        << "destroy all\n"
        << "print cs_delay cs_slew cs_u cs_step\n";
@@ -565,7 +565,7 @@ SearchLayout layout(const Bench& bench, const Roles& roles, double clock_slew,
     clock.edges[0] = fast_on;
     clock.delays[0] = number(start_time);
     clock.edges[1] = fast_off;
-    clock.delays[1] = number(start_time + fast_full) + " + 2 * cs_u";
+    clock.delays[1] = number(start_time + fast_full) + " + cs_u";
     // the level that the measured edge starts from, or for a reference run
     // the captured level, is taken after the preload clock edge
     const bool captured = roles.after != bench.inverted;
@@ -575,9 +575,9 @@ SearchLayout layout(const Bench& bench, const Roles& roles, double clock_slew,
     const bool prepared = settled != preload_data;
     if (prepared) {
       pin.edges[0] = edge_shape(header, bench.fast_slew, settled, bench.vdd);
-      pin.delays[0] = number(start_time + fast_full) + " + cs_u";
+      pin.delays[0] = number(start_time + fast_full) + " + 0.5 * cs_u";
     }
-    result.free = number(start_time + 2 * fast_full) + (prepared ? " + 4 * cs_u" : " + 3 * cs_u");
+    result.free = number(start_time + 2 * fast_full) + (prepared ? " + 3 * cs_u" : " + 2 * cs_u");
     if (!reference) {
       result.measured.pin = edge_shape(header, constrained_slew, roles.pin_rises, bench.vdd);
       pin.edges[2] = result.measured.pin;
@@ -664,7 +664,7 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
   side.erase(reg.clock);
   side.erase(reg.data);
 
-  Deck deck;
+  Body deck;
   auto& body = deck.body;
   for (const char* name : state_vectors) body << "let " << name << " = 0\n";
   body << probe_lines(bench, side, deck);

@@ -104,11 +104,13 @@ struct ConstraintResult {
 
 // Figures of the deck's probe: clock-to-output delay and output transition
 // (slew thresholds, not derated) at the fastest edges, the greater delay and
-// the lesser transition of the two output edges.
+// the lesser transition of the two output edges. The delay and twice the
+// transition make the time unit of every run's preload, and a twenty-fifth
+// of the delay is its maximum step.
 struct ConstraintProbe {
-  double delay = 0;        // s, also the time unit of every run's preload
+  double delay = 0;        // s
   double transition = 0;   // s
-  double step = 0;         // s, maximum step of every search run
+  double step = 0;         // s
 };
 
 // Least load of the kit's clock-to-output table of the register's output.

@@ -98,8 +98,9 @@ TEST(ConstraintBracket, PlanOfAnEstimate) {
   EXPECT_EQ(characterise::bisection_steps(full.passing - full.failing), 14);
 }
 
-// A fresh hold of -2 ps gives [-12, +8] ps, which holds an aged +3 ps. The
-// estimates below it take the widened and the full-range paths.
+// A fresh hold of -2 ps gives [-12, +8] ps and one of 0 ps [-10, +10] ps,
+// and both hold an aged +3 ps. Estimates further away take the widened and
+// the full-range paths.
 TEST(ConstraintBracket, TraceOfAHoldThatTurnsPositive) {
   const double truth = 3 * ps;
   const auto passes = [&](double offset) { return offset >= truth; };
@@ -110,6 +111,7 @@ TEST(ConstraintBracket, TraceOfAHoldThatTurnsPositive) {
   };
   const Case cases[] = {
       {-2 * ps, SearchPath::direct, 2 + 6},            // [-12, 8]
+      {0, SearchPath::direct, 2 + 6},                  // [-10, 10]
       {-15 * ps, SearchPath::widened_once, 3 + 5},     // [-5, 5] after -25 and -5 fail
       {-30 * ps, SearchPath::widened_twice, 4 + 6},    // [-10, 10]
       {-200 * ps, SearchPath::full_range, 4 + 14},     // -240 to -40 all fail
@@ -269,13 +271,16 @@ TEST(ConstraintSearch, SwitchFlopMatchesHandCalculation) {
   }
 
   // The output stage is 2 kohm into 21 fF: 29.11 ps to 0.9 V and 58.22 ps
-  // from 20 % to 80 %. The maximum step is a fiftieth of that transition.
+  // from 20 % to 80 %. The maximum step is a twenty-fifth of that delay.
   const double output_tau = 2e3 * 21e-15;
   EXPECT_NEAR(probe.delay, output_tau * std::log(2.0), 0.5 * ps);
   EXPECT_NEAR(probe.transition, output_tau * std::log(4.0), 0.5 * ps);
-  EXPECT_NEAR(probe.step, probe.transition / 50 * 0.98713, 1e-3 * ps);
+  EXPECT_NEAR(probe.step, probe.delay / 25 * 0.98713, 1e-3 * ps);
+  // The output settles through the same RC during the preload pulse, which
+  // leaves it about 2 % short of its rail, so a reference may start nearer
+  // 0.9 V and end up to 1 ps early.
   for (const auto& result : results)
-    EXPECT_NEAR(result.reference_delay, output_tau * std::log(2.0), 0.5 * ps);
+    EXPECT_NEAR(result.reference_delay, output_tau * std::log(2.0), 1 * ps);
 }
 
 // The late-clock flop opens its master where the clock crosses 80 % of the
