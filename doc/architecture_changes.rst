@@ -77,10 +77,10 @@ The changes are listed below with the section of the architecture they replace.
      - The duty period of a three-state arc toggles its related pin as for any arc. While the output is in high impedance, the 1 mS hold of C16 pulls it to the opposite rail of its driven level, switched on over 1 ps after the disabling edge ends and off 5 ps before the enabling edge starts, as the other driver of a bus would. The output thus swings fully in each period, and the period is 20 times the slower of the two output transitions, as for any arc (C3).
    * - C20
      - 4.1, sequential search
-     - A cell with an ``ff`` group is searched by transients, never by a DC solution of its loops. The group's ``clocked_on``, ``next_state``, ``clear`` and ``preset`` must each name one input pin (an asynchronous pin with ``!`` where it is asserted low), and every input must be one of them, else the cell stops. Each trial loads a known state with a clock pulse (data at the opposite level), moves the other inputs to the trial's levels, and then gives its measured edge. Every output is read 0.1 ns before the edge, 0.9 ns after it and 2.9 ns after it, within 10 % of a rail. A capture trial (data 1 and data 0) must show the loaded level before the edge, the captured level after it, and the same level after the clock falls while the data has moved back, or the cell stops. Each asynchronous pin is tried in every level of the other inputs with the other asynchronous pins released. A trial in which the loaded level is still there before the edge and the pin moves the output to its reset level is a state of the ``clear`` arc (output goes to 0) or the ``preset`` arc (output goes to 1). A trial whose inputs already moved the output before the edge (clock high with the data at the other level) is no state. Each output gets a ``rising_edge`` arc from the clock with one state per data level (``non_unate``), and a ``clear`` or ``preset`` arc from each asynchronous pin. The data pin gets ``setup_rising`` and ``hold_rising`` with a state per edge, and each asynchronous pin ``recovery_rising`` and ``removal_rising`` for its release edge.
+     - A cell with an ``ff`` group is searched by transients, never by a DC solution of its loops. The group's ``clocked_on``, ``next_state``, ``clear`` and ``preset`` must each name one input pin (an asynchronous pin with ``!`` where it is asserted low), and every input must be one of them, else the cell stops. Each trial loads a known state with a clock pulse (data at the opposite level), moves the other inputs to the trial's levels, and then gives its measured edge. Every input is driven with 20 ps ramps and every output drives 1 fF. Every output is read 0.1 ns before the edge, 0.9 ns after it and 2.9 ns after it, within 10 % of a rail. A capture trial (data 1 and data 0) must show the loaded level before the edge, the captured level after it, and the same level after the clock falls while the data has moved back, or the cell stops. Each asynchronous pin is tried in every level of the other inputs with the other asynchronous pins released. A trial in which the loaded level is still there before the edge and the pin moves the output to its reset level is a state of the ``clear`` arc (output goes to 0) or the ``preset`` arc (output goes to 1). A trial whose inputs already moved the output before the edge (clock high with the data at the other level) is no state. Each output gets a ``rising_edge`` arc from the clock with one state per data level (``non_unate``), and a ``clear`` or ``preset`` arc from each asynchronous pin. The data pin gets ``setup_rising`` and ``hold_rising`` with a state per edge, and each asynchronous pin ``recovery_rising`` and ``removal_rising`` for its release edge.
    * - C21
      - 4, sequential points
-     - A point of a ``rising_edge``, ``clear`` or ``preset`` arc runs a preload before its measured edge. The clock rises at 20 ps and falls at 420 ps (20 ps ramps) with the data at the level opposite to the one the edge stores, the other inputs move to the state's levels at 520 ps, the clock at 620 ps where the state holds it high, and the measured edge starts at 800 ps. Every output of the register is held at its loaded level by the hold element of C16 at 10 mS, switched off between 4 and 5 ps before the measured edge starts, so that it starts from the rail whatever its load. Every measure waits for the measured edge (``td``), and the energy, the input charge, the load charge, the half-charge time and the CCS vectors are taken from the edge on. The preload is cut from the current and pin waveforms before the reduction. Each state gives one output edge, so each table is the greatest over the states that give that edge, as for three-state arcs (C15), and the arcs are written without ``when``. Probes, stop, step and refinement are those of C8 and C2.
+     - A point of a ``rising_edge``, ``clear`` or ``preset`` arc starts from a state that a preload transient loaded once for each deck and state. The preload pulses the clock from 20 to 320 ps (20 ps ramps) with the data at the level opposite to the one the edge stores, moves the data to the state's level at 250 ps while the clock is still high, raises the clock again at 420 ps where the state holds it high, and reads every internal net of the cell at 559 ps. Every output must then lie within 10 % of the supply of its loaded level, or the cell stops. Each point of that state holds every internal net at its read voltage through a behavioural conductance of 1 S, and every output at its loaded level through the hold element of C16 at 10 mS, until it is switched off between 4 and 5 ps before the input edge starts. The operating point of the point is thus the loaded state, its outputs start at the rail whatever their load, and the point is otherwise a point of the sweep (probes, stop, step, CCS vectors, receiver pieces, energy and refinement). Each state gives one output edge, so each table is the greatest over the states that give that edge, as for three-state arcs (C15), and the arcs are written without ``when``. A clear or preset state whose delays and transitions at the kit grid's four corners and centre lie within 1 % or 0.5 ps of a slower state's is dropped before the full grid runs.
    * - C22
      - 4.4, pin capacitance of edges without an arc
      - An input edge that no swept arc gives (the data pin, the falling clock, the release of an asynchronous pin) has a bench of its own. The other inputs are quiet (clock and data low, asynchronous pins released), the pin takes a ramp at the middle slew of the cell's first arc, and ngspice integrates its source current between the threshold crossings of C4 and over a run 2 ns past the edge. The first piece is that edge's ``rise_capacitance`` or ``fall_capacitance`` and the settled charge over VDD enters ``capacitance``. Pin-level ``receiver_capacitance`` tables indexed by slew for such pins are not written yet.
@@ -89,4 +89,7 @@ The changes are listed below with the section of the architecture they replace.
      - Offsets are measured between the delay-threshold crossings of the constrained pin's edge and of the clock edge, signed so that a larger offset is easier: setup, the data edge leads the clock; hold, the data edge follows it; recovery, the release leads the clock; removal, the release follows it. The constraint is the least passing offset. Setup, hold and recovery pass when the clock edge leaves Q at its expected level with a clock-to-Q delay of at most 1.1 times its value at a long offset. Removal passes when Q stays within 10 % of the supply of its reset level. Each run starts from a state loaded by a clock pulse or by the asynchronous pin. Every search is a bisection in one ngspice deck per cell and corner, stopping at an interval of 0.5 ps with a step count limited to what that takes from its bracket. The full range is plus and minus 4.096 ns (14 steps). A search with an estimate (an aged corner, from the fresh value; a refinement midpoint, from its neighbours) starts at plus and minus 20 % of it, at least 10 ps, needs a failing and a passing end, doubles the half-width at most twice, and else falls back to the full range with 14 steps. Grids are the kit's constraint grids, refined where interpolation misses a midpoint search by more than 2.5 % or 1 ps. The own check compares direct searches on and off the grid (both axes, last interval) with the written tables within 5 % or 2 ps.
    * - C24
      - 5.1, duty of sequential arcs
-     - The duty period of a ``rising_edge``, ``clear`` or ``preset`` arc starts from a loaded state and runs one clock period in which the data toggles once (the asynchronous pin asserted and released once with the clock running, for ``clear`` and ``preset``), at the kit's middle slew and load of the arc. The duty is taken over that period only, never over the preload.
+     - A ``rising_edge`` arc runs three clock periods from a preload clock pulse, with the data toggling once per clock period, and its duty is taken over the last two, in which the flip-flop leaves the state and returns to it, so both output edges fall inside the window. A ``clear`` or ``preset`` arc asserts its pin for half a clock period with the clock running. The clock period follows the rule of C3, counts the eight edges on the longer input edge, and holds at least four clock-to-output settlings. A clock arc's second state runs the same window shifted by one period, so it is not run again.
+   * - C25
+     - 2, CI sample
+     - sg13g2_dfrbp_1 is characterised in the full library of its kit and not in the CI sample. Its fresh sweep alone (two ``rising_edge`` arcs and the ``clear`` and ``preset`` arcs with two states each, 1352 points in the first round) took 2,373 core-seconds on one core in a run of this work, which then stopped at its last step on a leakage lookup that has since been replaced, and the two-core CI budget can't hold beside the rest of the sample. sky130_fd_sc_hd__dfxtp_1 stays in the sample, so the flip-flop code runs on every landing.

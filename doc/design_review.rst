@@ -308,3 +308,53 @@ The changes C15 to C19 were reviewed by a reviewer who had only the specificatio
      - low
      - None. The written disable tables are flat in load and share the grid of the first kit table, so both edges are run at 5.50 fF. A load 2.9 fF larger would add under 4 ps of the pull's time constant to the released 1.
      - The disable rows of ``ogive ccs-points`` on sg13g2 ebufn_2.
+
+9. Findings on the flip-flops
+=============================
+
+The changes C20 to C24 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran short ngspice cases of its own on sky130_fd_sc_hd__dfxtp_1 and sg13g2_dfrbp_1, fresh and with a 50 mV shift on every device. C21 held. Against a settled reference with the edge at 20 ns and no hold element, the delay of the held start stayed within 0.45 % and the internal energy within 1.7 % or 0.36 fJ, at the extreme slews and loads of both kits, on the clock arc and on every clear state. The state that the preload can't reach (CLK = 1 with D = 0 and Q = 1) gave a clear delay of 227.55 ps against 227.53 ps for the reachable CLK = 1 with D = 1, so no slower side state is hidden. Every scanned constraint point had a single pass and fail boundary (all 36 sky130 kit points and 8 sg13g2 points, recovery and removal among them), and the bracket rules of C23 held with a near-zero estimate. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - K1
+     - C20 stops sky130_fd_sc_hd__sdfxtp_1, which the specification names, because its ``next_state`` is ``(D&!SCE) | (SCD&SCE)``, three pins that no single ``ff`` attribute names. SCD and SCE would get no setup or hold either.
+     - high
+     - No fix in this issue, which builds dfxtp_1 and dfrbp_1. The search is to read ``next_state`` as a function and give each pin it names its side states and its own setup and hold with ``when``.
+     - Stands in ``signoff/pending`` as ``ogive:part:cell:sky130_fd_sc_hd__sdfxtp_1``.
+   * - K2
+     - The constraint searches break the CI budget. One full-range search cost 9.06 s on sky130 dfxtp_1 and 13.2 s on sg13g2 dfrbp_1 at the kit's middle load, an aged one 6.1 s and 8.4 to 11.6 s, so the 36 and 96 searches of each corner came to about 4,100 core-seconds before any refinement, check or model load.
+     - high
+     - sg13g2_dfrbp_1 is characterised in the full library and not in the CI sample (C25), where its fresh sweep alone took 2,373 core-seconds. The maximum step of a constraint run is a twenty-fifth of the clock-to-output delay, and the preload is one delay unit high and one or two low.
+     - The stage times of ``.ci/run`` on two cores; ``ogive:part:cell:sg13g2_dfrbp_1`` in ``signoff/pending``.
+   * - K3
+     - C20 reads the outputs at fixed times and names no slew or load. At the sg13g2 middle point (0.3294 ns, 64.8 fF) fresh dfrbp_1 has Q at 0.829 VDD 0.9 ns after the clock edge starts, and 0.720 VDD with 50 mV on every device, so the cell would stop.
+     - medium
+     - The search drives every output into 1 fF and every input with 20 ps ramps, which C20 now states. The reviewer's sg13g2 case at the smallest point passed.
+     - ``RegisterSearch.IdealFlopGivesItsArcsFromTransients`` and the search of both cells in the flow.
+   * - K4
+     - Minimum pulse width is undefined. Under the setup criteria the clock-high width came out 41 to 92 % below the kits' on sky130, because the passing pulses are triangles that peak at 0.54 VDD.
+     - medium
+     - No fix in this issue, which leaves ``min_pulse_width`` out. The reviewer's definition (the least width whose pulse reaches full swing and meets the clock-to-output rule) is to be taken with it.
+     - Stands in ``signoff/pending`` as ``ogive:part:min-pulse-width``.
+   * - K5
+     - A constraint near zero can't show a 30 % shortfall. sg13g2 dfrbp_1 ``hold_rising`` at data 0.0186 ns and clock 0.51636 ns passes at -1.40 ps and fails at -1.45 ps, so the 0.5 ps search returns -1.0 ps and 30 % short still passes. At four sky130 points the cell still stores the right value 30 % short, with a push-out of 11 to 22 %.
+     - low
+     - None. The issue sets the 0.5 ps interval, and the criterion is the push-out of C23, under which a point 30 % short of a positive constraint is disturbed.
+     - signoff's constraint items on sky130_fd_sc_hd__dfxtp_1 at every corner.
+   * - K6
+     - C22 defers the two-piece receiver capacitance of D and CLK. sg13g2 D takes 1.27 and 2.15 fF rising and 1.33 and 2.01 fF falling against a settled 1.72 fF, so one value misstates half the swing by up to 41 %.
+     - low
+     - No fix in this issue. The bench of C22 already integrates between the thresholds, so the pin tables are its slew sweep.
+     - Stands in ``signoff/pending`` as ``ogive:part:register-pin-receiver``.
+   * - K7
+     - One deck per cell and corner loses every search when one transient aborts. A single transient stopping at 10.95 ns with a 4 ps step always ends with "Timestep too small" at its stop time.
+     - low
+     - Every edge and delay of a constraint run lies on a 10 fs grid and its step is scaled off the decimal grid, as in the arc sweep. A deck that still fails stops the cell, which then stands in the pending list.
+     - The constraint decks of the sample at every corner.

@@ -150,14 +150,16 @@ void register_arcs(CellArcs& cell_arcs,
 // (the clock last, where the state holds it high), and the measured edge
 // starts at edge.
 // The data moves while the clock is still high, so that the master has the
-// whole low phase to take it before the measured edge.
+// whole low phase to take it. A master node of sky130 dfxtp_1 was still
+// 294 mV short of its rail 309 ps after the data moved, so every phase is
+// long enough for an aged cell to settle.
 struct Sequence {
   double ramp = 20e-12;            // 0 to 100 % of every preload edge
-  double clock_rise = 20e-12;
-  double inputs_move = 250e-12;
-  double clock_fall = 320e-12;
-  double clock_move = 420e-12;
-  double edge = 560e-12;
+  double clock_rise = 0.1e-9;
+  double inputs_move = 1.6e-9;
+  double clock_fall = 2.1e-9;
+  double clock_move = 3.0e-9;
+  double edge = 5.0e-9;
 };
 
 // ngspice alter vector of one input over a sequence, ending with the given

@@ -214,18 +214,7 @@ std::string sequence_vector(const Sequence& sequence, const Register& reg, const
 // ----------------------------------------------------------------------------
 namespace {
 
-// A search sequence is slower than the characterisation's, so that every
-// internal node settles at any corner: clock high for 2 ns, the measured edge
-// at 5 ns, levels read 0.1 ns before it, 0.9 ns after it and at the end.
-Sequence search_sequence() {
-  Sequence sequence;
-  sequence.clock_rise = 0.1e-9;
-  sequence.inputs_move = 1.6e-9;
-  sequence.clock_fall = 2.1e-9;
-  sequence.clock_move = 4.0e-9;
-  sequence.edge = 5.0e-9;
-  return sequence;
-}
+// levels read 0.1 ns before the edge, 0.9 ns after it and at the end
 constexpr double before_edge = 0.1e-9;
 constexpr double after_edge = 3.0e-9;
 constexpr double rail_fraction = 0.1;
@@ -249,7 +238,7 @@ void search_register(const SearchContext& context, const liberty::KitCell& kit_c
     output_inverted(reg, output, pin->function);
   }
   const double vdd = context.header.nom_voltage * context.header.units.voltage;
-  const Sequence sequence = search_sequence();
+  const Sequence sequence;
 
   Vector released;
   if (!reg.clear.empty()) released[reg.clear] = !reg.clear_level;

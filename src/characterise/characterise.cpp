@@ -294,15 +294,11 @@ struct Sweep {
 };
 
 // A sequential point starts from a state that a preload transient loaded
-// once for each state and deck: the clock pulses with the data at the level
-// opposite to the one the edge stores, the other inputs then move to the
-// state's levels, and every internal net is read just before the sequence's
-// edge time. A point holds every internal net at its read voltage through
-// 1 S, and every output at its loaded level through 10 mS, until 5 ps before
-// its input edge, so its operating point is that state and its outputs start
-// at the rail whatever their load. The preload is thus run once, not before
-// every point.
-const arcs::Sequence sweep_sequence{};
+// once for each state and deck (load_lines). A point holds every internal net
+// at its read voltage through 1 S, and every output at its loaded level
+// through 10 mS, until 5 ps before its input edge, so its operating point is
+// that state and its outputs start at the rail whatever their load. The
+// preload is thus run once, not before every point.
 constexpr double register_hold = 10;   // times hold_conductance
 constexpr double state_conductance = 1;   // S
 
@@ -459,22 +455,30 @@ struct DeckPart {
 
 // Preload transient of one loaded state: every input follows the sequence
 // with holds off and the smallest load, and each internal net is kept as the
-// variable NAME_K, read 1 ps before the sequence's edge time. Each output's
-// level there is printed as NAME_OUTPUT, so the state is checked.
+// variable NAME_K, read 1 ps before the sequence's edge time and again 0.5 ns
+// earlier (NAME_K_EARLY), which must agree within settled_volts. Each
+// output's level is printed as NAME_OUTPUT, so the state is checked.
+constexpr double settle_check = 0.5e-9;
+constexpr double settled_volts = 1e-3;
+
 std::string load_lines(const Sweep& sweep, const arcs::SideState& loaded, const std::string& name) {
   std::ostringstream body;
-  const double at = sweep_sequence.edge - 1e-12;
+  const arcs::Sequence sequence;
+  const double at = sequence.edge - 1e-12;
   body << "* loaded state " << name << "\n" << hold_lines(sweep, nullptr, nullptr);
   for (const auto& output : sweep.cell_arcs.outputs)
     body << "alter cload_" << lower(output) << " = 1e-15\n";
   for (const auto& input : sweep.cell_arcs.inputs)
     body << "alter @vin_" << lower(input) << "[pwl] = "
-         << arcs::sequence_vector(sweep_sequence, sweep.cell_arcs.reg, loaded, input, sweep.vdd, {})
+         << arcs::sequence_vector(sequence, sweep.cell_arcs.reg, loaded, input, sweep.vdd, {})
          << "\n";
-  body << "tran 1e-12 " << number(sweep_sequence.edge) << " 0 1e-12\n";
+  body << "tran " << number(step_scale * 1e-12) << " " << number(sequence.edge) << " 0 "
+       << number(step_scale * 1e-12) << "\n";
   for (size_t k = 0; k < sweep.state_nets.size(); ++k)
     body << "meas tran " << name << "_" << k << " find v(x1." << sweep.state_nets[k]
          << ") at=" << number(at) << "\n"
+         << "meas tran " << name << "_" << k << "_early find v(x1." << sweep.state_nets[k]
+         << ") at=" << number(at - settle_check) << "\n"
          << "set " << name << "_" << k << " = \"$&" << name << "_" << k << "\"\n";
   for (const auto& output : sweep.cell_arcs.outputs)
     body << "meas tran " << name << "_" << lower(output) << " find v(" << lower(output)
@@ -543,6 +547,9 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
         body << load_lines(sweep, loaded, name);
         for (const auto& output : sweep.cell_arcs.outputs)
           expected.push_back(name + "_" + lower(output));
+        for (size_t n = 0; n < sweep.state_nets.size(); ++n)
+          expected.insert(expected.end(), {name + "_" + std::to_string(n),
+                                           name + "_" + std::to_string(n) + "_early"});
       }
       loaded_names[{key.arc, key.state}] = name;
     }
@@ -805,9 +812,18 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       files.empty() ? context.runner.run(deck, expected)
                     : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-5");
 
-  // every loaded state must hold its stored level at its outputs
+  // every loaded state must have settled and hold its stored level at its
+  // outputs
   for (const auto& [loaded, name] : all_loaded) {
     const auto& reg = sweep.cell_arcs.reg;
+    for (size_t n = 0; n < sweep.state_nets.size(); ++n) {
+      const double late = output.measures.at(name + "_" + std::to_string(n));
+      const double early = output.measures.at(name + "_" + std::to_string(n) + "_early");
+      if (std::fabs(late - early) > settled_volts)
+        throw Error(sweep.cell.name + ": preload " + arcs::when_string(loaded.inputs) +
+                    " leaves net " + sweep.state_nets[n] + " moving from " + number(early) +
+                    " to " + number(late) + " V over its last 0.5 ns");
+    }
     const bool stored = loaded.preload.at(reg.data);
     for (const auto& pin : sweep.cell_arcs.outputs) {
       const double volts = output.measures.at(name + "_" + lower(pin));

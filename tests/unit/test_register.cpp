@@ -175,24 +175,24 @@ TEST(Sequence, ClockPulsesAndDataMovesBeforeTheEdge) {
   state.inputs = {{"D", true}, {"RESET_B", true}};
   state.preload = {{"D", false}};
   EXPECT_EQ(arcs::sequence_vector(sequence, cell_arcs.reg, state, "D", 1.2, {}),
-            "[ 0.000000000e+00 0.000000000e+00 2.500000000e-10 0.000000000e+00 "
-            "2.700000000e-10 1.200000000e+00 ]");
+            "[ 0.000000000e+00 0.000000000e+00 1.600000000e-09 0.000000000e+00 "
+            "1.620000000e-09 1.200000000e+00 ]");
   EXPECT_EQ(arcs::sequence_vector(sequence, cell_arcs.reg, state, "RESET_B", 1.2, {}),
             "[ 0.000000000e+00 1.200000000e+00 1 1.200000000e+00 ]");
   const std::string clock = arcs::sequence_vector(sequence, cell_arcs.reg, state, "CLK", 1.2,
-                                                  {{5.6e-10, 0.0}, {5.8e-10, 1.2}});
+                                                  {{5.0e-9, 0.0}, {5.02e-9, 1.2}});
   EXPECT_EQ(clock,
-            "[ 0.000000000e+00 0.000000000e+00 2.000000000e-11 0.000000000e+00 "
-            "4.000000000e-11 1.200000000e+00 3.200000000e-10 1.200000000e+00 "
-            "3.400000000e-10 0.000000000e+00 5.600000000e-10 0.000000000e+00 "
-            "5.800000000e-10 1.200000000e+00 ]");
+            "[ 0.000000000e+00 0.000000000e+00 1.000000000e-10 0.000000000e+00 "
+            "1.200000000e-10 1.200000000e+00 2.100000000e-09 1.200000000e+00 "
+            "2.120000000e-09 0.000000000e+00 5.000000000e-09 0.000000000e+00 "
+            "5.020000000e-09 1.200000000e+00 ]");
 
   // a state that holds the clock high raises it again after the pulse
   arcs::SideState high;
   high.inputs = {{"CLK", true}, {"D", true}};
   high.preload = {{"D", true}};
   const std::string held = arcs::sequence_vector(sequence, cell_arcs.reg, high, "CLK", 1.2, {});
-  EXPECT_NE(held.find("4.200000000e-10 0.000000000e+00 4.400000000e-10 1.200000000e+00"),
+  EXPECT_NE(held.find("3.000000000e-09 0.000000000e+00 3.020000000e-09 1.200000000e+00"),
             std::string::npos);
 
   // a measured edge inside the sequence fails
