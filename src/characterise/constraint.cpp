@@ -597,10 +597,11 @@ SearchLayout layout(const Bench& bench, const Roles& roles, double clock_slew,
 
 }  // namespace
 
-double constraint_load(const liberty::KitCell& kit_cell, const arcs::CellArcs& cell_arcs,
-                       const liberty::Units& units) {
+ConstraintBench constraint_bench(const liberty::KitCell& kit_cell, const arcs::CellArcs& cell_arcs,
+                                 const liberty::Units& units) {
   const auto& reg = cell_arcs.reg;
-  if (reg.empty()) throw Error(kit_cell.name + ": no register for a constraint load");
+  if (reg.empty()) throw Error(kit_cell.name + ": no register for a constraint bench");
+  ConstraintBench result;
   for (const auto& pin : cell_arcs.pins) {
     if (pin.direction != "output" || (pin.function != reg.state && pin.function != reg.inverse))
       continue;
@@ -608,22 +609,39 @@ double constraint_load(const liberty::KitCell& kit_cell, const arcs::CellArcs& c
         kit_cell.grid(reg.clock, pin.name, reg.rising ? "rising_edge" : "falling_edge");
     if (!grid || grid->index_2.empty())
       throw Error(kit_cell.name + ": the kit has no clock-to-output table for " + pin.name);
-    return grid->index_2.front() * units.capacitance;
+    result.load = grid->index_2.front() * units.capacitance;
+    break;
   }
-  throw Error(kit_cell.name + ": no output carries the register state");
+  if (!(result.load > 0)) throw Error(kit_cell.name + ": no output carries the register state");
+  for (const auto& arc : cell_arcs.constraints) {
+    const auto* grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
+    if (!grid || grid->index_1.empty() || grid->index_2.empty())
+      throw Error(kit_cell.name + ": the kit has no constraint table for " + arc.timing_type +
+                  " of " + arc.pin);
+    for (const auto* index : {&grid->index_1, &grid->index_2}) {
+      const double least = *std::min_element(index->begin(), index->end()) * units.time;
+      if (!(result.fast_slew > 0) || least < result.fast_slew) result.fast_slew = least;
+    }
+  }
+  if (!(result.fast_slew > 0)) throw Error(kit_cell.name + ": no constraint table gives a slew");
+  return result;
 }
 
 std::vector<ConstraintResult> search_constraints(const CharContext& context,
                                                  const arcs::CellArcs& cell_arcs,
                                                  const spice::Subcircuit& cell,
-                                                 const std::filesystem::path& netlist, double load,
+                                                 const std::filesystem::path& netlist,
+                                                 const ConstraintBench& setting,
                                                  const std::vector<ConstraintRequest>& requests,
                                                  ConstraintProbe* probe) {
   if (requests.empty()) throw Error(cell.name + ": no constraint search requested");
   const auto& reg = cell_arcs.reg;
   if (reg.empty()) throw Error(cell.name + ": constraint search on a cell without a register");
-  Bench bench{context, cell_arcs, cell, std::filesystem::absolute(netlist),
-              context.header.nom_voltage * context.header.units.voltage, load, "", false, 0};
+  if (!(setting.load > 0) || !(setting.fast_slew > 0))
+    throw Error(cell.name + ": constraint bench without a load or a preload slew");
+  Bench bench{context,      cell_arcs, cell, std::filesystem::absolute(netlist),
+              context.header.nom_voltage * context.header.units.voltage,
+              setting.load, "",        false, setting.fast_slew};
   for (const auto& pin : cell_arcs.pins) {
     if (pin.direction != "output") continue;
     if (pin.function == reg.state) {
@@ -638,9 +656,8 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
   }
   if (bench.output.empty()) throw Error(cell.name + ": no output carries the register state");
 
-  // roles of every request, and the fastest slew of the deck
+  // roles of every request
   std::vector<Roles> roles;
-  bench.fast_slew = requests.front().clock_slew;
   const arcs::Vector* probe_side = nullptr;
   for (const auto& request : requests) {
     if (request.constraint >= cell_arcs.constraints.size() ||
@@ -650,7 +667,6 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
       throw Error(cell.name + ": constraint request with a slew that is not positive");
     const auto& arc = cell_arcs.constraints[request.constraint];
     roles.push_back(roles_of(bench, arc, arc.states[request.state]));
-    bench.fast_slew = std::min({bench.fast_slew, request.clock_slew, request.constrained_slew});
   }
   for (const auto& arc : cell_arcs.constraints) {
     const auto kind = constraint_kind(arc.timing_type);
@@ -763,7 +779,7 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
              << " pwl(0 0 1 0) td=0\n";
   }
   for (const auto& output : cell_arcs.outputs)
-    loads << "Cload_" << output << " " << output << " 0 " << number(load) << "\n";
+    loads << "Cload_" << output << " " << output << " 0 " << number(bench.load) << "\n";
   std::string ports;
   for (const auto& port : cell.ports) ports += port + " ";
   spice::Deck text;
@@ -878,7 +894,7 @@ std::vector<ConstraintTables> characterise_constraints(
     const spice::Subcircuit& cell, const std::filesystem::path& netlist,
     const std::vector<ConstraintTables>& fresh) {
   const auto& units = context.header.units;
-  const double load = constraint_load(kit_cell, cell_arcs, units);
+  const ConstraintBench setting = constraint_bench(kit_cell, cell_arcs, units);
   const bool aged = !fresh.empty();
 
   // grids: the kit's, or the fresh corner's
@@ -936,7 +952,7 @@ std::vector<ConstraintTables> characterise_constraints(
       const auto& [a, s, x1, x2] = key;
       requests.push_back(request_at(a, s, grids[a], x1, x2, estimate));
     }
-    const auto results = search_constraints(context, cell_arcs, cell, netlist, load, requests);
+    const auto results = search_constraints(context, cell_arcs, cell, netlist, setting, requests);
     for (size_t k = 0; k < points.size(); ++k) values[points[k].first] = results[k].value;
   };
 
@@ -1195,8 +1211,8 @@ std::vector<ccs::Comparison> check_constraints(const CharContext& context,
       }
     }
   }
-  const double load = constraint_load(kit_cell, cell_arcs, context.header.units);
-  const auto results = search_constraints(context, cell_arcs, cell, netlist, load, requests);
+  const auto setting = constraint_bench(kit_cell, cell_arcs, context.header.units);
+  const auto results = search_constraints(context, cell_arcs, cell, netlist, setting, requests);
   for (size_t k = 0; k < points.size(); ++k) points[k].direct = results[k].value;
   return compare_constraints(cell.name, written, cell_arcs, points);
 }

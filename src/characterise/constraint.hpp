@@ -113,16 +113,22 @@ struct ConstraintProbe {
   double step = 0;         // s
 };
 
-// Least load of the kit's clock-to-output table of the register's output.
-double constraint_load(const liberty::KitCell& kit_cell, const arcs::CellArcs& cell_arcs,
-                       const liberty::Units& units);
+// The bench of one cell: every output loaded by the least load of the kit's
+// clock-to-output table, and the preload, the probe and the reference runs
+// on edges of the least slew of the kit's constraint tables of the cell.
+struct ConstraintBench {
+  double load = 0;         // F
+  double fast_slew = 0;    // s
+};
+ConstraintBench constraint_bench(const liberty::KitCell& kit_cell, const arcs::CellArcs& cell_arcs,
+                                 const liberty::Units& units);
 
-// Every request of one cell and corner in one deck, with the output pins
-// loaded by the given capacitance.
+// Every request of one cell and corner in one deck.
 std::vector<ConstraintResult> search_constraints(const CharContext& context,
                                                  const arcs::CellArcs& cell_arcs,
                                                  const spice::Subcircuit& cell,
-                                                 const std::filesystem::path& netlist, double load,
+                                                 const std::filesystem::path& netlist,
+                                                 const ConstraintBench& bench,
                                                  const std::vector<ConstraintRequest>& requests,
                                                  ConstraintProbe* probe = nullptr);
 

@@ -259,7 +259,7 @@ TEST(ConstraintSearch, SwitchFlopMatchesHandCalculation) {
       requests.push_back({arc, state, 10 * ps, 10 * ps, std::nullopt});
   characterise::ConstraintProbe probe;
   const auto results = characterise::search_constraints(bench.context, bench.cell_arcs, bench.cell,
-                                                        bench.netlist, 1e-15, requests, &probe);
+                                                        bench.netlist, {1e-15, 10 * ps}, requests, &probe);
   const double setup = 14.44 * ps, recovery = 13.85 * ps;
   const double expected[] = {setup, setup, -setup, -setup, recovery, -recovery};
   ASSERT_EQ(results.size(), 6u);
@@ -298,7 +298,7 @@ TEST(ConstraintSearch, AgedHoldFromAFreshEstimate) {
   std::vector<characterise::ConstraintRequest> requests;
   for (double estimate : estimates) requests.push_back({1, 0, 34.876 * ps, 10 * ps, estimate});
   const auto results = characterise::search_constraints(bench.context, bench.cell_arcs, bench.cell,
-                                                        bench.netlist, 1e-15, requests);
+                                                        bench.netlist, {1e-15, 10 * ps}, requests);
   ASSERT_EQ(results.size(), std::size(estimates));
   const SearchPath paths[] = {SearchPath::direct, SearchPath::widened_once,
                               SearchPath::widened_twice, SearchPath::full_range,
