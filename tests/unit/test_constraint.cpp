@@ -553,4 +553,66 @@ TEST(ConstraintCheck, BoundAndWorstStateInBothOrders) {
                Error);
 }
 
+// ----------------------------------------------------------------------------
+// maximum step against a quarter of it, on a kit flip-flop
+// ----------------------------------------------------------------------------
+// Setup and hold of sky130_fd_sc_hd__dfxtp_1 at the first point of the kit's
+// grid, run at the search's maximum step and at a quarter of it, must agree
+// within one bisection step. The arcs are those the sequential search gives
+// the cell (setup and hold on D, a state per edge, no other input).
+TEST(ConstraintKitRun, Sky130QuarterStepAgrees) {
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set for the kit runs";
+  const fs::path root = scratch("constraint_kit");
+  const Kit kit = load_kit(source_dir / "kits/sky130hd/kit.toml");
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  const auto cell = spice::read_subcircuit(kit.netlist, kit.cell_prefix + "dfxtp_1");
+  const fs::path netlist = root / (cell.name + ".sp");
+  std::ofstream(netlist) << cell.text() << "\n";
+  const auto kit_cell = liberty::read_kit_cell(library, cell.name);
+
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"CLK", "D"};
+  cell_arcs.outputs = {"Q"};
+  cell_arcs.pins = {{"CLK", "input", "", "VPWR", "VGND", ""},
+                    {"D", "input", "", "VPWR", "VGND", ""},
+                    {"Q", "output", "IQ", "VPWR", "VGND", ""}};
+  cell_arcs.reg.state = "IQ";
+  cell_arcs.reg.inverse = "IQ_N";
+  cell_arcs.reg.clock = "CLK";
+  cell_arcs.reg.data = "D";
+  for (const char* type : {"setup_rising", "hold_rising"}) {
+    arcs::Arc arc;
+    arc.related_pin = "CLK";
+    arc.pin = "D";
+    arc.timing_type = type;
+    for (bool rise : {true, false}) arc.states.push_back(arcs::SideState{{}, rise, rise, {}});
+    cell_arcs.constraints.push_back(arc);
+  }
+
+  spice::Runner runner(kit, spice::RunnerOptions{root / "run", root / "cache"});
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+  const auto bench = characterise::constraint_bench(kit_cell, cell_arcs, header.units);
+  std::vector<characterise::ConstraintRequest> requests;
+  for (size_t arc = 0; arc < 2; ++arc) {
+    const auto* grid = kit_cell.grid("CLK", "D", cell_arcs.constraints[arc].timing_type);
+    ASSERT_NE(grid, nullptr);
+    const double first = grid->index_1.front() * header.units.time;
+    const double second = grid->index_2.front() * header.units.time;
+    for (size_t state = 0; state < 2; ++state)
+      requests.push_back({arc, state, first, second, std::nullopt});
+  }
+  const auto normal =
+      characterise::search_constraints(context, cell_arcs, cell, netlist, bench, requests);
+  context.step_fraction = 0.25;
+  const auto quarter =
+      characterise::search_constraints(context, cell_arcs, cell, netlist, bench, requests);
+  ASSERT_EQ(normal.size(), 4u);
+  for (size_t k = 0; k < 4; ++k)
+    EXPECT_NEAR(normal[k].value, quarter[k].value, 0.5001 * ps) << k;
+  fs::remove_all(root);
+}
+
 }  // namespace
