@@ -454,7 +454,7 @@ struct ReferenceKey {
 // Every vector that the body updates exists in the constant plot before the
 // first transient, so that a let inside a transient plot changes it there.
 const char* const state_vectors[] = {
-    "cs_u",  "cs_slew", "cs_step", "cs_bad",   "cs_pass",  "cs_delay", "cs_o",
+    "cs_u",  "cs_slew", "cs_clockq", "cs_step", "cs_bad",   "cs_pass",  "cs_delay", "cs_o",
     "cs_s",  "cs_td",   "cs_tc",   "cs_x",     "cs_tstop", "cs_tfree", "cs_lim",
     "cs_span", "cs_lo", "cs_hi",   "cs_n",     "cs_k",     "cs_ready", "cs_path",
     "cs_plow", "cs_phigh", "cs_at"};
@@ -519,16 +519,16 @@ std::string probe_lines(const Bench& bench, const arcs::Vector& side, Body& deck
          << " val=" << number(output_rise ? upper_level : lower_level) << edge << "\n";
     deck.expected.insert(deck.expected.end(), {name, name + "_slew"});
   }
-  text << "let cs_delay = cs_probe_rise\n"
-       << "if cs_probe_fall > cs_delay\nlet cs_delay = cs_probe_fall\nend\n"
+  text << "let cs_clockq = cs_probe_rise\n"
+       << "if cs_probe_fall > cs_clockq\nlet cs_clockq = cs_probe_fall\nend\n"
        << "let cs_slew = cs_probe_rise_slew\n"
        << "if cs_probe_fall_slew < cs_slew\nlet cs_slew = cs_probe_fall_slew\nend\n"
-       << "let cs_u = cs_delay + 2 * cs_slew\n"
-       << "let cs_step = cs_delay * " << number(step_scale * bench.context.step_fraction / delay_steps)
+       << "let cs_u = cs_clockq + 2 * cs_slew\n"
+       << "let cs_step = cs_clockq * " << number(step_scale * bench.context.step_fraction / delay_steps)
        << "\n"
        << "destroy all\n"
-       << "print cs_delay cs_slew cs_u cs_step\n";
-  deck.expected.insert(deck.expected.end(), {"cs_delay", "cs_slew", "cs_u", "cs_step"});
+       << "print cs_clockq cs_slew cs_u cs_step\n";
+  deck.expected.insert(deck.expected.end(), {"cs_clockq", "cs_slew", "cs_u", "cs_step"});
   return text.str();
 }
 
@@ -798,11 +798,11 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
   const auto& measures = output.measures;
 
   if (probe) {
-    probe->delay = measures.at("cs_delay");
+    probe->delay = measures.at("cs_clockq");
     probe->transition = measures.at("cs_slew");
     probe->step = measures.at("cs_step");
   }
-  if (!(measures.at("cs_delay") > 0) || !(measures.at("cs_slew") > 0))
+  if (!(measures.at("cs_clockq") > 0) || !(measures.at("cs_slew") > 0))
     throw Error(cell.name + ": the constraint probe gave no clock-to-output delay or transition");
   for (const auto& [key, name] : references)
     if (!(measures.at(name) > 0))
