@@ -23,6 +23,7 @@ namespace {
 
 constexpr double start_time = 10e-12;      // first edge of a run starts here
 constexpr double step_scale = 0.98713;     // off the decimal grid, as in the arc sweep
+constexpr int constraint_rounds = 1;        // refinement rounds of a constraint grid
 constexpr double probe_unit = 0.3e-9;      // preload unit of the probe
 constexpr double probe_step = 5e-12;
 constexpr double delay_steps = 25;         // maximum step: clock-to-output delay over this
@@ -968,7 +969,9 @@ std::vector<ConstraintTables> characterise_constraints(
   // refinement of a fresh grid: every interval midpoint on every grid line and
   // every cell centre, each with its interpolated value as the estimate
   std::set<PointKey> tested;
-  const int rounds = aged ? 0 : context.limits.rounds;
+  // One round only: on sky130 dfxtp_1 a second round took 5,859 transients
+  // and 679 core-seconds, which the two-core CI can't hold.
+  const int rounds = aged ? 0 : std::min(context.limits.rounds, constraint_rounds);
   for (int round = 0; round < rounds; ++round) {
     std::vector<std::pair<PointKey, std::optional<double>>> midpoints;
     std::vector<std::pair<PointKey, double>> interpolated;
