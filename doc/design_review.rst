@@ -358,3 +358,33 @@ The changes C20 to C24 were reviewed by a reviewer who had only the specificatio
      - low
      - Every edge and delay of a constraint run lies on a 10 fs grid and its step is scaled off the decimal grid, as in the arc sweep. A deck that still fails stops the cell, which then stands in the pending list.
      - The constraint decks of the sample at every corner.
+
+10. Findings on the revised flip-flop sweep
+===========================================
+
+C21 was changed after section 9, so that a preload runs once for each deck and state and every point starts from holds on every internal net, and C24 and C25 were written. A second reviewer with only the specification, the architecture and the sheet of changes reviewed these three with short ngspice runs of its own. The 1 S holds cost nothing in run time (one sg13g2 point took 1.93 s against 1.89 s), and the receiver charge after release moved by 0.3 % or less. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - L1
+     - A net read 559 ps into the preload is not settled, and the holds freeze the error. sky130 dfxtp_1's master node ``a_466_413#`` read 1.506 V against 1.800 V settled with the data at 0, and only settled by 1 ns. Against one continuous run with the edge at 20 ns, a held point's supply energy was off by +4.2 % on sky130 fresh and by +9.3 % on sg13g2 with 100 mV on every device, its delay by up to 3.1 ps.
+     - high
+     - Fixed. The preload now pulses the clock from 0.1 to 2.1 ns, moves the data at 1.6 ns and reads every net at 4.999 and 4.499 ns, and a difference of more than 1 % of the supply stops the cell (1 mV stopped dfxtp_1 on a floating node that drifts by leakage, 7.5 mV over the last 0.5 ns at 2.18 V). The power check loads its state with the same sequence before every point. The preload unit of a constraint run (clock-to-output delay plus output transition) was not lengthened, and whether its master settles at the aged corners was not measured.
+     - The preload check in every sweep deck; ``ogive power-check`` at every corner.
+   * - L2
+     - With sg13g2_dfrbp_1 out of the sample (C25), the sg13g2 sample has no flip-flop. ``synth; dfflibmap`` on a library of INV, BUF and NAND2 stops with "D flip-flops are not supported", so the Yosys mapping and the sg13g2 sample path of sections 8 and 9 can't run, and no landing runs the clear and preset search, recovery, removal or a PSP flip-flop in CI.
+     - high
+     - No fix in this issue. The mapping and the paths are not built yet, and their pending rows now name this. A cheaper sg13g2 flip-flop sweep (one run giving Q and Q_N, which moved Q by 0.86 % at 300 fF in the reviewer's run, or a Q-only cell) is to be timed on two cores. The clear search is covered by a unit test on the switch flip-flop.
+     - ``ogive:part:cell:sg13g2_dfrbp_1``, ``ogive:part:yosys`` and ``ogive:part:paths`` in ``signoff/pending``; ``RegisterSearch.IdealFlopGivesItsArcsFromTransients``.
+   * - L3
+     - The duty window of a clear or preset arc depends on where the asserted half-period sits against the clock. On sg13g2 dfrbp_1 at 2 ns, Q is low for 0.61 of the window when the reset covers a rising clock edge and for 0.86 when it covers a falling one, and the largest duty over arcs then follows that choice.
+     - medium
+     - No fix in this issue. The bench asserts the pin at a quarter of the period when the state has the clock low and at half of it when high, which fixes the phase but is not yet held by a test against a shifted phase.
+     - Stands in ``signoff/pending`` as ``ogive:part:duty-clear-phase``.

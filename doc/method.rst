@@ -316,9 +316,36 @@ A cell with an ``ff`` group is searched by transients, never by an operating poi
 
 A clear or preset state whose delays and transitions at the four corners and the centre of the kit grid all lie within 1 % or 0.5 ps of a slower state is dropped before the full grid runs, because the written table is the greatest over the states that give an edge. On sg13g2_dfrbp_1 this kept CLK = 0 with D = 0 and CLK = 1 with D = 1 of the three states that the search found. Each state of a sequential arc gives one input edge and one output edge, so it is written as the three-state arcs of section 9 are, without ``when``.
 
-A point of the sweep starts from its loaded state without simulating the load. Once in each deck and state, a preload transient pulses the clock from 20 to 320 ps with the data at the level that the edge does not store. The data moves to the state's level at 250 ps, while the clock is still high, so that the master has the whole low phase to take it, and every internal net of the cell is read at 559 ps. The outputs must then lie within 10 % of the supply of their loaded levels, or the cell stops. Each point of that state holds every internal net at its read voltage through a behavioural conductance of 1 S, and every output at its loaded level through 10 mS, until 5 ps before its input edge starts. Its operating point is thus the loaded state, and its outputs start at the rail whatever their load. The point is then a point of the arc sweep in every respect. A first version of the bench ran the preload before every point. It gave the same delays within 0.5 ps on sky130_fd_sc_hd__dfxtp_1 but cost most of each run.
+A point of the sweep starts from its loaded state without simulating the load. Once in each deck and state, a preload transient pulses the clock from 0.1 to 2.1 ns with the data at the level that the edge does not store, moves the data to the state's level at 1.6 ns, while the clock is still high, so that the master has the whole low phase to take it, and raises the clock again at 3 ns where the state holds it high. Every internal net of the cell is read at 4.999 ns and at 4.499 ns, and the two readings must agree within 1 % of the supply, or the cell stops. A floating node between stacked devices drifts by leakage for microseconds (``a_561_413#`` of sky130_fd_sc_hd__dfxtp_1 sat at 2.18 V and moved 7.5 mV over the last 0.5 ns), which a bound of 1 mV stopped. A first version read the nets at 559 ps, where a master node of sky130_fd_sc_hd__dfxtp_1 was still 294 mV short of its rail (finding L1 of the design review). The outputs must also lie within 10 % of the supply of their loaded levels. Each point of that state holds every internal net at its read voltage through a behavioural conductance of 1 S, and every output at its loaded level through 10 mS, until 5 ps before its input edge starts. Its operating point is thus the loaded state, and its outputs start at the rail whatever their load. The point is then a point of the arc sweep in every respect. The power check loads its state with the same sequence before every point, which is a route apart from the holds.
 
 Edges of input pins that no arc gives (D, CLK falling, RESET_B rising) have a bench of their own. The other inputs are quiet (clock and data low, asynchronous pins released), and the pin takes a ramp at the middle slew of the cell's first arc. The first receiver piece gives ``rise_capacitance`` or ``fall_capacitance``, and the settled charge over VDD enters ``capacitance``. Such pins have no ``receiver_capacitance`` tables of their own yet, which stands in ``signoff/pending``.
+
+Setup, hold, recovery and removal are searched in one deck per cell and corner (``decks/constraint_search.sp``). An offset runs between the delay-threshold crossings of the constrained pin's edge and of the clock edge, and it is signed so that a larger offset is easier, as listed in the table below. The constraint written is the least passing offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Positive offset
+     - A run passes when
+   * - ``setup_rising``
+     - the data edge leads the clock
+     - the clock edge leaves Q at the new level, with a clock-to-output delay of at most 1.1 times its value at a long offset
+   * - ``hold_rising``
+     - the data edge follows the clock
+     - the clock edge leaves Q at the old level, with the same delay rule
+   * - ``recovery_rising``
+     - the release of RESET_B leads the clock
+     - the clock edge takes Q to the clocked level, with the same delay rule
+   * - ``removal_rising``
+     - the release of RESET_B follows the clock
+     - Q stays within 10 % of the supply of its reset level to the end of the run
+
+The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit states for its own constraints. Setup and hold runs load the opposite state with a clock pulse of the kit's fastest edges, and recovery and removal runs start with the asynchronous pin asserted. Each output drives the least load of the kit's clock-to-output table. The maximum step of every run is a twenty-fifth of the clock-to-output delay, and the preload unit is that delay plus the output transition, both from a probe of the deck at the fastest edges.
+
+Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value its neighbours interpolate), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids are the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). A fresh grid takes one refinement round, in which every line midpoint and cell centre is searched and an interval is split where interpolation misses the search by more than 2.5 % or 1 ps. A second round took 5,859 transients and 679 core-seconds on sky130_fd_sc_hd__dfxtp_1, which the two-core CI can't hold, so further rounds stand in ``signoff/pending``. An aged corner takes the fresh grid.
+
+``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each) and compares the written table, interpolated, within 5 % or 2 ps. The hand-checkable case is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
 
 Leakage of a register comes from an operating point of each input vector, as for any cell, so the stored state is whichever one the solution settles in, and ``when`` names the inputs alone. A transient that loads each stored state was tried first. Two nanoseconds after the clock pulse, the body supply of sky130_fd_sc_hd__dfxtp_1 still carried 6.4 nA of displacement current, and only after 10 ms did the supplies settle to 19 pW, which a run of 25 s per state can't afford.
 

@@ -456,10 +456,14 @@ struct DeckPart {
 // Preload transient of one loaded state: every input follows the sequence
 // with holds off and the smallest load, and each internal net is kept as the
 // variable NAME_K, read 1 ps before the sequence's edge time and again 0.5 ns
-// earlier (NAME_K_EARLY), which must agree within settled_volts. Each
+// earlier (NAME_K_EARLY), which must agree within settled_fraction of VDD. Each
 // output's level is printed as NAME_OUTPUT, so the state is checked.
 constexpr double settle_check = 0.5e-9;
-constexpr double settled_volts = 1e-3;
+// A floating node between stacked devices drifts by leakage for
+// microseconds (a_561_413# of sky130 dfxtp_1 sat at 2.18 V and moved 7.5 mV
+// over the last 0.5 ns), so the bound is a fraction of the supply, far below
+// the hundreds of millivolts of a node that has not settled.
+constexpr double settled_fraction = 0.01;   // of VDD
 
 std::string load_lines(const Sweep& sweep, const arcs::SideState& loaded, const std::string& name) {
   std::ostringstream body;
@@ -819,7 +823,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
     for (size_t n = 0; n < sweep.state_nets.size(); ++n) {
       const double late = output.measures.at(name + "_" + std::to_string(n));
       const double early = output.measures.at(name + "_" + std::to_string(n) + "_early");
-      if (std::fabs(late - early) > settled_volts)
+      if (std::fabs(late - early) > settled_fraction * sweep.vdd)
         throw Error(sweep.cell.name + ": preload " + arcs::when_string(loaded.inputs) +
                     " leaves net " + sweep.state_nets[n] + " moving from " + number(early) +
                     " to " + number(late) + " V over its last 0.5 ns");
