@@ -54,7 +54,8 @@ checks: $(KITS:%=checks-%)
 	      files="$$files $(BUILD)/$$kit/checks/constraints_$${corner}_$$cell.csv"; \
 	    done; \
 	    echo "== $$kit $$corner"; \
-	    $(OGIVE) check-summary --kit kits/$$kit/kit.toml --files "$$files" || status=1; \
+	    $(OGIVE) check-summary --kit kits/$$kit/kit.toml --corner $$corner --pending signoff/pending \
+	      --files "$$files" || status=1; \
 	  done; \
 	done; \
 	echo "== OpenSTA CCS delay calculation on sta/ccs_net.v, sky130hd fresh"; \

@@ -185,6 +185,12 @@ void search_register(const SearchContext& context, const liberty::KitCell& kit_c
 CellArcs search(const SearchContext& context, const liberty::KitCell& kit_cell,
                 const spice::Subcircuit& cell, const std::filesystem::path& netlist);
 
+// The cell's arcs without the constraint tables that the kit leaves out of
+// the written library (entries CELL:TIMING_TYPE:EDGE, EDGE rise or fall, the
+// constrained pin's edge). An entry for this cell that names no constraint
+// edge of it is an Error.
+CellArcs leave_out(const CellArcs& cell_arcs, const std::vector<std::string>& left_out);
+
 void write_arcs(const std::filesystem::path& path, const CellArcs& arcs);
 CellArcs read_arcs(const std::filesystem::path& path);
 

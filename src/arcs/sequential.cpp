@@ -167,6 +167,36 @@ void register_arcs(CellArcs& cell_arcs,
   }
 }
 
+CellArcs leave_out(const CellArcs& cell_arcs, const std::vector<std::string>& left_out) {
+  CellArcs kept = cell_arcs;
+  for (const auto& entry : left_out) {
+    const auto first = entry.find(':');
+    const auto second = first == std::string::npos ? first : entry.find(':', first + 1);
+    if (second == std::string::npos)
+      throw Error("left_out entry \"" + entry + "\" is not CELL:TIMING_TYPE:EDGE");
+    if (entry.substr(0, first) != cell_arcs.cell) continue;
+    const std::string type = entry.substr(first + 1, second - first - 1);
+    const std::string edge = entry.substr(second + 1);
+    if (edge != "rise" && edge != "fall")
+      throw Error("left_out entry \"" + entry + "\" names no edge rise or fall");
+    bool found = false;
+    for (auto& constraint : kept.constraints) {
+      if (constraint.timing_type != type) continue;
+      const auto before = constraint.states.size();
+      constraint.states.erase(
+          std::remove_if(constraint.states.begin(), constraint.states.end(),
+                         [&](const SideState& state) { return state.positive == (edge == "rise"); }),
+          constraint.states.end());
+      found = found || constraint.states.size() != before;
+    }
+    if (!found) throw Error("left_out entry \"" + entry + "\" names no constraint edge of the cell");
+  }
+  kept.constraints.erase(std::remove_if(kept.constraints.begin(), kept.constraints.end(),
+                                        [](const Arc& arc) { return arc.states.empty(); }),
+                         kept.constraints.end());
+  return kept;
+}
+
 // ----------------------------------------------------------------------------
 // sequence
 // ----------------------------------------------------------------------------

@@ -198,4 +198,38 @@ std::vector<std::pair<std::string, Comparison>> read_comparison_rows(const std::
   return rows;
 }
 
+std::set<std::string> listed_misses(const std::string& pending_text, const std::string& corner) {
+  std::istringstream lines(pending_text);
+  const std::string prefix = "ogive:miss:" + corner + ":";
+  std::set<std::string> items;
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string key, reason;
+    if (!(words >> key) || key.front() == '#') continue;
+    if (key.rfind(prefix, 0) != 0) continue;
+    if (!(words >> reason) || key.size() == prefix.size())
+      throw Error("pending row " + key + " lists a miss without its item or reason");
+    items.insert(key.substr(prefix.size()));
+  }
+  return items;
+}
+
+size_t counted_misses(const std::vector<Comparison>& items, const std::set<std::string>& listed,
+                      std::ostream& report) {
+  size_t misses = 0;
+  for (const auto& item : items) {
+    const bool is_listed = listed.count(item.item) != 0;
+    if (!item.passes() && is_listed) {
+      report << "  listed miss (signoff/pending): " << item.item << ", error " << item.error()
+             << " against " << item.bound << "\n";
+    } else if (!item.passes()) {
+      ++misses;
+    } else if (is_listed) {
+      report << "  listed in signoff/pending but within its bound: " << item.item << "\n";
+      ++misses;
+    }
+  }
+  return misses;
+}
+
 }  // namespace ogive::ccs

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <ostream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -66,5 +68,14 @@ constexpr const char* comparison_header = "item,kind,written,direct,bound,error,
 // with its own figures, or a file without rows is an Error.
 std::vector<std::pair<std::string, Comparison>> read_comparison_rows(const std::string& text,
                                                                      const std::string& source);
+
+// Items that signoff/pending lists as misses of one corner (rows
+// ogive:miss:CORNER:ITEM), from the file's text.
+std::set<std::string> listed_misses(const std::string& pending_text, const std::string& corner);
+
+// Misses that count: an item past its bound that is not listed, and a listed
+// item within its bound, whose row must go. Each is written to report.
+size_t counted_misses(const std::vector<Comparison>& items, const std::set<std::string>& listed,
+                      std::ostream& report);
 
 }  // namespace ogive::ccs

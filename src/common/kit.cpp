@@ -181,6 +181,8 @@ Kit load_kit(const fs::path& toml_path) {
   }
   if (kit.cells.empty())
     throw Error(reader.where() + ": cells is empty");
+  for (const std::string& entry : reader.list("left_out"))
+    kit.left_out.push_back(kit.cell_prefix + entry);
 
   for (const auto& [key, value] : reader.table("stress_hours")) {
     std::optional<double> hours = value.value<double>();

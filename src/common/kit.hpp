@@ -29,6 +29,7 @@ struct Kit {
   std::vector<std::string> pmos_models;
   std::vector<std::string> cells;            // full cell names
   std::vector<std::string> sample;           // full cell names of the CI sample
+  std::vector<std::string> left_out;         // CELL:TIMING_TYPE:EDGE, full cell names
   std::map<std::string, double> stress_hours;  // corner name to stress time
 };
 

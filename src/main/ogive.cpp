@@ -57,7 +57,8 @@ const char* usage =
     "  ccs-points --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  power-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  constraint-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
-    "  check-summary --files \"CSV ...\"   (worst item of each kind)\n"
+    "  check-summary --corner C --pending FILE --files \"CSV ...\"   (worst item of each kind;\n"
+    "         misses that FILE lists as ogive:miss:C:ITEM are printed and not counted)\n"
     "options: --build DIR (build), --decks DIR (decks)\n";
 
 struct Options {
@@ -588,7 +589,7 @@ int command_char(const Options& options, const Kit& kit) {
   const auto inputs = cell_inputs(options, kit);
   const auto& [cell, header, kit_cell, netlist, subcircuit] = inputs;
   const std::string corner = options.get("corner");
-  const auto cell_arcs = arcs::read_arcs(options.get("arcs"));
+  const auto cell_arcs = arcs::leave_out(arcs::read_arcs(options.get("arcs")), kit.left_out);
   if (cell_arcs.cell != cell) throw Error("arcs file is for " + cell_arcs.cell + ", not " + cell);
   const double area = liberty::lef_area(kit.lef, cell);
 
@@ -701,7 +702,9 @@ int report_sections(const Options& options, const std::string& title,
   for (const auto& section : sections)
     std::cout << "  " << describe_worst(section.label, section.items, section.scale, section.unit)
               << "\n";
-  return misses == 0 ? 0 : 1;
+  // The file holds every item, and check-summary judges them against the
+  // misses that signoff/pending lists, so a miss keeps its file.
+  return 0;
 }
 
 // Kit inputs, arcs, the written cell and a runner of its own.
@@ -717,7 +720,7 @@ struct CellCheck {
   CellCheck(const Options& options, const Kit& kit, const std::string& command)
       : inputs(cell_inputs(options, kit)),
         corner(options.get("corner")),
-        cell_arcs(arcs::read_arcs(options.get("arcs"))),
+        cell_arcs(arcs::leave_out(arcs::read_arcs(options.get("arcs")), kit.left_out)),
         written(liberty::parse_file(options.get("library"))),
         runner(kit, runner_options(options, kit, command, corner, inputs.cell)),
         context{kit, inputs.header, options.get_or("decks", "decks"), runner, {}, {}} {
@@ -778,6 +781,8 @@ int command_check_summary(const Options& options) {
     for (const auto& [kind, comparison] : ccs::read_comparison_rows(read_text(file), file))
       kinds[kind].push_back(comparison);
   if (kinds.empty()) throw Error("no check files given");
+  const auto listed =
+      ccs::listed_misses(read_text(options.get("pending")), options.get("corner"));
   size_t misses = 0;
   for (const auto& [kind, items] : kinds) {
     const bool time = kind.find("time") != std::string::npos || kind == "constraint";
@@ -793,7 +798,7 @@ int command_check_summary(const Options& options) {
                                 : capacitance ? "fF"
                                               : "fC")
               << "\n";
-    for (const auto& item : items) misses += item.passes() ? 0 : 1;
+    misses += ccs::counted_misses(items, listed, std::cout);
   }
   std::cout << "  " << misses << " misses\n";
   return misses == 0 ? 0 : 1;

@@ -4,6 +4,8 @@
 #include <gtest/gtest.h>
 
 #include <cstdio>
+#include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -200,4 +202,31 @@ TEST(CcsRailCharge, SignAndUnits) {
   for (double& value : scaled[0].current.value) value *= 1000;
   EXPECT_FALSE(ccs::check_rail_charge(scaled, 1.8)[0].passes());
   EXPECT_THROW(ccs::check_rail_charge(vectors, 0), ogive::Error);
+}
+
+// ----------------------------------------------------------------------------
+// misses listed in signoff/pending
+// ----------------------------------------------------------------------------
+TEST(ListedMisses, RowsOfOneCornerOnly) {
+  const std::string pending =
+      "# comment\n"
+      "ogive:part:paths      not built yet\n"
+      "ogive:miss:age10y:cell/leakage/!A  operating point in the other state\n"
+      "ogive:miss:fresh:cell/leakage/A    another corner\n";
+  const auto listed = ccs::listed_misses(pending, "age10y");
+  EXPECT_EQ(listed, (std::set<std::string>{"cell/leakage/!A"}));
+  EXPECT_TRUE(ccs::listed_misses(pending, "age1y").empty());
+  EXPECT_THROW(ccs::listed_misses("ogive:miss:age10y:cell/leakage/!A\n", "age10y"), ogive::Error);
+  EXPECT_THROW(ccs::listed_misses("ogive:miss:age10y: reason\n", "age10y"), ogive::Error);
+}
+
+TEST(ListedMisses, ListedMissPassesAndListedPassFails) {
+  // bounds 1.0; errors just inside and just past
+  const std::vector<ccs::Comparison> items{{"a", 1.0, 0.0, 1.0}, {"b", 1.0001, 0.0, 1.0},
+                                           {"c", 0.0, 1.0001, 1.0}};
+  std::ostringstream report;
+  EXPECT_EQ(ccs::counted_misses(items, {}, report), 2u);
+  EXPECT_EQ(ccs::counted_misses(items, {"b", "c"}, report), 0u);
+  EXPECT_EQ(ccs::counted_misses(items, {"a", "b", "c"}, report), 1u);
+  EXPECT_NE(report.str().find("within its bound: a"), std::string::npos);
 }

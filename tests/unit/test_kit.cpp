@@ -39,7 +39,8 @@ TEST(Kit, LoadsSky130hd) {
   EXPECT_EQ(kit.library, "sky130_fd_sc_hd");
   ASSERT_FALSE(kit.cells.empty());
   EXPECT_EQ(kit.cells.front(), "sky130_fd_sc_hd__inv_1");
-  EXPECT_EQ(kit.sample.size(), 5u);
+  EXPECT_EQ(kit.sample.size(), 6u);
+  EXPECT_EQ(kit.left_out.front(), "sky130_fd_sc_hd__dfxtp_1:setup_rising:fall");
   EXPECT_TRUE(kit.spiceinit.empty());
   ASSERT_EQ(kit.model_lines.size(), 1u);
   EXPECT_EQ(kit.model_lines[0].find('$'), std::string::npos);

@@ -347,3 +347,26 @@ TEST(RegisterGrids, ClearArcFromItsFallTableAndConstraintsPassedOver) {
   EXPECT_THROW(characterise::read_grids(path, units), Error);
   fs::remove(path);
 }
+
+// ----------------------------------------------------------------------------
+// constraint tables left out
+// ----------------------------------------------------------------------------
+TEST(LeaveOut, FallTableOfOneConstraintDropped) {
+  auto cell_arcs = flop_arcs();
+  arcs::register_arcs(cell_arcs, {{"RESET_B", {{{"CLK", false}, {"D", true}}}}});
+  const auto kept = arcs::leave_out(cell_arcs, {"case_dfrbp:setup_rising:fall",
+                                                "other_cell:hold_rising:rise"});
+  ASSERT_EQ(kept.constraints.size(), 4u);
+  ASSERT_EQ(kept.constraints[0].states.size(), 1u);
+  EXPECT_TRUE(kept.constraints[0].states[0].positive);
+  EXPECT_EQ(kept.constraints[1].states.size(), 2u);
+
+  // the only edge of recovery leaves no constraint behind
+  EXPECT_EQ(arcs::leave_out(cell_arcs, {"case_dfrbp:recovery_rising:rise"}).constraints.size(), 3u);
+
+  // garbled entries, and an edge the cell does not have
+  EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:setup_rising"}), Error);
+  EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:setup_rising:both"}), Error);
+  EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:recovery_rising:fall"}), Error);
+  EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:min_pulse_width:rise"}), Error);
+}
