@@ -93,3 +93,6 @@ The changes are listed below with the section of the architecture they replace.
    * - C25
      - 2, CI sample
      - sg13g2_dfrbp_1 is characterised in the full library of its kit and not in the CI sample. Its fresh sweep alone (two ``rising_edge`` arcs and the ``clear`` and ``preset`` arcs with two states each, 1352 points in the first round) took 2,373 core-seconds on one core in a run of this work, which then stopped at its last step on a leakage lookup that has since been replaced, and the two-core CI budget can't hold beside the rest of the sample. sky130_fd_sc_hd__dfxtp_1 stays in the sample, so the flip-flop code runs on every landing.
+   * - C26
+     - 10, own checks
+     - The own check commands write every item to their file and leave the judgement to ``ogive check-summary``, which ``make checks`` runs for each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM``, with its reason, is printed and not counted, and a listed item within its bound counts as a miss, so that its row goes. A row that names an item of any other kind counts as a miss (finding M1 of the design review). A constraint table whose own check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``), and its row in ``signoff/pending`` gives the measured error. An entry that names no constraint edge of its cell stops the characterisation.

@@ -388,3 +388,53 @@ C21 was changed after section 9, so that a preload runs once for each deck and s
      - medium
      - No fix in this issue. The bench asserts the pin at a quarter of the period when the state has the clock low and at half of it when high, which fixes the phase but is not yet held by a test against a shifted phase.
      - Stands in ``signoff/pending`` as ``ogive:part:duty-clear-phase``.
+
+11. Findings on the own-check verdicts
+======================================
+
+C26 was reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran one OpenSTA probe of its own. A ``setup_rising`` group with only its ``fall_constraint`` read with no warning, ``report_checks`` through rising data said "No paths found", and ``check_setup`` did not list the pin, so a left-out table leaves that data edge unconstrained in OpenSTA. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - M1
+     - A row ``ogive:miss:CORNER:ITEM`` could waive an accuracy gate (a timed path, a solver net, a CCS charge or receiver capacitance) or a constraint table whose ``left_out`` entry is missing or misspelt, and the failing data would stay in the library.
+     - high
+     - Fixed in part. Only leakage, energy and pin capacitance items may stand as listed misses, and a row naming any other kind counts as a miss. A row is not yet tied to the absence of its item from the merged library.
+     - ``ListedMisses.ListedMissPassesAndListedPassFails``; check-summary in ``make checks``.
+   * - M2
+     - A check whose direct run fails, or whose command stops part way, leaves items unwritten, and the summary sees only the items present.
+     - high
+     - A failed run is an error in every check command, which then writes no file, and the summary fails on a missing file. A list of expected items per check is not built.
+     - The check commands' runner; ``make checks``.
+   * - M3
+     - ``left_out`` names no corner, so a table that misses at one corner is taken out of every corner, where OpenSTA then treats that data edge as unconstrained.
+     - high
+     - None in this issue. The two tables left out on sky130 dfxtp_1 miss at every corner where the check ran (hold at all three, setup at fresh), and their rows say so. The unconstrained falling data edge is the cost of leaving them out, and it is named in ``signoff/pending``.
+     - The rows ``ogive:part:constraint:sky130_fd_sc_hd__dfxtp_1/*`` in ``signoff/pending``.
+   * - M4
+     - A row for a left-out table can never go stale, because the table is no longer checked.
+     - medium
+     - None in this issue. Characterising a left-out table into a fragment that is checked but not merged is the fix.
+     - Named in the closing note of this work.
+   * - M5
+     - A ``left_out`` key names no pin, so on a cell with constraints on several pins one entry removes every one of them.
+     - medium
+     - None in this issue. Both sample cells with constraints have them on one data pin and one asynchronous pin of different types.
+     - ``LeaveOut.FallTableOfOneConstraintDropped``.
+   * - M6
+     - Item names that change between runs leave rows that match nothing.
+     - medium
+     - Items are built from names and index values in picoseconds and femtofarads, and a listed item within its bound counts as a miss. A row whose item is absent is not yet flagged.
+     - ``ListedMisses.RowsOfOneCornerOnly``.
+   * - M7
+     - A fault could count as caught by a check that can't read its input rather than by a value.
+     - low
+     - None. The CCS fault's command prints a count of vectors and misses, which signoff matches as its ``says`` line, so a crash does not print it.
+     - The ``ccs_time_axis_moved`` fault in ``signoff/sky130hd_sample.toml``.

@@ -341,11 +341,13 @@ Setup, hold, recovery and removal are searched in one deck per cell and corner (
      - the release of RESET_B follows the clock
      - Q stays within 10 % of the supply of its reset level to the end of the run
 
-The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit states for its own constraints. Setup and hold runs load the opposite state with a clock pulse of the kit's fastest edges, and recovery and removal runs start with the asynchronous pin asserted. Each output drives the least load of the kit's clock-to-output table. The maximum step of every run is a twenty-fifth of the clock-to-output delay, and the preload unit is that delay plus the output transition, both from a probe of the deck at the fastest edges.
+The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit states for its own constraints. Setup and hold runs load the opposite state with a clock pulse of the kit's fastest edges, and recovery and removal runs start with the asynchronous pin asserted. Each output drives the least load of the kit's clock-to-output table. The maximum step of every run is a twenty-fifth of the clock-to-output delay, and the preload unit is that delay plus twice the output transition, both from a probe of three clock pulses at the fastest edges. The clock is high for one unit, and the measured edges start one unit after it falls, or two where the data moved during the pulse. Every run checks that Q sits at its loaded level before the measured edges, and the deck fails if it does not. The reference delay runs once for each edge of Q, side state and clock slew, with the data settled long before the clock. At a quarter of that step, 20 searches (the first and last kit point of both cells) agreed within 0.5 ps, and a fiftieth of the output transition (0.21 ps) gave the same values at about four times the cost (``ConstraintKitRun.Sky130QuarterStepAgrees``).
 
 Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value its neighbours interpolate), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids are the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). A fresh grid takes one refinement round, in which every line midpoint and cell centre is searched and an interval is split where interpolation misses the search by more than 2.5 % or 1 ps. A second round took 5,859 transients and 679 core-seconds on sky130_fd_sc_hd__dfxtp_1, which the two-core CI can't hold, so further rounds stand in ``signoff/pending``. An aged corner takes the fresh grid.
 
-``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each) and compares the written table, interpolated, within 5 % or 2 ps. The hand-checkable case is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
+``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each) and compares the written table, interpolated, within 5 % or 2 ps. A constraint table that this check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``) and stands in ``signoff/pending`` with its error until it passes. On sky130_fd_sc_hd__dfxtp_1 the ``fall_constraint`` tables of ``setup_rising`` and ``hold_rising`` missed at the centre of the first grid cell (132.5 ps on both axes), where one refinement round had not split the cell, so only the rising-data tables are written. The hand-checkable case is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
+
+``make checks`` runs ``ogive check-summary`` over the check files of each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM`` with its reason is printed and not counted, and a listed item that lies within its bound counts as a miss, so that its row is removed. A row that names a CCS, receiver capacitance, disable delay or constraint item counts as a miss, because those kinds are accuracy gates or are left out of the library when they miss.
 
 Leakage of a register comes from an operating point of each input vector, as for any cell, so the stored state is whichever one the solution settles in, and ``when`` names the inputs alone. A transient that loads each stored state was tried first. Two nanoseconds after the clock pulse, the body supply of sky130_fd_sc_hd__dfxtp_1 still carried 6.4 nA of displacement current, and only after 10 ms did the supplies settle to 19 pW, which a run of 25 s per state can't afford.
 

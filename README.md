@@ -10,7 +10,7 @@ Two commands cover normal use. The first characterises the CI sample of both kit
 
     make -j$(nproc) sample
 
-The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample, runs the own CCS checks (`make checks`, which prints the worst item of each kit and corner) and runs `signoff run` on both sample configurations:
+The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample, runs the own checks of CCS data, energy, leakage, pin capacitance and constraints (`make checks`, which prints the worst item of each kit and corner and the misses that `signoff/pending` lists) and runs `signoff run` on both sample configurations:
 
     make check
 
