@@ -244,13 +244,9 @@ struct FlopBench {
   ~FlopBench() { fs::remove_all(root); }
 };
 
-// The data path is 2 kohm into 10 fF (tau = 20 ps), driven by a ramp that
-// runs 0 to 100 % in T = 10 ps / 0.6. From the pin's 0.9 V crossing to the
-// stored node's it takes tau ln(2 tau (exp(T / tau) - 1) / T) - T / 2 =
-// 13.86 ps (tau ln 2) + 0.58 ps = 14.44 ps. The master opens where the clock
-// crosses 0.9 V, so setup is that delay and hold its negative. The clear
-// lets the node go at once from 0.9 mV, so recovery is
-// tau ln((1.8 V - 0.9 mV) / 0.9 V) = 13.85 ps and removal its negative.
+// 2 kohm into 10 fF (tau = 20 ps) behind a ramp of T = 10 ps / 0.6: setup is
+// tau ln(2 tau (exp(T / tau) - 1) / T) - T / 2 = 13.86 + 0.58 = 14.44 ps, hold -14.44 ps; the
+// clear lets go at 0.9 mV, so recovery is tau ln(1.7991 / 0.9) = 13.85 ps, removal -13.85 ps.
 TEST(ConstraintSearch, SwitchFlopMatchesHandCalculation) {
   FlopBench bench("constraint_flop", "switch_flop.sp", "case_switch_flop");
   std::vector<characterise::ConstraintRequest> requests;
