@@ -248,12 +248,7 @@ std::vector<Row> solve_truth_table(const SearchContext& context,
 
   std::ostringstream sources, pulls, body, models;
   for (const auto& line : context.kit.model_lines) models << line << "\n";
-  for (const auto& port : cell.ports) {
-    if (contains(context.kit.power_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 " << vdd_text << "\n";
-    else if (contains(context.kit.ground_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 0\n";
-  }
+  sources << spice::supply_sources(context.kit, cell.ports, vdd);
   for (const auto& input : inputs) sources << "Vin_" << input << " " << input << " 0 dc 0\n";
   for (const auto& output : outputs) {
     pulls << "Rpull_" << output << " " << output << " pull_" << output << " "

@@ -497,12 +497,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   const auto& th = header.thresholds;
   std::ostringstream models, sources, loads, body;
   for (const auto& line : context.kit.model_lines) models << line << "\n";
-  for (const auto& port : sweep.cell.ports) {
-    if (contains(context.kit.power_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 " << number(sweep.vdd) << "\n";
-    else if (contains(context.kit.ground_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 0\n";
-  }
+  sources << spice::supply_sources(context.kit, sweep.cell.ports, sweep.vdd);
   for (const auto& input : sweep.cell_arcs.inputs)
     sources << "Vin_" << input << " " << input << " 0 pwl(0 0 1 0)\n";
   // Each load is reached through a 0 V source, whose current is the CCS

@@ -766,12 +766,7 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
   // deck text
   std::ostringstream models, supplies, inputs, loads;
   for (const auto& line : context.kit.model_lines) models << line << "\n";
-  for (const auto& port : cell.ports) {
-    if (contains(context.kit.power_supplies, port))
-      supplies << "Vsupply_" << port << " " << port << " 0 " << number(bench.vdd) << "\n";
-    else if (contains(context.kit.ground_supplies, port))
-      supplies << "Vsupply_" << port << " " << port << " 0 0\n";
-  }
+  supplies << spice::supply_sources(context.kit, cell.ports, bench.vdd);
   for (const auto& input : cell_arcs.inputs) {
     inputs << "Vin_" << input << " " << input << " " << input << "_e1 pwl(0 0 1 0)\n";
     for (int k = 1; k <= edge_sources; ++k)

@@ -42,12 +42,7 @@ std::vector<PinEdgeResult> pin_edges(const CharContext& context, const arcs::Cel
 
   std::ostringstream models, sources, loads, body;
   for (const auto& line : context.kit.model_lines) models << line << "\n";
-  for (const auto& port : cell.ports) {
-    if (contains(context.kit.power_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 " << number(vdd) << "\n";
-    else if (contains(context.kit.ground_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 0\n";
-  }
+  sources << spice::supply_sources(context.kit, cell.ports, vdd);
   for (const auto& input : cell_arcs.inputs)
     sources << "Vin_" << input << " " << input << " 0 pwl(0 0 1 0)\n";
   for (const auto& output : cell_arcs.outputs)

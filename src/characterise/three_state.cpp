@@ -35,12 +35,7 @@ spice::RunOutput run_bench(const CharContext& context, const arcs::CellArcs& cel
                            const Bench& bench) {
   std::ostringstream models, sources, loads;
   for (const auto& line : context.kit.model_lines) models << line << "\n";
-  for (const auto& port : cell.ports) {
-    if (contains(context.kit.power_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 " << number(bench.vdd) << "\n";
-    else if (contains(context.kit.ground_supplies, port))
-      sources << "Vsupply_" << port << " " << port << " 0 0\n";
-  }
+  sources << spice::supply_sources(context.kit, cell.ports, bench.vdd);
   for (const auto& input : cell_arcs.inputs)
     sources << "Vin_" << input << " " << input << " 0 pwl(0 0 1 0)\n";
   for (const auto& output : cell_arcs.outputs)

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "spice/deck.hpp"
 
+#include "common/text.hpp"
+
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -63,6 +65,17 @@ std::string spice_number(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.9e", value);
   return buffer;
+}
+
+std::string supply_sources(const Kit& kit, const std::vector<std::string>& ports, double vdd) {
+  std::string lines;
+  for (const auto& port : ports) {
+    if (contains(kit.power_supplies, port))
+      lines += "Vsupply_" + port + " " + port + " 0 " + spice_number(vdd) + "\n";
+    else if (contains(kit.ground_supplies, port))
+      lines += "Vsupply_" + port + " " + port + " 0 0\n";
+  }
+  return lines;
 }
 
 }  // namespace ogive::spice

@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "common/kit.hpp"
+
 namespace ogive::spice {
 
 struct Deck {
@@ -23,5 +25,9 @@ std::string load_template(const std::filesystem::path& decks_folder, const std::
 
 // Engineering number for a deck ("1.25e-11").
 std::string spice_number(double value);
+
+// A source on every supply port of a cell: Vsupply_PORT at vdd on power
+// ports, at 0 V on ground ports, in port order.
+std::string supply_sources(const Kit& kit, const std::vector<std::string>& ports, double vdd);
 
 }  // namespace ogive::spice

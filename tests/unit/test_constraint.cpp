@@ -10,6 +10,8 @@
 
 #include <gtest/gtest.h>
 
+#include "case_cells.hpp"
+
 #include "arcs/search.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/constraint.hpp"
@@ -152,31 +154,6 @@ TEST(ConstraintKind, TimingTypes) {
 // ----------------------------------------------------------------------------
 // switch flip-flop
 // ----------------------------------------------------------------------------
-Kit case_kit() {
-  const fs::path models = source_dir / "tests/cases/latch/models.sp";
-  Kit kit;
-  kit.name = "case";
-  kit.model_lines = {".include \"" + models.string() + "\""};
-  kit.model_paths = {models};
-  kit.power_supplies = {"VDD"};
-  kit.ground_supplies = {"VSS"};
-  return kit;
-}
-
-liberty::KitHeader case_header() {
-  liberty::KitHeader header;
-  header.nom_voltage = 1.8;
-  header.nom_temperature = 25;
-  header.units.voltage = 1;
-  header.units.time = 1e-9;
-  header.units.capacitance = 1e-12;
-  auto& th = header.thresholds;
-  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
-  th.slew_lower_rise = th.slew_lower_fall = 20;
-  th.slew_upper_rise = th.slew_upper_fall = 80;
-  return header;
-}
-
 arcs::CellArcs flop_arcs(const spice::Subcircuit& cell) {
   arcs::CellArcs cell_arcs;
   cell_arcs.cell = cell.name;
@@ -226,8 +203,8 @@ arcs::CellArcs flop_arcs(const spice::Subcircuit& cell) {
 
 struct FlopBench {
   fs::path root;
-  Kit kit = case_kit();
-  liberty::KitHeader header = case_header();
+  Kit kit = cases::kit(source_dir / "tests/cases/latch/models.sp");
+  liberty::KitHeader header = cases::header();
   spice::Runner runner;
   characterise::CharContext context;
   fs::path netlist;

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "case_cells.hpp"
+
 #include <cmath>
 #include <filesystem>
 #include <random>
@@ -29,33 +31,6 @@ const fs::path flop_netlist = source_dir / "tests/cases/ageing/ideal_flop.sp";
 // ----------------------------------------------------------------------------
 // bench of the ideal flops
 // ----------------------------------------------------------------------------
-Kit flop_kit() {
-  const fs::path models = source_dir / "tests/cases/ageing/models.sp";
-  Kit kit;
-  kit.name = "case";
-  kit.model_lines = {".include \"" + models.string() + "\""};
-  kit.model_paths = {models};
-  kit.power_supplies = {"VDD"};
-  kit.ground_supplies = {"VSS"};
-  kit.nmos_models = {"case_nmos"};
-  kit.pmos_models = {"case_pmos"};
-  return kit;
-}
-
-liberty::KitHeader flop_header() {
-  liberty::KitHeader header;
-  header.nom_voltage = 1.8;
-  header.nom_temperature = 25;
-  header.units.voltage = 1;
-  header.units.time = 1e-9;
-  header.units.capacitance = 1e-12;
-  auto& th = header.thresholds;
-  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
-  th.slew_lower_rise = th.slew_lower_fall = 20;
-  th.slew_upper_rise = th.slew_upper_fall = 80;
-  return header;
-}
-
 // Middle points 0.05 ns and 0.01 pF.
 liberty::KitCell flop_kit_cell(const std::string& name) {
   liberty::KitCell cell;
@@ -136,8 +111,8 @@ fs::path scratch(const std::string& name) {
 
 struct FlopBench {
   fs::path root;
-  Kit kit = flop_kit();
-  liberty::KitHeader header = flop_header();
+  Kit kit = cases::kit(source_dir / "tests/cases/ageing/models.sp");
+  liberty::KitHeader header = cases::header();
   spice::Runner runner;
   ageing::DutyContext context;
   spice::Subcircuit cell;

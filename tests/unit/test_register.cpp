@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "case_cells.hpp"
+
 #include <filesystem>
 #include <fstream>
 
@@ -244,21 +246,8 @@ TEST(SlowestStates, GarbledProbesFail) {
 // is all but CLK = 1 with D = 0, where the clock has already taken the 0.
 TEST(RegisterSearch, IdealFlopGivesItsArcsFromTransients) {
   const fs::path source = OGIVE_SOURCE_DIR;
-  const fs::path models = source / "tests/cases/ageing/models.sp";
-  Kit kit;
-  kit.name = "case";
-  kit.model_lines = {".include \"" + models.string() + "\""};
-  kit.model_paths = {models};
-  kit.power_supplies = {"VDD"};
-  kit.ground_supplies = {"VSS"};
-  kit.nmos_models = {"case_nmos"};
-  kit.pmos_models = {"case_pmos"};
-  liberty::KitHeader header;
-  header.nom_voltage = 1.8;
-  header.nom_temperature = 25;
-  header.units.voltage = 1;
-  header.units.time = 1e-9;
-  header.units.capacitance = 1e-12;
+  const Kit kit = cases::kit(source / "tests/cases/ageing/models.sp");
+  liberty::KitHeader header = cases::header();
 
   const fs::path root = fs::temp_directory_path() / ("ogive_register_search_" +
                                                      std::to_string(::getpid()));

@@ -11,6 +11,8 @@
 
 #include <gtest/gtest.h>
 
+#include "case_cells.hpp"
+
 #include "arcs/search.hpp"
 #include "ccs/waveform.hpp"
 #include "characterise/characterise.hpp"
@@ -31,54 +33,18 @@ using arcs::Level;
 
 const fs::path source_dir = OGIVE_SOURCE_DIR;
 
-fs::path scratch(const std::string& name) {
-  std::random_device random;
-  const fs::path root = fs::temp_directory_path() / ("ogive_" + name + "_" +
-                                                     std::to_string(::getpid()) + "_" +
-                                                     std::to_string(random()));
-  fs::create_directories(root);
-  return root;
-}
-
-Kit case_kit() {
-  const fs::path models = source_dir / "tests/cases/tristate/models.sp";
-  Kit kit;
-  kit.name = "case";
-  kit.model_lines = {".include \"" + models.string() + "\""};
-  kit.model_paths = {models};
-  kit.power_supplies = {"VDD"};
-  kit.ground_supplies = {"VSS"};
-  kit.nmos_models = {"case_nmos"};
-  kit.pmos_models = {"case_pmos"};
-  return kit;
-}
-
-liberty::KitHeader case_header() {
-  liberty::KitHeader header;
-  header.nom_voltage = 1.8;
-  header.nom_temperature = 25;
-  header.units.voltage = 1;
-  header.units.time = 1e-9;
-  header.units.capacitance = 1e-12;
-  auto& th = header.thresholds;
-  th.input_rise = th.input_fall = th.output_rise = th.output_fall = 50;
-  th.slew_lower_rise = th.slew_lower_fall = 20;
-  th.slew_upper_rise = th.slew_upper_fall = 80;
-  return header;
-}
-
 // A runner of its own on the switch driver of tests/cases/tristate.
 struct SwitchBench {
   fs::path root;
-  Kit kit = case_kit();
-  liberty::KitHeader header = case_header();
+  Kit kit = cases::kit(source_dir / "tests/cases/tristate/models.sp");
+  liberty::KitHeader header = cases::header();
   spice::Runner runner;
   characterise::CharContext context;
   fs::path netlist = source_dir / "tests/cases/tristate/switch_driver.sp";
   spice::Subcircuit cell = spice::read_subcircuit(netlist, "case_switch_driver");
 
   explicit SwitchBench(const std::string& name)
-      : root(scratch(name)),
+      : root(cases::scratch(name)),
         runner(kit, spice::RunnerOptions{root / "run", root / "cache"}),
         context{kit, header, source_dir / "decks", runner, {}, {}} {}
   ~SwitchBench() { fs::remove_all(root); }
@@ -103,9 +69,9 @@ struct ExpectedArc {
 // the disable cell_fall (1Z); with A = 1 the enable fills cell_fall (Z0) and
 // the disable cell_rise (0Z).
 TEST(ThreeStateSearch, InvertingCellGivesItsArcsInOrder) {
-  const fs::path root = scratch("tristate_search");
-  const Kit kit = case_kit();
-  const auto header = case_header();
+  const fs::path root = cases::scratch("tristate_search");
+  const Kit kit = cases::kit(source_dir / "tests/cases/tristate/models.sp");
+  const auto header = cases::header();
   spice::RunnerOptions options;
   options.run_folder = root / "run";
   options.cache_folder = root / "cache";
@@ -292,7 +258,7 @@ TEST(ThreeStateSearch, PinEdgeFromSweptArcBeforeDisable) {
 // factor of 2 in either would break.
 TEST(ThreeStateCapacitance, Sky130Ebufn4MatchesDeviceCapacitances) {
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT must be set for the kit runs";
-  const fs::path root = scratch("offstate");
+  const fs::path root = cases::scratch("offstate");
   const Kit kit = load_kit(source_dir / "kits/sky130hd/kit.toml");
   const auto library = liberty::parse_file(kit.liberty);
   const auto header = liberty::read_header(library);
