@@ -86,13 +86,13 @@ The changes are listed below with the section of the architecture they replace.
      - An input edge that no swept arc gives (the data pin, the falling clock, the release of an asynchronous pin) has a bench of its own. The other inputs are quiet (clock and data low, asynchronous pins released), the pin takes a ramp at the middle slew of the cell's first arc, and ngspice integrates its source current between the threshold crossings of C4 and over a run 2 ns past the edge. The first piece is that edge's ``rise_capacitance`` or ``fall_capacitance`` and the settled charge over VDD enters ``capacitance``. Pin-level ``receiver_capacitance`` tables indexed by slew for such pins are not written yet.
    * - C23
      - 4.3, constraints
-     - Offsets are measured between the delay-threshold crossings of the constrained pin's edge and of the clock edge, signed so that a larger offset is easier: setup, the data edge leads the clock; hold, the data edge follows it; recovery, the release leads the clock; removal, the release follows it. The constraint is the least passing offset. Setup, hold and recovery pass when the clock edge leaves Q at its expected level with a clock-to-Q delay of at most 1.1 times its value at a long offset. Removal passes when Q stays within 10 % of the supply of its reset level. Each run starts from a state loaded by a clock pulse or by the asynchronous pin. Every search is a bisection in one ngspice deck per cell and corner, stopping at an interval of 0.5 ps with a step count limited to what that takes from its bracket. The full range is plus and minus 4.096 ns (14 steps). A search with an estimate (an aged corner, from the fresh value; a refinement midpoint, from its neighbours) starts at plus and minus 20 % of it, at least 10 ps, needs a failing and a passing end, doubles the half-width at most twice, and else falls back to the full range with 14 steps. Grids are the kit's constraint grids. A fresh grid takes one round of refinement, splitting where interpolation misses a midpoint search by more than 2.5 % or 1 ps, because a second round cost 679 core-seconds on sky130 dfxtp_1. Every output drives the least load of the kit's clock-to-output table, and the maximum step of a run is a twenty-fifth of the clock-to-output delay. The own check compares direct searches on and off the grid (both axes, last interval) with the written tables within 5 % or 2 ps.
+     - Offsets are measured between the delay-threshold crossings of the constrained pin's edge and of the clock edge, signed so that a larger offset is easier: setup, the data edge leads the clock; hold, the data edge follows it; recovery, the release leads the clock; removal, the release follows it. The constraint is the least passing offset. Setup, hold and recovery pass when the clock edge leaves Q at its expected level with a clock-to-Q delay of at most 1.1 times its value at a long offset. Removal passes when Q stays within 10 % of the supply of its reset level. Each run starts from a state loaded by a clock pulse or by the asynchronous pin. Every search is a bisection in one ngspice deck per cell and corner, stopping at an interval of 0.5 ps with a step count limited to what that takes from its bracket. The full range is plus and minus 4.096 ns (14 steps). A search with an estimate (an aged corner, from the fresh value; a refinement midpoint, from its neighbours) starts at plus and minus 20 % of it, at least 10 ps, needs a failing and a passing end, doubles the half-width at most twice, and else falls back to the full range with 14 steps. Grids are the kit's constraint grids. A fresh grid takes one round of refinement, splitting where interpolation misses a midpoint search by more than 2.5 % or 1 ps, because the tables bend hard at small slews and every further round splits the first cell again with its new centre still missing (helper runs at commit 354b98b on sky130 dfxtp_1: 105 core-seconds for one round, 231 for two, two misses either way). Every output drives the least load of the kit's clock-to-output table, and the maximum step of a run is a twenty-fifth of the clock-to-output delay. The own check compares direct searches on and off the grid (both axes, last interval) with the written tables within 5 % or 2 ps.
    * - C24
      - 5.1, duty of sequential arcs
      - A ``rising_edge`` arc runs three clock periods from a preload clock pulse, with the data toggling once per clock period, and its duty is taken over the last two, in which the flip-flop leaves the state and returns to it, so both output edges fall inside the window. A ``clear`` or ``preset`` arc asserts its pin for half a clock period with the clock running. The clock period follows the rule of C3, counts the eight edges on the longer input edge, and holds at least four clock-to-output settlings. A clock arc's second state runs the same window shifted by one period, so it is not run again.
    * - C25
      - 2, CI sample
-     - sg13g2_dfrbp_1 is characterised in the full library of its kit and not in the CI sample. Its fresh sweep alone (two ``rising_edge`` arcs and the ``clear`` and ``preset`` arcs with two states each, 1352 points in the first round) took 2,373 core-seconds on one core in a run of this work, which then stopped at its last step on a leakage lookup that has since been replaced, and the two-core CI budget can't hold beside the rest of the sample. sky130_fd_sc_hd__dfxtp_1 stays in the sample, so the flip-flop code runs on every landing.
+     - sg13g2_dfrbp_1 is characterised in the full library of its kit and not in the CI sample. Its fresh sweep alone (two ``rising_edge`` arcs and the ``clear`` and ``preset`` arcs with two states each, 1352 points in the first round) took 2,373 core-seconds on one core in a run of this work at commit 60eb728, which then stopped at its last step on a leakage lookup that has since been replaced, and the two-core CI budget can't hold beside the rest of the sample. sky130_fd_sc_hd__dfxtp_1 stays in the sample, so the flip-flop code runs on every landing.
    * - C26
      - 10, own checks
      - The own check commands write every item to their file and leave the judgement to ``ogive check-summary``, which ``make checks`` runs for each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM``, with its reason, is printed and not counted, and a listed item within its bound counts as a miss, so that its row goes. A row that names an item of any other kind counts as a miss (finding M1 of the design review). A constraint table whose own check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``), and its row in ``signoff/pending`` gives the measured error. An entry that names no constraint edge of its cell stops the characterisation.

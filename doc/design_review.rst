@@ -331,7 +331,7 @@ The changes C20 to C24 were reviewed by a reviewer who had only the specificatio
    * - K2
      - The constraint searches break the CI budget. One full-range search cost 9.06 s on sky130 dfxtp_1 and 13.2 s on sg13g2 dfrbp_1 at the kit's middle load, an aged one 6.1 s and 8.4 to 11.6 s, so the 36 and 96 searches of each corner came to about 4,100 core-seconds before any refinement, check or model load.
      - high
-     - sg13g2_dfrbp_1 is characterised in the full library and not in the CI sample (C25), where its fresh sweep alone took 2,373 core-seconds. The maximum step of a constraint run is a twenty-fifth of the clock-to-output delay, and the preload is one delay unit high and one or two low.
+     - sg13g2_dfrbp_1 is characterised in the full library and not in the CI sample (C25), where its fresh sweep alone took 2,373 core-seconds in a run at commit 60eb728. The maximum step of a constraint run is a twenty-fifth of the clock-to-output delay, and the preload is one delay unit high and one or two low.
      - The stage times of ``.ci/run`` on two cores; ``ogive:part:cell:sg13g2_dfrbp_1`` in ``signoff/pending``.
    * - K3
      - C20 reads the outputs at fixed times and names no slew or load. At the sg13g2 middle point (0.3294 ns, 64.8 fF) fresh dfrbp_1 has Q at 0.829 VDD 0.9 ns after the clock edge starts, and 0.720 VDD with 50 mV on every device, so the cell would stop.

@@ -314,9 +314,9 @@ A cell with an ``ff`` group is searched by transients, never by an operating poi
      - none
      - RESET_B rising with D = 1
 
-A clear or preset state whose delays and transitions at the four corners and the centre of the kit grid all lie within 1 % or 0.5 ps of a slower state is dropped before the full grid runs, because the written table is the greatest over the states that give an edge. On sg13g2_dfrbp_1 this kept CLK = 0 with D = 0 and CLK = 1 with D = 1 of the three states that the search found. Each state of a sequential arc gives one input edge and one output edge, so it is written as the three-state arcs of section 9 are, without ``when``.
+A clear or preset state whose delays and transitions at the four corners and the centre of the kit grid all lie within 1 % or 0.5 ps of a slower state is dropped before the full grid runs, because the written table is the greatest over the states that give an edge. On sg13g2_dfrbp_1 this kept CLK = 0 with D = 0 and CLK = 1 with D = 1 of the three states that the search found, in the ``ogive arcs`` run of this work at commit bd2074d. Each state of a sequential arc gives one input edge and one output edge, so it is written as the three-state arcs of section 9 are, without ``when``.
 
-A point of the sweep starts from its loaded state without simulating the load. Once in each deck and state, a preload transient pulses the clock from 0.1 to 2.1 ns with the data at the level that the edge does not store, moves the data to the state's level at 1.6 ns, while the clock is still high, so that the master has the whole low phase to take it, and raises the clock again at 3 ns where the state holds it high. Every internal net of the cell is read at 4.999 ns and at 4.499 ns, and the two readings must agree within 1 % of the supply, or the cell stops. A floating node between stacked devices drifts by leakage for microseconds (``a_561_413#`` of sky130_fd_sc_hd__dfxtp_1 sat at 2.18 V and moved 7.5 mV over the last 0.5 ns), which a bound of 1 mV stopped. A first version read the nets at 559 ps, where a master node of sky130_fd_sc_hd__dfxtp_1 was still 294 mV short of its rail (finding L1 of the design review). The outputs must also lie within 10 % of the supply of their loaded levels. Each point of that state holds every internal net at its read voltage through a behavioural conductance of 1 S, and every output at its loaded level through 10 mS, until 5 ps before its input edge starts. Its operating point is thus the loaded state, and its outputs start at the rail whatever their load. The point is then a point of the arc sweep in every respect. The power check loads its state with the same sequence before every point, which is a route apart from the holds.
+A point of the sweep starts from its loaded state without simulating the load. Once in each deck and state, a preload transient pulses the clock from 0.1 to 2.1 ns with the data at the level that the edge does not store, moves the data to the state's level at 1.6 ns, while the clock is still high, so that the master has the whole low phase to take it, and raises the clock again at 3 ns where the state holds it high. Every internal net of the cell is read at 4.999 ns and at 4.499 ns, and the two readings must agree within 1 % of the supply, or the cell stops. A floating node between stacked devices drifts by leakage for microseconds (``a_561_413#`` of sky130_fd_sc_hd__dfxtp_1 sat at 2.18 V and moved 7.5 mV over the last 0.5 ns in the sample run at commit 693faf7), which a bound of 1 mV stopped. A first version read the nets at 559 ps, where a master node of sky130_fd_sc_hd__dfxtp_1 was still 294 mV short of its rail (finding L1 of the design review). The outputs must also lie within 10 % of the supply of their loaded levels. Each point of that state holds every internal net at its read voltage through a behavioural conductance of 1 S, and every output at its loaded level through 10 mS, until 5 ps before its input edge starts. Its operating point is thus the loaded state, and its outputs start at the rail whatever their load. The point is then a point of the arc sweep in every respect. The power check loads its state with the same sequence before every point, which is a route apart from the holds.
 
 Edges of input pins that no arc gives (D, CLK falling, RESET_B rising) have a bench of their own. The other inputs are quiet (clock and data low, asynchronous pins released), and the pin takes a ramp at the middle slew of the cell's first arc. The first receiver piece gives ``rise_capacitance`` or ``fall_capacitance``, and the settled charge over VDD enters ``capacitance``. Such pins have no ``receiver_capacitance`` tables of their own yet, which stands in ``signoff/pending``.
 
@@ -343,13 +343,13 @@ Setup, hold, recovery and removal are searched in one deck per cell and corner (
 
 The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit states for its own constraints. Setup and hold runs load the opposite state with a clock pulse of the kit's fastest edges, and recovery and removal runs start with the asynchronous pin asserted. Each output drives the least load of the kit's clock-to-output table. The maximum step of every run is a twenty-fifth of the clock-to-output delay, and the preload unit is that delay plus twice the output transition, both from a probe of three clock pulses at the fastest edges. The clock is high for one unit, and the measured edges start one unit after it falls, or two where the data moved during the pulse. Every run checks that Q sits at its loaded level before the measured edges, and the deck fails if it does not. The reference delay runs once for each edge of Q, side state and clock slew, with the data settled long before the clock. At a quarter of that step, 20 searches (the first and last kit point of both cells) agreed within 0.5 ps, and a fiftieth of the output transition (0.21 ps) gave the same values at about four times the cost (``ConstraintKitRun.Sky130QuarterStepAgrees``).
 
-Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value its neighbours interpolate), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids are the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). A fresh grid takes one refinement round, in which every line midpoint and cell centre is searched and an interval is split where interpolation misses the search by more than 2.5 % or 1 ps. A second round took 5,859 transients and 679 core-seconds on sky130_fd_sc_hd__dfxtp_1, which the two-core CI can't hold, so further rounds stand in ``signoff/pending``. An aged corner takes the fresh grid.
+Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value its neighbours interpolate), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids are the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). A fresh grid takes one refinement round, in which every line midpoint and cell centre is searched and an interval is split where interpolation misses the search by more than 2.5 % or 1 ps. The tables bend hard at small slews, so every round splits the first cell again and its new centre still misses. In the helper's runs at commit 354b98b on sky130_fd_sc_hd__dfxtp_1 fresh, one round cost 105 core-seconds and two rounds 231, each with two misses of the own check at the centre of the first cell, and a third round reached 832 searches before it was stopped. Further rounds, or midpoints placed for such axes, stand in ``signoff/pending``. An aged corner takes the fresh grid.
 
 ``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each) and compares the written table, interpolated, within 5 % or 2 ps. A constraint table that this check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``) and stands in ``signoff/pending`` with its error until it passes. On sky130_fd_sc_hd__dfxtp_1 the ``fall_constraint`` tables of ``setup_rising`` and ``hold_rising`` missed at the centre of the first grid cell (132.5 ps on both axes), where one refinement round had not split the cell, so only the rising-data tables are written. The hand-checkable case is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
 
 ``make checks`` runs ``ogive check-summary`` over the check files of each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM`` with its reason is printed and not counted, and a listed item that lies within its bound counts as a miss, so that its row is removed. A row that names a CCS, receiver capacitance, disable delay or constraint item counts as a miss, because those kinds are accuracy gates or are left out of the library when they miss.
 
-Leakage of a register comes from an operating point of each input vector, as for any cell, so the stored state is whichever one the solution settles in, and ``when`` names the inputs alone. A transient that loads each stored state was tried first. Two nanoseconds after the clock pulse, the body supply of sky130_fd_sc_hd__dfxtp_1 still carried 6.4 nA of displacement current, and only after 10 ms did the supplies settle to 19 pW, which a run of 25 s per state can't afford.
+Leakage of a register comes from an operating point of each input vector, as for any cell, so the stored state is whichever one the solution settles in, and ``when`` names the inputs alone. A transient that loads each stored state was tried first, at commit 60eb728. In runs of its leakage deck made then and not kept, two nanoseconds after the clock pulse, the body supply of sky130_fd_sc_hd__dfxtp_1 still carried 6.4 nA of displacement current, and only after 10 ms did the supplies settle to 19 pW, which a run of 25 s per state can't afford.
 
 11. Cost
 ========

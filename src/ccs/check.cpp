@@ -214,11 +214,18 @@ std::set<std::string> listed_misses(const std::string& pending_text, const std::
   return items;
 }
 
-size_t counted_misses(const std::vector<Comparison>& items, const std::set<std::string>& listed,
-                      std::ostream& report) {
+size_t counted_misses(const std::string& kind, const std::vector<Comparison>& items,
+                      const std::set<std::string>& listed, std::ostream& report) {
+  const bool listable = kind == "leakage" || kind == "energy" || kind == "pin_capacitance";
   size_t misses = 0;
   for (const auto& item : items) {
     const bool is_listed = listed.count(item.item) != 0;
+    if (is_listed && !listable) {
+      report << "  signoff/pending lists " << item.item << ", a " << kind
+             << " item that no row may waive\n";
+      ++misses;
+      continue;
+    }
     if (!item.passes() && is_listed) {
       report << "  listed miss (signoff/pending): " << item.item << ", error " << item.error()
              << " against " << item.bound << "\n";

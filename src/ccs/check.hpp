@@ -73,9 +73,12 @@ std::vector<std::pair<std::string, Comparison>> read_comparison_rows(const std::
 // ogive:miss:CORNER:ITEM), from the file's text.
 std::set<std::string> listed_misses(const std::string& pending_text, const std::string& corner);
 
-// Misses that count: an item past its bound that is not listed, and a listed
-// item within its bound, whose row must go. Each is written to report.
-size_t counted_misses(const std::vector<Comparison>& items, const std::set<std::string>& listed,
-                      std::ostream& report);
+// Misses of one kind of item that count: an item past its bound that is not
+// listed, and a listed item within its bound, whose row must go. Only
+// leakage, energy and pin capacitance may stand as listed misses, because
+// no accuracy gate covers them, so a row that names an item of any other kind
+// counts as a miss. Each is written to report.
+size_t counted_misses(const std::string& kind, const std::vector<Comparison>& items,
+                      const std::set<std::string>& listed, std::ostream& report);
 
 }  // namespace ogive::ccs

@@ -365,8 +365,10 @@ std::string point_setup(const Sweep& sweep, const arcs::Arc& arc, const arcs::Si
   if (sweep.state_nets.empty()) return lines;
   std::ostringstream body;
   const double off = start_time - hold_release;
-  for (size_t k = 0; k < sweep.state_nets.size(); ++k)
-    body << "alter vstate_" << k << " dc = " << (arc.sequential() ? "$" + loaded + "_" + std::to_string(k) : "0") << "\n";
+  for (size_t k = 0; k < sweep.state_nets.size(); ++k) {
+    const std::string value = arc.sequential() ? "$" + loaded + "_" + std::to_string(k) : "0";
+    body << "alter vstate_" << k << " dc = " << value << "\n";
+  }
   if (arc.sequential())
     body << "alter @vstateon[pwl] = [ 0 1 " << number(off - hold_ramp) << " 1 " << number(off)
          << " 0 ]\n";

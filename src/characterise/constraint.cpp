@@ -964,8 +964,10 @@ std::vector<ConstraintTables> characterise_constraints(
   // refinement of a fresh grid: every interval midpoint on every grid line and
   // every cell centre, each with its interpolated value as the estimate
   std::set<PointKey> tested;
-  // One round only: on sky130 dfxtp_1 a second round took 5,859 transients
-  // and 679 core-seconds, which the two-core CI can't hold.
+  // One round only. The tables bend hard at small slews, so every round
+  // splits the first cell again and its new centre still misses: on sky130
+  // dfxtp_1 fresh one round cost 105 core-seconds and two 231, both with two
+  // misses of the own check there, and a third reached 832 searches.
   const int rounds = aged ? 0 : std::min(context.limits.rounds, constraint_rounds);
   for (int round = 0; round < rounds; ++round) {
     std::vector<std::pair<PointKey, std::optional<double>>> midpoints;

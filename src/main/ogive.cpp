@@ -798,19 +798,7 @@ int command_check_summary(const Options& options) {
                                 : capacitance ? "fF"
                                               : "fC")
               << "\n";
-    // Only the figures that no accuracy gate covers may stand as listed misses.
-    const bool listable = kind == "leakage" || kind == "energy" || kind == "pin_capacitance";
-    if (listable) {
-      misses += ccs::counted_misses(items, listed, std::cout);
-      continue;
-    }
-    misses += ccs::counted_misses(items, {}, std::cout);
-    for (const auto& item : items)
-      if (listed.count(item.item)) {
-        std::cout << "  signoff/pending lists " << item.item << ", which is a " << kind
-                  << " item no row may waive\n";
-        ++misses;
-      }
+    misses += ccs::counted_misses(kind, items, listed, std::cout);
   }
   std::cout << "  " << misses << " misses\n";
   return misses == 0 ? 0 : 1;

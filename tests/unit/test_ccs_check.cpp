@@ -225,8 +225,22 @@ TEST(ListedMisses, ListedMissPassesAndListedPassFails) {
   const std::vector<ccs::Comparison> items{{"a", 1.0, 0.0, 1.0}, {"b", 1.0001, 0.0, 1.0},
                                            {"c", 0.0, 1.0001, 1.0}};
   std::ostringstream report;
-  EXPECT_EQ(ccs::counted_misses(items, {}, report), 2u);
-  EXPECT_EQ(ccs::counted_misses(items, {"b", "c"}, report), 0u);
-  EXPECT_EQ(ccs::counted_misses(items, {"a", "b", "c"}, report), 1u);
+  EXPECT_EQ(ccs::counted_misses("leakage", items, {}, report), 2u);
+  EXPECT_EQ(ccs::counted_misses("leakage", items, {"b", "c"}, report), 0u);
+  EXPECT_EQ(ccs::counted_misses("energy", items, {"a", "b", "c"}, report), 1u);
   EXPECT_NE(report.str().find("within its bound: a"), std::string::npos);
+}
+
+// An accuracy item (CCS charge, receiver capacitance) or a constraint can't
+// be waived: a row naming it counts, whether the item misses or not.
+TEST(ListedMisses, GateKindsCannotBeListed) {
+  const std::vector<ccs::Comparison> items{{"a", 1.0, 0.0, 1.0}, {"b", 1.0001, 0.0, 1.0}};
+  std::ostringstream report;
+  for (const char* kind : {"charge", "half_time", "receiver", "constraint", "disable_time"}) {
+    // the listed miss b still counts; a listed pass a counts beside the miss b
+    EXPECT_EQ(ccs::counted_misses(kind, items, {"b"}, report), 1u) << kind;
+    EXPECT_EQ(ccs::counted_misses(kind, items, {"a"}, report), 2u) << kind;
+  }
+  EXPECT_EQ(ccs::counted_misses("pin_capacitance", items, {"b"}, report), 0u);
+  EXPECT_NE(report.str().find("no row may waive"), std::string::npos);
 }
