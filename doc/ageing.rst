@@ -57,7 +57,7 @@ For each arc, one switching period of its sensitised vector is simulated on the 
 
 A three-state arc toggles its enable pin in the same way, in each state of its data inputs. While the output floats, it is pulled to the opposite rail of its driven level through 1 mS, switched on over 1 ps after the disabling edge ends and off 5 ps before the enabling edge starts, as another driver of the bus would. The output then swings fully in every period. The enable and disable arcs of a pin share one vector, so the disable arc is not run again. The lifetime fit of section 5 covers the data and enable arcs of a three-state cell but not its disable arcs, which stand in ``signoff/pending``. A floating internal node can settle near a device's threshold while the output is held, and the binary stress test is then sensitive to the threshold (design review J2).
 
-A sequential arc runs three clock periods, and its duty is taken over the last two. The clock makes its active edge at a quarter of each period and its idle edge at three quarters. The first period loads the state's preload, so the flop enters the window from a known state. A clocked arc (CLK to Q) captures the state's inputs at the first clock edge of the window and the preload again at the second, so both output edges lie inside the window and the window repeats exactly, as in a flop that toggles on every clock. A clear or preset arc asserts its pin for half a clock period in the clock phase that the state names, while the clock keeps running, and the first clock edge after the release reloads the preload. Every input other than the clock and the related pin moves together between the preload's levels and the state's. The arc's output carries the middle load and every other output the bench's 1 fF. The events of one run are listed below in quarters of the clock period, counted from the start of the run.
+A sequential arc runs three clock periods, and its duty is taken over the last two. The clock makes its active edge at a quarter of each period and its idle edge at three quarters. The first period loads the state's preload, so the flop enters the window from a known state. A clocked arc (CLK to Q) captures the state's inputs at the first clock edge of the window and the preload again at the second, so both output edges lie inside the window and the window repeats exactly, as in a flop that toggles on every clock. A clear or preset arc asserts its pin for half a clock period in the clock phase that the state names, while the clock keeps running, and the first clock edge after the release reloads the preload. Every input other than the clock and the related pin moves together between the preload's levels and the state's. The sequential search names the data pin alone in a preload, so every other input keeps the state's level there (RESET_B of sg13g2_dfrbp_1), and ``SequentialDuty.PreloadOfTheDataPinAlone`` holds such arcs to the duties of full preloads. The arc's output carries the middle load and every other output the bench's 1 fF. The events of one run are listed below in quarters of the clock period, counted from the start of the run.
 
 .. list-table::
    :header-rows: 1

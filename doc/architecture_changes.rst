@@ -5,7 +5,7 @@ ogive-drift changes to the architecture
 1. Design
 =========
 
-The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, C11 and C12 with the CCS data and its checks, C13 and C14 with the pin capacitance for each edge and the power check, and C15 to C19 with the three-state cells. Each is covered by the run or test named in the design review.
+The flow follows the architecture, with the changes below. C1 to C7 were made while the first three issues were built, C8 to C10 while the arc sweep was made cheaper, C11 and C12 with the CCS data and its checks, C13 and C14 with the pin capacitance for each edge and the power check, C15 to C19 with the three-state cells, C20 to C26 with the flip-flops, and C27 to C29 while sg13g2_dfrbp_1 was brought into the CI sample. Each is covered by the run or test named in the design review.
 
 2. Changes
 ==========
@@ -96,3 +96,13 @@ The changes are listed below with the section of the architecture they replace.
    * - C26
      - 10, own checks
      - The own check commands write every item to their file and leave the judgement to ``ogive check-summary``, which ``make checks`` runs for each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM``, with its reason, is printed and not counted, and a listed item within its bound counts as a miss, so that its row goes. A row that names an item of any other kind counts as a miss (finding M1 of the design review). A constraint table whose own check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``), and its row in ``signoff/pending`` gives the measured error. An entry that names no constraint edge of its cell stops the characterisation.
+   * - C27
+     - 4.2, grid (replaces the centre rule of C2)
+     - A cell whose centre misses is split on the axis that explains the miss, not on both. For each axis the midpoints of the cell's own interval on its two edges (the slew midpoints at the cell's two loads, the load midpoints at its two slews) give the largest error of any quantity, state and edge over its bound. The axis with the larger error is split. Both are split where the errors are equal, where neither reaches half of its bound (the miss then comes from curvature inside the cell that neither edge shows, because bilinear interpolation holds a pure twist exactly), and where no edge midpoint was run (an aged corner, which runs no line midpoints). A line midpoint that misses still splits its own interval. With both axes split on every centre miss, the first round of sg13g2_dfrbp_1 at the fresh corner split every interval of both axes of all four arcs, although its line midpoints missed only in the first load interval (delay and transition) and in the third and fourth slew intervals (the second receiver piece), and the second round held 3148 points. With the rule above it held 568, and the fresh sweep took 1126 ngspice core-seconds, in runs of this work at commit 2241729 with the change applied, which are not kept. The same change cut the sweep of the existing CI sample from 3670 to 2356 core-seconds in runs made side by side on the same machine.
+   * - C28
+     - 4, loads of outputs not measured
+     - In a cell with more than one output, every output other than the one a point measures drives 1 fF, the load of the preload and of the vector search, in every probe and point. A point used to leave such an output at the load of the point run before it, so the ``Q_N`` arcs of sg13g2_dfrbp_1 ran with ``Q`` at the largest load of its ``clear`` sweep. Every output's load is reached through its own 0 V source, and the internal energy of a point subtracts VDD times the charge into every other output that rises, as it does for the measured output (finding N1 of the design review). The power check loads the other outputs in the same way and subtracts VDD times 1 fF times their own swing where they rise.
+   * - C29
+     - 4, enable points (replaces the start of C16)
+     - An enable point starts from a state prepared by a transient, not from the operating point of its inputs. Once in each deck and enable state, a preload transient drives the cell enabled with the side inputs of the arc's state of the other driven level, so the cell itself drives the output to the opposite rail. The related pin then disables the cell (a 20 ps ramp at 0.3 ns), the hold of C16 keeps the output at that rail from 0.5 ns, the side inputs move to the state's levels at 0.8 ns, and every internal net is read 5 ns later and 0.5 ns before that, within 1 % of the supply, as for the loaded states of C21. Each point of the state holds every internal net at its read voltage through 1 S and the output at the opposite rail through the 1 mS hold until 5 ps before its edge. The reason is a node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between the pull-up devices). Its leakage equilibrium, which the operating point gives (0.19 V), takes far longer than any bus leaves a driver disabled, and it made the enable delay at a slow edge and a light load 8.7 % slower than a transient run (159.5 ps against 146.7 ps at age1y, TE_B falling with a 1963 ps slew, 9.79 fF). After a transient history the delay was 144.5 to 146.9 ps for every wait from 1.5 ns to 100 ns between the side input's move and the enabling edge, with ``net2`` between 0.41 and 0.28 V, in runs of this work at commit 2241729, which are not kept.
+

@@ -438,3 +438,23 @@ C26 was reviewed by a reviewer who had only the specification, the architecture 
      - low
      - None. The CCS fault's command prints a count of vectors and misses, which signoff matches as its ``says`` line, so a crash does not print it.
      - The ``ccs_time_axis_moved`` fault in ``signoff/sky130hd_sample.toml``.
+
+12. Findings on the grid rule and the outputs not measured
+==========================================================
+
+C27 and C28 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes. It ran sg13g2_dfrbp_1 ``CLK`` to ``Q`` at 625 points of the fresh kit grid (every interval cut into quarters) and at 289 points with an assumed shift, replayed both centre rules over three rounds and ten added points an axis, and ran the other output of dfrbp_1 and of sky130_fd_sc_hd__fa_1 at five loads. The rule of C27 gave a 9 by 9 grid where splitting both axes gave 17 by 13, with the same worst error over all 625 points (1.94 %, the second receiver piece), and no cell centre of the aged run missed. A pure twist of the table is held exactly by bilinear interpolation, so the branch that splits both axes is reached by curvature inside the cell, and the wording of C27 was changed to say so. The fault it showed is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - N1
+     - The 1 fF on the output that a point does not measure is charged from the supply, and the internal energy subtracted only the measured output's load. On dfrbp_1 with ``CLK`` rising and D low (``Q`` falls, ``Q_N`` rises) at 0.3294 ns and 64.8 fF, the internal energy was 28.19 fJ with ``Q_N`` at 1 fF against 26.72 fJ with it unloaded (+5.5 %). On fa_1 with A rising (B high, CIN low) it was +36 %.
+     - medium
+     - Every output's load is reached through its own 0 V source, and the energy subtracts VDD times the charge into every other output that rises. The power check loads the other outputs as the sweep does and subtracts VDD times 1 fF times their own swing where they rise.
+     - ``TwoOutputs.OtherOutputLoadLeavesTheEnergy`` (both routes within 0.3 fJ of zero, where the other load's 3.24 fJ would show); the power check of every multi-output cell.

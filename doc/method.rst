@@ -52,6 +52,8 @@ All points of a cell share one deck per refinement round, so the models are load
 
 Two probes are run once for every arc, side state, input edge and load of a cell and corner, at the smallest and the largest slew of the arc's grid, and later rounds reuse them. Each probe stops where the output crosses 2 % of its final rail once the input has crossed its delay threshold (ngspice ``stop when v(a) > level when v(y) < level``). A probe whose output never settles ends at 30 ns and fails its measure, so the cell fails. From the two probes the flow keeps the longer time from the end of the input edge to settling, and the output transition of the fast probe.
 
+In a cell with more than one output, every output other than the one measured drives 1 fF in every probe and point, the load of the preload and of the vector search. ``TwoOutputs.OtherOutputDrivesItsFixedLoad`` runs a point of the second output of ``tests/cases/outputs/two_outputs.sp``, which sits behind the first, right after a point of the first at 50 fF, and must give the delay of the same point run alone. The supply also charges the fixed load of every other output that rises, which is no internal energy of the arc, so the internal energy subtracts VDD times ngspice's integral of that load's current where it is positive, and the power check subtracts VDD times 1 fF times that output's own swing. ``TwoOutputs.OtherOutputLoadLeavesTheEnergy`` runs ``tests/cases/outputs/two_switched.sp``, whose two outputs switch to VDD together with no internal node, so both routes must give zero within 0.3 fJ where 1 fF times VDD squared is 3.24 fJ.
+
 The run time and the maximum step of each point are listed in the table below.
 
 .. list-table::
@@ -83,7 +85,7 @@ The rule is proven by the GoogleTest cases ``SweepKitRun.Sky130QuarterStepAgrees
 5. Grid
 =======
 
-The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state, and for both receiver pieces within 2.5 % or 0.1 fF. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint, and a cell whose centre misses is split on both axes. Refinement stops after three rounds or ten added points on an axis. The budget was six points until the receiver pieces joined the tests. In a sample run made then, which is not kept, six left the first load interval of sg13g2 inv_1 and nand2_1 (1 to 6.6 fF) unsplit and their cell centres up to 0.36 fF off. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
+The grid of each arc starts from the kit's own indices for that cell and arc. Each interval of either axis is tested at its midpoint against a direct run, at every point of the other axis, for delay and transition of both edges and every side state, and for both receiver pieces within 2.5 % or 0.1 fF. The centre of every grid cell is tested against the mean of its four corners, because the errors of the two axes add there. An interval whose interpolation misses by more than 2.5 % or 1 ps is split at its midpoint. A cell whose centre misses is split on the axis that explains the miss. For each axis the midpoints of the cell's interval on its two edges give the largest error of any quantity over its bound, and the axis with the larger error is split. Both axes are split where the errors are equal, where neither reaches half of its bound, because the miss then comes from curvature inside the cell that neither edge shows, and where no edge midpoint was run, as at an aged corner. Splitting both axes on every centre miss split every interval of sg13g2_dfrbp_1 in its first round, where the line midpoints missed in one load interval and two slew intervals, and its second round held 3148 points against 568 with the present rule (runs of this work at commit 2241729 with the rule applied, not kept). Refinement stops after three rounds or ten added points on an axis. The budget was six points until the receiver pieces joined the tests. In a sample run made then, which is not kept, six left the first load interval of sg13g2 inv_1 and nand2_1 (1 to 6.6 fF) unsplit and their cell centres up to 0.36 fF off. Every kit point stays in the grid. The aged corners take the refined grid of the fresh corner of the same cell and test each of its cell centres once. Each table names a template of its own size (``ogive_delay_11x13``), and make merges the one-line templates of all cells.
 
 6. Side states, capacitance, power and leakage
 ==============================================
@@ -252,6 +254,8 @@ An output that the vector search finds in high impedance for some input vector i
      - disable bench
 
 An enable point is a point of the arc sweep in every respect (probes, stop, step, CCS vectors, receiver pieces, energy and refinement), except that the output is held at the opposite rail of its driven level until 5 ps before the input edge starts. The hold is a behavioural current source of 1 mS times a control voltage that ramps from 1 to 0 between 4 and 5 ps. The output then floats at that rail until the driver turns on, which is the start that signoff simulates.
+
+An enable point starts from a state that a preload transient prepared, once in each deck and enable state, as the loaded states of a flip-flop are prepared (section 10). The cell first drives the output to the opposite rail with the side inputs of the arc's state of the other driven level. The related pin disables it with a 20 ps ramp at 0.3 ns, the 1 mS hold keeps the output at that rail from 0.5 ns, and the side inputs move to the state's levels at 0.8 ns. Every internal net is read at 5.8 ns and 0.5 ns earlier, and the two readings must agree within 1 % of the supply, or the cell stops. The output must sit within 10 % of the supply of the opposite rail both before the disabling edge and at the reading. Each point of the state holds every internal net at its read voltage through 1 S until 5 ps before its edge. The operating point is not used, because a node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between its pull-up devices) reaches its leakage equilibrium only after far longer than a bus leaves a driver disabled. From the operating point (0.19 V on ``net2``) the enable delay of sg13g2_ebufn_2 at age1y with a 1963 ps slew and 9.79 fF came out 159.5 ps, against 146.7 ps from a transient run, and after a transient history it was 144.5 to 146.9 ps for every wait from 1.5 ns to 100 ns between the move of A and the enabling edge (runs of this work at commit 2241729, not kept). ``SweepKitRun.Sg13g2EnableFromATransientHistory`` compares the sweep's point at the fresh corner with a deck of its own in which the cell drives Z low, is disabled, a 10 kOhm resistor holds Z, A rises 2 ns later and TE_B falls 3 ns after that, within 2 %. From the operating point the same point missed by 9.5 %.
 
 A disable point has a deck of its own (``decks/three_state.sp``). The output drives a load capacitor and a resistor to the opposite rail of its driven level. The level just before the input edge comes from an operating point, and the delay runs from the related pin's delay threshold to the time at which the output has moved from that level by a fixed fraction of the supply. The run stops there, once the input has crossed its threshold (``stop when`` with both conditions), or at 30 ns past the edge, which fails the point. The maximum step is a fiftieth of the input edge within 0.1 ps and 0.5 ps. The values of the bench and their reasons are listed in the table below.
 

@@ -131,6 +131,15 @@ bool level_of(const arcs::Vector& vector, const std::string& pin, const std::str
   return found->second;
 }
 
+// Inputs during the preload. The sequential search names the data pin
+// alone, so every other input keeps the state's level, as in the preload of
+// the arc sweep.
+arcs::Vector preload_levels(const arcs::SideState& state) {
+  arcs::Vector levels = state.inputs;
+  for (const auto& [pin, level] : state.preload) levels[pin] = level;
+  return levels;
+}
+
 SequentialPlan sequential_plan(const arcs::CellArcs& cell_arcs, const arcs::Arc& arc,
                                const arcs::SideState& state) {
   const auto& reg = cell_arcs.reg;
@@ -197,8 +206,9 @@ SequentialPlan sequential_plan(const arcs::CellArcs& cell_arcs, const arcs::Arc&
   bool toggles = false;
   for (const auto& input : cell_arcs.inputs) {
     if (input == reg.clock || input == arc.related_pin) continue;
-    const bool from = level_of(state.preload, input, what + ", preload");
     const bool to = level_of(state.inputs, input, what);
+    const bool from = input == reg.data ? level_of(state.preload, input, what + ", preload")
+                                        : level_of(preload_levels(state), input, what);
     const auto pin = asserted.find(input);
     if (pin != asserted.end() && (from == pin->second || to == pin->second))
       throw Error(what + " asserts " + input + " while it is clocked");
@@ -326,7 +336,8 @@ CellDuty simulate_duty(const DutyContext& context, const liberty::KitCell& kit_c
           clocked(arc) &&
           std::any_of(windows.begin(), windows.end(), [&](size_t earlier) {
             const auto& other = arc.states[earlier];
-            return other.inputs == state.preload && other.preload == state.inputs &&
+            return other.inputs == preload_levels(state) &&
+                   preload_levels(other) == state.inputs &&
                    other.driven_high != state.driven_high;
           });
       if (!shifted) windows.push_back(s);

@@ -70,18 +70,35 @@ using Results = std::map<PointKey, PointResult>;
 // ----------------------------------------------------------------------------
 // grid rules
 // ----------------------------------------------------------------------------
-bool interval_misses(double interpolated, double direct, const RefineLimits& limits) {
+double interval_error(double interpolated, double direct, const RefineLimits& limits) {
   if (!std::isfinite(interpolated) || !std::isfinite(direct))
     throw Error("interval test on a value that is not finite");
-  const double bound = std::max(limits.fraction * std::fabs(direct), limits.floor_seconds);
-  return std::fabs(interpolated - direct) > bound;
+  return std::fabs(interpolated - direct) /
+         std::max(limits.fraction * std::fabs(direct), limits.floor_seconds);
+}
+
+double receiver_error(double interpolated, double direct, const RefineLimits& limits) {
+  if (!std::isfinite(interpolated) || !std::isfinite(direct))
+    throw Error("interval test on a receiver piece that is not finite");
+  return std::fabs(interpolated - direct) /
+         std::max(limits.fraction * std::fabs(direct), limits.floor_farads);
+}
+
+bool interval_misses(double interpolated, double direct, const RefineLimits& limits) {
+  return interval_error(interpolated, direct, limits) > 1;
 }
 
 bool receiver_misses(double interpolated, double direct, const RefineLimits& limits) {
-  if (!std::isfinite(interpolated) || !std::isfinite(direct))
-    throw Error("interval test on a receiver piece that is not finite");
-  const double bound = std::max(limits.fraction * std::fabs(direct), limits.floor_farads);
-  return std::fabs(interpolated - direct) > bound;
+  return receiver_error(interpolated, direct, limits) > 1;
+}
+
+std::pair<bool, bool> centre_split(double slew_error, double load_error) {
+  if (std::isnan(slew_error) || std::isnan(load_error))
+    throw Error("centre split on an edge error that is not a number");
+  if (std::max(slew_error, load_error) < 0.5) return {true, true};
+  if (slew_error > load_error) return {true, false};
+  if (load_error > slew_error) return {false, true};
+  return {true, true};
 }
 
 std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& missed,
@@ -245,6 +262,53 @@ std::pair<size_t, size_t> pin_edge_arc(const arcs::CellArcs& cell_arcs, const st
   return *found;
 }
 
+const arcs::SideState& other_level_state(const std::string& cell, const arcs::Arc& arc,
+                                         const arcs::SideState& state) {
+  for (const auto& other : arc.states)
+    if (other.driven_high != state.driven_high) return other;
+  throw Error(cell + ": enable arc " + arc.related_pin + " to " + arc.pin +
+              " has no state of the other level to prepare " + arcs::when_string(state.inputs) +
+              " from");
+}
+
+std::string enable_preload_vector(const EnablePreload& preload, const std::string& cell,
+                                  const arcs::Arc& arc, const arcs::SideState& state,
+                                  const std::string& input, double vdd,
+                                  const std::vector<std::pair<double, double>>& measured) {
+  if (arc.timing_type != "three_state_enable")
+    throw Error(cell + ": " + arc.timing_type + " arc " + arc.related_pin + " to " + arc.pin +
+                " has no enable preload");
+  bool from = false, to = false;
+  double at = preload.move;
+  if (input == arc.related_pin) {
+    // enabled first, disabled for the preload, the measured edge enables
+    from = arcs::input_edges(arc, state).front();
+    to = !from;
+    at = preload.disable;
+  } else {
+    const auto level = state.inputs.find(input);
+    const auto& other = other_level_state(cell, arc, state);
+    const auto before = other.inputs.find(input);
+    if (level == state.inputs.end() || before == other.inputs.end())
+      throw Error(cell + ": enable states of " + arc.pin + " give no level for input " + input);
+    from = before->second;
+    to = level->second;
+  }
+  auto volts = [&](bool high) { return high ? vdd : 0.0; };
+  std::vector<std::pair<double, double>> points{{0.0, volts(from)}, {at, volts(from)},
+                                                {at + preload.ramp, volts(to)}};
+  for (const auto& point : measured) {
+    if (point.first < points.back().first + 1e-15)
+      throw Error(cell + ": measured edge of " + input + " starts before its preload ends");
+    points.push_back(point);
+  }
+  std::ostringstream text;
+  text << "[";
+  for (const auto& [time, value] : points) text << " " << number(time) << " " << number(value);
+  text << " ]";
+  return text.str();
+}
+
 std::string hold_elements(const std::vector<std::string>& outputs) {
   std::ostringstream lines;
   for (const auto& output : outputs)
@@ -290,7 +354,8 @@ struct Sweep {
   std::vector<std::string> power_ports;
   std::vector<std::string> held_outputs;   // three-state outputs, held before an enable,
                                            // and register outputs, held in their state
-  std::vector<std::string> state_nets;     // a register's internal nets
+  std::vector<std::string> state_nets;     // internal nets of a register or of a cell
+                                           // with enable arcs, held in a prepared state
 };
 
 // A sequential point starts from a state that a preload transient loaded
@@ -316,6 +381,13 @@ arcs::SideState loaded_state(const arcs::Arc& arc, const arcs::SideState& state)
   arcs::SideState loaded = state;
   loaded.inputs[arc.related_pin] = !arcs::input_edges(arc, state).front();
   return loaded;
+}
+
+// Points that start from a state a preload transient prepared: sequential
+// arcs, and enable arcs, whose disabled driver holds nodes between two
+// devices that are both off.
+bool prepared(const arcs::Arc& arc) {
+  return arc.sequential() || arc.timing_type == "three_state_enable";
 }
 
 std::string static_inputs(const Sweep& sweep, const arcs::Vector& levels) {
@@ -366,10 +438,10 @@ std::string point_setup(const Sweep& sweep, const arcs::Arc& arc, const arcs::Si
   std::ostringstream body;
   const double off = start_time - hold_release;
   for (size_t k = 0; k < sweep.state_nets.size(); ++k) {
-    const std::string value = arc.sequential() ? "$" + loaded + "_" + std::to_string(k) : "0";
+    const std::string value = prepared(arc) ? "$" + loaded + "_" + std::to_string(k) : "0";
     body << "alter vstate_" << k << " dc = " << value << "\n";
   }
-  if (arc.sequential())
+  if (prepared(arc))
     body << "alter @vstateon[pwl] = [ 0 1 " << number(off - hold_ramp) << " 1 " << number(off)
          << " 0 ]\n";
   else
@@ -396,10 +468,10 @@ Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
   sweep.held_outputs = three_state_outputs(cell_arcs);
-  if (!cell_arcs.reg.empty()) {
-    sweep.held_outputs = cell_arcs.outputs;
-    sweep.state_nets = internal_nets(cell);
-  }
+  if (!cell_arcs.reg.empty()) sweep.held_outputs = cell_arcs.outputs;
+  const bool enables = std::any_of(cell_arcs.arcs.begin(), cell_arcs.arcs.end(),
+                                   [](const arcs::Arc& arc) { return prepared(arc); });
+  if (enables) sweep.state_nets = internal_nets(cell);
   return sweep;
 }
 
@@ -467,6 +539,19 @@ constexpr double settle_check = 0.5e-9;
 // the hundreds of millivolts of a node that has not settled.
 constexpr double settled_fraction = 0.01;   // of VDD
 
+
+// every internal net at the given time and 0.5 ns earlier, kept as NAME_K
+std::string read_state_lines(const Sweep& sweep, const std::string& name, double at) {
+  std::ostringstream body;
+  for (size_t k = 0; k < sweep.state_nets.size(); ++k)
+    body << "meas tran " << name << "_" << k << " find v(x1." << sweep.state_nets[k]
+         << ") at=" << number(at) << "\n"
+         << "meas tran " << name << "_" << k << "_early find v(x1." << sweep.state_nets[k]
+         << ") at=" << number(at - settle_check) << "\n"
+         << "set " << name << "_" << k << " = \"$&" << name << "_" << k << "\"\n";
+  return body.str();
+}
+
 std::string load_lines(const Sweep& sweep, const arcs::SideState& loaded, const std::string& name) {
   std::ostringstream body;
   const arcs::Sequence sequence;
@@ -479,18 +564,56 @@ std::string load_lines(const Sweep& sweep, const arcs::SideState& loaded, const 
          << arcs::sequence_vector(sequence, sweep.cell_arcs.reg, loaded, input, sweep.vdd, {})
          << "\n";
   body << "tran " << number(step_scale * 1e-12) << " " << number(sequence.edge) << " 0 "
-       << number(step_scale * 1e-12) << "\n";
-  for (size_t k = 0; k < sweep.state_nets.size(); ++k)
-    body << "meas tran " << name << "_" << k << " find v(x1." << sweep.state_nets[k]
-         << ") at=" << number(at) << "\n"
-         << "meas tran " << name << "_" << k << "_early find v(x1." << sweep.state_nets[k]
-         << ") at=" << number(at - settle_check) << "\n"
-         << "set " << name << "_" << k << " = \"$&" << name << "_" << k << "\"\n";
+       << number(step_scale * 1e-12) << "\n"
+       << read_state_lines(sweep, name, at);
   for (const auto& output : sweep.cell_arcs.outputs)
     body << "meas tran " << name << "_" << lower(output) << " find v(" << lower(output)
          << ") at=" << number(at) << "\n";
   body << "destroy all\n";
   return body.str();
+}
+
+// Preload transient of one enable state, as EnablePreload gives it. Every
+// internal net is read as for a loaded state. A bus keeps a driver disabled
+// for nanoseconds to a few cycles, while the leakage equilibrium of a node
+// between two devices that are both off (net2 of sg13g2_ebufn_2) takes far
+// longer, so the operating point would start such a node where no bus
+// leaves it.
+std::string enable_preload_lines(const Sweep& sweep, const arcs::Arc& arc,
+                                 const arcs::SideState& state, const std::string& name) {
+  const EnablePreload preload;
+  const std::string level = number(state.driven_high ? 0.0 : sweep.vdd);
+  std::ostringstream body;
+  body << "* prepared enable state " << name << "\n" << hold_lines(sweep, nullptr, nullptr);
+  for (const auto& output : sweep.cell_arcs.outputs)
+    body << "alter cload_" << lower(output) << " = " << number(other_output_load) << "\n";
+  body << "alter vhold_" << lower(arc.pin) << " dc = " << level << "\n"
+       << "alter @vholdon_" << lower(arc.pin) << "[pwl] = [ 0 0 " << number(preload.hold)
+       << " 0 " << number(preload.hold + hold_ramp) << " 1 ]\n";
+  for (const auto& input : sweep.cell_arcs.inputs)
+    body << "alter @vin_" << lower(input) << "[pwl] = "
+         << enable_preload_vector(preload, sweep.cell.name, arc, state, input, sweep.vdd, {})
+         << "\n";
+  body << "tran " << number(step_scale * preload.step) << " " << number(preload.read) << " 0 "
+       << number(step_scale * preload.step) << "\n";
+  const double at = preload.read - 1e-12;
+  body << read_state_lines(sweep, name, at);
+  body << "meas tran " << name << "_driven find v(" << lower(arc.pin)
+       << ") at=" << number(preload.disable - 1e-12) << "\n"
+       << "meas tran " << name << "_held find v(" << lower(arc.pin) << ") at=" << number(at)
+       << "\n"
+       << "destroy all\n";
+  return body.str();
+}
+
+// The measured output drives the point's load and every other output a fixed
+// one, so a point never inherits the load of the point before it.
+std::string load_line(const Sweep& sweep, const std::string& pin, double load) {
+  std::ostringstream text;
+  for (const auto& output : sweep.cell_arcs.outputs)
+    text << "alter cload_" << lower(output) << " = "
+         << number(output == pin ? load : other_output_load) << "\n";
+  return text.str();
 }
 
 std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPart>& parts) {
@@ -523,6 +646,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   std::map<std::string, CcsColumns> runs_ccs;   // by file
   std::vector<std::map<ProbeKey, std::string>> part_probe_names;
   std::vector<std::pair<arcs::SideState, std::string>> all_loaded;
+  std::vector<std::pair<const arcs::SideState*, std::string>> all_enables;
   std::vector<std::vector<ProbeKey>> part_new_probes;
   for (size_t part_index = 0; part_index < parts.size(); ++part_index) {
     const DeckJobs& jobs = parts[part_index].jobs;
@@ -532,12 +656,24 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
                     parts[part_index].read.end());
 
     // one preload transient for each loaded state of the part's sequential
-    // points, its nets kept as variables for the points' holds
+    // points and each state of its enable points, its nets kept as variables
+    // for the points' holds
     std::map<std::pair<size_t, size_t>, std::string> loaded_names;
     std::vector<std::pair<arcs::SideState, std::string>> loaded_states;
     for (const auto& key : jobs.points) {
       const auto& arc = sweep.cell_arcs.arcs[key.arc];
-      if (!arc.sequential() || loaded_names.count({key.arc, key.state})) continue;
+      if (!prepared(arc) || loaded_names.count({key.arc, key.state})) continue;
+      if (!arc.sequential()) {
+        const std::string name = prefix + "enable" + std::to_string(all_enables.size());
+        body << enable_preload_lines(sweep, arc, arc.states[key.state], name);
+        all_enables.emplace_back(&arc.states[key.state], name);
+        expected.insert(expected.end(), {name + "_driven", name + "_held"});
+        for (size_t n = 0; n < sweep.state_nets.size(); ++n)
+          expected.insert(expected.end(), {name + "_" + std::to_string(n),
+                                           name + "_" + std::to_string(n) + "_early"});
+        loaded_names[{key.arc, key.state}] = name;
+        continue;
+      }
       const auto loaded = loaded_state(arc, arc.states[key.state]);
       std::string name;
       for (const auto& [known, known_name] : loaded_states)
@@ -614,7 +750,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
            << point_setup(sweep, arc, state, loaded_of(key.arc, key.state))
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time)
            << "\n"
-           << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
+           << load_line(sweep, arc.pin, key.load)
            << settled
            << "tran " << number(probe_step(edge.full)) << " "
            << number(start_time + edge.full + probe_span) << " 0 " << number(probe_step(edge.full))
@@ -682,7 +818,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
 
       body << "* point " << id << "\n" << point_setup(sweep, arc, state, loaded_of(key.arc, key.state))
            << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << pwl_vector(edge, start_time) << "\n"
-           << "alter cload_" << lower(arc.pin) << " = " << number(key.load) << "\n"
+           << load_line(sweep, arc.pin, key.load)
            << "let stop_time = " << number(start_time + edge.full + tail_time) << " + "
            << settle_margin << " * $" << probe << "\n"
            << "let w" << id << " = stop_time - " << number(start_time) << "\n"
@@ -721,6 +857,15 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       for (size_t p = 0; p < sweep.power_ports.size(); ++p) {
         const std::string name = "q" + id + "n" + std::to_string(p);
         body << "meas tran " << name << " integ i(vsupply_" << lower(sweep.power_ports[p])
+             << ") from=" << number(start_time) << "\n";
+        expected.push_back(name);
+      }
+      // The supply also charges the fixed load of every other output that
+      // rises, which is no internal energy of the arc.
+      for (size_t o = 0; o < sweep.cell_arcs.outputs.size(); ++o) {
+        if (sweep.cell_arcs.outputs[o] == arc.pin) continue;
+        const std::string name = "o" + id + "n" + std::to_string(o);
+        body << "meas tran " << name << " integ i(vload_" << lower(sweep.cell_arcs.outputs[o])
              << ") from=" << number(start_time) << "\n";
         expected.push_back(name);
       }
@@ -813,6 +958,27 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       files.empty() ? context.runner.run(deck, expected)
                     : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-5");
 
+  // every prepared enable state must have settled, with its output driven to
+  // the opposite rail and held there
+  for (const auto& [state, name] : all_enables) {
+    for (size_t n = 0; n < sweep.state_nets.size(); ++n) {
+      const double late = output.measures.at(name + "_" + std::to_string(n));
+      const double early = output.measures.at(name + "_" + std::to_string(n) + "_early");
+      if (std::fabs(late - early) > settled_fraction * sweep.vdd)
+        throw Error(sweep.cell.name + ": enable preload " + arcs::when_string(state->inputs) +
+                    " leaves net " + sweep.state_nets[n] + " moving from " + number(early) +
+                    " to " + number(late) + " V over its last 0.5 ns");
+    }
+    const double rail = state->driven_high ? 0.0 : sweep.vdd;
+    for (const char* when : {"_driven", "_held"}) {
+      const double volts = output.measures.at(name + when);
+      if (std::fabs(volts - rail) > 0.1 * sweep.vdd)
+        throw Error(sweep.cell.name + ": enable preload " + arcs::when_string(state->inputs) +
+                    " leaves the output at " + number(volts) + " V, not at " + number(rail) +
+                    " V" + (std::string(when) == "_driven" ? " while driven" : " while held"));
+    }
+  }
+
   // every loaded state must have settled and hold its stored level at its
   // outputs
   for (const auto& [loaded, name] : all_loaded) {
@@ -877,6 +1043,11 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
       }
       for (size_t p = 0; p < sweep.power_ports.size(); ++p)
         point.energy -= sweep.vdd * output.measures.at("q" + id + "n" + std::to_string(p));
+      const auto& point_arc = sweep.cell_arcs.arcs[jobs.points[k].arc];
+      for (size_t o = 0; o < sweep.cell_arcs.outputs.size(); ++o)
+        if (sweep.cell_arcs.outputs[o] != point_arc.pin)
+          point.other_charge +=
+              std::max(0.0, output.measures.at("o" + id + "n" + std::to_string(o)));
       if (!(point.transition > 0))
         throw Error(sweep.cell.name + ": transition not positive at point " + id);
 
@@ -952,27 +1123,40 @@ std::vector<PointKey> needed_points(const arcs::CellArcs& cell_arcs,
   return points;
 }
 
-// True when any quantity of any state and edge misses at the midpoint
-// between (first) and (second).
-bool midpoint_misses(const Results& results, size_t arc, const arcs::Arc& arc_def,
-                     const PointKey& first, const PointKey& second, const PointKey& middle,
-                     const RefineLimits& limits) {
+// Largest error of any quantity, state and edge at the midpoint between
+// (first) and (second), over its bound; negative where a point was not run.
+double midpoint_error(const Results& results, size_t arc, const arcs::Arc& arc_def,
+                      const PointKey& first, const PointKey& second, const PointKey& middle,
+                      const RefineLimits& limits) {
+  double worst = -1;
   for (size_t s = 0; s < arc_def.states.size(); ++s) {
     for (bool rise : arcs::input_edges(arc_def, arc_def.states[s])) {
-      auto at = [&](PointKey key) -> const PointResult& {
+      auto at = [&](PointKey key) -> const PointResult* {
         key.arc = arc;
         key.state = s;
         key.input_rise = rise;
-        return results.at(key);
+        const auto found = results.find(key);
+        return found == results.end() ? nullptr : &found->second;
       };
-      const auto &a = at(first), &b = at(second), &m = at(middle);
-      if (interval_misses(0.5 * (a.delay + b.delay), m.delay, limits)) return true;
-      if (interval_misses(0.5 * (a.transition + b.transition), m.transition, limits)) return true;
-      if (receiver_misses(0.5 * (a.receiver1 + b.receiver1), m.receiver1, limits)) return true;
-      if (receiver_misses(0.5 * (a.receiver2 + b.receiver2), m.receiver2, limits)) return true;
+      const auto *a = at(first), *b = at(second), *m = at(middle);
+      if (!a || !b || !m) return -1;
+      worst = std::max({worst, interval_error(0.5 * (a->delay + b->delay), m->delay, limits),
+                        interval_error(0.5 * (a->transition + b->transition), m->transition, limits),
+                        receiver_error(0.5 * (a->receiver1 + b->receiver1), m->receiver1, limits),
+                        receiver_error(0.5 * (a->receiver2 + b->receiver2), m->receiver2, limits)});
     }
   }
-  return false;
+  return worst;
+}
+
+// True when any quantity of any state and edge misses at the midpoint
+// between (first) and (second), all of which must have been run.
+bool midpoint_misses(const Results& results, size_t arc, const arcs::Arc& arc_def,
+                     const PointKey& first, const PointKey& second, const PointKey& middle,
+                     const RefineLimits& limits) {
+  const double error = midpoint_error(results, arc, arc_def, first, second, middle, limits);
+  if (error < 0) throw Error("midpoint test of arc " + std::to_string(arc) + " on a point not run");
+  return error > 1;
 }
 
 // True when any quantity of any state and edge misses at the centre of a
@@ -1278,8 +1462,23 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           if (grid.checked_cells.count(centre)) continue;
           if (centre_misses(results, a, arc_def, slews[i], slews[i + 1], loads[j], loads[j + 1],
                             context.limits)) {
-            slew_missed[i] = true;
-            load_missed[j] = true;
+            // split on the axis that explains the miss
+            const double slew_middle = 0.5 * (slews[i] + slews[i + 1]);
+            const double load_middle = 0.5 * (loads[j] + loads[j + 1]);
+            double slew_error = -1, load_error = -1;
+            for (double load : {loads[j], loads[j + 1]})
+              slew_error = std::max(
+                  slew_error, midpoint_error(results, a, arc_def, {a, 0, true, slews[i], load},
+                                             {a, 0, true, slews[i + 1], load},
+                                             {a, 0, true, slew_middle, load}, context.limits));
+            for (double slew : {slews[i], slews[i + 1]})
+              load_error = std::max(
+                  load_error, midpoint_error(results, a, arc_def, {a, 0, true, slew, loads[j]},
+                                             {a, 0, true, slew, loads[j + 1]},
+                                             {a, 0, true, slew, load_middle}, context.limits));
+            const auto [split_slew, split_load] = centre_split(slew_error, load_error);
+            slew_missed[i] = slew_missed[i] || split_slew;
+            load_missed[j] = load_missed[j] || split_load;
           }
           grid.checked_cells.insert(centre);
         }
@@ -1391,7 +1590,8 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
             // that ngspice integrated into the load over the run, because a
             // run that stops at settling leaves the load a few millivolts
             // short of the rail.
-            double energy = point.energy - final_leakage * point.window;
+            double energy = point.energy - final_leakage * point.window -
+                            sweep.vdd * point.other_charge;
             if (output_rise) energy -= sweep.vdd * point.charge;
             (output_rise ? set.cell_rise : set.cell_fall).values[i][j] = point.delay;
             (output_rise ? set.rise_transition : set.fall_transition).values[i][j] =

@@ -37,6 +37,7 @@ struct PointResult {
   double window = 0;          // s
   double final_output = 0;    // output voltage one step before the stop time
   double input_charge = 0;    // into the related pin over the run
+  double other_charge = 0;    // into the loads of the other outputs that rise, C
 
   // CCS, where the deck asked for it
   double charge = 0;          // ngspice's integral of the load current, C
@@ -66,9 +67,20 @@ constexpr double default_gmin = 1e-12;   // ngspice's own, restored after each s
 double without_gmin(double at_gmin, double at_half_gmin);
 
 // Midpoint test of one interval: the interpolated value of every quantity
-// at the midpoint against its direct run.
+// at the midpoint against its direct run, as a miss or as the error over its
+// bound.
 bool interval_misses(double interpolated, double direct, const RefineLimits& limits);
 bool receiver_misses(double interpolated, double direct, const RefineLimits& limits);
+double interval_error(double interpolated, double direct, const RefineLimits& limits);
+double receiver_error(double interpolated, double direct, const RefineLimits& limits);
+
+// Axes (slew, load) that a cell whose centre misses is split on, from the
+// largest error over its bound of the slew midpoints and of the load
+// midpoints on the cell's edges (negative where none was run). The axis
+// with the larger error is split, and both where the errors are equal or
+// neither reaches half of its bound, because the miss then comes from
+// curvature inside the cell that neither edge shows.
+std::pair<bool, bool> centre_split(double slew_error, double load_error);
 
 // Index of each inserted midpoint of an axis, given which intervals missed.
 std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& missed,
@@ -104,6 +116,36 @@ constexpr double hold_release = 5e-12;      // off before an enabling edge start
 constexpr double hold_ramp = 1e-12;         // switching time of the hold
 std::vector<std::string> three_state_outputs(const arcs::CellArcs& cell_arcs);
 std::string hold_elements(const std::vector<std::string>& outputs);
+
+// Load of every output that a point does not measure, and of every preload,
+// so that no point inherits the load of the point run before it.
+constexpr double other_output_load = 1e-15;   // F
+
+// Preload of an enable state, times in s. The cell first drives the output
+// to the opposite rail with the side inputs of the arc's state of the other
+// driven level, the related pin then disables it, the hold keeps the output
+// at that rail, and the side inputs move to the state's levels. The state is
+// read at (read), where a measured edge may start.
+struct EnablePreload {
+  double ramp = 20e-12;
+  double disable = 0.3e-9;
+  double hold = 0.5e-9;
+  double move = 0.8e-9;
+  double read = 5.8e-9;
+  double step = 5e-12;   // maximum step of the preload
+};
+
+// The arc's first state of the other driven level; none: Error.
+const arcs::SideState& other_level_state(const std::string& cell, const arcs::Arc& arc,
+                                         const arcs::SideState& state);
+
+// ngspice alter vector of one input over the preload, ending with the given
+// measured edge points (time, volts) from the read time on, or holding the
+// state's level where there are none.
+std::string enable_preload_vector(const EnablePreload& preload, const std::string& cell,
+                                  const arcs::Arc& arc, const arcs::SideState& state,
+                                  const std::string& input, double vdd,
+                                  const std::vector<std::pair<double, double>>& measured);
 
 // Arc and state that measure one edge of an input pin: the first state of a
 // swept arc that has the edge, else the first disable state that has it.

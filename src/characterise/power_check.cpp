@@ -78,32 +78,57 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
           << "Bhold_" << output << " " << output << " 0 I = v(holdon_" << output << ") * (v("
           << output << ") - v(hold_" << output << ")) * " << number(hold_conductance) << "\n";
   // A sequential point loads its state as the sweep does, with its outputs
-  // held at the loaded levels through ten times that conductance.
+  // held at the loaded levels through ten times that conductance, and an
+  // enable point runs the enable preload with its output held.
   const arcs::Sequence sequence{};
+  const EnablePreload preload{};
+  const auto enable = [](const arcs::Arc& arc) { return arc.timing_type == "three_state_enable"; };
   auto begin_of = [&](const arcs::Arc& arc) {
-    return arc.sequential() ? sequence.edge : edge_start;
+    return arc.sequential() ? sequence.edge : enable(arc) ? preload.read : edge_start;
   };
   auto levels = [&](const arcs::Arc& arc, const arcs::SideState& state) {
-    if (!arc.sequential()) return static_levels(state.inputs, deck.vdd);
+    if (!arc.sequential() && !enable(arc)) return static_levels(state.inputs, deck.vdd);
     std::ostringstream lines;
     for (const auto& input : cell_arcs.inputs)
       if (input != arc.related_pin)
         lines << "alter @vin_" << lower(input) << "[pwl] = "
-              << arcs::sequence_vector(sequence, cell_arcs.reg, state, input, deck.vdd, {}) << "\n";
+              << (enable(arc) ? enable_preload_vector(preload, cell.name, arc, state, input,
+                                                      deck.vdd, {})
+                              : arcs::sequence_vector(sequence, cell_arcs.reg, state, input,
+                                                      deck.vdd, {}))
+              << "\n";
     return lines.str();
   };
   auto related = [&](const arcs::Arc& arc, const arcs::SideState& state, const Edge& edge) {
-    if (!arc.sequential()) return pwl_vector(edge, edge_start);
+    if (!arc.sequential() && !enable(arc)) return pwl_vector(edge, edge_start);
     std::vector<std::pair<double, double>> measured;
     for (size_t k = 0; k < edge.times.size(); ++k)
-      measured.emplace_back(sequence.edge + edge.times[k] - edge.times.front(), edge.volts[k]);
+      measured.emplace_back(begin_of(arc) + edge.times[k] - edge.times.front(), edge.volts[k]);
+    if (enable(arc))
+      return enable_preload_vector(preload, cell.name, arc, state, arc.related_pin, deck.vdd,
+                                   measured);
     return arcs::sequence_vector(sequence, cell_arcs.reg, state, arc.related_pin, deck.vdd,
                                  measured);
+  };
+  // measured output at its load, every other output at the fixed one
+  auto load_lines = [&](const arcs::Arc& arc, double load) {
+    std::ostringstream lines;
+    for (const auto& output : cell_arcs.outputs)
+      lines << "alter cload_" << lower(output) << " = "
+            << number(output == arc.pin ? load : other_output_load) << "\n";
+    return lines.str();
   };
   auto holds = [&](const arcs::Arc& arc, const arcs::SideState& state) {
     std::ostringstream lines;
     for (const auto& output : held) {
-      if (arc.sequential()) {
+      if (enable(arc) && arc.pin == output) {
+        const double off = preload.read - hold_off;
+        lines << "alter vhold_" << lower(output) << " dc = "
+              << number(state.driven_high ? 0.0 : deck.vdd) << "\n"
+              << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 0 " << number(preload.hold)
+              << " 0 " << number(preload.hold + 1e-12) << " 1 " << number(off - 1e-12) << " 1 "
+              << number(off) << " 0 ]\n";
+      } else if (arc.sequential()) {
         const auto& reg = cell_arcs.reg;
         const bool level =
             arcs::stored_level(reg, cell_arcs, output, state.preload.at(reg.data));
@@ -112,13 +137,7 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
               << "\n"
               << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 10 " << number(off - 1e-12)
               << " 10 " << number(off) << " 0 ]\n";
-      } else if (arc.timing_type == "three_state_enable" && arc.pin == output)
-        lines << "alter vhold_" << lower(output) << " dc = "
-              << number(state.driven_high ? 0.0 : deck.vdd) << "\n"
-              << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 1 "
-              << number(edge_start - hold_off - 1e-12) << " 1 " << number(edge_start - hold_off)
-              << " 0 ]\n";
-      else
+      } else
         lines << "alter @vholdon_" << lower(output) << "[pwl] = [ 0 0 1 0 ]\n";
     }
     return lines.str();
@@ -148,11 +167,21 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
          << holds(arc, state)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << related(arc, state, edge)
          << "\n"
-         << "alter cload_" << lower(arc.pin) << " = " << number(point.load) << "\n"
+         << load_lines(arc, point.load)
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
          << "meas tran begin" << id << " find " << out << " at=" << number(begin) << "\n"
          << "meas tran end" << id << " find " << out << " at=" << number(stop - 1e-12) << "\n";
     deck.expected.insert(deck.expected.end(), {"begin" + id, "end" + id});
+    for (size_t o = 0; o < cell_arcs.outputs.size(); ++o) {
+      if (cell_arcs.outputs[o] == arc.pin) continue;
+      const std::string other = "v(" + lower(cell_arcs.outputs[o]) + ")";
+      const std::string name = std::to_string(k) + "n" + std::to_string(o);
+      body << "meas tran other_begin" << name << " find " << other << " at=" << number(begin)
+           << "\n"
+           << "meas tran other_end" << name << " find " << other << " at=" << number(stop - 1e-12)
+           << "\n";
+      deck.expected.insert(deck.expected.end(), {"other_begin" + name, "other_end" + name});
+    }
     for (size_t p = 0; p < deck.power_ports.size(); ++p) {
       const std::string name = "supply" + id + "n" + std::to_string(p);
       body << "meas tran " << name << " integ i(vsupply_" << lower(deck.power_ports[p])
@@ -217,14 +246,14 @@ PowerDeck power_deck(const CharContext& context, const arcs::CellArcs& cell_arcs
     const std::string in = "v(" + lower(arc.related_pin) + ")";
     const std::string edge_word = pin.input_rise ? " rise=1" : " fall=1";
     const double begin = begin_of(arc);
-    const std::string wait = arc.sequential() ? " td=" + number(begin) : "";
+    const std::string wait = arc.sequential() || enable(arc) ? " td=" + number(begin) : "";
     const double stop = begin + edge.full + settle_span;
     const double step = edge_step(edge.full);
     const auto& state = arc.states.at(pin.state);
     body << "* pin " << id << "\n" << levels(arc, state) << holds(arc, state)
          << "alter @vin_" << lower(arc.related_pin) << "[pwl] = " << related(arc, state, edge)
          << "\n"
-         << "alter cload_" << lower(arc.pin) << " = " << number(pin.load) << "\n"
+         << load_lines(arc, pin.load)
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
          << "meas tran pin_first" << id << " when " << in << "=" << number(first) << edge_word
          << wait << "\n"
@@ -344,6 +373,13 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
     double energy = deck.vdd * supply - deck.vdd * rest * window;
     if (output_rise)
       energy -= deck.vdd * point.load * (end - output.measures.at("begin" + id));
+    for (size_t o = 0; o < cell_arcs.outputs.size(); ++o) {
+      if (cell_arcs.outputs[o] == arc.pin) continue;
+      const std::string name = id + "n" + std::to_string(o);
+      const double swing =
+          output.measures.at("other_end" + name) - output.measures.at("other_begin" + name);
+      energy -= deck.vdd * other_output_load * std::max(0.0, swing);
+    }
     energies.push_back(energy);
   }
   return energies;

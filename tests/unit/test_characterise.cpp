@@ -42,6 +42,35 @@ TEST(Refine, ReceiverJustInsideAndPastBothBounds) {
   EXPECT_TRUE(characterise::receiver_misses(2.11e-15, 2e-15, limits));
 }
 
+// error over the bound: 2.6 ps off 100 ps is 1.04 of 2.5 ps, 0.11 fF off
+// 2 fF is 1.1 of the 0.1 fF floor
+TEST(Refine, ErrorOverTheBound) {
+  const RefineLimits limits;
+  EXPECT_NEAR(characterise::interval_error(102.6e-12, 100e-12, limits), 1.04, 1e-9);
+  EXPECT_NEAR(characterise::interval_error(10.5e-12, 10e-12, limits), 0.5, 1e-9);
+  EXPECT_NEAR(characterise::receiver_error(2.11e-15, 2e-15, limits), 1.1, 1e-9);
+  EXPECT_THROW(characterise::receiver_error(std::nan(""), 2e-15, limits), Error);
+}
+
+// A centre miss splits the axis whose edge midpoints come closer to their
+// bound, and both where the errors are equal, neither reaches half of its
+// bound, or none was run.
+TEST(Refine, CentreSplitsTheAxisThatExplainsIt) {
+  using Split = std::pair<bool, bool>;
+  EXPECT_EQ(characterise::centre_split(1.4, 0.2), Split(true, false));
+  EXPECT_EQ(characterise::centre_split(0.2, 1.4), Split(false, true));
+  EXPECT_EQ(characterise::centre_split(0.7, 0.6), Split(true, false));
+  EXPECT_EQ(characterise::centre_split(0.6, 0.7), Split(false, true));
+  EXPECT_EQ(characterise::centre_split(0.8, 0.8), Split(true, true));
+  EXPECT_EQ(characterise::centre_split(0.49, 0.3), Split(true, true));
+  EXPECT_EQ(characterise::centre_split(0.51, 0.3), Split(true, false));
+  EXPECT_EQ(characterise::centre_split(0.3, 0.51), Split(false, true));
+  EXPECT_EQ(characterise::centre_split(-1, -1), Split(true, true));
+  EXPECT_EQ(characterise::centre_split(-1, 0.9), Split(false, true));
+  EXPECT_EQ(characterise::centre_split(0.9, -1), Split(true, false));
+  EXPECT_THROW(characterise::centre_split(std::nan(""), 0.9), Error);
+}
+
 TEST(Refine, MidpointsRespectTheBudget) {
   characterise::Axis axis{{1.0, 2.0, 4.0, 8.0}, 5};
   const auto values = characterise::insert_midpoints(axis, {true, true, true}, 6);

@@ -228,6 +228,26 @@ TEST(SequentialDuty, IdealFlopMatchesHandFigures) {
   EXPECT_NEAR(duty.used.at("MPout"), 0.625 + output_term, duty_tolerance);
 }
 
+// The sequential search writes a preload that names the data pin alone
+// (sg13g2_dfrbp_1 leaves RESET_B out), so every other input keeps the
+// state's level. Such arcs must give the duties of the full preloads above,
+// with the clocked arc's second state again a shifted window.
+TEST(SequentialDuty, PreloadOfTheDataPinAlone) {
+  FlopBench bench("sequential_duty_data_preload", "case_flop");
+  const auto full = bench.run(flop_arcs("case_flop", {clock_arc(), clear_arc()}));
+  auto clock = clock_arc();
+  auto clear = clear_arc();
+  for (auto* arc : {&clock, &clear})
+    for (auto& state : arc->states) state.preload = {{"D", state.preload.at("D")}};
+  const auto data_only = bench.run(flop_arcs("case_flop", {clock, clear}));
+
+  ASSERT_EQ(data_only.arc_names, full.arc_names);
+  for (const auto& [device, duties] : full.per_arc)
+    for (size_t k = 0; k < duties.size(); ++k)
+      EXPECT_NEAR(data_only.per_arc.at(device).at(k), duties[k], 1e-9)
+          << device << " in " << full.arc_names[k];
+}
+
 // The slow flop's clock reaches its latches 2 ns late, so four settlings,
 // 4 (f/2 + 2 ns + tau ln 5) = 8.81 ns, set the period instead of 20
 // transitions (2.77 ns). Its one state loads 0 first, the other order from

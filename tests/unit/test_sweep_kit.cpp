@@ -244,6 +244,77 @@ TEST_F(SweepKitRun, Sky130InverterChargeIsLoadTimesSupply) {
 namespace {
 
 // ----------------------------------------------------------------------------
+// enable point of sg13g2_ebufn_2 against a transient history
+// ----------------------------------------------------------------------------
+// While ebufn_2 is disabled with A high, net2 sits between two PMOS devices
+// that are both off. The second simulation gives it the history of a bus: the
+// cell drives Z low, is disabled, a 10 kOhm resistor to ground takes over Z,
+// A rises 2 ns later and the enabling TE_B edge starts 3 ns after that. At a
+// slow edge and a light load the enable delay of the sweep, which prepares
+// the state with a preload of its own, must agree within 2 %. From the
+// operating point it came out 8.7 % slower.
+TEST_F(SweepKitRun, Sg13g2EnableFromATransientHistory) {
+  const Kit kit = load_kit(source_dir / "kits" / "ihp-sg13g2" / "kit.toml");
+  const auto library = liberty::parse_file(kit.liberty);
+  const auto header = liberty::read_header(library);
+  const double vdd = header.nom_voltage * header.units.voltage;
+  const auto cell = spice::read_subcircuit(kit.netlist, "sg13g2_ebufn_2");
+  const fs::path netlist = write_cell(cell);
+
+  arcs::CellArcs cell_arcs;
+  cell_arcs.cell = cell.name;
+  cell_arcs.ports = cell.ports;
+  cell_arcs.inputs = {"A", "TE_B"};
+  cell_arcs.outputs = {"Z"};
+  cell_arcs.pins = {{"Z", "output", "A", "VDD", "VSS", "TE_B"}};
+  arcs::Arc enable;
+  enable.related_pin = "TE_B";
+  enable.pin = "Z";
+  enable.timing_type = "three_state_enable";
+  enable.states = {arcs::SideState{{{"A", true}}, false, true, {}},
+                   arcs::SideState{{{"A", false}}, false, false, {}}};
+  cell_arcs.arcs = {enable};
+
+  spice::Runner runner(kit, options("enable"));
+  characterise::CharContext context{kit, header, source_dir / "decks", runner, {}, {}};
+  const double slew = 1.963e-9, load = 9.79e-15;
+  const auto points = characterise::run_points(
+      context, cell_arcs, cell, netlist, {{0, 0, false, slew, load, {18.6e-12, 2.5074e-9}}});
+  ASSERT_EQ(points.size(), 1u);
+
+  // straight ramp, 20 to 80 % in the slew
+  const double full = slew / 0.6, edge = 6e-9;
+  std::string text = "* enable after a bus history\n";
+  for (const auto& line : kit.model_lines) text += line + "\n";
+  text += ".include \"" + netlist.string() + "\"\n.temp " +
+          spice::spice_number(header.nom_temperature) + "\n"
+          "Vdd VDD 0 " + spice::spice_number(vdd) + "\nVss VSS 0 0\n"
+          "Va A 0 pwl(0 0 1e-9 0 1.02e-9 " + spice::spice_number(vdd) + ")\n"
+          "Vte TE_B 0 pwl(0 0 0.3e-9 0 0.32e-9 " + spice::spice_number(vdd) + " " +
+          spice::spice_number(edge) + " " + spice::spice_number(vdd) + " " +
+          spice::spice_number(edge + full) + " 0)\n"
+          "Vkeep keep 0 pwl(0 0 0.4e-9 0 0.41e-9 1 " + spice::spice_number(edge - 5e-12) +
+          " 1 " + spice::spice_number(edge - 4e-12) + " 0)\n"
+          "Bkeep Z 0 I = v(keep) * v(Z) / 10k\n"
+          "Cload Z 0 " + spice::spice_number(load) + "\nX1";
+  for (const auto& port : cell.ports) text += " " + port;
+  text += " " + cell.name + "\n.option reltol=1e-4\n.control\nset num_threads=1\n"
+          "tran 1e-12 " + spice::spice_number(edge + full + 1e-9) + " 0 1e-12\n"
+          "meas tran history trig v(te_b) val=" + spice::spice_number(0.5 * vdd) +
+          " fall=1 targ v(z) val=" + spice::spice_number(0.5 * vdd) + " rise=1\n.endc\n.end\n";
+  spice::Deck deck;
+  deck.text = text;
+  deck.includes = {netlist};
+  spice::Runner second(kit, options("history"));
+  const double history = second.run(deck, {"history"}).measures.at("history");
+  EXPECT_NEAR(points[0].delay, history, 0.02 * history);
+}
+
+}  // namespace
+
+namespace {
+
+// ----------------------------------------------------------------------------
 // cells of tests/cases on a kit without device models
 // ----------------------------------------------------------------------------
 // One arc A to Y at 1.8 V with 20, 50 and 80 % thresholds, in a folder of its
