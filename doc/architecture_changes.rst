@@ -104,5 +104,4 @@ The changes are listed below with the section of the architecture they replace.
      - In a cell with more than one output, every output other than the one a point measures drives 1 fF, the load of the preload and of the vector search, in every probe and point. A point used to leave such an output at the load of the point run before it, so the ``Q_N`` arcs of sg13g2_dfrbp_1 ran with ``Q`` at the largest load of its ``clear`` sweep. Every output's load is reached through its own 0 V source, and the internal energy of a point subtracts VDD times the charge into every other output that rises, as it does for the measured output (finding N1 of the design review). The power check loads the other outputs in the same way and subtracts VDD times 1 fF times their own swing where they rise.
    * - C29
      - 4, enable points (replaces the start of C16)
-     - An enable point starts from a state prepared by a transient, not from the operating point of its inputs. Once in each deck and enable state, a preload transient drives the cell enabled with the side inputs of the arc's state of the other driven level, so the cell itself drives the output to the opposite rail. The related pin then disables the cell (a 20 ps ramp at 0.3 ns), the hold of C16 keeps the output at that rail from 0.5 ns, the side inputs move to the state's levels at 0.8 ns, and every internal net is read 5 ns later and 0.5 ns before that, within 1 % of the supply, as for the loaded states of C21. Each point of the state holds every internal net at its read voltage through 1 S and the output at the opposite rail through the 1 mS hold until 5 ps before its edge. The reason is a node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between the pull-up devices). Its leakage equilibrium, which the operating point gives (0.19 V), takes far longer than any bus leaves a driver disabled, and it made the enable delay at a slow edge and a light load 8.7 % slower than a transient run (159.5 ps against 146.7 ps at age1y, TE_B falling with a 1963 ps slew, 9.79 fF). After a transient history the delay was 144.5 to 146.9 ps for every wait from 1.5 ns to 100 ns between the side input's move and the enabling edge, with ``net2`` between 0.41 and 0.28 V, in runs of this work at commit 2241729, which are not kept.
-
+     - An enable point starts from a state prepared by a transient, not from the operating point of its inputs. Once in each deck and enable state, a preload transient drives the cell enabled with the side inputs of the arc's state of the other driven level, so the cell itself drives the output to the opposite rail. The related pin then disables the cell (a 20 ps ramp at 0.3 ns), the hold of C16 keeps the output at that rail from 0.5 ns, the side inputs move to the state's levels at 0.8 ns, and every internal net is read 5 ns later. Each point of the state holds every internal net at its read voltage through 1 S and the output at the opposite rail through the 1 mS hold until 5 ps before its edge. The power check runs the same preload before each enable point, so its energy and pin capacitance start from the same state. The prepared state is that of a driver whose data moved 5 ns before it is enabled again, not an equilibrium. A node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between the pull-up devices) decays below threshold for microseconds, so the enable delay at a slow edge and a light load depends on how long the driver was disabled (finding P1 of the design review). From the operating point (0.19 V on ``net2``) the enable delay of sg13g2_ebufn_2 at age1y with a 1963 ps slew and 9.79 fF came out 159.5 ps, against 146.7 ps from a transient run of a driver disabled a few nanoseconds, in runs of this work at commit 2241729, which are not kept. The reading of each net 0.5 ns apart within 1 % of the supply only stops a preload that leaves a node still switching, because a node decaying below threshold moves by a few millivolts in that time wherever it stands (finding P2).

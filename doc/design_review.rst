@@ -458,3 +458,33 @@ C27 and C28 were reviewed by a reviewer who had only the specification, the arch
      - medium
      - Every output's load is reached through its own 0 V source, and the energy subtracts VDD times the charge into every other output that rises. The power check loads the other outputs as the sweep does and subtracts VDD times 1 fF times their own swing where they rise.
      - ``TwoOutputs.OtherOutputLoadLeavesTheEnergy`` (both routes within 0.3 fJ of zero, where the other load's 3.24 fJ would show); the power check of every multi-output cell.
+
+13. Findings on the prepared start of enable points
+===================================================
+
+C29 was reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran its own decks on sg13g2_ebufn_2 and sky130_fd_sc_hd__ebufn_4. The hold of a prepared point gave the delay of a plain transient of the same history within 0.01 ps at all 32 points it ran. The prepared start lowered the internal energy of the enable arcs by 0.50 to 0.55 fJ on sg13g2 (16 to 26 fJ) and 0.73 to 0.77 fJ on sky130 (39 to 42 fJ) against the operating point, and on sky130_fd_sc_hd__ebufn_4 every start lay within 1.7 % of the operating point. Every three-state cell of both kits has one data pin and both driven levels, which was read from the kit Liberty and not run. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - P1
+     - The enable delay depends on how long the driver was disabled, by more than the bound. sg13g2_ebufn_2 at the fresh corner, TE_B falling with a 2507 ps slew into 5.5 fF, gives -61.4 ps after a 5 ns wait, -53.5 ps after 100 ns, -48.5 ps after 1 us and -47.7 ps from the operating point, where the bound is 3.07 ps. At 1963 ps and 9.79 fF the waits of 1.5 ns to 1 us give 90.6 to 100.2 ps, not the 1.7 % spread that C29 first claimed from runs in which the output floated.
+     - high
+     - Not fixed. The reviewer proposed taking the history from signoff's own enable deck, which the project may not copy, because signoff is the independent reference. The history of C29 (data moved 5 ns before the enable) is kept and stated, the wrong claim was removed from C29 and the method sheet, and the open choice stands in ``signoff/pending`` as ``ogive:part:enable-history``.
+     - signoff's arcs check of the enable tables at every corner of both samples; ``SweepKitRun.Sg13g2EnableFromATransientHistory``.
+   * - P2
+     - The reading of each node 0.5 ns apart within 1 % of the supply passes a node decaying below threshold wherever it stands (``net2`` moved 3.4 mV against a 12 mV limit and still fell from 0.355 V to 0.242 V by 200 ns).
+     - medium
+     - The claim that the prepared state is settled was removed. The reading is kept as a guard against a node still switching, and the state is described as the one 5 ns after the data moved.
+     - The preload checks of ``ogive char``.
+   * - P3
+     - The first receiver piece of TE_B falling at the kit's middle point differs by 0.40 fF (A low) between the prepared start and the operating point, beyond the 0.27 fF bound of the pin capacitance check, which started from its own operating point.
+     - medium
+     - The power check runs the same preload before every enable point, and both the sweep and the check take the pin's figure from the first state of the arc that has the edge.
+     - ``ogive power-check`` on both samples at every corner (TE_B of sg13g2_ebufn_2 within 0.03 fF in the sample run of this work).

@@ -255,7 +255,7 @@ An output that the vector search finds in high impedance for some input vector i
 
 An enable point is a point of the arc sweep in every respect (probes, stop, step, CCS vectors, receiver pieces, energy and refinement), except that the output is held at the opposite rail of its driven level until 5 ps before the input edge starts. The hold is a behavioural current source of 1 mS times a control voltage that ramps from 1 to 0 between 4 and 5 ps. The output then floats at that rail until the driver turns on, which is the start that signoff simulates.
 
-An enable point starts from a state that a preload transient prepared, once in each deck and enable state, as the loaded states of a flip-flop are prepared (section 10). The cell first drives the output to the opposite rail with the side inputs of the arc's state of the other driven level. The related pin disables it with a 20 ps ramp at 0.3 ns, the 1 mS hold keeps the output at that rail from 0.5 ns, and the side inputs move to the state's levels at 0.8 ns. Every internal net is read at 5.8 ns and 0.5 ns earlier, and the two readings must agree within 1 % of the supply, or the cell stops. The output must sit within 10 % of the supply of the opposite rail both before the disabling edge and at the reading. Each point of the state holds every internal net at its read voltage through 1 S until 5 ps before its edge. The operating point is not used, because a node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between its pull-up devices) reaches its leakage equilibrium only after far longer than a bus leaves a driver disabled. From the operating point (0.19 V on ``net2``) the enable delay of sg13g2_ebufn_2 at age1y with a 1963 ps slew and 9.79 fF came out 159.5 ps, against 146.7 ps from a transient run, and after a transient history it was 144.5 to 146.9 ps for every wait from 1.5 ns to 100 ns between the move of A and the enabling edge (runs of this work at commit 2241729, not kept). ``SweepKitRun.Sg13g2EnableFromATransientHistory`` compares the sweep's point at the fresh corner with a deck of its own in which the cell drives Z low, is disabled, a 10 kOhm resistor holds Z, A rises 2 ns later and TE_B falls 3 ns after that, within 2 %. From the operating point the same point missed by 9.5 %.
+An enable point starts from a state that a preload transient prepared, once in each deck and enable state, as the loaded states of a flip-flop are prepared (section 10). The cell first drives the output to the opposite rail with the side inputs of the arc's state of the other driven level. The related pin disables it with a 20 ps ramp at 0.3 ns, the 1 mS hold keeps the output at that rail from 0.5 ns, and the side inputs move to the state's levels at 0.8 ns. Every internal net is read at 5.8 ns and 0.5 ns earlier, and the two readings must agree within 1 % of the supply, or the cell stops, which catches a node still switching but not one decaying below threshold. The output must sit within 10 % of the supply of the opposite rail both before the disabling edge and at the reading. Each point of the state holds every internal net at its read voltage through 1 S until 5 ps before its edge, and the power check runs the same preload before each enable point. The table thus holds a driver whose data moved 5 ns before it is enabled again. A node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between its pull-up devices) decays below threshold for microseconds, so at a slow edge and a light load the enable delay depends on how long the driver was disabled. The design review measured it on sg13g2_ebufn_2 at the fresh corner, TE_B falling with a 1963 ps slew into 9.79 fF, as 90.6, 92.8, 95.3, 98.1 and 100.2 ps for waits of 1.5 ns, 5 ns, 20 ns, 100 ns and 1 us with the output held, and 101.8 ps from the operating point. At 2507 ps and 5.5 fF the same cell gives -61.4 ps after 5 ns against -53.5 ps after 100 ns, more than the bound of 5 % or 2 ps apart, which stands in ``signoff/pending``. On sky130_fd_sc_hd__ebufn_4 every start the review ran lay within 1.7 % of the operating point. ``SweepKitRun.Sg13g2EnableFromATransientHistory`` compares the sweep's point at the fresh corner with a deck of its own in which the cell drives Z low, is disabled, a 10 kOhm resistor holds Z, A rises 2 ns later and TE_B falls 3 ns after that, within 2 %. From the operating point the same point missed by 9.5 %.
 
 A disable point has a deck of its own (``decks/three_state.sp``). The output drives a load capacitor and a resistor to the opposite rail of its driven level. The level just before the input edge comes from an operating point, and the delay runs from the related pin's delay threshold to the time at which the output has moved from that level by a fixed fraction of the supply. The run stops there, once the input has crossed its threshold (``stop when`` with both conditions), or at 30 ns past the edge, which fails the point. The maximum step is a fiftieth of the input edge within 0.1 ps and 0.5 ps. The values of the bench and their reasons are listed in the table below.
 
