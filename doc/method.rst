@@ -122,7 +122,7 @@ The rule was chosen by a two-stage case of each kit (``make two-stage``, inv_1 d
 
 Internal energy is the charge drawn from the power supplies over the run times VDD, less the leakage of the final state over the run, and less VDD times the charge that ngspice integrates into the load where the output rises. C times VDD squared is not used, because a run that ends after settling leaves the load a few millivolts short of the rail. Leakage is VDD times the power supply current in every input state, and ``cell_leakage_power`` is the mean over states. The supply current carries the current of ngspice's gmin conductances, which is nearly linear in gmin, so each state is solved at 1e-15 S and at 5e-16 S and the leakage is 2 F(g/2) - F(g). At ngspice's default of 1e-12 S the gmin at the inner node of a transistor stack moves that node, and sky130 nand2_1 with both inputs low came out 0.078 pW against 0.059 pW at 1e-16 S in the power check of the sample, so the smaller gmin is used. For sky130_fd_sc_hd__inv_1 with A low the sample library of the ``make bench`` run at commit da043b4 holds 0.222 pW, where the committed sample before it, solved at the default gmin alone, held 3.462 pW. The GoogleTest cases ``SweepKitRun.Sky130LeakageWithoutGmin`` and ``SweepKitRun.Sg13g2LeakageWithoutGmin`` compare both states of inv_1 of each kit with an operating point of their own at 1e-16 S, within 2 %.
 
-``ogive power-check`` holds both figures to a second simulation in a deck of its own (``decks/power_check.sp``), which shares neither the stop rule nor a cache entry with the sweep. The checks are listed in the table below, and ``make checks`` prints the worst item of each kit and corner and fails on every miss.
+``ogive power-check`` holds both figures to a second simulation in a deck of its own (``decks/power_check.sp``), which shares neither the stop rule nor a cache entry with the sweep. The energy points, the pin edges and the leakage states of a cell and corner share that deck and one model load. The checks are listed in the table below, and ``make checks`` prints the worst item of each kit and corner and fails on every miss.
 
 .. list-table::
    :header-rows: 1

@@ -325,18 +325,34 @@ const liberty::Group* power_group(const liberty::Group& cell, const arcs::Arc& a
 
 double energy_bound(double direct) { return std::max(0.05 * std::fabs(direct), 0.5e-15); }
 
+namespace {
+
+// figures of one power deck
+std::vector<PinCapacitance> pins_of(const spice::RunOutput& output, size_t count) {
+  std::vector<PinCapacitance> capacitance;
+  for (size_t k = 0; k < count; ++k)
+    capacitance.push_back({output.measures.at("pin_capacitance" + std::to_string(k)),
+                           output.measures.at("pin_swing_capacitance" + std::to_string(k))});
+  return capacitance;
+}
+
+std::vector<double> energies_of(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                const spice::Subcircuit& cell, const PowerDeck& deck,
+                                const spice::RunOutput& output,
+                                const std::vector<SettledEnergy>& points);
+
+std::map<arcs::Vector, double> leakage_of(const arcs::CellArcs& cell_arcs, const PowerDeck& deck,
+                                          const spice::RunOutput& output);
+
+}  // namespace
+
 std::vector<PinCapacitance> direct_pin_capacitance(const CharContext& context,
                                                    const arcs::CellArcs& cell_arcs,
                                                    const spice::Subcircuit& cell,
                                                    const std::filesystem::path& netlist,
                                                    const std::vector<SettledEnergy>& pins) {
   const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, false, pins);
-  const auto output = run_power_deck(context, deck, netlist);
-  std::vector<PinCapacitance> capacitance;
-  for (size_t k = 0; k < pins.size(); ++k)
-    capacitance.push_back({output.measures.at("pin_capacitance" + std::to_string(k)),
-                           output.measures.at("pin_swing_capacitance" + std::to_string(k))});
-  return capacitance;
+  return pins_of(run_power_deck(context, deck, netlist), pins.size());
 }
 double leakage_bound(double direct) { return 0.02 * std::fabs(direct); }
 
@@ -348,7 +364,24 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
                                      const std::filesystem::path& netlist,
                                      const std::vector<SettledEnergy>& points) {
   const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, points, false);
-  const auto output = run_power_deck(context, deck, netlist);
+  return energies_of(context, cell_arcs, cell, deck, run_power_deck(context, deck, netlist),
+                     points);
+}
+
+std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
+                                                const arcs::CellArcs& cell_arcs,
+                                                const spice::Subcircuit& cell,
+                                                const std::filesystem::path& netlist) {
+  const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, true);
+  return leakage_of(cell_arcs, deck, run_power_deck(context, deck, netlist));
+}
+
+namespace {
+
+std::vector<double> energies_of(const CharContext& context, const arcs::CellArcs& cell_arcs,
+                                const spice::Subcircuit& cell, const PowerDeck& deck,
+                                const spice::RunOutput& output,
+                                const std::vector<SettledEnergy>& points) {
   std::vector<double> energies;
   for (size_t k = 0; k < points.size(); ++k) {
     const std::string id = std::to_string(k);
@@ -385,12 +418,8 @@ std::vector<double> settled_energies(const CharContext& context, const arcs::Cel
   return energies;
 }
 
-std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
-                                                const arcs::CellArcs& cell_arcs,
-                                                const spice::Subcircuit& cell,
-                                                const std::filesystem::path& netlist) {
-  const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, {}, true);
-  const auto output = run_power_deck(context, deck, netlist);
+std::map<arcs::Vector, double> leakage_of(const arcs::CellArcs& cell_arcs, const PowerDeck& deck,
+                                          const spice::RunOutput& output) {
   std::map<arcs::Vector, double> leakage;
   const size_t count = size_t(1) << cell_arcs.inputs.size();
   for (size_t v = 0; v < count; ++v) {
@@ -403,6 +432,8 @@ std::map<arcs::Vector, double> low_gmin_leakage(const CharContext& context,
   }
   return leakage;
 }
+
+}  // namespace
 
 // ----------------------------------------------------------------------------
 // check against the written cell
@@ -455,11 +486,6 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
     }
   }
 
-  PowerCheck check;
-  const auto direct = settled_energies(context, cell_arcs, cell, netlist, points);
-  for (size_t k = 0; k < points.size(); ++k)
-    check.energy.push_back({items[k], written[k], direct[k], energy_bound(direct[k])});
-
   // each edge of every input pin at the kit's middle slew and load
   std::vector<SettledEnergy> pins;
   std::vector<std::pair<std::string, double>> written_pins;
@@ -493,7 +519,16 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
                                 std::stod(*pin->value(name)) * units.capacitance);
     }
   }
-  const auto direct_pins = direct_pin_capacitance(context, cell_arcs, cell, netlist, pins);
+  // energy, pins and leakage in one deck, with one model load
+  const PowerDeck deck = power_deck(context, cell_arcs, cell, netlist, points, true, pins);
+  const auto output = run_power_deck(context, deck, netlist);
+
+  PowerCheck check;
+  const auto direct = energies_of(context, cell_arcs, cell, deck, output, points);
+  for (size_t k = 0; k < points.size(); ++k)
+    check.energy.push_back({items[k], written[k], direct[k], energy_bound(direct[k])});
+
+  const auto direct_pins = pins_of(output, pins.size());
   for (size_t k = 0; k < pins.size(); ++k)
     check.pin.push_back({written_pins[k].first, written_pins[k].second, direct_pins[k].window,
                          ccs::capacitance_bound(direct_pins[k].window)});
@@ -511,7 +546,7 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   }
 
   // every leakage state of the written cell
-  const auto states = low_gmin_leakage(context, cell_arcs, cell, netlist);
+  const auto states = leakage_of(cell_arcs, deck, output);
   const auto written_states = written_cell.groups_of("leakage_power");
   for (const auto& [vector, power] : states) {
     const std::string when = arcs::when_string(vector);
