@@ -8,8 +8,8 @@ KITS    := sky130hd ihp-sg13g2
 CORNERS := fresh age1y age10y
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sample tool unit signoff checks check bench two-stage clean $(KITS:%=sample-%) $(KITS:%=all-%) \
-        $(KITS:%=checks-%)
+.PHONY: all sample tool unit signoff checks check bench two-stage pin-capacitance three-state-load clean $(KITS:%=sample-%) $(KITS:%=all-%) \
+        $(KITS:%=checks-%) paths $(KITS:%=paths-%)
 
 # ----------------------------------------------------------------------------
 # tool
@@ -39,7 +39,7 @@ $(KITS:%=all-%): all-%: tool
 # own checks
 # ----------------------------------------------------------------------------
 # Every miss fails, after the worst item of each kit and corner is printed.
-checks: $(KITS:%=checks-%)
+checks: $(KITS:%=checks-%) $(KITS:%=paths-%)
 	@status=0; for kit in $(KITS); do \
 	  cells=$$($(OGIVE) cells --kit kits/$$kit/kit.toml --sample) || exit 1; \
 	  registers=$$($(OGIVE) cells --kit kits/$$kit/kit.toml --sample --registers) || exit 1; \
@@ -63,15 +63,43 @@ checks: $(KITS:%=checks-%)
 	  sta -no_init -no_splash -exit sta/ccs_dcalc.tcl > $(BUILD)/sky130hd/checks/ccs_dcalc.log 2>&1 \
 	  || status=1; \
 	sed -n '/^==== .* to receiver/,$$p' $(BUILD)/sky130hd/checks/ccs_dcalc.log; \
+	for kit in $(KITS); do \
+	  echo "== timed path of $$kit"; \
+	  cat $(BUILD)/$$kit/paths/check.log; \
+	  [ "$$(cat $(BUILD)/$$kit/paths/status 2>/dev/null)" = 0 ] || \
+	    { echo "the timed path check of $$kit failed"; status=1; }; \
+	done; \
 	exit $$status
 
 $(KITS:%=checks-%): checks-%: sample-%
 	-$(MAKE) -k -f flow.mk KIT=$* SET=--sample CORNERS="$(CORNERS)" OGIVE=$(OGIVE) BUILD=$(BUILD) checks
 
+# Timed path of each kit's design in sta/paths, OpenSTA with both delay
+# calculators against ngspice at every corner; the arrival bound is a gate.
+paths: $(KITS:%=paths-%)
+	@for kit in $(KITS); do cat $(BUILD)/$$kit/paths/check.log; \
+	  [ "$$(cat $(BUILD)/$$kit/paths/status 2>/dev/null)" = 0 ] || exit 1; done
+
+$(KITS:%=paths-%): paths-%: sample-%
+	@mkdir -p $(BUILD)/$*/paths
+	@rm -f $(BUILD)/$*/paths/status
+	-@$(OGIVE) path-check --kit kits/$*/kit.toml --build $(BUILD) --setup sta/paths/$*.toml \
+	  --reports $(BUILD)/$*/paths --out $(BUILD)/$*/paths/paths.md > $(BUILD)/$*/paths/check.log 2>&1; \
+	  echo $$? > $(BUILD)/$*/paths/status
+
 # Driving-stage delay of inv_1 into each kit's largest sample cell, OpenSTA
 # against ngspice at every corner. A measurement, not a check.
 two-stage: sample
 	bash sta/two_stage.sh $(BUILD) $(BUILD)/two_stage.md
+
+# Timed paths under each definition of rise_capacitance and fall_capacitance,
+# and the cost of the three-state pin's driver-off capacitance on them.
+# Measurements, not checks.
+pin-capacitance: sample
+	bash sta/pin_capacitance.sh $(BUILD) $(BUILD)/pin_capacitance.md
+
+three-state-load: sample
+	bash sta/three_state_load.sh $(BUILD) $(BUILD)/three_state_load.md
 
 # ----------------------------------------------------------------------------
 # sign-off

@@ -82,7 +82,8 @@ $(KITDIR)/$(1)/cells/%.lib: $(KITDIR)/arcs/%.toml $(KITDIR)/$(1)/netlist/%.sp de
 	$(OGIVE) char --kit $(KITFILE) --build $(BUILD) --corner $(1) --cell $$* --arcs $(KITDIR)/arcs/$$*.toml \
 	  --netlist $(KITDIR)/$(1)/netlist/$$*.sp --out $$@ --templates $(KITDIR)/$(1)/cells/$$*.tmpl \
 	  --measures $(KITDIR)/$(1)/cells/$$*.ccs.csv --centres $(KITDIR)/$(1)/cells/$$*.centres.csv \
-	  $(if $(filter fresh,$(1)),,--grid-from $(KITDIR)/fresh/cells/$$*.lib)
+	  $(if $(filter fresh,$(1)),,--grid-from $(KITDIR)/fresh/cells/$$*.lib) \
+	  $(if $(PIN_CAPACITANCE),--pin-capacitance $(PIN_CAPACITANCE))
 
 $(KITDIR)/$(1)/cells/%.tmpl: $(KITDIR)/$(1)/cells/%.lib ;
 $(KITDIR)/$(1)/cells/%.ccs.csv: $(KITDIR)/$(1)/cells/%.lib ;

@@ -27,7 +27,7 @@ The findings on the architecture, with the fix that was made and the test or run
      - The CI sample contained no flip-flop and no three-state cell. The flip-flop to flip-flop path could not be linked and ``dfflibmap`` found no flip-flop, so both own checks would fail on every landing.
      - high
      - Each kit adds its three-state cell and a flip-flop to the sample (dfxtp_1 as a support cell on sky130, dfrbp_1 on sg13g2). The CI path and Yosys designs use sample cells only (sections 2, 8 and 9).
-     - The sample path and the Yosys mapping, run by CI on every landing. The three-state cells are in the sample. The flip-flops and both designs are not built yet; listed in signoff/pending.
+     - The sample paths of ``sta/paths``, run by ``make checks`` on every landing, and the Yosys mapping. The three-state cells and sky130 dfxtp_1 are in the sample. sg13g2_dfrbp_1 is not, so the sg13g2 path starts and ends at ports, and the Yosys mapping is not built yet; both are listed in signoff/pending.
    * - R2
      - Drain and source come in either order in sky130 netlists (inv_1 has ``X0 VGND A Y``). A reversed NMOS never shows a positive drain-to-source voltage, so its duty and shift were zero and the Id-Vg rule that aged current must be lower stopped the cell. The fault hand calculation used that device and could not fail.
      - high
@@ -72,12 +72,12 @@ The findings on the architecture, with the fix that was made and the test or run
      - Planted as one raw sample, the CCS time-shift fault moved the half-charge time by 0.3 ps against a bound of 0.5 ps and passed. A bound based on compressed samples at unseen points could instead fail a correct build.
      - medium
      - The fault moves the time axis of the written vector by one written sample. The check compares every written vector at its own point with an independent finer run, within half the raw step at the half-charge time plus 0.1 ps (sections 6 and 12).
-     - The fault run in the sample configuration. Not built yet; listed in signoff/pending.
+     - The fault ``ccs_time_axis_moved`` of the sky130 sample configuration, which ``tests/faults/ccs_one_vector.sh`` catches on the half-charge time of one inv_1 vector.
    * - R11
      - With receiver capacitance indexed by slew alone, the second piece of clkinv_8 falls from 19.7 fF to 14.1 fF as the cell load rises from 26 fF to 1381 fF, far outside the bound of the specification.
      - medium
      - Receiver capacitance is written inside each timing arc against slew and load, with pin-level tables only for pins that have no arc. The check is run off the grid in both axes (section 6).
-     - The receiver capacitance check. Not built yet; listed in signoff/pending.
+     - The receiver capacitance checks of ``make checks``: ``ogive ccs-points`` off the grid in both axes and in the last interval, and the receiver pieces at every grid-cell centre that refinement ran.
    * - R12
      - Every side state over the whole grid cost about 25,000 core-seconds for sg13g2 mux4_1 alone, and 1.7 to 8.6 hours on eight cores for the full library.
      - medium

@@ -94,7 +94,7 @@ Side states whose delay and transition tables lie within 1 % or 0.5 ps of each o
 
 ``rise_capacitance`` and ``fall_capacitance`` are the charge that the pin takes while its input edge moves from its first slew threshold to its delay threshold, over the voltage of that step, at the kit's middle slew and load of the first arc of the pin. This is the first receiver piece of that point, and it is what a driver must deliver before its delay is measured. The charge over the whole swing depends only on the end states, so it gives both edges one figure and loses the Miller charge of each edge, but it is the charge that a power estimate needs, so ``capacitance`` is that charge over VDD, the mean of the two edges' runs. The GoogleTest case ``PinCapacitance.MillerChargeOnOneEdgeMatchesHandCalculation`` runs ``tests/cases/miller/miller_gate.sp``, a 2 fF gate capacitance and a 1 fF Miller capacitance to a node that steps at 35 % of VDD, and must give 6.333 fF for a rising and 3 fF for a falling input.
 
-The rule was chosen by a two-stage case of each kit (``make two-stage``, inv_1 driving clkinv_8 or buf_8 through 5 fF with 20 fF beyond), whose driving-stage delay OpenSTA (``dmp_ceff_elmore``) and ngspice give at every corner. The errors of the fresh corner are listed below for the three rules that were run on the sample: the committed libraries of commit 75062ce, a sample build with the whole-window rule that is not kept, and the committed libraries that carry the present rule. With it the error stays within 3.6 ps (2.1 %) at every corner of both kits.
+The rule was chosen by a two-stage case of each kit (``make two-stage``, inv_1 driving clkinv_8 or buf_8 through 5 fF with 20 fF beyond), whose driving-stage delay OpenSTA (``dmp_ceff_elmore``) and ngspice give at every corner. The errors of the fresh corner are listed below for the three rules that were run on the sample: the committed libraries of commit 75062ce, a sample build with the whole-window rule that is not kept, and the committed libraries that carry the present rule. With it the error stays within 3.6 ps (2.1 %) at every corner of both kits. The timed paths of section 11 held the rule over whole paths against the other two definitions.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ The checks below hold the CCS data to the specification's bounds, and every miss
      - 3 % or 1 fC
    * - ``ogive ccs-points``, step
      - each arc and input edge at its slowest and fastest grid point, its fastest slew at the largest load and the centre of its last grid cell
-     - a run at a quarter of the step (charge, half-charge time and both receiver pieces)
+     - a run at a quarter of the step, a second part of the same deck with its own probes (charge, half-charge time and both receiver pieces)
      - as above, and 5 % or 0.2 fF for the pieces
    * - ``ogive ccs-points``, receiver
      - both pieces, both edges, at the centre of the last grid cell (off the grid in both axes and in the last interval), interpolated from the written table
@@ -355,7 +355,98 @@ Every search is a bisection that stops when its interval is 0.5 ps wide, and its
 
 Leakage of a register comes from an operating point of each input vector, as for any cell, so the stored state is whichever one the solution settles in, and ``when`` names the inputs alone. A transient that loads each stored state was tried first, at commit 60eb728. In runs of its leakage deck made then and not kept, two nanoseconds after the clock pulse, the body supply of sky130_fd_sc_hd__dfxtp_1 still carried 6.4 nA of displacement current, and only after 10 ms did the supplies settle to 19 pW, which a run of 25 s per state can't afford.
 
-11. Cost
+11. Timed paths
+===============
+
+Each kit has a path design of its CI sample cells in ``sta/paths``, timed by OpenSTA on the written library of every corner and run at transistor level in ngspice with the corner netlists and the same RC. ``ogive path-check`` runs both and compares the arrival at the endpoint, and ``make checks`` runs it for both kits on every landing. The two designs are listed in the table below. Constant inputs are tied in the Verilog (``1'b1``, ``1'b0``) and to the supply rails in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Launch
+     - Stages, in order
+     - Endpoint
+   * - sky130_fd_sc_hd
+     - dfxtp_1, clocked through clkinv_8 from port CLK
+     - inv_1, buf_1, nand2_1 (B high), ebufn_4 (TE_B low), clkinv_8
+     - D of a second dfxtp_1 on the same clock net
+   * - sg13g2_stdcell
+     - port DIN
+     - inv_1, buf_1, nand2_1 (B high), ebufn_2 (TE_B low), buf_8
+     - port DOUT with 20 fF
+
+The sg13g2 design starts and ends at ports while sg13g2_dfrbp_1 is not in its sample, and its flip-flop part stands in ``signoff/pending``. Every net is an RC tree written as SPEF by ``ogive path-spef`` from the design and a fixed seed (1481): a trunk of two segments from the driver, then one segment to each load, with segment resistances between 20 and 150 ohm, trunk capacitances between 0.5 and 3 fF and 0.1 to 0.5 fF at each pin. The SPEF holds no pin capacitance (``PIN_CAP NONE``), and the GoogleTest case ``PathDesign.CommittedSpefIsGenerated`` holds the committed files to the generator.
+
+Every input port is a linear ramp whose time between the slew thresholds is 100 ps, which ``set_input_transition`` gives OpenSTA. On sky130 the clock falls at 1 ns to load Q low and at 4 and 7 ns to launch Q rising and falling, and on sg13g2 DIN rises at 0.5 ns and falls at 2.5 ns, so both data edges reach the endpoint. The ngspice run has one thread, ``reltol`` of 1e-4 and a largest step of 1 ps, and the crossings and slews of every pin are read from its waveforms. OpenSTA (``sta/paths.tcl``) propagates the clock and reports the path to each endpoint edge with ``dmp_ceff_elmore`` and with ``ccs_ceff``. The arrival of both tools counts from the 50 % crossing of the launching port. The arrival of every corner, edge and delay calculator must agree with ngspice within 10 %, and a miss fails CI. A missing report line, measure or pin edge, a pin that moves the other way in ngspice, an OpenSTA warning or a path that OpenSTA reports as unconstrained fails the check. The one exception is the falling D of the sky130 design, which is unconstrained because the ``fall_constraint`` tables of dfxtp_1 are left out of the library and stand in ``signoff/pending``. Its arrival is compared like any other. The report ``build/KIT/paths/paths.md`` also gives each stage's arrival and slew and the ageing shift of each path, the arrival of an aged corner less the fresh one, from both tools.
+
+The figures of ``make paths`` on the committed sample libraries of commit cb52245 are listed in the table below, as the worst error of each kit and corner over both edges and both delay calculators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - Arrival error, range
+     - Worst ageing-shift error
+   * - sky130_fd_sc_hd
+     - fresh
+     - -1.41 to +0.70 %
+     -
+   * - sky130_fd_sc_hd
+     - age1y
+     - -1.49 to +0.70 %
+     - +6.11 ps of 19.54 ps (``ccs_ceff``, rising D)
+   * - sky130_fd_sc_hd
+     - age10y
+     - -1.61 to +0.69 %
+     - +2.20 ps of 33.37 ps (``ccs_ceff``, rising D)
+   * - sg13g2_stdcell
+     - fresh
+     - -1.70 to +1.71 %
+     -
+   * - sg13g2_stdcell
+     - age1y
+     - -1.90 to +1.38 %
+     - +3.52 ps of 8.63 ps (``ccs_ceff``, falling DOUT)
+   * - sg13g2_stdcell
+     - age10y
+     - -2.06 to +1.21 %
+     - +1.80 ps of 14.66 ps (``ccs_ceff``, falling DOUT)
+
+With ``dmp_ceff_elmore`` the shift lies within 1.94 ps (5.8 %) of ngspice on sky130 and within 1.74 ps (11.9 %) on sg13g2, with errors of both signs. The larger shifts of ``ccs_ceff`` at age1y come from the three-state stage, where its slew at Z of sky130 ebufn_4 grows from 69.8 ps at the fresh corner to 86.3 ps at age1y while ngspice gives 55.1 and 55.0 ps.
+
+The three-state output's ``capacitance``, measured with the driver off, is written as the specification requires (6.35 fF on ebufn_4 Z and 5.72 fF on ebufn_2 Z at the fresh corner). OpenSTA adds it to the net that the enabled driver drives, while the driver's tables already hold its own drain charge, so the stage is timed with that load twice. ``make three-state-load`` times both designs with the libraries as written and with that capacitance set to 0. It moves the arrival by 14 to 30 ps (2 to 4 %) on sky130 and by 20 to 34 ps (5 to 9 %) on sg13g2, and the slew at Z by 11 to 40 ps. The library keeps the capacitance, and the path figures above include its effect.
+
+``rise_capacitance`` and ``fall_capacitance`` were chosen by these paths. ``make pin-capacitance`` builds the sample once for each of three definitions, the first receiver piece of section 6, the charge over the slew window of each edge (the two receiver pieces weighted by their voltage steps) and the charge over the whole swing of each edge, and runs both designs at every corner. The results with the code of this section on the sample of commit cb52245 are listed in the table below, over both edges, all corners and both delay calculators. The prefix is the arrival at the input of the three-state cell, which the same runs give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Definition
+     - sky130 path
+     - sg13g2 path
+     - sky130 prefix
+     - sg13g2 prefix
+   * - first receiver piece
+     - -1.61 to +0.70 %
+     - -2.06 to +1.71 %
+     - -3.66 to -2.17 %
+     - -5.02 to -2.42 %
+   * - charge over the slew window
+     - -0.51 to +0.80 %
+     - +3.84 to +9.12 %
+     - -3.40 to -1.66 %
+     - -0.23 to +2.42 %
+   * - charge over the whole swing
+     - +1.06 to +2.35 %
+     - +3.17 to +6.74 %
+     - -2.37 to -0.43 %
+     - 0.00 to +2.36 %
+
+The first receiver piece gives the least worst path error (2.06 %) and errors of both signs, so it stays the written definition. The slew window puts every sg13g2 path late by up to 9.12 %, and the whole swing puts every path of both kits late. The prefixes show the other side. With the first piece the paths up to the three-state cell run early on both kits, where the small cells hand on slews 15 to 18 % faster than ngspice's, and the three-state stage's double load makes up for it on the whole path. This stands in ``signoff/pending`` as ``ogive:part:pin-capacitance-slew``.
+
+12. Cost
 ========
 
 ``make bench`` runs the sample flow of both kits from an empty cache in ``build/bench`` and writes ``build/bench.md``. It reads the run ledgers and counts the written table points of each merged library, which are the entries of its ``cell_rise`` and ``cell_fall`` tables (each comes from one transient, which also gives the transition). The ngspice core-seconds are those of the ngspice processes alone, so the time of ``ogive`` itself and of make is not counted. The runs of ``ogive arcs``, ``ogive duty`` and ``ogive fit`` serve every corner and have a row of their own. The benchmark is a measurement and never gates CI.

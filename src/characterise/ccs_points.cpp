@@ -130,8 +130,9 @@ CcsPointCheck check_ccs_points(const CharContext& context, const arcs::CellArcs&
 
   CharContext quarter_context = context;
   quarter_context.step_fraction = 0.25;
-  const auto normal = run_points(context, cell_arcs, cell, netlist, requests);
-  const auto quarter = run_points(quarter_context, cell_arcs, cell, netlist, requests);
+  const auto runs = run_points_at_steps(context, cell_arcs, cell, netlist, requests, {1.0, 0.25});
+  const auto& normal = runs[0];
+  const auto& quarter = runs[1];
 
   CcsPointCheck check;
   for (size_t k = 0; k < requests.size(); ++k) {

@@ -92,6 +92,29 @@ bool receiver_misses(double interpolated, double direct, const RefineLimits& lim
   return receiver_error(interpolated, direct, limits) > 1;
 }
 
+PinDefinition pin_definition_of(const std::string& name) {
+  if (name == "first-piece") return PinDefinition::first_piece;
+  if (name == "slew-window") return PinDefinition::slew_window;
+  if (name == "swing") return PinDefinition::swing;
+  throw Error("unknown pin capacitance definition '" + name + "'");
+}
+
+double pin_capacitance(PinDefinition definition, const liberty::Thresholds& thresholds,
+                       double receiver1, double receiver2, double swing) {
+  const double below = thresholds.input_rise - thresholds.slew_lower_rise;
+  const double above = thresholds.slew_upper_rise - thresholds.input_rise;
+  switch (definition) {
+    case PinDefinition::slew_window:
+      if (!(below > 0) || !(above > 0)) throw Error("slew window without a step on each side");
+      return (receiver1 * below + receiver2 * above) / (below + above);
+    case PinDefinition::swing:
+      return swing;
+    case PinDefinition::first_piece:
+      break;
+  }
+  return receiver1;
+}
+
 std::pair<bool, bool> centre_split(double slew_error, double load_error) {
   if (std::isnan(slew_error) || std::isnan(load_error))
     throw Error("centre split on an edge error that is not a number");
@@ -463,7 +486,7 @@ using Probes = std::map<ProbeKey, Probe>;
 Sweep make_sweep(const CharContext& context, const arcs::CellArcs& cell_arcs,
                  const spice::Subcircuit& cell, const std::filesystem::path& netlist) {
   Sweep sweep{context, cell_arcs, cell, std::filesystem::absolute(netlist),
-              context.header.nom_voltage * context.header.units.voltage, {}, {}};
+              context.header.nom_voltage * context.header.units.voltage, {}, {}, {}};
   for (const auto& port : cell.ports)
     if (contains(context.kit.power_supplies, port)) sweep.power_ports.push_back(port);
   if (sweep.power_ports.empty()) throw Error(cell.name + ": no power supply port");
@@ -525,6 +548,7 @@ struct DeckPart {
   DeckJobs jobs;
   std::string preamble;
   std::vector<std::string> read;   // values the preamble prints
+  double step_fraction = 1.0;      // of each point's maximum step, times the context's
 };
 
 // Preload transient of one loaded state: every input follows the sequence
@@ -834,7 +858,8 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
            << number(least_step) << "\nend\n"
            << "if point_step > " << number(largest_step) << "\nlet point_step = "
            << number(largest_step) << "\nend\n"
-           << "let point_step = point_step * " << number(step_scale * context.step_fraction) << "\n"
+           << "let point_step = point_step * "
+           << number(step_scale * context.step_fraction * parts[part_index].step_fraction) << "\n"
            << "tran $&point_step $&stop_time 0 $&point_step\n"
            << "meas tran d" << id << " trig " << in << " val=" << number(in_level) << in_edge
            << " targ " << out << " val=" << number(out_level) << out_edge << "\n";
@@ -1080,7 +1105,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
 }
 
 DeckResults run_sweep(const Sweep& sweep, const DeckJobs& jobs) {
-  return run_sweeps(sweep, {DeckPart{jobs, "", {}}}).front();
+  return run_sweeps(sweep, {DeckPart{jobs, "", {}, 1.0}}).front();
 }
 
 // ----------------------------------------------------------------------------
@@ -1685,13 +1710,17 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
           }
   }
 
-  // Pin capacitance at the kit's middle slew and load for each edge is the
-  // first receiver piece, the charge a driver delivers from the first slew
-  // threshold to the delay threshold. The charge over the whole swing depends
-  // only on the end states and loses the Miller charge of each edge, but it is
-  // what a power estimate needs, so it stays as the pin's capacitance.
-  // An edge that only a disable arc gives takes its piece from the disable
-  // bench, and the swing charge then comes from the other edge alone.
+  // Pin capacitance at the kit's middle slew and load for each edge follows
+  // the context's definition, the first receiver piece unless a study asks
+  // for another. The charge over the whole swing depends only on the end
+  // states and loses the Miller charge of each edge, but it is what a power
+  // estimate needs, so it stays as the pin's capacitance. An edge that only a
+  // disable arc gives takes its first piece from the disable bench under
+  // every definition, and the swing charge then comes from the other edge.
+  const auto edge_capacitance = [&](double receiver1, double receiver2, double edge_swing) {
+    return characterise::pin_capacitance(context.pin_capacitance, context.header.thresholds,
+                                         receiver1, receiver2, edge_swing);
+  };
   for (const auto& input : cell_arcs.inputs) {
     double swing = 0;
     int swings = 0;
@@ -1707,7 +1736,7 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
                                         std::make_pair(input, rise));
       if (from_bench != bench_edges.end()) {
         const auto& bench = bench_results.at(size_t(from_bench - bench_edges.begin()));
-        written[input] = bench.receiver1;
+        written[input] = edge_capacitance(bench.receiver1, bench.receiver2, bench.swing);
         swing += bench.swing;
         ++swings;
         continue;
@@ -1718,8 +1747,9 @@ CellResult characterise(const CharContext& context, const liberty::KitCell& kit_
       const double slew = kit_grid->index_1[kit_grid->index_1.size() / 2] * units.time;
       const double load = kit_grid->index_2[kit_grid->index_2.size() / 2] * units.capacitance;
       const auto& point = results.at({a, s, rise, slew, load});
-      written[input] = point.receiver1;
-      swing += (rise ? -point.input_charge : point.input_charge) / sweep.vdd;
+      const double edge_swing = (rise ? -point.input_charge : point.input_charge) / sweep.vdd;
+      written[input] = edge_capacitance(point.receiver1, point.receiver2, edge_swing);
+      swing += edge_swing;
       ++swings;
     }
     if (swings == 0) throw Error(cell.name + ": pin " + input + " has no swept edge");
@@ -1765,6 +1795,13 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
                                     const spice::Subcircuit& cell,
                                     const std::filesystem::path& netlist,
                                     const std::vector<PointRequest>& requests) {
+  return run_points_at_steps(context, cell_arcs, cell, netlist, requests, {1.0}).front();
+}
+
+std::vector<std::vector<PointResult>> run_points_at_steps(
+    const CharContext& context, const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+    const std::filesystem::path& netlist, const std::vector<PointRequest>& requests,
+    const std::vector<double>& step_fractions) {
   DeckJobs jobs;
   jobs.ccs = true;
   for (const auto& request : requests) {
@@ -1777,9 +1814,13 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
     if (range->second != request.slew_range)
       throw Error(cell.name + ": two probe slew ranges for one arc");
   }
-  const auto deck = run_sweep(make_sweep(context, cell_arcs, cell, netlist), jobs);
-  std::vector<PointResult> results;
-  for (const auto& key : jobs.points) results.push_back(deck.points.at(key));
+  if (step_fractions.empty()) throw Error(cell.name + ": no step fraction for the points");
+  std::vector<DeckPart> parts;
+  for (double fraction : step_fractions) parts.push_back(DeckPart{jobs, "", {}, fraction});
+  const auto decks = run_sweeps(make_sweep(context, cell_arcs, cell, netlist), parts);
+  std::vector<std::vector<PointResult>> results(decks.size());
+  for (size_t part = 0; part < decks.size(); ++part)
+    for (const auto& key : jobs.points) results[part].push_back(decks[part].points.at(key));
   return results;
 }
 
@@ -1936,7 +1977,7 @@ std::vector<std::vector<MiddleDelay>> middle_delays(
   // stops the fit.
   std::vector<DeckPart> parts;
   for (size_t k = 0; k < source_values.size(); ++k) {
-    DeckPart part{jobs, "", {}};
+    DeckPart part{jobs, "", {}, 1.0};
     std::ostringstream preamble;
     for (const auto& [device, value] : source_values[k]) {
       const std::string source = "@v.x1.vdvth_" + lower(device) + "[dc]";

@@ -214,6 +214,17 @@ struct CellResult {
 using GridMap = std::map<std::tuple<std::string, std::string, std::string>,
                          std::pair<std::vector<double>, std::vector<double>>>;
 
+// Definition of rise_capacitance and fall_capacitance at the kit's middle
+// slew and load: the first receiver piece, the charge over the slew window,
+// or the charge over the whole swing of the edge, each over its voltage step.
+enum class PinDefinition { first_piece, slew_window, swing };
+PinDefinition pin_definition_of(const std::string& name);   // unknown name is an Error
+
+// Pin capacitance of one edge from its receiver pieces and its swing charge
+// over VDD, with the slew window weighted by the voltage step of each piece.
+double pin_capacitance(PinDefinition definition, const liberty::Thresholds& thresholds,
+                       double receiver1, double receiver2, double swing);
+
 struct CharContext {
   const Kit& kit;
   const liberty::KitHeader& header;
@@ -223,6 +234,7 @@ struct CharContext {
   GridMap fixed_grids;   // when set, every arc takes its grid from here unrefined
   std::vector<ConstraintTables> fresh_constraints;   // an aged corner's grids and estimates
   double step_fraction = 1.0;   // of each point's maximum step; below 1 only for step proofs
+  PinDefinition pin_capacitance = PinDefinition::first_piece;
 };
 
 // Grids of the unconditional arcs of a written cell group.
@@ -252,6 +264,13 @@ std::vector<PointResult> run_points(const CharContext& context, const arcs::Cell
                                     const spice::Subcircuit& cell,
                                     const std::filesystem::path& netlist,
                                     const std::vector<PointRequest>& requests);
+
+// The same points once for each step fraction, as parts of one deck with one
+// model load.
+std::vector<std::vector<PointResult>> run_points_at_steps(
+    const CharContext& context, const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,
+    const std::filesystem::path& netlist, const std::vector<PointRequest>& requests,
+    const std::vector<double>& step_fractions);
 
 // States of a clear or preset arc whose delays or transitions at the kit
 // grid's four corners and centre all lie within 1 % or 0.5 ps of a slower

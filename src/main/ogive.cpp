@@ -9,6 +9,7 @@
 #include <iostream>
 #include <algorithm>
 #include <map>
+#include <memory>
 #include <optional>
 #include <string>
 #include <vector>
@@ -27,6 +28,8 @@
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/parser.hpp"
+#include "paths/check.hpp"
+#include "paths/path.hpp"
 #include "report/bench.hpp"
 #include "spice/netlist.hpp"
 #include "spice/runner.hpp"
@@ -52,11 +55,15 @@ const char* usage =
     "  char   --corner C --cell CELL --arcs FILE --netlist FILE --out FILE --templates FILE\n"
     "         --measures FILE   (ngspice's own figures of every written current vector)\n"
     "         --centres FILE    (receiver pieces at every grid-cell centre run)\n"
+    "         [--pin-capacitance first-piece|slew-window|swing]   (definition for a study)\n"
     "         [--grid-from FILE]   (take the refined grids of a written cell, unrefined)\n"
     "  ccs-check --library LIB --measures \"FILE ...\" --out CSV [--count N]\n"
     "  ccs-points --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  power-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
     "  constraint-check --corner C --cell CELL --arcs FILE --netlist FILE --library FRAGMENT --out CSV\n"
+    "  path-spef  --setup sta/paths/KIT.toml --out FILE   (RC nets of the path design)\n"
+    "  path-check --setup sta/paths/KIT.toml --reports DIR --out FILE   (OpenSTA against ngspice\n"
+    "         at every corner; DIR holds sta_CORNER_CALCULATOR_EDGE.txt)\n"
     "  check-summary --corner C --pending FILE --files \"CSV ...\"   (worst item of each kind;\n"
     "         misses that FILE lists as ogive:miss:C:ITEM are printed and not counted)\n"
     "options: --build DIR (build), --decks DIR (decks)\n";
@@ -595,6 +602,8 @@ int command_char(const Options& options, const Kit& kit) {
 
   spice::Runner runner(kit, runner_options(options, kit, "char", corner, cell));
   characterise::CharContext context{kit, header, options.get_or("decks", "decks"), runner, {}, {}};
+  context.pin_capacitance =
+      characterise::pin_definition_of(options.get_or("pin-capacitance", "first-piece"));
   if (options.values.count("grid-from")) {
     context.fixed_grids = characterise::read_grids(options.get("grid-from"), header.units);
     if (!cell_arcs.constraints.empty())
@@ -804,6 +813,40 @@ int command_check_summary(const Options& options) {
   return misses == 0 ? 0 : 1;
 }
 
+// ----------------------------------------------------------------------------
+// timed paths
+// ----------------------------------------------------------------------------
+int command_path_spef(const Options& options, const Kit& kit) {
+  const auto setup = paths::read_setup(options.get("setup"));
+  if (setup.kit != kit.name) throw Error("path setup is for kit " + setup.kit + ", not " + kit.name);
+  const auto design = paths::parse_verilog(read_text(setup.verilog));
+  const auto library = liberty::parse_file(kit.liberty);
+  paths::OutputPins outputs;
+  for (const auto& instance : design.instances) {
+    if (outputs.count(instance.cell)) continue;
+    auto& pins = outputs[instance.cell];
+    for (const auto& pin : liberty::read_kit_cell(library, instance.cell).pins)
+      if (pin.direction == "output") pins.insert(pin.name);
+  }
+  const auto nets = paths::rc_nets(design, outputs, setup.seed);
+  write_file(options.get("out"), paths::write_spef(design, nets));
+  return 0;
+}
+
+int command_path_check(const Options& options, const Kit& kit) {
+  const auto library = liberty::parse_file(kit.liberty);
+  paths::PathCheckInputs inputs{kit, liberty::read_header(library), options.get("setup"),
+                                options.get_or("build", "build"), options.get("reports"),
+                                "sta/paths.tcl", options.get("out"),
+                                spice::load_template(options.get_or("decks", "decks"), "path"),
+                                {"fresh", "age1y", "age10y"}, {"dmp_ceff_elmore", "ccs_ceff"},
+                                0.10, {}};
+  inputs.runner_for = [&](const std::string& corner) {
+    return std::make_unique<spice::Runner>(kit, runner_options(options, kit, "path", corner, ""));
+  };
+  return paths::path_check(inputs, std::cout) == 0 ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -826,6 +869,8 @@ int main(int argc, char** argv) {
     if (options.command == "power-check") return command_power_check(options, kit);
     if (options.command == "constraint-check") return command_constraint_check(options, kit);
     if (options.command == "check-summary") return command_check_summary(options);
+    if (options.command == "path-spef") return command_path_spef(options, kit);
+    if (options.command == "path-check") return command_path_check(options, kit);
     throw Error("unknown command " + options.command + "\n" + usage);
   } catch (const std::exception& error) {
     std::cerr << "ogive: " << error.what() << "\n";

@@ -170,3 +170,32 @@ TEST(PowerBounds, JustInsideAndPast) {
     EXPECT_FALSE(outside.passes()) << c.item;
   }
 }
+
+// ----------------------------------------------------------------------------
+// pin capacitance definitions of the study
+// ----------------------------------------------------------------------------
+// Pieces of 2 fF and 4 fF with a swing charge of 3.5 fF: the slew window of
+// 20, 50 and 80 % weighs both pieces by 0.3 V/V, the mean 3 fF, and a window
+// of 20, 50 and 90 % weighs them 0.3 and 0.4, (0.6 + 1.6) / 0.7 = 3.1429 fF.
+TEST(PinDefinition, DefinitionsMatchHandCalculation) {
+  liberty::Thresholds thresholds;
+  thresholds.input_rise = 50;
+  thresholds.slew_lower_rise = 20;
+  thresholds.slew_upper_rise = 80;
+  using characterise::PinDefinition;
+  EXPECT_DOUBLE_EQ(characterise::pin_capacitance(PinDefinition::first_piece, thresholds, 2e-15, 4e-15, 3.5e-15), 2e-15);
+  EXPECT_NEAR(characterise::pin_capacitance(PinDefinition::slew_window, thresholds, 2e-15, 4e-15, 3.5e-15), 3e-15, 1e-24);
+  EXPECT_DOUBLE_EQ(characterise::pin_capacitance(PinDefinition::swing, thresholds, 2e-15, 4e-15, 3.5e-15), 3.5e-15);
+  thresholds.slew_upper_rise = 90;
+  EXPECT_NEAR(characterise::pin_capacitance(PinDefinition::slew_window, thresholds, 2e-15, 4e-15, 3.5e-15),
+              2.2e-15 / 0.7, 1e-24);
+  thresholds.slew_upper_rise = 50;
+  EXPECT_THROW(characterise::pin_capacitance(PinDefinition::slew_window, thresholds, 2e-15, 4e-15, 3.5e-15),
+               Error);
+}
+
+TEST(PinDefinition, UnknownNameFails) {
+  EXPECT_EQ(characterise::pin_definition_of("slew-window"), characterise::PinDefinition::slew_window);
+  EXPECT_THROW(characterise::pin_definition_of("whole"), Error);
+  EXPECT_THROW(characterise::pin_definition_of(""), Error);
+}

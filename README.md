@@ -10,11 +10,11 @@ Two commands cover normal use. The first characterises the CI sample of both kit
 
     make -j$(nproc) sample
 
-The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample, runs the own checks of CCS data, energy, leakage, pin capacitance and constraints (`make checks`, which prints the worst item of each kit and corner and the misses that `signoff/pending` lists) and runs `signoff run` on both sample configurations:
+The second is the test command. It builds the tool, runs the GoogleTest suite, characterises the sample, runs the own checks of CCS data, energy, leakage, pin capacitance and constraints and the timed path of each kit (`make checks`, which prints the worst item of each kit and corner and the misses that `signoff/pending` lists) and runs `signoff run` on both sample configurations:
 
     make check
 
-`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `make bench` runs the sample from an empty cache in `build/bench` and writes `build/bench.md`, a table of transients, model loads, ngspice core-seconds, peak memory and written table points for each kit and corner. It measures the flow and is never part of a test. `make two-stage` times inv_1 driving each kit's largest sample cell in OpenSTA and in ngspice at every corner and writes `build/two_stage.md`, also a measurement. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
+`make -j$(nproc) all` characterises every cell named in `kits/KIT/kit.toml`. `make bench` runs the sample from an empty cache in `build/bench` and writes `build/bench.md`, a table of transients, model loads, ngspice core-seconds, peak memory and written table points for each kit and corner. It measures the flow and is never part of a test. `make two-stage` times inv_1 driving each kit's largest sample cell in OpenSTA and in ngspice at every corner and writes `build/two_stage.md`, also a measurement. `make paths` runs the timed path designs of `sta/paths` alone, and writes `build/KIT/paths/paths.md`. `make pin-capacitance` repeats them on sample libraries built with each definition of the pin capacitance, and `make three-state-load` times them with and without the driver-off capacitance of the three-state output; both are measurements. `.ci/run` installs the Debian packages, runs `make check`, prints the stage times and `signoff/pending`, and fails when a pending row names an accuracy check.
 
 ## 2. Tools
 
@@ -24,7 +24,7 @@ The table below lists what the flow uses. The Debian packages are installed by `
 |---|---|
 | `signoff` | the project's sign-off (configured in `signoff/NAME.toml`); only its last line `SIGNOFF PASS` means signed off, while `SIGNOFF OPEN` means that all that failed stands in `signoff/pending` |
 | ngspice (45) | every simulation, one thread per run |
-| OpenSTA (`sta`), Yosys | read the written Liberty (inside `signoff`) |
+| OpenSTA (`sta`), Yosys | read the written Liberty (inside `signoff`); OpenSTA also times the path designs of `sta/paths` and the CCS net of `sta/ccs_net.v` |
 | cmake, g++, ccache | build (no `-march=native`) |
 | libboost-dev (Spirit X3), libeigen3-dev, libtomlplusplus-dev, libssl-dev, libgtest-dev | Liberty reader, numerics, kit files, SHA-256 cache keys, unit tests |
 | gnuplot-nox | report plots |
@@ -45,10 +45,11 @@ The folders follow the flow.
 | `src/ageing` | power laws, duty factor, shifted netlists, Id-Vg confirmation, lifetime fit |
 | `src/ccs` | current waveforms, their reduction, receiver capacitance and the vector check |
 | `src/report` | benchmark table of the run ledger |
+| `src/paths` | timed paths: design and SPEF reader and writer, ngspice deck, OpenSTA report reader, path gate |
 | `src/main` | the `ogive` command |
 | `decks` | ngspice deck templates |
 | `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
-| `sta` | OpenSTA Tcl and the net on which `ccs_ceff` and `prima` are shown to use the CCS data |
+| `sta` | OpenSTA Tcl, the net on which `ccs_ceff` and `prima` are shown to use the CCS data, and the timed path designs in `sta/paths` (Verilog, SPEF written by `ogive path-spef`, stimulus) |
 | `signoff` | sign-off configurations, locked limits, `pending` |
 | `tests/unit`, `tests/cases` | GoogleTest sources and the project's own test inputs |
 | `doc` | method, ageing sheet, changes to the architecture and design review |
