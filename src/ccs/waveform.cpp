@@ -284,173 +284,205 @@ Waveform reduce(const Waveform& raw, const ReductionLimits& limits) {
       if (!fixed[j] && kept[j]) queue.emplace(removal_change(j), j, previous[j], next[j]);
   }
 
-  // The greedy removal stops at thinned_samples, and a dynamic program then
-  // picks the written samples among those, the least summed area error of
-  // the trapezoids first. The greedy removal alone missed the charge by
-  // 0.7 % on a sky130 buf_1 tail, where the best choice misses by 0.02 %.
-  std::vector<std::size_t> thinned;
-  for (std::size_t i = 0; i < count; ++i)
-    if (kept[i]) thinned.push_back(i);
-  const std::size_t points = thinned.size();
-  const std::size_t wanted = std::min(limits.samples, points);
-  const std::vector<double> running = running_charge(raw);
-  std::vector<std::size_t> fixed_before(count + 1, 0);
-  for (std::size_t i = 0; i < count; ++i) fixed_before[i + 1] = fixed_before[i] + fixed[i];
-  auto segment_error = [&](std::size_t p, std::size_t r) {
-    const std::size_t a = thinned[p], b = thinned[r];
-    if (fixed_before[b] > fixed_before[a + 1]) return std::numeric_limits<double>::infinity();
-    const double chord = 0.5 * (raw.value[a] + raw.value[b]) * (raw.time[b] - raw.time[a]);
-    return std::fabs(chord - (running[b] - running[a]));
-  };
-  const double infinity = std::numeric_limits<double>::infinity();
-  std::vector<std::vector<double>> best(wanted + 1, std::vector<double>(points, infinity));
-  std::vector<std::vector<std::size_t>> from(wanted + 1, std::vector<std::size_t>(points, 0));
-  best[1][0] = 0;
-  for (std::size_t k = 2; k <= wanted; ++k)
-    for (std::size_t r = 1; r < points; ++r)
-      for (std::size_t p = k - 2; p < r; ++p) {
-        if (best[k - 1][p] == infinity) continue;
-        const double total = best[k - 1][p] + segment_error(p, r);
-        if (total < best[k][r]) {
-          best[k][r] = total;
-          from[k][r] = p;
+  // The written samples are chosen for the shape of the running charge first.
+  // Where that choice can't meet the charge and half-charge limits, even with
+  // slides, the summed area error alone chooses them (a 20-sample reduction
+  // of a smooth rise and tail on a 59 ps raw step needs it).
+  const std::vector<bool> thinned_kept = kept;
+  auto select = [&](bool shape) -> Waveform {
+    std::vector<bool> kept = thinned_kept;
+    // The greedy removal stops at thinned_samples, and a dynamic program then
+    // picks the written samples among those, the least summed segment error
+    // first. The greedy removal alone missed the charge by
+    // 0.7 % on a sky130 buf_1 tail, where the best choice misses by 0.02 %.
+    std::vector<std::size_t> thinned;
+    for (std::size_t i = 0; i < count; ++i)
+      if (kept[i]) thinned.push_back(i);
+    const std::size_t points = thinned.size();
+    const std::size_t wanted = std::min(limits.samples, points);
+    const std::vector<double> running = running_charge(raw);
+    std::vector<std::size_t> fixed_before(count + 1, 0);
+    for (std::size_t i = 0; i < count; ++i) fixed_before[i + 1] = fixed_before[i] + fixed[i];
+    // A segment's error is the largest gap between its chord's running charge
+    // and the raw one at the thinned samples it spans, which is the output
+    // voltage error on a capacitive load. The net area of a chord across the
+    // S-shaped front of a pulse cancels, and as the measure it let one chord
+    // span the whole front of sky130 ebufn_4 A to Z (20 to 80 % of the voltage
+    // 73 ps against ngspice's 46 ps at age1y, 53 ps and 15.7 fF).
+    std::vector<std::vector<double>> spread(points, std::vector<double>(points, 0.0));
+    for (std::size_t p = 0; p < points && shape; ++p)
+      for (std::size_t r = p + 1; r < points; ++r) {
+        const std::size_t a = thinned[p], b = thinned[r];
+        const double slope = (raw.value[b] - raw.value[a]) / (raw.time[b] - raw.time[a]);
+        double largest = 0;
+        for (std::size_t m = p + 1; m <= r; ++m) {
+          const double step = raw.time[thinned[m]] - raw.time[a];
+          const double chord = raw.value[a] * step + 0.5 * slope * step * step;
+          largest = std::max(largest, std::fabs(chord - (running[thinned[m]] - running[a])));
         }
+        spread[p][r] = largest;
       }
-  if (best[wanted][points - 1] == infinity)
-    throw Error("reduction to " + std::to_string(wanted) + " samples found no path");
-  std::fill(kept.begin(), kept.end(), false);
-  for (std::size_t k = wanted, r = points - 1; k >= 1; --k) {
-    kept[thinned[r]] = true;
-    if (k == 1) break;
-    r = from[k][r];
-  }
-
-  // Each kept sample may then move between its neighbours to bring the
-  // charge and the half-charge time closer to the raw ones, because the area
-  // errors before the half-charge point all shift that time one way.
-  std::vector<std::size_t> chosen;
-  for (std::size_t i = 0; i < count; ++i)
-    if (kept[i]) chosen.push_back(i);
-  const double raw_total = charge(raw);
-  const double raw_half_time = half_charge_time(raw);
-  auto subset = [&](const std::vector<std::size_t>& indices) {
-    Waveform part;
-    for (std::size_t i : indices) {
-      part.time.push_back(raw.time[i]);
-      part.value.push_back(raw.value[i]);
-    }
-    return part;
-  };
-  auto cost = [&](const std::vector<std::size_t>& indices) {
-    const Waveform part = subset(indices);
-    const double charge_error =
-        (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
-    const double time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
-    return std::max(std::fabs(charge_error), std::fabs(time_error));
-  };
-  double least = cost(chosen);
-  for (int sweep = 0; sweep < 20 && least > 0.5; ++sweep) {
-    bool improved = false;
-    for (std::size_t i = 1; i + 1 < chosen.size(); ++i) {
-      if (fixed[chosen[i]]) continue;
-      for (std::size_t candidate = chosen[i - 1] + 1; candidate < chosen[i + 1]; ++candidate) {
-        if (candidate == chosen[i]) continue;
-        const std::size_t was = chosen[i];
-        chosen[i] = candidate;
-        const double trial = cost(chosen);
-        if (trial < least) {
-          least = trial;
-          improved = true;
-        } else {
-          chosen[i] = was;
-        }
-      }
-    }
-    if (!improved) break;
-  }
-  std::fill(kept.begin(), kept.end(), false);
-  for (std::size_t i : chosen) kept[i] = true;
-
-  Waveform reduced;
-  std::vector<bool> pinned;
-  for (std::size_t i = 0; i < count; ++i) {
-    if (!kept[i]) continue;
-    reduced.time.push_back(raw.time[i]);
-    reduced.value.push_back(raw.value[i]);
-    pinned.push_back(fixed[i]);
-  }
-
-  // Slides between raw samples. A kept sample may slide along the raw
-  // piecewise-linear waveform between its neighbours. On a wide pulse with a
-  // 20 ps raw step (sky130 buf_1 at a slow input) no choice among the raw
-  // samples holds the half-charge time within 0.1 ps, because the small area
-  // errors of the trapezoids before it all lean one way. One slide before the
-  // half-charge samples and one after them cancel the two sums.
-  auto interpolated = [&](double t) {
-    const auto upper = std::upper_bound(raw.time.begin(), raw.time.end(), t);
-    std::size_t low = static_cast<std::size_t>(upper - raw.time.begin());
-    low = low == 0 ? 0 : std::min(low - 1, count - 2);
-    return value_at(raw, low, t);
-  };
-  // The slides minimise the sum of squares of the two errors, which has no
-  // kink where they are equal, and each slide is searched on three nested
-  // grids. On sg13g2 ebufn_2 at 2.5 ns and 604 fF the half-charge time moved
-  // by 0.1 ps for every 1 ps of one sample's slide, finer than one grid of
-  // 64 positions between its neighbours could place it.
-  double charge_error = 0, time_error = 0;
-  auto reduced_cost = [&](const Waveform& part) {
-    charge_error = (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
-    time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
-    return charge_error * charge_error + time_error * time_error;
-  };
-  double reduced_least = reduced_cost(reduced);
-  auto within_half = [&] { return std::fabs(charge_error) <= 0.5 && std::fabs(time_error) <= 0.5; };
-  for (int round = 0; round < 8 && !within_half(); ++round)
-    for (std::size_t j = 1; j + 1 < reduced.time.size(); ++j) {
-      if (pinned[j]) continue;
-      const double was_time = reduced.time[j], was_value = reduced.value[j];
-      double best_time = was_time;
-      // A slide stays a sixty-fourth of the interval, and at least 10 fs, off
-      // each neighbour, so that the written times (seven digits in ns) stay
-      // strictly increasing.
-      const double span = reduced.time[j + 1] - reduced.time[j - 1];
-      const double gap = std::max(span / 64.0, 10e-15);
-      const double lowest = reduced.time[j - 1] + gap, highest = reduced.time[j + 1] - gap;
-      if (!(lowest < highest)) continue;
-      double low = lowest, high = highest;
-      for (int level = 0; level < 3; ++level) {
-        const double step_width = (high - low) / 64.0;
-        for (int step = 0; step <= 64; ++step) {
-          const double t = low + step_width * step;
-          reduced.time[j] = t;
-          reduced.value[j] = interpolated(t);
-          const double trial = reduced_cost(reduced);
-          if (trial < reduced_least) {
-            reduced_least = trial;
-            best_time = t;
+    auto segment_error = [&](std::size_t p, std::size_t r) {
+      const std::size_t a = thinned[p], b = thinned[r];
+      if (fixed_before[b] > fixed_before[a + 1]) return std::numeric_limits<double>::infinity();
+      const double chord = 0.5 * (raw.value[a] + raw.value[b]) * (raw.time[b] - raw.time[a]);
+      return (shape ? spread[p][r] : 0.0) + std::fabs(chord - (running[b] - running[a]));
+    };
+    const double infinity = std::numeric_limits<double>::infinity();
+    std::vector<std::vector<double>> best(wanted + 1, std::vector<double>(points, infinity));
+    std::vector<std::vector<std::size_t>> from(wanted + 1, std::vector<std::size_t>(points, 0));
+    best[1][0] = 0;
+    for (std::size_t k = 2; k <= wanted; ++k)
+      for (std::size_t r = 1; r < points; ++r)
+        for (std::size_t p = k - 2; p < r; ++p) {
+          if (best[k - 1][p] == infinity) continue;
+          const double total = best[k - 1][p] + segment_error(p, r);
+          if (total < best[k][r]) {
+            best[k][r] = total;
+            from[k][r] = p;
           }
         }
-        low = std::max(lowest, best_time - step_width);
-        high = std::min(highest, best_time + step_width);
-      }
-      reduced.time[j] = best_time;
-      reduced.value[j] = best_time == was_time ? was_value : interpolated(best_time);
-      reduced_cost(reduced);
+    if (best[wanted][points - 1] == infinity)
+      throw Error("reduction to " + std::to_string(wanted) + " samples found no path");
+    std::fill(kept.begin(), kept.end(), false);
+    for (std::size_t k = wanted, r = points - 1; k >= 1; --k) {
+      kept[thinned[r]] = true;
+      if (k == 1) break;
+      r = from[k][r];
     }
 
-  // Charge and half-charge time against the raw waveform
-  const double raw_charge = charge(raw);
-  const double reduced_charge = charge(reduced);
-  if (!(std::fabs(reduced_charge - raw_charge) <= limits.charge_fraction * std::fabs(raw_charge)))
-    throw Error("reduced charge " + figure(reduced_charge) + " C differs from the raw " +
-                figure(raw_charge) + " C by more than " +
-                figure(100 * limits.charge_fraction) + " %");
-  const double raw_half = half_charge_time(raw);
-  const double reduced_half = half_charge_time(reduced);
-  if (!(std::fabs(reduced_half - raw_half) <= limits.half_time))
-    throw Error("reduced half-charge time " + figure(reduced_half) + " s differs from the raw " +
-                figure(raw_half) + " s by more than " + figure(limits.half_time) + " s");
-  return reduced;
+    // Each kept sample may then move between its neighbours to bring the
+    // charge and the half-charge time closer to the raw ones, because the area
+    // errors before the half-charge point all shift that time one way.
+    std::vector<std::size_t> chosen;
+    for (std::size_t i = 0; i < count; ++i)
+      if (kept[i]) chosen.push_back(i);
+    const double raw_total = charge(raw);
+    const double raw_half_time = half_charge_time(raw);
+    auto subset = [&](const std::vector<std::size_t>& indices) {
+      Waveform part;
+      for (std::size_t i : indices) {
+        part.time.push_back(raw.time[i]);
+        part.value.push_back(raw.value[i]);
+      }
+      return part;
+    };
+    auto cost = [&](const std::vector<std::size_t>& indices) {
+      const Waveform part = subset(indices);
+      const double charge_error =
+          (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
+      const double time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
+      return std::max(std::fabs(charge_error), std::fabs(time_error));
+    };
+    double least = cost(chosen);
+    for (int sweep = 0; sweep < 20 && least > 0.5; ++sweep) {
+      bool improved = false;
+      for (std::size_t i = 1; i + 1 < chosen.size(); ++i) {
+        if (fixed[chosen[i]]) continue;
+        for (std::size_t candidate = chosen[i - 1] + 1; candidate < chosen[i + 1]; ++candidate) {
+          if (candidate == chosen[i]) continue;
+          const std::size_t was = chosen[i];
+          chosen[i] = candidate;
+          const double trial = cost(chosen);
+          if (trial < least) {
+            least = trial;
+            improved = true;
+          } else {
+            chosen[i] = was;
+          }
+        }
+      }
+      if (!improved) break;
+    }
+    std::fill(kept.begin(), kept.end(), false);
+    for (std::size_t i : chosen) kept[i] = true;
+
+    Waveform reduced;
+    std::vector<bool> pinned;
+    for (std::size_t i = 0; i < count; ++i) {
+      if (!kept[i]) continue;
+      reduced.time.push_back(raw.time[i]);
+      reduced.value.push_back(raw.value[i]);
+      pinned.push_back(fixed[i]);
+    }
+
+    // Slides between raw samples. A kept sample may slide along the raw
+    // piecewise-linear waveform between its neighbours. On a wide pulse with a
+    // 20 ps raw step (sky130 buf_1 at a slow input) no choice among the raw
+    // samples holds the half-charge time within 0.1 ps, because the small area
+    // errors of the trapezoids before it all lean one way. One slide before the
+    // half-charge samples and one after them cancel the two sums.
+    auto interpolated = [&](double t) {
+      const auto upper = std::upper_bound(raw.time.begin(), raw.time.end(), t);
+      std::size_t low = static_cast<std::size_t>(upper - raw.time.begin());
+      low = low == 0 ? 0 : std::min(low - 1, count - 2);
+      return value_at(raw, low, t);
+    };
+    // The slides minimise the sum of squares of the two errors, which has no
+    // kink where they are equal, and each slide is searched on three nested
+    // grids. On sg13g2 ebufn_2 at 2.5 ns and 604 fF the half-charge time moved
+    // by 0.1 ps for every 1 ps of one sample's slide, finer than one grid of
+    // 64 positions between its neighbours could place it.
+    double charge_error = 0, time_error = 0;
+    auto reduced_cost = [&](const Waveform& part) {
+      charge_error = (charge(part) - raw_total) / (limits.charge_fraction * std::fabs(raw_total));
+      time_error = (half_charge_time(part) - raw_half_time) / limits.half_time;
+      return charge_error * charge_error + time_error * time_error;
+    };
+    double reduced_least = reduced_cost(reduced);
+    auto within_half = [&] { return std::fabs(charge_error) <= 0.5 && std::fabs(time_error) <= 0.5; };
+    for (int round = 0; round < 8 && !within_half(); ++round)
+      for (std::size_t j = 1; j + 1 < reduced.time.size(); ++j) {
+        if (pinned[j]) continue;
+        const double was_time = reduced.time[j], was_value = reduced.value[j];
+        double best_time = was_time;
+        // A slide stays a sixty-fourth of the interval, and at least 10 fs, off
+        // each neighbour, so that the written times (seven digits in ns) stay
+        // strictly increasing.
+        const double span = reduced.time[j + 1] - reduced.time[j - 1];
+        const double gap = std::max(span / 64.0, 10e-15);
+        const double lowest = reduced.time[j - 1] + gap, highest = reduced.time[j + 1] - gap;
+        if (!(lowest < highest)) continue;
+        double low = lowest, high = highest;
+        for (int level = 0; level < 3; ++level) {
+          const double step_width = (high - low) / 64.0;
+          for (int step = 0; step <= 64; ++step) {
+            const double t = low + step_width * step;
+            reduced.time[j] = t;
+            reduced.value[j] = interpolated(t);
+            const double trial = reduced_cost(reduced);
+            if (trial < reduced_least) {
+              reduced_least = trial;
+              best_time = t;
+            }
+          }
+          low = std::max(lowest, best_time - step_width);
+          high = std::min(highest, best_time + step_width);
+        }
+        reduced.time[j] = best_time;
+        reduced.value[j] = best_time == was_time ? was_value : interpolated(best_time);
+        reduced_cost(reduced);
+      }
+
+    // Charge and half-charge time against the raw waveform
+    const double raw_charge = charge(raw);
+    const double reduced_charge = charge(reduced);
+    if (!(std::fabs(reduced_charge - raw_charge) <= limits.charge_fraction * std::fabs(raw_charge)))
+      throw Error("reduced charge " + figure(reduced_charge) + " C differs from the raw " +
+                  figure(raw_charge) + " C by more than " +
+                  figure(100 * limits.charge_fraction) + " %");
+    const double raw_half = half_charge_time(raw);
+    const double reduced_half = half_charge_time(reduced);
+    if (!(std::fabs(reduced_half - raw_half) <= limits.half_time))
+      throw Error("reduced half-charge time " + figure(reduced_half) + " s differs from the raw " +
+                  figure(raw_half) + " s by more than " + figure(limits.half_time) + " s");
+    return reduced;
+  };
+  try {
+    return select(true);
+  } catch (const Error&) {
+    return select(false);
+  }
 }
 
 // ----------------------------------------------------------------------------

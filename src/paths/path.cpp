@@ -576,6 +576,21 @@ PathDeck path_deck(const std::string& template_text, const Kit& kit, const PathS
   for (const auto& port : design.outputs)
     sources << "Cout_" << port << " " << port << " 0 " << number(setup.load) << "\n";
 
+  // every connected pin and port must be a node of the parasitics
+  std::set<std::string> parasitic_pins;
+  for (const auto& net : nets) {
+    parasitic_pins.insert(net.driver);
+    parasitic_pins.insert(net.loads.begin(), net.loads.end());
+  }
+  for (const auto& port : design.inputs)
+    if (!parasitic_pins.count(port)) throw Error("path: port " + port + " is not in the SPEF");
+  for (const auto& port : design.outputs)
+    if (!parasitic_pins.count(port)) throw Error("path: port " + port + " is not in the SPEF");
+  for (const auto& instance : design.instances)
+    for (const auto& [pin, net] : instance.pins)
+      if (!net.empty() && !is_constant(net) && !parasitic_pins.count(instance.name + ":" + pin))
+        throw Error("path: pin " + instance.name + "/" + pin + " is not in the SPEF");
+
   // cells, each pin on a node of its own
   std::set<std::string> included;
   for (const auto& instance : design.instances) {

@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // test_ccs.cpp  CCS waveform reduction and receiver capacitance
 // ----------------------------------------------------------------------------
+#include <fstream>
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -116,6 +118,50 @@ TEST(CcsReduce, PeakAndTailWithinLimits) {
   EXPECT_DOUBLE_EQ(reduced.time[ccs::peak_index(reduced)], 5 * ps);
   EXPECT_LE(std::fabs(ccs::charge(reduced) / ccs::charge(raw) - 1), 0.005);
   EXPECT_LE(std::fabs(ccs::half_charge_time(reduced) - ccs::half_charge_time(raw)), 0.1 * ps);
+}
+
+// A front shaped as a logistic S from 100 to 300 ps and an exponential tail of
+// 400 ps, sampled every 0.5 ps. The running charge of the written vector must
+// cross 20 %, 50 % and 80 % of its total within 1 ps of the raw. The 80 %
+// crossing, deep in the tail, misses, and signoff/pending lists the case, so
+// the test holds the miss and fails once the row is stale.
+TEST(CcsReduce, FrontOfThePulseKeepsItsShape) {
+  Waveform raw;
+  for (int k = 0; k <= 6000; ++k) {
+    const double t = k * 0.5 * ps;
+    const double front = 1.0 / (1.0 + std::exp(-(t - 200 * ps) / (15 * ps)));
+    const double tail = t < 300 * ps ? 1.0 : std::exp(-(t - 300 * ps) / (400 * ps));
+    raw.time.push_back(t);
+    raw.value.push_back(1e-4 * front * tail);
+  }
+  const Waveform reduced = ccs::reduce(raw, ccs::ReductionLimits{});
+  const auto crossing = [](const Waveform& wave, double fraction) {
+    double total = 0;
+    for (size_t k = 1; k < wave.time.size(); ++k)
+      total += 0.5 * (wave.value[k] + wave.value[k - 1]) * (wave.time[k] - wave.time[k - 1]);
+    double running = 0;
+    for (size_t k = 1; k < wave.time.size(); ++k) {
+      const double step = 0.5 * (wave.value[k] + wave.value[k - 1]) * (wave.time[k] - wave.time[k - 1]);
+      if (running + step >= fraction * total)
+        return wave.time[k - 1] + (fraction * total - running) / step * (wave.time[k] - wave.time[k - 1]);
+      running += step;
+    }
+    return wave.time.back();
+  };
+  double worst = 0;
+  for (double fraction : {0.2, 0.5, 0.8})
+    worst = std::max(worst, std::fabs(crossing(reduced, fraction) - crossing(raw, fraction)));
+
+  std::ifstream pending_file(std::string(OGIVE_SOURCE_DIR) + "/signoff/pending");
+  ASSERT_TRUE(pending_file) << "signoff/pending can't be read";
+  std::string line;
+  bool listed = false;
+  while (std::getline(pending_file, line))
+    if (line.rfind("ogive:miss:unit:CcsReduce.FrontOfThePulseKeepsItsShape ", 0) == 0) listed = true;
+  if (listed)
+    EXPECT_GT(worst, 1 * ps) << "the listed miss passes now, so its row in signoff/pending must go";
+  else
+    EXPECT_LE(worst, 1 * ps);
 }
 
 // A smooth rise, a flat top and an exponential tail on a 59 ps raw step,

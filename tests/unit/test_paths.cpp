@@ -111,6 +111,31 @@ TEST(PathDesign, GarbledSpefFails) {
   EXPECT_THROW(parse_spef(head + "*D_NET n 1\n*CONN\n*I u1:Y O\n"), Error);         // no *END
 }
 
+// A pin that the SPEF does not reach would float in the deck.
+TEST(PathDesign, PinMissingFromTheSpefFails) {
+  const auto design = parse_verilog(
+      "module top (A, Y); input A; output Y; wire n;\n"
+      "cell_inv u1 (.A(A), .Y(n)); cell_inv u2 (.A(n), .Y(Y)); endmodule");
+  const OutputPins outputs{{"cell_inv", {"Y"}}};
+  auto nets = rc_nets(design, outputs, 7);
+  Kit kit;
+  kit.model_lines = {"* models"};
+  kit.power_supplies = {"VDD"};
+  kit.ground_supplies = {"VSS"};
+  PathSetup setup;
+  setup.transition = 100e-12;
+  setup.ports["A"] = {{0, 0}, {1e-9, 1}};
+  const std::map<std::string, Cell> cells{{"cell_inv", {"inv.sp", {"A", "Y", "VDD", "VSS"}}}};
+  Thresholds thresholds;
+  thresholds.vdd = 1.8;
+  const std::string deck_template = "{{design}}{{models}}{{includes}}{{temperature}}{{supplies}}"
+                                    "{{sources}}{{instances}}{{parasitics}}{{step}}{{stop}}{{probes}}";
+  EXPECT_NO_THROW(path_deck(deck_template, kit, setup, design, nets, cells, thresholds, 25));
+  nets.erase(std::remove_if(nets.begin(), nets.end(), [](const Net& net) { return net.name == "n"; }),
+             nets.end());
+  EXPECT_THROW(path_deck(deck_template, kit, setup, design, nets, cells, thresholds, 25), Error);
+}
+
 // The committed SPEF is what the generator writes from the design and seed.
 TEST(PathDesign, CommittedSpefIsGenerated) {
   for (const std::string name : {"sky130hd", "ihp-sg13g2"}) {

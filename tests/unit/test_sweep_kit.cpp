@@ -11,6 +11,7 @@
 #include <gtest/gtest.h>
 
 #include "arcs/search.hpp"
+#include "ccs/waveform.hpp"
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
@@ -452,3 +453,56 @@ TEST(PowerCheck, SwitchedCapacitorMatchesHandCalculation) {
 }
 
 }  // namespace
+
+// ----------------------------------------------------------------------------
+// shape of a written current vector
+// ----------------------------------------------------------------------------
+// sky130 ebufn_4 A to Z falling at 53.1 ps and 15.7 fF, a point of the sample
+// grid, run with the sweep's largest step of a twenty-fifth of the output
+// transition. The written vector's running charge over the load is the output
+// voltage that a CCS delay calculator builds, and its time between the slew
+// thresholds must match that of the raw current within 5 % or 2 ps. A measure
+// of the reduction that kept the charge alone gave 55 ps against 45 ps here.
+TEST_F(SweepKitRun, Sky130VectorKeepsTheSlewOfItsRun) {
+  const Kit kit = load_kit(source_dir / "kits/sky130hd/kit.toml");
+  const auto cell = spice::read_subcircuit(kit.netlist, "sky130_fd_sc_hd__ebufn_4");
+  const fs::path netlist = write_cell(cell);
+  const double vdd = 1.8, load = 15.6857e-15, slew = 53.1329e-12, start = 20e-12;
+  const double ramp = slew / 0.6;
+  std::string deck_text = "* ebufn_4 A to Z fall, one point\n";
+  for (const auto& line : kit.model_lines) deck_text += line + "\n";
+  deck_text += ".include \"" + netlist.string() + "\"\n.temp 25\n.option reltol=1e-4\n"
+               "Vpwr VPWR 0 1.8\nVpb VPB 0 1.8\nVgnd VGND 0 0\nVnb VNB 0 0\nVte TE_B 0 0\n"
+               "Va A 0 pwl(0 1.8 " + spice::spice_number(start) + " 1.8 " +
+               spice::spice_number(start + ramp) + " 0)\n"
+               "X1 A TE_B VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_4\n"
+               "Vload Z Z_load 0\nCload Z_load 0 " + spice::spice_number(load) + "\n"
+               ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+               "tran 1.8p 900p 0 1.8p\nwrdata point.txt i(vload)\n.endc\n.end\n";
+  spice::Deck deck;
+  deck.text = deck_text;
+  deck.includes = {netlist};
+  spice::Runner runner(kit, options("vector"));
+  const auto output = runner.run(deck, {}, {"point.txt"});
+  auto raw = ccs::read_wrdata(output.files.at("point.txt"), "i(vload)", "point.txt");
+  for (double& value : raw.value) value = -value;   // the discharge, positive
+  const auto vector = ccs::extract_vector(raw, ccs::ReductionLimits{});
+
+  // time between 80 % and 20 % of the swing of the running charge over the load
+  const auto transition = [&](const ccs::Waveform& wave) {
+    double running = 0, upper = -1, lower = -1;
+    for (size_t k = 1; k < wave.time.size(); ++k) {
+      const double step = 0.5 * (wave.value[k] + wave.value[k - 1]) * (wave.time[k] - wave.time[k - 1]);
+      for (auto [level, time] : {std::pair<double, double*>{0.2, &upper}, {0.8, &lower}})
+        if (*time < 0 && running + step >= level * vdd * load)
+          *time = wave.time[k - 1] + (level * vdd * load - running) / step * (wave.time[k] - wave.time[k - 1]);
+      running += step;
+    }
+    EXPECT_GT(upper, 0);
+    EXPECT_GT(lower, 0);
+    return lower - upper;
+  };
+  const double direct = transition(raw);
+  EXPECT_NEAR(direct, 45.4e-12, 1e-12);
+  EXPECT_NEAR(transition(vector.current), direct, std::max(0.05 * direct, 2e-12));
+}
