@@ -981,7 +981,7 @@ std::vector<DeckResults> run_sweeps(const Sweep& sweep, const std::vector<DeckPa
   };
   const auto output =
       files.empty() ? context.runner.run(deck, expected)
-                    : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-6");
+                    : context.runner.run(deck, expected, files, reduce_current, "ccs-vector-7");
 
   // every prepared enable state must have settled, with its output driven to
   // the opposite rail and held there
