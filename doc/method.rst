@@ -158,7 +158,7 @@ Each ngspice run is a separate process with one thread, in the worker's own fold
 8. CCS data
 ===========
 
-Every point of the arc sweep also gives the CCS data of its own transient. The load capacitor is reached through a 0 V source (``Vload_Y``), whose current is the output current. ngspice writes it with ``wrdata`` at its own time points, together with the related pin's voltage and the current of its source. Before the run enters the cache, each load current is cut to where it carries at least 0.2 % of its peak, with one more raw sample at each end, and reduced to 40 samples. The reduction first removes the samples of least area change down to 300, then picks the 40 by dynamic programming, with the least summed error of their segments. A segment's error is the largest gap between its chord's running charge and the raw one at the samples it spans, which is the output voltage error on the load, plus its net area error. The net area alone cancels across the S-shaped front of a pulse, and with it as the measure one chord spanned the whole front of sky130 ebufn_4 A to Z, so that the written vector's 20 to 80 % time was 73 ps against ngspice's 46 ps at age1y (53 ps and 15.7 fF). OpenSTA ``ccs_ceff`` takes the driver's slew from those crossings, and on the timed path of section 11 that slew came out 20 to 57 % slow. Where the chosen samples can't meet the limits below, the net area alone chooses them. ``SweepKitRun.Sky130VectorKeepsTheSlewOfItsRun`` holds the 20 to 80 % time of the running charge of one ebufn_4 vector to its raw run within 5 % or 2 ps (62.5 ps against 45.4 ps with the area measure). Both ends, the peak and the two raw samples around the raw half-charge time are always kept. Samples then move between raw samples, or slide along the raw piecewise-linear waveform, until the charge lies within 0.5 % and the half-charge time within 0.1 ps of the raw waveform's, or the cell fails. The cache thus holds written figures, never raw waveforms.
+Every point of the arc sweep also gives the CCS data of its own transient. The load capacitor is reached through a 0 V source (``Vload_Y``), whose current is the output current. ngspice writes it with ``wrdata`` at its own time points, together with the related pin's voltage and the current of its source. Before the run enters the cache, each load current is cut to where it carries at least 0.2 % of its peak, with one more raw sample at each end, and reduced to 40 samples. The reduction first removes the samples of least area change down to 300, then picks the 40 by dynamic programming, with the least summed error of their segments. A segment's error is the largest gap between its chord's running charge and the raw one at the samples it spans, which is the output voltage error on the load, plus its net area error. The net area alone cancels across the S-shaped front of a pulse, and with it as the measure one chord spanned the whole front of sky130 ebufn_4 A to Z, so that the written vector's 20 to 80 % time was 73 ps against ngspice's 46 ps at age1y (53 ps and 15.7 fF, in the committed sample libraries of commit 5916a54, read against direct ngspice runs of a probe made for this work and not kept). OpenSTA ``ccs_ceff`` takes the driver's slew from those crossings, and on the timed path of section 11 that slew came out 20 to 57 % slow. Where the chosen samples can't meet the limits below, the net area alone chooses them. ``SweepKitRun.Sky130VectorKeepsTheSlewOfItsRun`` holds the 20 to 80 % time of the running charge of one ebufn_4 vector to its raw run within 5 % or 2 ps (62.5 ps against 45.4 ps with the area measure, in a run of the test on the code of commit 5916a54). Both ends, the peak and the two raw samples around the raw half-charge time are always kept. Samples then move between raw samples, or slide along the raw piecewise-linear waveform, until the charge lies within 0.5 % and the half-charge time within 0.1 ps of the raw waveform's, or the cell fails. The cache thus holds written figures, never raw waveforms.
 
 The CCS items of each timing group are listed in the table below.
 
@@ -380,7 +380,7 @@ The sg13g2 design starts and ends at ports while sg13g2_dfrbp_1 is not in its sa
 
 Every input port is a linear ramp whose time between the slew thresholds is 100 ps, which ``set_input_transition`` gives OpenSTA. On sky130 the clock falls at 1 ns to load Q low and at 4 and 7 ns to launch Q rising and falling, and on sg13g2 DIN rises at 0.5 ns and falls at 2.5 ns, so both data edges reach the endpoint. The ngspice run has one thread, ``reltol`` of 1e-4 and a largest step of 1 ps, and the crossings and slews of every pin are read from its waveforms. OpenSTA (``sta/paths.tcl``) propagates the clock and reports the path to each endpoint edge with ``dmp_ceff_elmore`` and with ``ccs_ceff``. The arrival of both tools counts from the 50 % crossing of the launching port. The arrival of every corner, edge and delay calculator must agree with ngspice within 10 %, and a miss fails CI. A missing report line, measure or pin edge, a pin that moves the other way in ngspice, an OpenSTA warning or a path that OpenSTA reports as unconstrained fails the check. The one exception is the falling D of the sky130 design, which is unconstrained because the ``fall_constraint`` tables of dfxtp_1 are left out of the library and stand in ``signoff/pending``. Its arrival is compared like any other. The report ``build/KIT/paths/paths.md`` also gives each stage's arrival and slew and the ageing shift of each path, the arrival of an aged corner less the fresh one, from both tools.
 
-The figures of ``make paths`` on the sample libraries committed with this section are listed in the table below, as the range of the arrival error of each kit and corner over both edges and both delay calculators, and the worst error of the ageing shift.
+The figures of ``make paths`` on the sample libraries of commit 934be6d are listed in the table below, as the range of the arrival error of each kit and corner over both edges and both delay calculators, and the worst error of the ageing shift.
 
 .. list-table::
    :header-rows: 1
@@ -414,11 +414,11 @@ The figures of ``make paths`` on the sample libraries committed with this sectio
      - -2.15 to +0.88 %
      - -1.90 ps of 14.66 ps (``ccs_ceff``, falling DOUT)
 
-Before the current vectors were reduced with the shape measure of section 8, ``ccs_ceff`` took the slew at Z of sky130 ebufn_4 as 69.8 ps at the fresh corner and 86.3 ps at age1y, where ngspice gives 55.1 and 55.0 ps, and its ageing shift of the rising D path at age1y came out 6.11 ps too large (25.65 ps against 19.54 ps). With the shape measure both delay calculators give the shift within 2.33 ps.
+With the libraries of commit 5916a54, before the current vectors were reduced with the shape measure of section 8, ``ccs_ceff`` took the slew at Z of sky130 ebufn_4 as 69.8 ps at the fresh corner and 86.3 ps at age1y, where ngspice gives 55.1 and 55.0 ps, and its ageing shift of the rising D path at age1y came out 6.11 ps too large (25.65 ps against 19.54 ps). With the shape measure both delay calculators give the shift within 2.33 ps.
 
-The three-state output's ``capacitance``, measured with the driver off, is written as the specification requires (6.35 fF on ebufn_4 Z and 5.72 fF on ebufn_2 Z at the fresh corner). OpenSTA adds it to the net that the enabled driver drives, while the driver's tables already hold its own drain charge, so the stage is timed with that load twice. ``make three-state-load`` times both designs with the libraries as written and with that capacitance set to 0. On the sample libraries committed with this section it moves the arrival by 14 to 30 ps (2.0 to 4.3 %) on sky130 and by 20 to 32 ps (5.3 to 8.9 %) on sg13g2, and the slew at Z by 11 to 37 ps. The library keeps the capacitance, and the path figures above include its effect.
+The three-state output's ``capacitance``, measured with the driver off, is written as the specification requires (6.35 fF on ebufn_4 Z and 5.72 fF on ebufn_2 Z at the fresh corner). OpenSTA adds it to the net that the enabled driver drives, while the driver's tables already hold its own drain charge, so the stage is timed with that load twice. ``make three-state-load`` times both designs with the libraries as written and with that capacitance set to 0. On the sample libraries of commit 934be6d it moves the arrival by 14 to 30 ps (2.0 to 4.3 %) on sky130 and by 20 to 32 ps (5.3 to 8.9 %) on sg13g2, and the slew at Z by 11 to 37 ps. The library keeps the capacitance, and the path figures above include its effect.
 
-``rise_capacitance`` and ``fall_capacitance`` were chosen by these paths. ``make pin-capacitance`` builds the sample once for each of three definitions, the first receiver piece of section 6, the charge over the slew window of each edge (the two receiver pieces weighted by their voltage steps) and the charge over the whole swing of each edge, and runs both designs at every corner. The results on the sample libraries committed with this section are listed in the table below, over both edges, all corners and both delay calculators. The prefix is the arrival at the input of the three-state cell, which the same runs give.
+``rise_capacitance`` and ``fall_capacitance`` were chosen by these paths. ``make pin-capacitance`` builds the sample once for each of three definitions, the first receiver piece of section 6, the charge over the slew window of each edge (the two receiver pieces weighted by their voltage steps) and the charge over the whole swing of each edge, and runs both designs at every corner. The first-piece row comes from the sample libraries of commit 934be6d, and the other two rows from sample builds with the code of commit 9c706dd in folders of their own, which are not kept. They are listed in the table below, over both edges, all corners and both delay calculators. The prefix is the arrival at the input of the three-state cell, which the same runs give.
 
 .. list-table::
    :header-rows: 1

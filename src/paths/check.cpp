@@ -27,6 +27,19 @@ std::string read_text(const std::filesystem::path& path) {
   return text.str();
 }
 
+// Pins are inst/pin in OpenSTA and inst:pin in the SPEF and the probe list.
+std::string spef_name(const std::string& pin) {
+  std::string name = pin;
+  std::replace(name.begin(), name.end(), '/', ':');
+  return name;
+}
+
+std::string sta_name(const std::string& node) {
+  std::string name = node;
+  std::replace(name.begin(), name.end(), ':', '/');
+  return name;
+}
+
 std::string instance_of(const std::string& pin) {
   const auto slash = pin.find('/');
   return slash == std::string::npos ? "" : pin.substr(0, slash);
@@ -56,8 +69,7 @@ std::vector<SpiceLaunch> spice_launches(const std::string& wrdata, const PathSet
   for (const auto& probe : probes)
     waves[probe] = ccs::read_wrdata(wrdata, "v(" + lower(spice_node(probe)) + ")", "path.txt");
   const auto wave = [&](const std::string& pin) -> const ccs::Waveform& {
-    const std::string node = pin.find('/') == std::string::npos ? pin : instance_of(pin) + ":" + pin.substr(pin.find('/') + 1);
-    const auto found = waves.find(node);
+    const auto found = waves.find(spef_name(pin));
     if (found == waves.end()) throw Error("path: pin " + pin + " was not written by ngspice");
     return found->second;
   };
@@ -71,11 +83,8 @@ std::vector<SpiceLaunch> spice_launches(const std::string& wrdata, const PathSet
     launch.endpoint = crossing_after(endpoint.time, endpoint.value, launch.launch.time, thresholds);
     for (const auto& probe : probes) {
       const auto& pin_wave = waves.at(probe);
-      const std::string pin = probe.find(':') == std::string::npos
-                                  ? probe
-                                  : probe.substr(0, probe.find(':')) + "/" + probe.substr(probe.find(':') + 1);
       try {
-        launch.pins[pin] = crossing_after(pin_wave.time, pin_wave.value, launch.launch.time - 1e-12, thresholds);
+        launch.pins[sta_name(probe)] = crossing_after(pin_wave.time, pin_wave.value, launch.launch.time - 1e-12, thresholds);
       } catch (const Error&) {
         // pins off the timed path (the launching flip-flop's D) may be still
       }

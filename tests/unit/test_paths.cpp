@@ -302,7 +302,7 @@ TEST(PathGate, MissingOrReversedSpiceEdgeFails) {
 // ----------------------------------------------------------------------------
 // inv_1 of the committed fresh sky130 sample with its input rising at a slew
 // and load between grid points: OpenSTA's delay is the cell_fall table
-// interpolated by hand, and far from cell_rise at the same point.
+// interpolated bilinearly in the test, and far from cell_rise at that point.
 TEST(PathStage, OpenStaDelayMatchesTheWrittenTable) {
   const fs::path lib = cases::source_dir / "liberty/sky130hd/fresh/sky130_fd_sc_hd__tt_025C_1v80__fresh.lib";
   const double slew = 0.07, load = 0.0022;   // ns, pF

@@ -41,7 +41,7 @@ arcs::CellArcs two_output_arcs(const spice::Subcircuit& cell) {
 // ----------------------------------------------------------------------------
 // A point of A to Z run right after a point of A to Y at 50 fF must give the
 // delay of the same point run alone. Z sits behind Y, so a Y left at 1 pF
-// would add about 10 kOhm times 50 fF to the Z delay. By hand, with Y at 1 fF
+// would add about 10 kOhm times 50 fF to the Z delay. As a hand calculation, with Y at 1 fF
 // and Z at 100 fF the Z node is an RC of 1 ns behind a Y node of 10 ps, so
 // its 50 % delay after a fast edge is close to ln 2 times 1.01 ns.
 TEST(TwoOutputs, OtherOutputDrivesItsFixedLoad) {
@@ -72,7 +72,7 @@ TEST(TwoOutputs, OtherOutputDrivesItsFixedLoad) {
 // the other output's load is no internal energy
 // ----------------------------------------------------------------------------
 // case_two_switched connects Y and Z to VDD together as A rises and has no
-// internal node. By hand, a rising edge with Y at 20 fF draws VDD (20 fF +
+// internal node. As a hand calculation, a rising edge with Y at 20 fF draws VDD (20 fF +
 // 1 fF) VDD = 68.04 fJ, of which 1 fF VDD^2 = 3.24 fJ charges Z, so the
 // internal energy of A to Y is zero in the sweep and in the power check's
 // second simulation.
