@@ -9,7 +9,7 @@
 * supplies
 {{supplies}}
 
-* inputs: a level and three edges in series, each shifted by its own delay
+* inputs: a level and four edges in series, each shifted by its own delay
 {{inputs}}
 
 X1 {{ports}} {{cell}}

@@ -341,8 +341,8 @@ The changes C20 to C24 were reviewed by a reviewer who had only the specificatio
    * - K4
      - Minimum pulse width is undefined. Under the setup criteria the clock-high width came out 41 to 92 % below the kits' on sky130, because the passing pulses are triangles that peak at 0.54 VDD.
      - medium
-     - No fix in this issue, which leaves ``min_pulse_width`` out. The reviewer's definition (the least width whose pulse reaches full swing and meets the clock-to-output rule) is to be taken with it.
-     - Stands in ``signoff/pending`` as ``ogive:part:min-pulse-width``.
+     - Fixed by C31, which takes the reviewer's definition: the least width whose pulse reaches full swing and meets the clock-to-output rule.
+     - ``ConstraintPulse.PulseFlopMatchesHandCalculation``; ``ogive constraint-check`` and signoff's pulse items at every corner of the sky130 sample.
    * - K5
      - A constraint near zero can't show a 30 % shortfall. sg13g2 dfrbp_1 ``hold_rising`` at data 0.0186 ns and clock 0.51636 ns passes at -1.40 ps and fails at -1.45 ps, so the 0.5 ps search returns -1.0 ps and 30 % short still passes. At four sky130 points the cell still stores the right value 30 % short, with a push-out of 11 to 22 %.
      - low
@@ -417,7 +417,7 @@ C26 was reviewed by a reviewer who had only the specification, the architecture 
      - ``left_out`` names no corner, so a table that misses at one corner is taken out of every corner, where OpenSTA then treats that data edge as unconstrained.
      - high
      - None in this issue. The two tables left out on sky130 dfxtp_1 miss at every corner where the check ran (hold at all three, setup at fresh), and their rows say so. The unconstrained falling data edge is the cost of leaving them out, and it is named in ``signoff/pending``.
-     - The rows ``ogive:part:constraint:sky130_fd_sc_hd__dfxtp_1/*`` in ``signoff/pending``.
+     - The ``left_out`` lists of both kit files, which are empty since C30 split the first grid cell at its geometric midpoints; ``LeaveOut.FallTableOfOneConstraintDropped``.
    * - M4
      - A row for a left-out table can never go stale, because the table is no longer checked.
      - medium
@@ -488,3 +488,38 @@ C29 was reviewed by a reviewer who had only the specification, the architecture 
      - medium
      - The power check runs the same preload before every enable point, and both the sweep and the check take the pin's figure from the first state of the arc that has the edge.
      - ``ogive power-check`` on both samples at every corner (TE_B of sg13g2_ebufn_2 within 0.03 fF in the sample run of this work).
+
+14. Findings on the constraint grids and the pulse widths
+=========================================================
+
+C30 and C31 were reviewed by a reviewer who had only the specification, the architecture and the sheet of changes, and who ran its own decks on sky130_fd_sc_hd__dfxtp_1 fresh and with 50 mV on every device, with Q into 1.31 fF. The full-swing width of C31 is right for the kit's ramp (slew/0.6, which the kit's own tables write at 0.5 and 1.5 ns). The two-part criterion gave one pass and fail boundary in width in all 40 width sweeps (five slews, both pulses, both stored levels, both corners). At 0.01 ns the boundaries were 0.098 ns for the high pulse and 0.128 ns for the low one. Moving the data 70 ps, 300 ps or 1 ns before the falling edge of a low pulse gave the same boundary. On the round-2 grid of C30, every point of the own check passed (worst 3.13 ps, 0.8 %), and no geometric midpoint passed where an arithmetic one then missed. sg13g2_dfrbp_1, its clear pulse and the third round of C30 on setup and hold were not run. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - Q1
+     - Where the full-swing width sets an entry, the cell still works 30 % short of it. At 0.255, 0.5 and 1.5 ns the cell's own boundary lies far below the floor (high pulse at most 0.186, 0.233 and 0.149 ns, low pulse at most 0.364, 0.711 and 0.291 ns), so C31 writes the floor (0.425, 0.8333 and 2.5 ns). At 70 % of it the clipped clock still peaks at 1.53 V, or dips to 0.27 V, and dfxtp_1 stores both levels with the long-pulse clock-to-output delay or up to 5 % less.
+     - high
+     - The floor is kept, because a pulse that never reaches its rail is no pulse that a timing tool may pass (finding K4), and the kits' own tables hold the same floor. C31 now says that such entries are not disturbed 30 % short.
+     - signoff's pulse items at the first grid point of every corner of the sky130 sample, which find dfxtp_1 working 5 % above each written width and disturbed 30 % short of it (fresh high pulse: 96.67 ps written, works at 101.7 ps, disturbed at 67.67 ps).
+   * - Q2
+     - Ageing does not show in entries that the floor sets. At 0.5 ns the low pulse's own boundary moved from (0.291, 0.364] to (0.364, 0.455] ns with 50 mV, while the written width stays 0.8333 ns at both corners, and the own check at 1.0 ns holds the floor against itself.
+     - medium
+     - None. The written width is the binding one, so no timing figure moves where the floor sets it. The own check now also runs the middle of every interval, which takes in the entries that the cell's own width sets.
+     - ``ogive constraint-check`` at every corner of the sample.
+   * - Q3
+     - Three rounds leave the kink where the cell's own width meets the floor inside one interval. On the low pulse the interval 0.0707 to 0.1153 ns holds the corner at about 0.092 ns, where the table reads 0.1649 ns against 0.1533 ns direct (7.6 %), and the own check at 0.01, 0.04 and 1.0 ns does not see it.
+     - medium
+     - A pulse-width table refines for up to ten rounds and ten points, until no midpoint misses, and the own check runs the middle of every interval of it.
+     - ``ogive constraint-check`` at every corner of the sample; ``ConstraintCheck.PulseTableOfOneAxis``.
+   * - Q4
+     - The cost of C30 and the choice under its cap. On setup and hold ``fall_constraint`` round 2 left 9 by 7 points and round 3 would run 158 searches a table, about ten times the 105 core-seconds of C23, and round 3 could ask for eight clock slews where the cap left four without saying which to keep.
+     - medium
+     - A two-axis table gains at most six points an axis, which two full rounds spend, and where an axis has fewer points left than missed intervals the largest misses are split. The misses that a third round found at the 9 by 9 grid of the sample stand in ``signoff/pending``.
+     - ``ConstraintGrid.GeometricMidpoints`` (largest miss first, in both orders); the stage times of ``.ci/run``.

@@ -317,6 +317,14 @@ A cell with an ``ff`` group is searched by transients, never by an operating poi
      - ``recovery_rising``, ``removal_rising``
      - none
      - RESET_B rising with D = 1
+   * - CLK
+     - ``min_pulse_width``
+     - none
+     - high and low pulses, D = 1 and D = 0, RESET_B high
+   * - RESET_B
+     - ``min_pulse_width``
+     - none
+     - low pulse, CLK low and D = 1
 
 A clear or preset state whose delays and transitions at the four corners and the centre of the kit grid all lie within 1 % or 0.5 ps of a slower state is dropped before the full grid runs, because the written table is the greatest over the states that give an edge. On sg13g2_dfrbp_1 this kept CLK = 0 with D = 0 and CLK = 1 with D = 1 of the three states that the search found, in the ``ogive arcs`` run of this work at commit bd2074d. Each state of a sequential arc gives one input edge and one output edge, so it is written as the three-state arcs of section 9 are, without ``when``.
 
@@ -347,9 +355,31 @@ Setup, hold, recovery and removal are searched in one deck per cell and corner (
 
 The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit states for its own constraints. Setup and hold runs load the opposite state with a clock pulse of the kit's fastest edges, and recovery and removal runs start with the asynchronous pin asserted. Each output drives the least load of the kit's clock-to-output table. The maximum step of every run is a twenty-fifth of the clock-to-output delay, and the preload unit is that delay plus twice the output transition, both from a probe of three clock pulses at the fastest edges. The clock is high for one unit, and the measured edges start one unit after it falls, or two where the data moved during the pulse. Every run checks that Q sits at its loaded level before the measured edges, and the deck fails if it does not. The reference delay runs once for each edge of Q, side state and clock slew, with the data settled long before the clock. At a quarter of that step, 20 searches (the first and last kit point of both cells) agreed within 0.5 ps, and a fiftieth of the output transition (0.21 ps) gave the same values at about four times the cost (``ConstraintKitRun.Sky130QuarterStepAgrees``).
 
-Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value its neighbours interpolate), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids are the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). A fresh grid takes one refinement round, in which every line midpoint and cell centre is searched and an interval is split where interpolation misses the search by more than 2.5 % or 1 ps. The tables bend hard at small slews, so every round splits the first cell again and its new centre still misses. In the helper's runs at commit 354b98b on sky130_fd_sc_hd__dfxtp_1 fresh, one round cost 105 core-seconds and two rounds 231, each with two misses of the own check at the centre of the first cell, and a third round reached 832 searches before it was stopped. Further rounds, or midpoints placed for such axes, stand in ``signoff/pending``. An aged corner takes the fresh grid.
+Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value that the table gives there), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids start from the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). An aged corner takes the fresh grid.
 
-``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each) and compares the written table, interpolated, within 5 % or 2 ps. A constraint table that this check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``) and stands in ``signoff/pending`` with its error until it passes. On sky130_fd_sc_hd__dfxtp_1 the ``fall_constraint`` tables of ``setup_rising`` and ``hold_rising`` missed at the centre of the first grid cell (132.5 ps on both axes), where one refinement round had not split the cell, so only the rising-data tables are written. The hand-checkable case is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
+A fresh grid takes at most three rounds of refinement. Each round searches the geometric midpoint (the square root of the product of its ends) of every interval on every grid line, and the point at the geometric midpoints of both intervals of every grid cell, each starting from the value that the table as it stands gives there by linear interpolation. An interval is split at that midpoint where the interpolated value misses the search by more than 2.5 % or 1 ps, a cell centre that misses splits both of its intervals, and a round that splits nothing ends the refinement. A two-axis table gains at most six points an axis and a pulse-width table ten. The kits' slew axes grow geometrically and the tables bend hard at small slews, so the arithmetic midpoint of the first interval (255 ps on sky130) lies where a table is already nearly straight, and one round of such splits left the centre of the new first cell missing on sky130_fd_sc_hd__dfxtp_1. The cost of each round on that cell is given in section 12. Three rounds of up to ten points gave 13 by 13 setup and hold tables, whose aged corners cost more searches than the two-core CI can run, so a two-axis table stops at 9 by 9 on sky130. In the third round of that run 18 of 848 midpoints on the 9 by 9 grid missed 5 % or 2 ps, which stands in ``signoff/pending``.
+
+The minimum pulse width of the clock (high and low) and of each asynchronous pin (asserted) is written in the kit's form, a ``min_pulse_width`` group on the pin itself with ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one, indexed by the pin's own transition on the axis of the kit's template (``related_pin_transition`` on sky130, ``constrained_pin_transition`` on sg13g2). Both edges of a pulse take the index slew and the kit's driver waveform, and the width runs between their delay-threshold crossings. A width passes when the pulse reaches full swing, so that its second edge starts no earlier than its first ends, and when the register does what the pulse asks, as listed in the table below. On the straight 20 to 80 % ramp of sky130 full swing takes 1/0.6 times the slew. The search is the bisection above, run on the width beyond full swing, where a width below it fails without a run, so a pulse that never reaches its rail is never written. The triangular clock pulses that stored their data while peaking at 0.54 VDD (finding K4 of the design review) are thus ruled out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Run
+     - A run passes when
+   * - clock high
+     - a preload clock pulse stores the other level, the data moves to the level to store while the clock is high, and the pulse starts two units after the preload clock falls
+     - Q ends within 10 % of the supply of the stored level, with a delay from the pulse's rising edge of at most 1.1 times that of a pulse four units longer
+   * - clock low
+     - a preload rising edge stores the other level, the data moves while the clock stays high, and the pulse starts one unit after the data has settled
+     - the same, with the delay from the pulse's closing rising edge
+   * - ``RESET_B`` low
+     - a preload clock pulse stores 1, the clock then stays low and the data at 1
+     - Q ends within 10 % of the supply of 0, with a delay from the pulse's falling edge of at most 1.1 times that of a pulse four units longer
+
+A clock pulse takes the greater width over both stored levels. The hand-checkable case is ``tests/cases/latch/pulse_flop.sp``, the switch flip-flop with its clear through 2 kohm, whose high pulse (96.71 ps), low pulse (13.86 ps at a 5 ps slew, full swing at 16.67 ps for 10 ps) and clear pulse (95.81 ps) the search must give within 2 ps (``ConstraintPulse.PulseFlopMatchesHandCalculation``).
+
+``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each), and a pulse width at the first grid point and at the middles of its first and last intervals. It compares the written table, interpolated, within 5 % or 2 ps. A constraint table that this check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``) and stands in ``signoff/pending`` with its error until it passes. No table is left out now. The hand-checkable case of setup and hold is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
 
 ``make checks`` runs ``ogive check-summary`` over the check files of each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM`` with its reason is printed and not counted, and a listed item that lies within its bound counts as a miss, so that its row is removed. A row that names a CCS, receiver capacitance, disable delay or constraint item counts as a miss, because those kinds are accuracy gates or are left out of the library when they miss.
 
@@ -378,7 +408,7 @@ Each kit has a path design of its CI sample cells in ``sta/paths``, timed by Ope
 
 The sg13g2 design starts and ends at ports while sg13g2_dfrbp_1 is not in its sample, and its flip-flop part stands in ``signoff/pending``. Every net is an RC tree written as SPEF by ``ogive path-spef`` from the design and a fixed seed (1481): a trunk of two segments from the driver, then one segment to each load, with segment resistances between 20 and 150 ohm, trunk capacitances between 0.5 and 3 fF and 0.1 to 0.5 fF at each pin. The SPEF holds no pin capacitance (``PIN_CAP NONE``), and the GoogleTest case ``PathDesign.CommittedSpefIsGenerated`` holds the committed files to the generator.
 
-Every input port is a linear ramp whose time between the slew thresholds is 100 ps, which ``set_input_transition`` gives OpenSTA. On sky130 the clock falls at 1 ns to load Q low and at 4 and 7 ns to launch Q rising and falling, and on sg13g2 DIN rises at 0.5 ns and falls at 2.5 ns, so both data edges reach the endpoint. The ngspice run has one thread, ``reltol`` of 1e-4 and a largest step of 1 ps, and the crossings and slews of every pin are read from its waveforms. OpenSTA (``sta/paths.tcl``) propagates the clock and reports the path to each endpoint edge with ``dmp_ceff_elmore`` and with ``ccs_ceff``. The arrival of both tools counts from the 50 % crossing of the launching port. The arrival of every corner, edge and delay calculator must agree with ngspice within 10 %, and a miss fails CI. A missing report line, measure or pin edge, a pin that moves the other way in ngspice, an OpenSTA warning or a path that OpenSTA reports as unconstrained fails the check. The one exception is the falling D of the sky130 design, which is unconstrained because the ``fall_constraint`` tables of dfxtp_1 are left out of the library and stand in ``signoff/pending``. Its arrival is compared like any other. The report ``build/KIT/paths/paths.md`` also gives each stage's arrival and slew and the ageing shift of each path, the arrival of an aged corner less the fresh one, from both tools.
+Every input port is a linear ramp whose time between the slew thresholds is 100 ps, which ``set_input_transition`` gives OpenSTA. On sky130 the clock falls at 1 ns to load Q low and at 4 and 7 ns to launch Q rising and falling, and on sg13g2 DIN rises at 0.5 ns and falls at 2.5 ns, so both data edges reach the endpoint. The ngspice run has one thread, ``reltol`` of 1e-4 and a largest step of 1 ps, and the crossings and slews of every pin are read from its waveforms. OpenSTA (``sta/paths.tcl``) propagates the clock and reports the path to each endpoint edge with ``dmp_ceff_elmore`` and with ``ccs_ceff``. The arrival of both tools counts from the 50 % crossing of the launching port. The arrival of every corner, edge and delay calculator must agree with ngspice within 10 %, and a miss fails CI. A missing report line, measure or pin edge, a pin that moves the other way in ngspice, an OpenSTA warning or a path that OpenSTA reports as unconstrained fails the check. A path whose endpoint table is left out of the library by the kit file's ``left_out`` list is reported as unconstrained and still compared, with the reason in the report. The report ``build/KIT/paths/paths.md`` also gives each stage's arrival and slew and the ageing shift of each path, the arrival of an aged corner less the fresh one, from both tools.
 
 The figures of ``make paths`` on the sample libraries of commit 934be6d are listed in the table below, as the range of the arrival error of each kit and corner over both edges and both delay calculators, and the worst error of the ageing shift.
 

@@ -70,7 +70,7 @@ bool Arc::sequential() const {
 bool Arc::constraint() const {
   for (const char* stem : {"setup_", "hold_", "recovery_", "removal_"})
     if (timing_type.rfind(stem, 0) == 0) return true;
-  return false;
+  return timing_type == "min_pulse_width";
 }
 
 std::vector<bool> input_edges(const Arc& arc, const SideState& state) {

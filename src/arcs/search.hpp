@@ -40,7 +40,7 @@ struct Arc {
   bool three_state() const;          // three_state_enable or three_state_disable
   bool disable() const;
   bool sequential() const;           // rising_edge, falling_edge, clear or preset
-  bool constraint() const;           // setup_, hold_, recovery_ or removal_
+  bool constraint() const;           // setup_, hold_, recovery_, removal_, min_pulse_width
 };
 
 // The kit's ff group as the transients confirmed it. Pins by name; an
@@ -88,7 +88,7 @@ struct CellArcs {
   std::vector<PgPin> pg_pins;
   std::vector<Arc> arcs;
   Register reg;                       // sequential cells
-  std::vector<Arc> constraints;       // setup, hold, recovery and removal
+  std::vector<Arc> constraints;       // setup, hold, recovery, removal, pulse width
 };
 
 // Truth table rows: one input vector and the level of every output.

@@ -165,6 +165,42 @@ void register_arcs(CellArcs& cell_arcs,
       cell_arcs.constraints.push_back(constraint);
     }
   }
+
+  // pulse widths: the clock high and low, storing either level, and each
+  // asynchronous pin at its asserted level with the clock at rest
+  Arc clock_pulse;
+  clock_pulse.related_pin = reg.clock;
+  clock_pulse.pin = reg.clock;
+  clock_pulse.timing_type = "min_pulse_width";
+  for (bool high : {true, false})
+    for (bool data : {true, false}) {
+      SideState state;
+      state.inputs = released;
+      state.inputs[reg.data] = data;
+      state.positive = high;
+      state.driven_high = data;
+      state.preload[reg.data] = !data;
+      clock_pulse.states.push_back(state);
+    }
+  cell_arcs.constraints.push_back(clock_pulse);
+  for (const auto& [pin, level] : {std::make_pair(reg.clear, reg.clear_level),
+                                   std::make_pair(reg.preset, reg.preset_level)}) {
+    if (pin.empty()) continue;
+    const bool stored = pin == reg.preset;
+    Arc pulse;
+    pulse.related_pin = pin;
+    pulse.pin = pin;
+    pulse.timing_type = "min_pulse_width";
+    SideState state;
+    state.inputs = released;
+    state.inputs.erase(pin);
+    state.inputs[reg.clock] = !reg.rising;
+    state.inputs[reg.data] = !stored;
+    state.positive = level;
+    state.driven_high = stored;
+    pulse.states.push_back(state);
+    cell_arcs.constraints.push_back(pulse);
+  }
 }
 
 CellArcs leave_out(const CellArcs& cell_arcs, const std::vector<std::string>& left_out) {

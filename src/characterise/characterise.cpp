@@ -124,17 +124,44 @@ std::pair<bool, bool> centre_split(double slew_error, double load_error) {
   return {true, true};
 }
 
+double midpoint(double low, double high, Midpoint kind) {
+  if (!std::isfinite(low) || !std::isfinite(high) || !(high > low))
+    throw Error("midpoint of an interval that is not increasing");
+  if (kind == Midpoint::arithmetic) return 0.5 * (low + high);
+  if (!(low > 0)) throw Error("geometric midpoint of an interval that starts at or below zero");
+  return std::sqrt(low * high);
+}
+
 std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& missed,
-                                     int budget) {
+                                     int budget, Midpoint kind) {
   if (missed.size() + 1 != axis.values.size())
     throw Error("interval list does not match its axis");
   std::vector<double> values = axis.values;
   int room = budget - axis.added;
   for (size_t i = 0; i < missed.size() && room > 0; ++i) {
     if (!missed[i]) continue;
-    values.push_back(0.5 * (axis.values[i] + axis.values[i + 1]));
+    values.push_back(midpoint(axis.values[i], axis.values[i + 1], kind));
     --room;
   }
+  std::sort(values.begin(), values.end());
+  return values;
+}
+
+std::vector<double> insert_worst_midpoints(const Axis& axis, const std::vector<double>& errors,
+                                           int budget, Midpoint kind) {
+  if (errors.size() + 1 != axis.values.size())
+    throw Error("interval list does not match its axis");
+  std::vector<size_t> order;
+  for (size_t i = 0; i < errors.size(); ++i) {
+    if (std::isnan(errors[i])) throw Error("interval error that is not a number");
+    if (errors[i] > 1) order.push_back(i);
+  }
+  std::stable_sort(order.begin(), order.end(),
+                   [&](size_t left, size_t right) { return errors[left] > errors[right]; });
+  const size_t room = budget > axis.added ? size_t(budget - axis.added) : 0;
+  if (order.size() > room) order.resize(room);
+  std::vector<double> values = axis.values;
+  for (size_t i : order) values.push_back(midpoint(axis.values[i], axis.values[i + 1], kind));
   std::sort(values.begin(), values.end());
   return values;
 }

@@ -83,8 +83,17 @@ double receiver_error(double interpolated, double direct, const RefineLimits& li
 std::pair<bool, bool> centre_split(double slew_error, double load_error);
 
 // Index of each inserted midpoint of an axis, given which intervals missed.
+// Constraint grids take the geometric midpoint, the square root of the
+// product of the interval's ends, which must then both be positive.
+enum class Midpoint { arithmetic, geometric };
+double midpoint(double low, double high, Midpoint kind);
 std::vector<double> insert_midpoints(const Axis& axis, const std::vector<bool>& missed,
-                                     int budget);
+                                     int budget, Midpoint kind = Midpoint::arithmetic);
+
+// The same from each interval's largest error over its bound (a miss above
+// 1), where a short budget takes the intervals of the largest errors.
+std::vector<double> insert_worst_midpoints(const Axis& axis, const std::vector<double>& errors,
+                                           int budget, Midpoint kind);
 
 // Input edge of one slew: the kit's normalized_driver_waveform where it has
 // one, else a straight ramp whose time between the slew thresholds equals

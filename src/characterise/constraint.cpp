@@ -23,11 +23,15 @@ namespace {
 
 constexpr double start_time = 10e-12;      // first edge of a run starts here
 constexpr double step_scale = 0.98713;     // off the decimal grid, as in the arc sweep
-constexpr int constraint_rounds = 1;        // refinement rounds of a constraint grid
 constexpr double probe_unit = 0.3e-9;      // preload unit of the probe
 constexpr double probe_step = 5e-12;
 constexpr double delay_steps = 25;         // maximum step: clock-to-output delay over this
-constexpr int edge_sources = 3;            // in series with each input's level
+constexpr int edge_sources = 4;            // in series with each input's level
+// Points that refinement may add to an axis of a two-axis constraint table.
+// Three rounds at ten points gave sky130 dfxtp_1 13 by 13 tables, whose
+// aged corners cost more searches than the two-core CI can run.
+constexpr int table_points_per_axis = 6;
+constexpr int pulse_rounds = 10;           // refinement rounds of a pulse-width table
 constexpr double settle_transitions = 3;   // a run ends this many transitions after its limit
 // Every edge point and every delay lies on a grid of 10 fs. ngspice keeps
 // a delay set by alter to 7 digits, and two corners of different sources that
@@ -51,6 +55,7 @@ ConstraintKind constraint_kind(const std::string& timing_type) {
                                                           {"removal_", ConstraintKind::removal}};
   for (const auto& [stem, kind] : stems)
     if (timing_type.rfind(stem, 0) == 0) return kind;
+  if (timing_type == "min_pulse_width") return ConstraintKind::pulse;
   throw Error("timing type " + timing_type + " is no constraint");
 }
 
@@ -177,18 +182,28 @@ Shape edge_shape(const liberty::KitHeader& header, double slew, bool rise, doubl
   return shape;
 }
 
+}  // namespace
+
+double full_swing_width(const liberty::KitHeader& header, double slew, bool high, double vdd) {
+  const Shape leading = edge_shape(header, slew, high, vdd);
+  const Shape trailing = edge_shape(header, slew, !high, vdd);
+  return leading.full - leading.crossing + trailing.crossing;
+}
+
+namespace {
+
 // alter of a delay, rounded onto the grid inside ngspice
 std::string delay_line(const std::string& source, const std::string& expression) {
   return "let cs_at = floor((" + expression + ") / " + number(time_grid) + " + 0.5) * " +
          number(time_grid) + "\nalter @" + source + "[td] = cs_at\n";
 }
 
-// One input in one search: its level at time zero and its three edges, each
+// One input in one search: its level at time zero and its four edges, each
 // with the ngspice expression of its delay.
 struct PinDrive {
   bool level = false;
-  std::array<Shape, edge_sources> edges{no_edge, no_edge, no_edge};
-  std::array<std::string, edge_sources> delays{"0", "0", "0"};
+  std::array<Shape, edge_sources> edges{no_edge, no_edge, no_edge, no_edge};
+  std::array<std::string, edge_sources> delays{"0", "0", "0", "0"};
 };
 
 // What one constraint arc and state asks of the bench.
@@ -196,7 +211,7 @@ struct Roles {
   ConstraintKind kind = ConstraintKind::setup;
   std::string clock, pin;
   bool clock_rises = true;       // active edge
-  bool pin_rises = true;         // constrained edge
+  bool pin_rises = true;         // constrained edge; a pulse's leading edge
   arcs::Vector side;             // every other input
   bool before = false;           // output level before the measured clock edge
   bool after = false;            // output level that passes, at the end of the run
@@ -228,10 +243,64 @@ double output_level(const Bench& bench, bool rise) {
 
 double rail(const Bench& bench, bool high) { return high ? bench.vdd : 0.0; }
 
+bool asserts_reset(const arcs::Register& reg, const arcs::Vector& levels) {
+  for (const auto& [pin, level] : {std::make_pair(reg.clear, reg.clear_level),
+                                   std::make_pair(reg.preset, reg.preset_level)})
+    if (!pin.empty() && levels.count(pin) && levels.at(pin) == level) return true;
+  return false;
+}
+
+// A clock pulse stores the data level of its state; a pulse on an
+// asynchronous pin asserts it from the opposite state with the clock at rest.
+Roles pulse_roles(const Bench& bench, const arcs::Arc& arc, const arcs::SideState& state) {
+  const auto& reg = bench.cell_arcs.reg;
+  const std::string where = bench.cell.name + ": " + arc.timing_type + " of " + arc.pin;
+  if (arc.related_pin != arc.pin) throw Error(where + ": a pulse is related to its own pin");
+  Roles roles;
+  roles.kind = ConstraintKind::pulse;
+  roles.clock = reg.clock;
+  roles.pin = arc.pin;
+  roles.clock_rises = reg.rising;
+  roles.pin_rises = state.positive;
+  for (const auto& input : bench.cell_arcs.inputs) {
+    if (input == roles.pin) continue;
+    const auto found = state.inputs.find(input);
+    if (found == state.inputs.end()) throw Error(where + ": the state leaves " + input + " open");
+    roles.side[input] = found->second;
+  }
+  if (asserts_reset(reg, roles.side)) throw Error(where + ": an asynchronous pin is asserted");
+  const auto data = roles.side.find(reg.data);
+  if (data == roles.side.end()) throw Error(where + ": the state leaves the data pin open");
+  if (arc.pin == reg.clock) {
+    roles.before = !data->second;
+    roles.after = data->second;
+  } else {
+    const bool clear = arc.pin == reg.clear;
+    if (!clear && arc.pin != reg.preset)
+      throw Error(where + ": " + arc.pin + " is neither the clock nor an asynchronous pin");
+    if (state.positive != (clear ? reg.clear_level : reg.preset_level))
+      throw Error(where + ": the pulse does not assert the pin");
+    if (roles.side.at(reg.clock) == reg.rising)
+      throw Error(where + ": the clock is not at rest during the pulse");
+    const bool reset_state = !clear;
+    if (data->second == reset_state)
+      throw Error(where + ": the data pin holds the asserted state, so the pulse moves nothing");
+    roles.before = !reset_state;
+    roles.after = reset_state;
+  }
+  if (bench.inverted) {
+    roles.before = !roles.before;
+    roles.after = !roles.after;
+  }
+  return roles;
+}
+
 Roles roles_of(const Bench& bench, const arcs::Arc& arc, const arcs::SideState& state) {
   const auto& reg = bench.cell_arcs.reg;
   const std::string where = bench.cell.name + ": " + arc.timing_type + " of " + arc.pin;
   if (reg.empty()) throw Error(where + ": the cell has no register");
+  if (constraint_kind(arc.timing_type) == ConstraintKind::pulse)
+    return pulse_roles(bench, arc, state);
   if (arc.related_pin != reg.clock)
     throw Error(where + ": related pin " + arc.related_pin + " is not the clock " + reg.clock);
 
@@ -250,12 +319,7 @@ Roles roles_of(const Bench& bench, const arcs::Arc& arc, const arcs::SideState& 
 
   const bool asynchronous =
       roles.kind == ConstraintKind::recovery || roles.kind == ConstraintKind::removal;
-  auto asserted = [&](const arcs::Vector& levels) {
-    for (const auto& [pin, level] : {std::make_pair(reg.clear, reg.clear_level),
-                                     std::make_pair(reg.preset, reg.preset_level)})
-      if (!pin.empty() && levels.count(pin) && levels.at(pin) == level) return true;
-    return false;
-  };
+  auto asserted = [&](const arcs::Vector& levels) { return asserts_reset(reg, levels); };
   bool captured = false;
   if (!asynchronous) {
     if (arc.pin != reg.data)
@@ -332,6 +396,9 @@ std::string drive_lines(const Bench& bench, const arcs::Vector& side,
 std::string judge_lines(const Bench& bench, const Roles& roles) {
   const double band = level_band * bench.vdd;
   const std::string out = signal(bench.output);
+  const bool asynchronous_pulse = roles.kind == ConstraintKind::pulse && roles.pin != roles.clock;
+  const std::string& launch = asynchronous_pulse ? roles.pin : roles.clock;
+  const bool launch_rises = asynchronous_pulse ? roles.pin_rises : roles.clock_rises;
   std::ostringstream text;
   text << "let cs_pass = 0\n";
   if (roles.kind == ConstraintKind::removal) {
@@ -348,9 +415,9 @@ std::string judge_lines(const Bench& bench, const Roles& roles) {
        << "\n"
        << "meas tran cs_tout when " << out << "=" << number(output_level(bench, roles.after))
        << (roles.after ? " rise=LAST" : " fall=LAST") << "\n"
-       << "meas tran cs_tclock when " << signal(roles.clock) << "="
-       << number(clock_level(bench, roles.clock_rises))
-       << (roles.clock_rises ? " rise=LAST" : " fall=LAST") << "\n"
+       << "meas tran cs_tclock when " << signal(launch) << "="
+       << number(clock_level(bench, launch_rises)) << (launch_rises ? " rise=LAST" : " fall=LAST")
+       << "\n"
        << "let cs_delay = cs_tout - cs_tclock\n"
        << "if cs_delay > 0 & cs_delay <= cs_lim\nlet cs_pass = 1\nend\n"
        << "end\n";
@@ -596,6 +663,93 @@ SearchLayout layout(const Bench& bench, const Roles& roles, double clock_slew,
   return result;
 }
 
+// Preload and pulse of one pulse-width run. A clock pulse that leads with
+// the active edge follows a preload pulse with the data moved to its level
+// while the clock is high; one that ends with it follows a preload edge that
+// leaves the clock high while the data moves. An asynchronous pulse follows a
+// preload pulse and leaves the clock at rest. The second edge of the pulse
+// starts cs_o after the first ends.
+struct PulseLayout {
+  std::map<std::string, PinDrive> drives;
+  std::string free;
+  Shape leading, trailing;
+  std::string second_source;   // source of the pulse's second edge
+  std::string second_start;    // ngspice expression of its delay
+  std::string launch;          // of the launching edge's delay-threshold crossing
+};
+
+PulseLayout pulse_layout(const Bench& bench, const Roles& roles, double slew) {
+  const auto& header = bench.context.header;
+  const auto& reg = bench.cell_arcs.reg;
+  PulseLayout result;
+  const Shape fast_on = edge_shape(header, bench.fast_slew, roles.clock_rises, bench.vdd);
+  const Shape fast_off = edge_shape(header, bench.fast_slew, !roles.clock_rises, bench.vdd);
+  const double fast_full = std::max(fast_on.full, fast_off.full);
+  result.leading = edge_shape(header, slew, roles.pin_rises, bench.vdd);
+  result.trailing = edge_shape(header, slew, !roles.pin_rises, bench.vdd);
+  result.second_start = "cs_tfree + " + number(result.leading.full) + " + cs_o";
+  const std::string pin = lower(roles.pin);
+
+  PinDrive clock;
+  clock.level = !roles.clock_rises;
+  clock.edges[0] = fast_on;
+  clock.delays[0] = number(start_time);
+  if (roles.pin == roles.clock) {
+    const bool data = roles.side.at(reg.data);
+    PinDrive data_drive;
+    data_drive.level = !data;
+    data_drive.edges[0] = edge_shape(header, bench.fast_slew, data, bench.vdd);
+    if (roles.pin_rises == roles.clock_rises) {
+      clock.edges[1] = fast_off;
+      clock.delays[1] = number(start_time + fast_full) + " + cs_u";
+      data_drive.delays[0] = number(start_time + fast_full) + " + 0.5 * cs_u";
+      result.free = number(start_time + 2 * fast_full) + " + 3 * cs_u";
+      clock.edges[2] = result.leading;
+      clock.delays[2] = "cs_tfree";
+      clock.edges[3] = result.trailing;
+      result.second_source = "vedge4_" + pin;
+      result.launch = "cs_tfree + " + number(result.leading.crossing);
+    } else {
+      data_drive.delays[0] = number(start_time + fast_full) + " + cs_u";
+      result.free = number(start_time + 2 * fast_full) + " + 2 * cs_u";
+      clock.edges[1] = result.leading;
+      clock.delays[1] = "cs_tfree";
+      clock.edges[2] = result.trailing;
+      result.second_source = "vedge3_" + pin;
+      result.launch = result.second_start + " + " + number(result.trailing.crossing);
+    }
+    result.drives[reg.data] = data_drive;
+  } else {
+    clock.edges[1] = fast_off;
+    clock.delays[1] = number(start_time + fast_full) + " + cs_u";
+    result.free = number(start_time + 2 * fast_full) + " + 2 * cs_u";
+    PinDrive asserted;
+    asserted.level = !roles.pin_rises;
+    asserted.edges[0] = result.leading;
+    asserted.delays[0] = "cs_tfree";
+    asserted.edges[1] = result.trailing;
+    result.second_source = "vedge2_" + pin;
+    result.launch = "cs_tfree + " + number(result.leading.crossing);
+    result.drives[roles.pin] = asserted;
+  }
+  result.drives[roles.clock] = clock;
+  return result;
+}
+
+// One pulse-width run at the width beyond full swing cs_o. The run lasts
+// until cs_span after the later of the launching edge and the pulse's end.
+std::string pulse_run(const Bench& bench, const Roles& roles, const PulseLayout& plan) {
+  std::ostringstream text;
+  text << "if cs_o < 0\nlet cs_pass = 0\nelse\n"
+       << delay_line(plan.second_source, plan.second_start)
+       << "let cs_tstop = " << plan.launch << " + cs_span\n"
+       << "let cs_x = " << plan.second_start << " + " << number(plan.trailing.full) << " + cs_span\n"
+       << "if cs_x > cs_tstop\nlet cs_tstop = cs_x\nend\n"
+       << transient_lines() << judge_lines(bench, roles) << "destroy all\n"
+       << "end\n";
+  return text.str();
+}
+
 }  // namespace
 
 ConstraintBench constraint_bench(const liberty::KitCell& kit_cell, const arcs::CellArcs& cell_arcs,
@@ -616,10 +770,12 @@ ConstraintBench constraint_bench(const liberty::KitCell& kit_cell, const arcs::C
   if (!(result.load > 0)) throw Error(kit_cell.name + ": no output carries the register state");
   for (const auto& arc : cell_arcs.constraints) {
     const auto* grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
-    if (!grid || grid->index_1.empty() || grid->index_2.empty())
+    const bool pulse = constraint_kind(arc.timing_type) == ConstraintKind::pulse;
+    if (!grid || grid->index_1.empty() || (grid->index_2.empty() != pulse))
       throw Error(kit_cell.name + ": the kit has no constraint table for " + arc.timing_type +
                   " of " + arc.pin);
     for (const auto* index : {&grid->index_1, &grid->index_2}) {
+      if (index->empty()) continue;
       const double least = *std::min_element(index->begin(), index->end()) * units.time;
       if (!(result.fast_slew > 0) || least < result.fast_slew) result.fast_slew = least;
     }
@@ -734,16 +890,68 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
     deck.expected.push_back(name);
     return name;
   };
+  // A pulse's reference is the same run with the pulse four units longer
+  // than full swing, judged by level alone.
+  std::map<std::tuple<std::string, bool, arcs::Vector, double>, std::string> pulse_references;
+  auto pulse_reference_of = [&](const Roles& role, double slew) {
+    const auto key = std::make_tuple(role.pin, role.pin_rises, role.side, slew);
+    const auto found = pulse_references.find(key);
+    if (found != pulse_references.end()) return found->second;
+    const std::string name = "cs_pref" + std::to_string(pulse_references.size());
+    pulse_references[key] = name;
+    const auto plan = pulse_layout(bench, role, slew);
+    body << "* reference " << name << "\n"
+         << "let cs_tfree = " << plan.free << "\n"
+         << drive_lines(bench, role.side, plan.drives)
+         << "let cs_o = 4 * cs_u\n"
+         << "let cs_lim = 1\n"
+         << "let cs_span = 3 * cs_u\n"
+         << pulse_run(bench, role, plan)
+         << "let " << name << " = -1\n"
+         << "if cs_pass = 1\nlet " << name << " = cs_delay\nend\n"
+         << "print " << name << "\n";
+    deck.expected.push_back(name);
+    return name;
+  };
   std::vector<std::string> request_references;
   for (size_t k = 0; k < requests.size(); ++k)
-    request_references.push_back(reference_of(roles[k], requests[k].clock_slew));
+    request_references.push_back(roles[k].kind == ConstraintKind::pulse
+                                     ? pulse_reference_of(roles[k], requests[k].clock_slew)
+                                     : reference_of(roles[k], requests[k].clock_slew));
+  std::vector<double> pulse_floor(requests.size(), 0.0);   // full-swing width, s
+  for (size_t k = 0; k < requests.size(); ++k)
+    if (roles[k].kind == ConstraintKind::pulse)
+      pulse_floor[k] =
+          full_swing_width(context.header, requests[k].clock_slew, roles[k].pin_rises, bench.vdd);
 
   // searches
   for (size_t k = 0; k < requests.size(); ++k) {
     const auto& request = requests[k];
     const auto& role = roles[k];
-    const auto plan = layout(bench, role, request.clock_slew, request.constrained_slew, false);
     const std::string id = std::to_string(k);
+    if (role.kind == ConstraintKind::pulse) {
+      if (request.clock_slew != request.constrained_slew)
+        throw Error(cell.name + ": a pulse-width request with two slews");
+      const auto plan = pulse_layout(bench, role, request.clock_slew);
+      std::optional<double> beyond;
+      if (request.estimate) beyond = *request.estimate - pulse_floor[k];
+      body << "* search " << id << ": min_pulse_width " << role.pin
+           << (role.pin_rises ? " high" : " low") << ", slew " << number(request.clock_slew)
+           << " s\n"
+           << "let cs_tfree = " << plan.free << "\n"
+           << drive_lines(bench, role.side, plan.drives)
+           << "let cs_lim = " << number(push_out) << " * " << request_references[k] << "\n"
+           << "let cs_span = cs_lim + " << number(settle_transitions) << " * cs_slew\n"
+           << search_lines(pulse_run(bench, role, plan), beyond)
+           << "let cs_value" << id << " = cs_hi\n"
+           << "let cs_failing" << id << " = cs_lo\n"
+           << "let cs_path" << id << " = cs_path\n"
+           << "print cs_value" << id << " cs_failing" << id << " cs_path" << id << "\n";
+      deck.expected.insert(deck.expected.end(),
+                           {"cs_value" + id, "cs_failing" + id, "cs_path" + id});
+      continue;
+    }
+    const auto plan = layout(bench, role, request.clock_slew, request.constrained_slew, false);
     body << "* search " << id << ": " << cell_arcs.constraints[request.constraint].timing_type
          << " " << role.pin << (role.pin_rises ? " rise" : " fall") << ", clock "
          << number(request.clock_slew) << " s, pin " << number(request.constrained_slew)
@@ -804,6 +1012,10 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
     if (!(measures.at(name) > 0))
       throw Error(cell.name + ": reference " + name + " of the constraint deck left the output "
                   "short of its level");
+  for (const auto& [key, name] : pulse_references)
+    if (!(measures.at(name) > 0))
+      throw Error(cell.name + ": pulse reference " + name + " of the constraint deck left the "
+                  "output short of its level");
   if (measures.at("cs_bad") != 0)
     throw Error(cell.name + ": " + number(measures.at("cs_bad")) +
                 " constraint runs found the output off its preloaded level before the clock");
@@ -833,6 +1045,8 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
         (std::fabs(result.failing + full_half_range) < tolerance ||
          std::fabs(result.value - full_half_range) < tolerance))
       throw Error(where + ": no constraint within " + number(full_half_range) + " s");
+    result.value += pulse_floor[k];
+    result.failing += pulse_floor[k];
     results.push_back(result);
   }
   return results;
@@ -848,14 +1062,17 @@ std::vector<std::string> constraint_variables(const liberty::KitHeader& header,
   for (const auto& shape : header.templates) {
     if (shape.name != template_name) continue;
     if (shape.variables == std::vector<std::string>{related, constrained} ||
-        shape.variables == std::vector<std::string>{constrained, related})
+        shape.variables == std::vector<std::string>{constrained, related} ||
+        shape.variables == std::vector<std::string>{related} ||
+        shape.variables == std::vector<std::string>{constrained})
       return shape.variables;
     break;
   }
-  throw Error("template " + template_name + " is not a constraint template of two transitions");
+  throw Error("template " + template_name + " is not a constraint template of transitions");
 }
 
 bool related_first(const ConstraintTables& tables) {
+  if (tables.variables.size() == 1) return true;
   if (tables.variables.size() != 2)
     throw Error(tables.arc.timing_type + " of " + tables.arc.pin + " has not two index variables");
   return tables.variables[0] == "related_pin_transition";
@@ -863,10 +1080,15 @@ bool related_first(const ConstraintTables& tables) {
 
 namespace {
 
+// A grid of one axis (a pulse width) has an empty second axis, and its
+// points sit at index_2 = 0.
 struct ArcGrid {
   Axis first, second;      // index_1 and index_2, s
   std::vector<std::string> variables;
   bool related_first = true;
+  std::vector<double> seconds() const {
+    return second.values.empty() ? std::vector<double>{0.0} : second.values;
+  }
 };
 
 using PointKey = std::tuple<size_t, size_t, double, double>;   // arc, state, index_1, index_2
@@ -877,10 +1099,15 @@ ConstraintRequest request_at(size_t arc, size_t state, const ArcGrid& grid, doub
   ConstraintRequest request;
   request.constraint = arc;
   request.state = state;
-  request.clock_slew = grid.related_first ? x1 : x2;
-  request.constrained_slew = grid.related_first ? x2 : x1;
+  const bool pulse = grid.second.values.empty();
+  request.clock_slew = pulse || grid.related_first ? x1 : x2;
+  request.constrained_slew = pulse || !grid.related_first ? x1 : x2;
   request.estimate = estimate;
   return request;
+}
+
+double linear(double x, double x0, double x1, double y0, double y1) {
+  return y0 + (x - x0) / (x1 - x0) * (y1 - y0);
 }
 
 }  // namespace
@@ -896,12 +1123,16 @@ std::vector<ConstraintTables> characterise_constraints(
   // grids: the kit's, or the fresh corner's
   std::vector<ArcGrid> grids;
   for (const auto& arc : cell_arcs.constraints) {
+    const bool pulse = constraint_kind(arc.timing_type) == ConstraintKind::pulse;
     const auto* kit_grid = kit_cell.grid(arc.related_pin, arc.pin, arc.timing_type);
-    if (!kit_grid || kit_grid->index_1.size() < 2 || kit_grid->index_2.size() < 2)
+    if (!kit_grid || kit_grid->index_1.size() < 2 || (kit_grid->index_2.size() < 2 && !pulse))
       throw Error(cell.name + ": the kit has no constraint table for " + arc.timing_type + " of " +
                   arc.pin);
     ArcGrid grid;
     grid.variables = constraint_variables(context.header, kit_grid->template_name);
+    if (grid.variables.size() != (pulse ? 1u : 2u))
+      throw Error(cell.name + ": the kit template of " + arc.timing_type + " of " + arc.pin +
+                  " has " + std::to_string(grid.variables.size()) + " index variables");
     grid.related_first = grid.variables[0] == "related_pin_transition";
     if (aged) {
       const ConstraintTables* found = nullptr;
@@ -918,7 +1149,8 @@ std::vector<ConstraintTables> characterise_constraints(
       grid.second.values = table.index_2;
     } else {
       for (double value : kit_grid->index_1) grid.first.values.push_back(value * units.time);
-      for (double value : kit_grid->index_2) grid.second.values.push_back(value * units.time);
+      if (!pulse)
+        for (double value : kit_grid->index_2) grid.second.values.push_back(value * units.time);
     }
     grids.push_back(grid);
   }
@@ -957,24 +1189,41 @@ std::vector<ConstraintTables> characterise_constraints(
   for (size_t a = 0; a < grids.size(); ++a)
     for (size_t s = 0; s < cell_arcs.constraints[a].states.size(); ++s)
       for (double x1 : grids[a].first.values)
-        for (double x2 : grids[a].second.values)
+        for (double x2 : grids[a].seconds())
           points.push_back({{a, s, x1, x2}, fresh_value(a, s, x1, x2)});
   run(points);
 
-  // refinement of a fresh grid: every interval midpoint on every grid line and
-  // every cell centre, each with its interpolated value as the estimate
+  // Refinement of a fresh grid at geometric midpoints: every interval on
+  // every grid line and every cell centre, each estimated by the table as it
+  // stands there. The slew axes grow geometrically and the tables bend hard
+  // at small slews, where an arithmetic midpoint lands on the straight part.
   std::set<PointKey> tested;
-  // One round only. The tables bend hard at small slews, so every round
-  // splits the first cell again and its new centre still misses: on sky130
-  // dfxtp_1 fresh one round cost 105 core-seconds and two 231, both with two
-  // misses of the own check there, and a third reached 832 searches.
-  const int rounds = aged ? 0 : std::min(context.limits.rounds, constraint_rounds);
+  // A pulse-width table refines until no midpoint misses, because the
+  // corner where the cell's own width meets the full-swing width is a kink
+  // that each round only brackets more closely.
+  auto budget = [&](const ArcGrid& grid) {
+    return grid.second.values.empty() ? context.limits.points_per_axis
+                                      : std::min(context.limits.points_per_axis, table_points_per_axis);
+  };
+  auto rounds_of = [&](const ArcGrid& grid) {
+    if (aged) return 0;
+    return grid.second.values.empty() ? std::max(context.limits.rounds, pulse_rounds)
+                                      : context.limits.rounds;
+  };
+  int rounds = 0;
+  for (const auto& grid : grids) rounds = std::max(rounds, rounds_of(grid));
   for (int round = 0; round < rounds; ++round) {
     std::vector<std::pair<PointKey, std::optional<double>>> midpoints;
     std::vector<std::pair<PointKey, double>> interpolated;
+    std::vector<bool> refining(grids.size(), false);
     for (size_t a = 0; a < grids.size(); ++a) {
       const auto& first = grids[a].first.values;
       const auto& second = grids[a].second.values;
+      if (round >= rounds_of(grids[a]) ||
+          (grids[a].first.added >= budget(grids[a]) &&
+           (second.empty() || grids[a].second.added >= budget(grids[a]))))
+        continue;
+      refining[a] = true;
       for (size_t s = 0; s < cell_arcs.constraints[a].states.size(); ++s) {
         auto value = [&](double x1, double x2) { return values.at({a, s, x1, x2}); };
         auto add = [&](double x1, double x2, double estimate) {
@@ -985,41 +1234,57 @@ std::vector<ConstraintTables> characterise_constraints(
           interpolated.push_back({key, estimate});
         };
         for (size_t i = 0; i + 1 < first.size(); ++i) {
-          const double middle = 0.5 * (first[i] + first[i + 1]);
-          for (double x2 : second) add(middle, x2, 0.5 * (value(first[i], x2) + value(first[i + 1], x2)));
+          const double middle = midpoint(first[i], first[i + 1], Midpoint::geometric);
+          for (double x2 : grids[a].seconds())
+            add(middle, x2,
+                linear(middle, first[i], first[i + 1], value(first[i], x2), value(first[i + 1], x2)));
         }
         for (size_t j = 0; j + 1 < second.size(); ++j) {
-          const double middle = 0.5 * (second[j] + second[j + 1]);
-          for (double x1 : first) add(x1, middle, 0.5 * (value(x1, second[j]) + value(x1, second[j + 1])));
+          const double middle = midpoint(second[j], second[j + 1], Midpoint::geometric);
+          for (double x1 : first)
+            add(x1, middle,
+                linear(middle, second[j], second[j + 1], value(x1, second[j]), value(x1, second[j + 1])));
         }
         for (size_t i = 0; i + 1 < first.size(); ++i)
-          for (size_t j = 0; j + 1 < second.size(); ++j)
-            add(0.5 * (first[i] + first[i + 1]), 0.5 * (second[j] + second[j + 1]),
-                0.25 * (value(first[i], second[j]) + value(first[i + 1], second[j]) +
-                        value(first[i], second[j + 1]) + value(first[i + 1], second[j + 1])));
+          for (size_t j = 0; j + 1 < second.size(); ++j) {
+            const double m1 = midpoint(first[i], first[i + 1], Midpoint::geometric);
+            const double m2 = midpoint(second[j], second[j + 1], Midpoint::geometric);
+            const double low = linear(m2, second[j], second[j + 1], value(first[i], second[j]),
+                                      value(first[i], second[j + 1]));
+            const double high = linear(m2, second[j], second[j + 1], value(first[i + 1], second[j]),
+                                       value(first[i + 1], second[j + 1]));
+            add(m1, m2, linear(m1, first[i], first[i + 1], low, high));
+          }
       }
     }
     if (midpoints.empty()) break;
     run(midpoints);
 
+    // each interval's largest miss over the bound, the largest kept first
+    // where the budget of its axis runs out
     bool changed = false;
     for (size_t a = 0; a < grids.size(); ++a) {
+      if (!refining[a]) continue;
       auto& grid = grids[a];
       const auto first = grid.first.values, second = grid.second.values;
-      std::vector<bool> first_missed(first.size() - 1, false), second_missed(second.size() - 1, false);
+      std::vector<double> first_error(first.size() - 1, 0.0);
+      std::vector<double> second_error(second.empty() ? 0 : second.size() - 1, 0.0);
       for (const auto& [key, estimate] : interpolated) {
         const auto& [arc, state, x1, x2] = key;
-        if (arc != a || !interval_misses(estimate, values.at(key), context.limits)) continue;
+        if (arc != a) continue;
+        const double error = interval_error(estimate, values.at(key), context.limits);
+        if (error <= 1) continue;
         const auto in_first = std::find(first.begin(), first.end(), x1) == first.end();
-        const auto in_second = std::find(second.begin(), second.end(), x2) == second.end();
+        const auto in_second = !second.empty() && std::find(second.begin(), second.end(), x2) == second.end();
         for (size_t i = 0; in_first && i + 1 < first.size(); ++i)
-          if (x1 > first[i] && x1 < first[i + 1]) first_missed[i] = true;
+          if (x1 > first[i] && x1 < first[i + 1]) first_error[i] = std::max(first_error[i], error);
         for (size_t j = 0; in_second && j + 1 < second.size(); ++j)
-          if (x2 > second[j] && x2 < second[j + 1]) second_missed[j] = true;
+          if (x2 > second[j] && x2 < second[j + 1]) second_error[j] = std::max(second_error[j], error);
       }
-      const auto new_first = insert_midpoints(grid.first, first_missed, context.limits.points_per_axis);
+      const auto new_first = insert_worst_midpoints(grid.first, first_error, budget(grid), Midpoint::geometric);
       const auto new_second =
-          insert_midpoints(grid.second, second_missed, context.limits.points_per_axis);
+          second.empty() ? second
+                         : insert_worst_midpoints(grid.second, second_error, budget(grid), Midpoint::geometric);
       if (new_first.size() != first.size() || new_second.size() != second.size()) changed = true;
       grid.first.added += int(new_first.size() - first.size());
       grid.second.added += int(new_second.size() - second.size());
@@ -1027,17 +1292,17 @@ std::vector<ConstraintTables> characterise_constraints(
       grid.second.values = new_second;
     }
     if (!changed) break;
-  }
 
-  // Every point of a split grid has been run as a line midpoint or a cell
-  // centre, unless the budget of an axis left one of them out.
-  std::vector<std::pair<PointKey, std::optional<double>>> missing;
-  for (size_t a = 0; a < grids.size(); ++a)
-    for (size_t s = 0; s < cell_arcs.constraints[a].states.size(); ++s)
-      for (double x1 : grids[a].first.values)
-        for (double x2 : grids[a].second.values)
-          if (!values.count({a, s, x1, x2})) missing.push_back({{a, s, x1, x2}, std::nullopt});
-  run(missing);
+    // A split line whose other axis was split elsewhere meets it at points
+    // that no midpoint of this round ran.
+    std::vector<std::pair<PointKey, std::optional<double>>> missing;
+    for (size_t a = 0; a < grids.size(); ++a)
+      for (size_t s = 0; s < cell_arcs.constraints[a].states.size(); ++s)
+        for (double x1 : grids[a].first.values)
+          for (double x2 : grids[a].seconds())
+            if (!values.count({a, s, x1, x2})) missing.push_back({{a, s, x1, x2}, std::nullopt});
+    run(missing);
+  }
 
   // tables
   std::vector<ConstraintTables> result;
@@ -1055,7 +1320,7 @@ std::vector<ConstraintTables> characterise_constraints(
         table.index_2 = grids[a].second.values;
         for (double x1 : table.index_1) {
           table.values.emplace_back();
-          for (double x2 : table.index_2) table.values.back().push_back(values.at({a, s, x1, x2}));
+          for (double x2 : grids[a].seconds()) table.values.back().push_back(values.at({a, s, x1, x2}));
         }
         states.push_back(table);
       }
@@ -1076,9 +1341,20 @@ liberty::Table read_time_table(const liberty::Group& group, const liberty::Units
   const auto* index_1 = group.value("index_1");
   const auto* index_2 = group.value("index_2");
   const auto* values = group.attribute("values");
-  if (!index_1 || !index_2 || !values) throw Error(where + ": table without indices or values");
+  if (!index_1 || !values) throw Error(where + ": table without indices or values");
   liberty::Table table;
   for (double value : liberty::parse_number_list(*index_1)) table.index_1.push_back(value * units.time);
+
+  // one axis: a single row of values, held as one value a row
+  if (!index_2) {
+    if (values->values.size() != 1) throw Error(where + ": a table of one axis with several rows");
+    for (double value : liberty::parse_number_list(values->values.front().text))
+      table.values.push_back({value * units.time});
+    if (table.values.size() != table.index_1.size() || table.index_1.size() < 2)
+      throw Error(where + ": wrong number of values or indices");
+    return table;
+  }
+
   for (double value : liberty::parse_number_list(*index_2)) table.index_2.push_back(value * units.time);
   for (const auto& row : values->values) {
     std::vector<double> line;
@@ -1168,10 +1444,14 @@ std::vector<ccs::Comparison> compare_constraints(const std::string& cell,
     std::vector<double> direct;
     for (size_t k : members) direct.push_back(points[k].direct);
     const double worst = direct[greatest_index(direct)];
+    const bool pulse = table.index_2.empty();
     const double x1 = related_first(tables) ? clock_slew : constrained_slew;
-    const double x2 = related_first(tables) ? constrained_slew : clock_slew;
+    const double x2 = pulse ? 0.0 : related_first(tables) ? constrained_slew : clock_slew;
     char text[64];
-    std::snprintf(text, sizeof text, "%.4g ps %.4g ps", x1 * 1e12, x2 * 1e12);
+    if (pulse)
+      std::snprintf(text, sizeof text, "%.4g ps", x1 * 1e12);
+    else
+      std::snprintf(text, sizeof text, "%.4g ps %.4g ps", x1 * 1e12, x2 * 1e12);
     const std::string item =
         cell + "/" + arc.pin + "-" + arc.related_pin + "~" + arc.timing_type + "/" + kind + "/" + text;
     comparisons.push_back({item, table.at(x1, x2), worst, constraint_bound(worst)});
@@ -1195,17 +1475,22 @@ std::vector<ccs::Comparison> check_constraints(const CharContext& context,
       const auto& table = arc.states[s].positive ? tables.rise : tables.fall;
       const auto& first = table.index_1;
       const auto& second = table.index_2;
+      const bool pulse = second.empty();
       const size_t n = first.size(), m = second.size();
-      const std::pair<double, double> at[] = {
-          {first[0], second[0]},
-          {0.5 * (first[0] + first[1]), 0.5 * (second[0] + second[1])},
-          {0.5 * (first[n - 2] + first[n - 1]), 0.5 * (second[m - 2] + second[m - 1])}};
+      std::vector<std::pair<double, double>> at;
+      if (pulse) {
+        at = {{first[0], 0.0}};
+        for (size_t i = 0; i + 1 < n; ++i) at.push_back({0.5 * (first[i] + first[i + 1]), 0.0});
+      } else
+        at = {{first[0], second[0]},
+              {0.5 * (first[0] + first[1]), 0.5 * (second[0] + second[1])},
+              {0.5 * (first[n - 2] + first[n - 1]), 0.5 * (second[m - 2] + second[m - 1])}};
       for (const auto& [x1, x2] : at) {
         CheckPoint point;
         point.constraint = a;
         point.state = s;
-        point.clock_slew = related_first(tables) ? x1 : x2;
-        point.constrained_slew = related_first(tables) ? x2 : x1;
+        point.clock_slew = pulse || related_first(tables) ? x1 : x2;
+        point.constrained_slew = pulse || !related_first(tables) ? x1 : x2;
         points.push_back(point);
         requests.push_back({a, s, point.clock_slew, point.constrained_slew, table.at(x1, x2)});
       }

@@ -26,8 +26,16 @@ namespace ogive::characterise {
 // pin's edge and of the clock edge. It is positive where the constrained edge
 // leads the clock (setup, recovery) or follows it (hold, removal), so a larger
 // offset is always easier. The constraint is the least passing offset.
-enum class ConstraintKind { setup, hold, recovery, removal };
+// A minimum pulse width is searched on the width beyond the least width at
+// which the pulse reaches full swing, so a negative offset there fails
+// without a run.
+enum class ConstraintKind { setup, hold, recovery, removal, pulse };
 ConstraintKind constraint_kind(const std::string& timing_type);   // else an Error
+
+// Least width between the delay-threshold crossings of a pulse whose two
+// edges have the given slew, such that the second edge starts no earlier
+// than the first ends.
+double full_swing_width(const liberty::KitHeader& header, double slew, bool high, double vdd);
 
 constexpr double push_out = 1.1;         // clock-to-output delay against a long offset
 constexpr double level_band = 0.1;       // of VDD, around the output's rail
@@ -136,18 +144,20 @@ std::vector<ConstraintResult> search_constraints(const CharContext& context,
 // tables
 // ----------------------------------------------------------------------------
 // Index variables of a kit constraint template, related_pin_transition and
-// constrained_pin_transition in either order; any other template is an
-// Error. A state whose constrained pin rises fills the rise table, one whose
-// pin falls the fall table, and states that share an edge give their
-// greatest entries.
+// constrained_pin_transition in either order, or one of them alone for a
+// minimum pulse width; any other template is an Error. A state whose
+// constrained pin rises (a high pulse) fills the rise table, one whose pin
+// falls the fall table, and states that share an edge give their greatest
+// entries. A table of one variable has no index_2 and one value a row.
 std::vector<std::string> constraint_variables(const liberty::KitHeader& header,
                                               const std::string& template_name);
 bool related_first(const ConstraintTables& tables);
 
-// Refinement tests every interval midpoint on every grid line and every cell
-// centre of a fresh grid, at most context.limits.rounds times. Given the
-// fresh corner's tables, the grid is theirs and their values are the
-// estimates, without refinement.
+// Refinement tests the geometric midpoint of every interval on every grid
+// line and every cell centre of a fresh grid, at most context.limits.rounds
+// times, each search estimated by the table as it stands. Given the fresh
+// corner's tables, the grid is theirs and their values are the estimates,
+// without refinement.
 std::vector<ConstraintTables> characterise_constraints(
     const CharContext& context, const liberty::KitCell& kit_cell, const arcs::CellArcs& cell_arcs,
     const spice::Subcircuit& cell, const std::filesystem::path& netlist,
@@ -166,7 +176,8 @@ std::vector<ConstraintTables> read_constraint_tables(const liberty::Group& writt
 // Every constraint type and state at the first grid point, at the centre of
 // the first grid cell and at the centre of the last one (off the grid in both
 // axes, in the last interval of each), a direct search against the written
-// table, interpolated, within 5 % or 2 ps.
+// table, interpolated, within 5 % or 2 ps. A pulse width is checked at the
+// first grid point and at the middle of every interval.
 double constraint_bound(double direct);
 std::vector<ccs::Comparison> check_constraints(const CharContext& context,
                                                const liberty::KitCell& kit_cell,

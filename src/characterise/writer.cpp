@@ -62,7 +62,16 @@ struct Writer {
 
   std::string constraint_template(const ConstraintTables& constraint,
                                   const liberty::Table& table) {
-    if (constraint.variables.size() != 2)
+    if (constraint.variables.size() == 1 && table.index_2.empty()) {
+      const bool related = constraint.variables[0] == "related_pin_transition";
+      const std::string name = std::string("ogive_pulse_") + (related ? "r_" : "c_") +
+                               std::to_string(table.index_1.size());
+      templates.push_back("lu_table_template (" + name + ") { variable_1 : " +
+                          constraint.variables[0] + "; index_1 (\"" +
+                          placeholders(table.index_1.size()) + "\"); }");
+      return name;
+    }
+    if (constraint.variables.size() != 2 || table.index_2.empty())
       throw Error("constraint " + constraint.arc.timing_type + " of " + constraint.arc.pin +
                   " has not two index variables");
     const bool related_first = constraint.variables[0] == "related_pin_transition";
@@ -75,13 +84,19 @@ struct Writer {
                         "\"); index_2 (\"" + placeholders(table.index_2.size()) + "\"); }");
     return name;
   }
-  // Both axes of a constraint table are transitions.
+  // Both axes of a constraint table are transitions; a pulse width has one.
   void constraint_table(const std::string& indent, const std::string& kind,
                         const std::string& name, const liberty::Table& table) {
     const auto& units = header.units;
     out << indent << kind << " (\"" << name << "\") {\n"
-        << indent << "  index_1 (\"" << list(table.index_1, units.time) << "\");\n"
-        << indent << "  index_2 (\"" << list(table.index_2, units.time) << "\");\n"
+        << indent << "  index_1 (\"" << list(table.index_1, units.time) << "\");\n";
+    if (table.index_2.empty()) {
+      std::vector<double> row;
+      for (const auto& values : table.values) row.push_back(values.at(0));
+      out << indent << "  values ( \"" << list(row, units.time) << "\" );\n" << indent << "}\n";
+      return;
+    }
+    out << indent << "  index_2 (\"" << list(table.index_2, units.time) << "\");\n"
         << indent << "  values ( \\\n";
     for (size_t i = 0; i < table.values.size(); ++i)
       out << indent << "    \"" << list(table.values[i], units.time) << "\""

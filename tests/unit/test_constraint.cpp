@@ -198,6 +198,30 @@ arcs::CellArcs flop_arcs(const spice::Subcircuit& cell) {
     arc.states.push_back(state);
     cell_arcs.constraints.push_back(arc);
   }
+
+  // pulse widths: the clock high and low storing 1 and 0, the clear low
+  arcs::Arc clock_pulse;
+  clock_pulse.related_pin = "CLK";
+  clock_pulse.pin = "CLK";
+  clock_pulse.timing_type = "min_pulse_width";
+  for (bool high : {true, false})
+    for (bool data : {true, false}) {
+      arcs::SideState state;
+      state.inputs = {{"D", data}, {"RESET_B", true}};
+      state.positive = high;
+      state.driven_high = data;
+      clock_pulse.states.push_back(state);
+    }
+  cell_arcs.constraints.push_back(clock_pulse);
+  arcs::Arc clear_pulse;
+  clear_pulse.related_pin = "RESET_B";
+  clear_pulse.pin = "RESET_B";
+  clear_pulse.timing_type = "min_pulse_width";
+  arcs::SideState cleared;
+  cleared.inputs = {{"CLK", false}, {"D", true}};
+  cleared.positive = false;
+  clear_pulse.states.push_back(cleared);
+  cell_arcs.constraints.push_back(clear_pulse);
   return cell_arcs;
 }
 
@@ -254,6 +278,42 @@ TEST(ConstraintSearch, SwitchFlopMatchesHandCalculation) {
   // 0.9 V and end up to 1 ps early.
   for (const auto& result : results)
     EXPECT_NEAR(result.reference_delay, output_tau * std::log(2.0), 1 * ps);
+}
+
+// The pulse flop's slave drives its output through 2 kohm into 21 fF (tau =
+// 42 ps) while the clock is high, and the master its 10 fF store (20 ps)
+// while it is low. A high pulse must take the output from its rail to
+// within 10 % of the other, tau ln 10 = 96.71 ps from a rail (storing 1), and
+// tau ln(0.979 / 0.1) = 95.81 ps for the output that the preload left 2.1 %
+// short (storing 0). A low pulse must take the store past 0.9 V, 20 ln 2 =
+// 13.86 ps, which a 5 ps slew allows but a 10 ps slew does not, because its
+// pulse reaches full swing only at 10 / 0.6 = 16.67 ps. The clear empties the
+// output through 2 kohm, tau ln(0.979 / 0.1) = 95.81 ps.
+TEST(ConstraintPulse, PulseFlopMatchesHandCalculation) {
+  FlopBench bench("constraint_pulse", "pulse_flop.sp", "case_pulse_flop");
+  EXPECT_NEAR(characterise::full_swing_width(bench.header, 10 * ps, true, 1.8), 16.667 * ps,
+              0.01 * ps);
+  EXPECT_NEAR(characterise::full_swing_width(bench.header, 5 * ps, false, 1.8), 8.333 * ps,
+              0.01 * ps);
+  const std::vector<characterise::ConstraintRequest> requests{
+      {4, 0, 10 * ps, 10 * ps, std::nullopt}, {4, 1, 10 * ps, 10 * ps, std::nullopt},
+      {4, 2, 10 * ps, 10 * ps, std::nullopt}, {4, 3, 10 * ps, 10 * ps, std::nullopt},
+      {4, 2, 5 * ps, 5 * ps, std::nullopt},   {4, 3, 5 * ps, 5 * ps, std::nullopt},
+      {5, 0, 10 * ps, 10 * ps, std::nullopt}, {5, 0, 10 * ps, 10 * ps, 100 * ps}};
+  const auto results = characterise::search_constraints(bench.context, bench.cell_arcs, bench.cell,
+                                                        bench.netlist, {1e-15, 10 * ps}, requests);
+  const double expected[] = {96.71 * ps, 95.81 * ps, 16.667 * ps, 16.667 * ps,
+                             13.86 * ps, 13.86 * ps, 95.81 * ps,  95.81 * ps};
+  ASSERT_EQ(results.size(), std::size(expected));
+  for (size_t k = 0; k < results.size(); ++k) {
+    EXPECT_NEAR(results[k].value, expected[k], 2 * ps) << k << " " << results[k].value / ps;
+    EXPECT_GT(results[k].value, results[k].failing) << k;
+    EXPECT_LE(results[k].value - results[k].failing, 0.5001 * ps) << k;
+  }
+  EXPECT_EQ(results[7].path, SearchPath::direct);
+
+  // a pulse shorter than full swing is never written
+  EXPECT_NEAR(results[2].value, 16.667 * ps, 0.02 * ps);
 }
 
 // The late-clock flop opens its master where the clock crosses 80 % of the
@@ -523,6 +583,117 @@ TEST(ConstraintCheck, BoundAndWorstStateInBothOrders) {
                Error);
   EXPECT_THROW(characterise::compare_constraints("cell", {tables}, cell_arcs,
                                                  {{1, 0, clock, data, 1 * ps}}),
+               Error);
+}
+
+// A pulse-width table has one axis, written as one row of values. The high
+// pulse of four states is held to the greatest of its storing states, in
+// both orders, and the table is interpolated linearly in its last interval:
+// at 1 ns between 0.5 and 1.5 ns, (0.9 + 2.6) / 2 = 1.75 ns.
+TEST(ConstraintCheck, PulseTableOfOneAxis) {
+  arcs::CellArcs cell_arcs;
+  arcs::Arc pulse;
+  pulse.related_pin = "CLK";
+  pulse.pin = "CLK";
+  pulse.timing_type = "min_pulse_width";
+  pulse.states = {arcs::SideState{{{"D", true}}, true, true},
+                  arcs::SideState{{{"D", false}}, true, false},
+                  arcs::SideState{{{"D", true}}, false, true}};
+  cell_arcs.constraints = {pulse};
+  liberty::KitCell kit_cell;
+  kit_cell.name = "case_pulse";
+  kit_cell.grids = {{"CLK", "CLK", "min_pulse_width", {0.01, 0.5, 1.5}, {}, "case_pulse_3"}};
+  liberty::KitHeader header = cases::header();
+  header.templates = {{"lu_table_template", "case_pulse_3", {"related_pin_transition"}, {{1, 2, 3}}}};
+  EXPECT_EQ(characterise::constraint_variables(header, "case_pulse_3"),
+            std::vector<std::string>{"related_pin_transition"});
+
+  const std::string text =
+      "cell (\"case_pulse\") {\n  pin (\"CLK\") {\n    direction : input;\n"
+      "    timing () {\n      related_pin : \"CLK\";\n      timing_type : min_pulse_width;\n"
+      "      rise_constraint (\"ogive_pulse_r_3\") {\n        index_1 (\"0.01, 0.5, 1.5\");\n"
+      "        values (\"0.2, 0.9, 2.6\");\n      }\n"
+      "      fall_constraint (\"ogive_pulse_r_3\") {\n        index_1 (\"0.01, 0.5, 1.5\");\n"
+      "        values (\"0.15, 0.85, 2.5\");\n      }\n    }\n  }\n}\n";
+  const auto tables = characterise::read_constraint_tables(liberty::parse(text, "written"), kit_cell,
+                                                           header, cell_arcs);
+  ASSERT_EQ(tables.size(), 1u);
+  ASSERT_EQ(tables[0].rise.values.size(), 3u);
+  EXPECT_TRUE(tables[0].rise.index_2.empty());
+  EXPECT_NEAR(tables[0].rise.values[2][0], 2.6e-9, 1e-18);
+  EXPECT_NEAR(tables[0].fall.values[0][0], 0.15e-9, 1e-18);
+
+  const double slew = 1e-9;
+  for (const bool greater_first : {true, false}) {
+    const double values[2] = {greater_first ? 1.84e-9 : 1.80e-9, greater_first ? 1.80e-9 : 1.84e-9};
+    std::vector<characterise::CheckPoint> points;
+    for (size_t s = 0; s < 2; ++s) points.push_back({0, s, slew, slew, values[s]});
+    const auto rows = characterise::compare_constraints("cell", tables, cell_arcs, points);
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_NEAR(rows[0].written, 1.75e-9, 1e-18);
+    EXPECT_NEAR(rows[0].direct, 1.84e-9, 1e-18) << greater_first;
+    EXPECT_EQ(rows[0].item, "cell/CLK-CLK~min_pulse_width/rise_constraint/1000 ps");
+    EXPECT_TRUE(rows[0].passes()) << greater_first;   // 90 ps against 92 ps
+  }
+  // just past the bound of 5 %, and the low pulse off the grid in its first interval
+  EXPECT_FALSE(characterise::compare_constraints("cell", tables, cell_arcs,
+                                                 {{0, 0, slew, slew, 1.85e-9}})[0].passes());
+  const auto low = characterise::compare_constraints("cell", tables, cell_arcs,
+                                                     {{0, 2, 0.255e-9, 0.255e-9, 0.5e-9}});
+  EXPECT_NEAR(low[0].written, 0.5e-9, 1e-18);
+
+  // several rows, a short row, a garbled value or a missing table fail
+  auto broken = [&](const std::string& from, const std::string& to) {
+    std::string copy = text;
+    copy.replace(copy.find(from), from.size(), to);
+    return liberty::parse(copy, "written");
+  };
+  for (const auto& [from, to] :
+       {std::make_pair(std::string("values (\"0.2, 0.9, 2.6\")"),
+                       std::string("values (\"0.2, 0.9, 2.6\", \"0.2, 0.9, 2.6\")")),
+        std::make_pair(std::string("\"0.2, 0.9, 2.6\""), std::string("\"0.2, 0.9\"")),
+        std::make_pair(std::string("0.85"), std::string("0.8x")),
+        std::make_pair(std::string("fall_constraint"), std::string("fall_power"))})
+    EXPECT_THROW(characterise::read_constraint_tables(broken(from, to), kit_cell, header, cell_arcs),
+                 Error)
+        << from;
+}
+
+// Constraint grids split at geometric midpoints, which need both ends positive.
+TEST(ConstraintGrid, GeometricMidpoints) {
+  using characterise::Midpoint;
+  EXPECT_NEAR(characterise::midpoint(0.01, 0.5, Midpoint::geometric), 0.0707107, 1e-7);
+  EXPECT_NEAR(characterise::midpoint(0.01, 0.5, Midpoint::arithmetic), 0.255, 1e-12);
+  EXPECT_THROW(characterise::midpoint(0.0, 0.5, Midpoint::geometric), Error);
+  EXPECT_THROW(characterise::midpoint(-0.1, 0.5, Midpoint::geometric), Error);
+  EXPECT_THROW(characterise::midpoint(0.5, 0.5, Midpoint::arithmetic), Error);
+  characterise::Axis axis{{0.01, 0.5, 1.5}, 0};
+  EXPECT_EQ(characterise::insert_midpoints(axis, {true, false}, 10, Midpoint::geometric).size(), 4u);
+  const auto both = characterise::insert_midpoints(axis, {true, true}, 10, Midpoint::geometric);
+  ASSERT_EQ(both.size(), 5u);
+  EXPECT_NEAR(both[1], std::sqrt(0.005), 1e-12);
+  EXPECT_NEAR(both[3], std::sqrt(0.75), 1e-12);
+  // the budget of the axis is spent first in the first interval
+  axis.added = 9;
+  const auto one = characterise::insert_midpoints(axis, {true, true}, 10, Midpoint::geometric);
+  ASSERT_EQ(one.size(), 4u);
+  EXPECT_NEAR(one[1], std::sqrt(0.005), 1e-12);
+
+  // with room for one point, the interval of the larger miss, in both orders
+  for (const bool first_worse : {true, false}) {
+    const std::vector<double> errors{first_worse ? 2.5 : 1.2, first_worse ? 1.2 : 2.5};
+    const auto kept = characterise::insert_worst_midpoints(axis, errors, 10, Midpoint::geometric);
+    ASSERT_EQ(kept.size(), 4u) << first_worse;
+    EXPECT_NEAR(kept[first_worse ? 1 : 2], first_worse ? std::sqrt(0.005) : std::sqrt(0.75), 1e-12)
+        << first_worse;
+  }
+  // an error just above 1 splits, one at 1 does not; a count or value that
+  // does not fit fails
+  axis.added = 0;
+  EXPECT_EQ(characterise::insert_worst_midpoints(axis, {1.0001, 1.0}, 10, Midpoint::geometric).size(), 4u);
+  EXPECT_EQ(characterise::insert_worst_midpoints(axis, {1.0, 0.0}, 10, Midpoint::geometric).size(), 3u);
+  EXPECT_THROW(characterise::insert_worst_midpoints(axis, {2.0}, 10, Midpoint::geometric), Error);
+  EXPECT_THROW(characterise::insert_worst_midpoints(axis, {std::nan(""), 2.0}, 10, Midpoint::geometric),
                Error);
 }
 

@@ -40,7 +40,7 @@ TEST(Kit, LoadsSky130hd) {
   ASSERT_FALSE(kit.cells.empty());
   EXPECT_EQ(kit.cells.front(), "sky130_fd_sc_hd__inv_1");
   EXPECT_EQ(kit.sample.size(), 6u);
-  EXPECT_EQ(kit.left_out.front(), "sky130_fd_sc_hd__dfxtp_1:setup_rising:fall");
+  EXPECT_TRUE(kit.left_out.empty());
   EXPECT_TRUE(kit.spiceinit.empty());
   ASSERT_EQ(kit.model_lines.size(), 1u);
   EXPECT_EQ(kit.model_lines[0].find('$'), std::string::npos);
@@ -88,6 +88,25 @@ TEST(Kit, MissingLibertyFails) {
   } catch (const ogive::Error& error) {
     EXPECT_NE(std::string(error.what()).find("liberty"), std::string::npos) << error.what();
   }
+  fs::remove_all(folder);
+}
+
+// left_out entries name a cell without the kit's prefix
+TEST(Kit, LeftOutTakesTheCellPrefix) {
+  require_pdk_root();
+  std::ifstream original(kit_file("sky130hd"));
+  std::stringstream text;
+  text << original.rdbuf();
+  std::string edited = std::regex_replace(text.str(), std::regex("left_out +=[^\n]*"),
+                                          "left_out = [\"dfxtp_1:hold_rising:fall\"]");
+  ASSERT_NE(edited, text.str());
+  fs::path folder = fs::temp_directory_path() /
+                    ("ogive_kit_" + std::to_string(std::random_device{}()));
+  fs::create_directories(folder);
+  std::ofstream(folder / "kit.toml") << edited;
+  const auto kit = ogive::load_kit(folder / "kit.toml");
+  ASSERT_EQ(kit.left_out.size(), 1u);
+  EXPECT_EQ(kit.left_out.front(), "sky130_fd_sc_hd__dfxtp_1:hold_rising:fall");
   fs::remove_all(folder);
 }
 

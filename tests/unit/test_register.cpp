@@ -125,7 +125,7 @@ TEST(RegisterArcs, ResetFlopGivesItsArcsAndConstraints) {
   EXPECT_EQ(arcs::input_edges(preset, preset.states[0]), std::vector<bool>{false});
   EXPECT_TRUE(arcs::output_rises(preset, preset.states[0], false));
 
-  ASSERT_EQ(cell_arcs.constraints.size(), 4u);
+  ASSERT_EQ(cell_arcs.constraints.size(), 6u);
   EXPECT_EQ(cell_arcs.constraints[0].timing_type, "setup_rising");
   EXPECT_EQ(cell_arcs.constraints[0].states.size(), 2u);
   EXPECT_EQ(cell_arcs.constraints[2].timing_type, "recovery_rising");
@@ -134,6 +134,28 @@ TEST(RegisterArcs, ResetFlopGivesItsArcsAndConstraints) {
   EXPECT_EQ(cell_arcs.constraints[2].states[0].inputs.at("D"), true);
   EXPECT_THROW(arcs::output_rises(cell_arcs.constraints[0], cell_arcs.constraints[0].states[0], true),
                Error);
+
+  // clock pulses high and low storing either level, and a low pulse on the
+  // clear with the clock at rest and the data at the loaded level
+  const auto& clock_pulse = cell_arcs.constraints[4];
+  EXPECT_EQ(clock_pulse.timing_type, "min_pulse_width");
+  EXPECT_EQ(clock_pulse.related_pin, "CLK");
+  EXPECT_EQ(clock_pulse.pin, "CLK");
+  ASSERT_EQ(clock_pulse.states.size(), 4u);
+  EXPECT_TRUE(clock_pulse.states[0].positive);
+  EXPECT_TRUE(clock_pulse.states[0].inputs.at("D"));
+  EXPECT_FALSE(clock_pulse.states[1].inputs.at("D"));
+  EXPECT_FALSE(clock_pulse.states[2].positive);
+  EXPECT_TRUE(clock_pulse.states[2].inputs.at("RESET_B"));
+  EXPECT_EQ(arcs::input_edges(clock_pulse, clock_pulse.states[2]), std::vector<bool>{false});
+  const auto& clear_pulse = cell_arcs.constraints[5];
+  EXPECT_EQ(clear_pulse.related_pin, "RESET_B");
+  EXPECT_EQ(clear_pulse.pin, "RESET_B");
+  ASSERT_EQ(clear_pulse.states.size(), 1u);
+  EXPECT_FALSE(clear_pulse.states[0].positive);
+  EXPECT_FALSE(clear_pulse.states[0].inputs.at("CLK"));
+  EXPECT_TRUE(clear_pulse.states[0].inputs.at("D"));
+  EXPECT_EQ(clear_pulse.states[0].inputs.count("RESET_B"), 0u);
 }
 
 TEST(RegisterArcs, AsynchronousPinThatMovesNothingFails) {
@@ -151,8 +173,11 @@ TEST(RegisterArcs, FileRoundTripKeepsRegisterAndPreload) {
   EXPECT_FALSE(read.reg.clear_level);
   ASSERT_EQ(read.arcs.size(), 4u);
   EXPECT_EQ(read.arcs[0].states[1].preload.at("D"), true);
-  ASSERT_EQ(read.constraints.size(), 4u);
+  ASSERT_EQ(read.constraints.size(), 6u);
   EXPECT_EQ(read.constraints[3].timing_type, "removal_rising");
+  EXPECT_EQ(read.constraints[5].timing_type, "min_pulse_width");
+  EXPECT_EQ(read.constraints[5].pin, "RESET_B");
+  EXPECT_FALSE(read.constraints[5].states[0].positive);
 
   // a file without its constraint list is garbled
   {
@@ -345,17 +370,24 @@ TEST(LeaveOut, FallTableOfOneConstraintDropped) {
   arcs::register_arcs(cell_arcs, {{"RESET_B", {{{"CLK", false}, {"D", true}}}}});
   const auto kept = arcs::leave_out(cell_arcs, {"case_dfrbp:setup_rising:fall",
                                                 "other_cell:hold_rising:rise"});
-  ASSERT_EQ(kept.constraints.size(), 4u);
+  ASSERT_EQ(kept.constraints.size(), 6u);
   ASSERT_EQ(kept.constraints[0].states.size(), 1u);
   EXPECT_TRUE(kept.constraints[0].states[0].positive);
   EXPECT_EQ(kept.constraints[1].states.size(), 2u);
 
   // the only edge of recovery leaves no constraint behind
-  EXPECT_EQ(arcs::leave_out(cell_arcs, {"case_dfrbp:recovery_rising:rise"}).constraints.size(), 3u);
+  EXPECT_EQ(arcs::leave_out(cell_arcs, {"case_dfrbp:recovery_rising:rise"}).constraints.size(), 5u);
+
+  // the high clock pulse goes, and the low pulses of clock and clear stay
+  const auto low = arcs::leave_out(cell_arcs, {"case_dfrbp:min_pulse_width:rise"});
+  ASSERT_EQ(low.constraints.size(), 6u);
+  EXPECT_EQ(low.constraints[4].states.size(), 2u);
+  EXPECT_FALSE(low.constraints[4].states[0].positive);
+  EXPECT_EQ(low.constraints[5].states.size(), 1u);
 
   // garbled entries, and an edge the cell does not have
   EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:setup_rising"}), Error);
   EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:setup_rising:both"}), Error);
   EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:recovery_rising:fall"}), Error);
-  EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:min_pulse_width:rise"}), Error);
+  EXPECT_THROW(arcs::leave_out(cell_arcs, {"case_dfrbp:nochange_high_rising:rise"}), Error);
 }
