@@ -357,9 +357,9 @@ The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit 
 
 Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value that the table gives there), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids start from the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). An aged corner takes the fresh grid.
 
-A fresh grid takes at most three rounds of refinement. Each round searches the geometric midpoint (the square root of the product of its ends) of every interval on every grid line, and the point at the geometric midpoints of both intervals of every grid cell, each starting from the value that the table as it stands gives there by linear interpolation. An interval is split at that midpoint where the interpolated value misses the search by more than 2.5 % or 1 ps, a cell centre that misses splits both of its intervals, and a round that splits nothing ends the refinement. A two-axis table gains at most six points an axis and a pulse-width table ten. The kits' slew axes grow geometrically and the tables bend hard at small slews, so the arithmetic midpoint of the first interval (255 ps on sky130) lies where a table is already nearly straight, and one round of such splits left the centre of the new first cell missing on sky130_fd_sc_hd__dfxtp_1. The cost of each round on that cell is given in section 12. Three rounds of up to ten points gave 13 by 13 setup and hold tables, whose aged corners cost more searches than the two-core CI can run, so a two-axis table stops at 9 by 9 on sky130. In the third round of that run 18 of 848 midpoints on the 9 by 9 grid missed 5 % or 2 ps, which stands in ``signoff/pending``.
+A fresh grid is refined at geometric midpoints. Each round searches the geometric midpoint (the square root of the product of its ends) of every interval on every grid line, and the point at the geometric midpoints of both intervals of every grid cell, each starting from the value that the table as it stands gives there by linear interpolation. An interval is split at that midpoint where the interpolated value misses the search by more than 2.5 % or 1 ps, and a cell centre that misses splits both of its intervals. Where an axis has fewer points left than missed intervals, the intervals of the largest misses are split. A round that splits nothing ends the refinement. A two-axis table takes at most three rounds and six added points an axis, so it stops at 9 by 9 on sky130 and 10 by 10 on sg13g2. A pulse-width table takes at most ten rounds and ten points, because the corner where the cell's own width meets the full-swing width is a kink that each round only brackets more closely (finding Q3 of the design review). The kits' slew axes grow geometrically and the tables bend hard at small slews, so the arithmetic midpoint of the first interval (255 ps on sky130) lies where a table is already nearly straight, and one round of such splits left the centre of the new first cell missing on sky130_fd_sc_hd__dfxtp_1. The cost of each round is given in section 12. Three rounds of up to ten points gave 13 by 13 setup and hold tables on that cell, whose aged corners cost more searches than the two-core CI can run. In the third round of that run 18 of 848 midpoints on the 9 by 9 grid missed 5 % or 2 ps, which stands in ``signoff/pending``.
 
-The minimum pulse width of the clock (high and low) and of each asynchronous pin (asserted) is written in the kit's form, a ``min_pulse_width`` group on the pin itself with ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one, indexed by the pin's own transition on the axis of the kit's template (``related_pin_transition`` on sky130, ``constrained_pin_transition`` on sg13g2). Both edges of a pulse take the index slew and the kit's driver waveform, and the width runs between their delay-threshold crossings. A width passes when the pulse reaches full swing, so that its second edge starts no earlier than its first ends, and when the register does what the pulse asks, as listed in the table below. On the straight 20 to 80 % ramp of sky130 full swing takes 1/0.6 times the slew. The search is the bisection above, run on the width beyond full swing, where a width below it fails without a run, so a pulse that never reaches its rail is never written. The triangular clock pulses that stored their data while peaking at 0.54 VDD (finding K4 of the design review) are thus ruled out.
+The minimum pulse width of the clock (high and low) and of each asynchronous pin (asserted) is written in the kit's form, a ``min_pulse_width`` group on the pin itself with ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one, indexed by the pin's own transition on the axis of the kit's template (``related_pin_transition`` on sky130, ``constrained_pin_transition`` on sg13g2). Both edges of a pulse take the index slew and the kit's driver waveform, and the width runs between their delay-threshold crossings. A width passes when the pulse reaches full swing, so that its second edge starts no earlier than its first ends, and when the register does what the pulse asks, as listed in the table below. On the straight 20 to 80 % ramp of sky130 full swing takes 1/0.6 times the slew. The search is the bisection above, run on the width beyond full swing, where a width below it fails without a run, so a pulse that never reaches its rail is never written. The triangular clock pulses that stored their data while peaking at 0.54 VDD (finding K4 of the design review) are thus ruled out. Where full swing sets an entry (from about 0.1 ns on sky130), the cell still works with a clipped pulse 30 % shorter, as it does for the kits' own tables, which hold the same floor (finding Q1). signoff runs the pulse widths at the first grid point, where the cell's own width sets them.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +379,7 @@ The minimum pulse width of the clock (high and low) and of each asynchronous pin
 
 A clock pulse takes the greater width over both stored levels. The hand-checkable case is ``tests/cases/latch/pulse_flop.sp``, the switch flip-flop with its clear through 2 kohm, whose high pulse (96.71 ps), low pulse (13.86 ps at a 5 ps slew, full swing at 16.67 ps for 10 ps) and clear pulse (95.81 ps) the search must give within 2 ps (``ConstraintPulse.PulseFlopMatchesHandCalculation``).
 
-``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each), and a pulse width at the first grid point and at the middles of its first and last intervals. It compares the written table, interpolated, within 5 % or 2 ps. A constraint table that this check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``) and stands in ``signoff/pending`` with its error until it passes. No table is left out now. The hand-checkable case of setup and hold is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
+``ogive constraint-check`` searches every constraint type and state of a cell directly at the first grid point, at the centre of the first grid cell and at the centre of the last one (off the grid in both axes and in the last interval of each), and a pulse width at the first grid point and at the middle of every interval. It compares the written table, interpolated, within 5 % or 2 ps. At commit c133d21 the worst item of sky130_fd_sc_hd__dfxtp_1 in the sample was 2.81 ps against 4.92 ps (the high pulse at a 58.97 ps slew, fresh), and that of sg13g2_dfrbp_1 in the full library 1.875 ps against 2 ps (``hold_rising`` ``rise_constraint`` at 30.65 and 58.3 ps, at every corner). A constraint table that this check misses is left out of the written library by the kit file's ``left_out`` list (``CELL:TIMING_TYPE:EDGE``) and stands in ``signoff/pending`` with its error until it passes. No table is left out now. The hand-checkable case of setup and hold is ``tests/cases/latch/switch_flop.sp``, a flip-flop of ideal switches with an RC on its data path, whose setup the search must give within 2 ps of the hand calculation in its test.
 
 ``make checks`` runs ``ogive check-summary`` over the check files of each kit and corner. A leakage, energy or pin capacitance miss that ``signoff/pending`` lists as ``ogive:miss:CORNER:ITEM`` with its reason is printed and not counted, and a listed item that lies within its bound counts as a miss, so that its row is removed. A row that names a CCS, receiver capacitance, disable delay or constraint item counts as a miss, because those kinds are accuracy gates or are left out of the library when they miss.
 
@@ -531,3 +531,32 @@ ihp-sg13g2  age10y           5586        7            0           199.8         
 ihp-sg13g2  arcs, duty, fit  165         12           0           6.2             19        -               -                 -
 ihp-sg13g2  total            21207       39           0           627.8           77        7990            0.079             2.65
 ==========  ===============  ==========  ===========  ==========  ==============  ========  ==============  ================  ====================
+
+The constraint decks of sky130_fd_sc_hd__dfxtp_1 are listed in the table below, from the run ledger of the sample built at commit c133d21 on a machine of 8 cores with the sky130 sample held to four (``make -j 4``). Each round of refinement is one deck. Every round of the two-axis tables and the first two of the pulse-width table share a deck, and rounds 3 to 5 hold pulse-width midpoints alone, because the two-axis tables had spent their six points an axis. The 13 by 13 tables that three rounds of ten points gave in an earlier run of this work needed 848 searches and 732 core-seconds in their third round alone.
+
+=============================  ========  ==============
+Deck                           Searches  ngspice core-s
+=============================  ========  ==============
+fresh, kit grid                48        54.2
+fresh, round 1                 72        61.1
+fresh, round 2                 232       188.5
+fresh, rounds 3 to 5           56        37.3
+age1y, whole grid              376       298.4
+age10y, whole grid             376       308.7
+own check, each corner         64        34.4 to 37.3
+=============================  ========  ==============
+
+The constraint decks of sg13g2_dfrbp_1 in its full library are listed in the table below, from the run ledger of the full sg13g2 library built at commit c133d21 on the same machine with four cores (``make -j 4``). The cell has six constrained edges (setup and hold of both data edges, recovery, removal) on 4 by 4 kit grids, and three pulse-width tables. Round 3 still split the axes that rounds 1 and 2 had left room on, and rounds 4 to 6 held pulse-width midpoints alone. A search of this cell that starts from an estimate costs 2.5 to 2.7 core-seconds, against 0.8 on sky130 dfxtp_1, so its constraints take about 6,800 core-seconds over the three corners.
+
+=============================  ========  ==============
+Deck                           Searches  ngspice core-s
+=============================  ========  ==============
+fresh, kit grid                116       439.2
+fresh, round 1                 213       501.5
+fresh, round 2                 678       1713.0
+fresh, round 3                 294       517.4
+fresh, rounds 4 to 6           46        62.5
+age1y, whole grid              643       1752.1
+age10y, whole grid             643       1784.6
+own check, each corner         71        102.8 to 123.7
+=============================  ========  ==============

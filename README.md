@@ -41,11 +41,12 @@ The folders follow the flow.
 | `src/liberty` | Liberty reader, kit header, functions, LEF area, tables |
 | `src/spice` | netlist reader, deck rendering, ngspice runner and cache |
 | `src/arcs` | vector search |
-| `src/characterise` | NLDM tables, grid refinement, capacitance, power, leakage, cell writer |
+| `src/characterise` | NLDM tables, grid refinement, capacitance, power, leakage, constraints and pulse widths, cell writer |
 | `src/ageing` | power laws, duty factor, shifted netlists, Id-Vg confirmation, lifetime fit |
 | `src/ccs` | current waveforms, their reduction, receiver capacitance and the vector check |
 | `src/report` | benchmark table of the run ledger |
 | `src/paths` | timed paths: design and SPEF reader and writer, ngspice deck, OpenSTA report reader, path gate |
+| `src/solve` | nodal transient solver and the voltage-controlled CCS driver (its nets and comparisons are not built yet) |
 | `src/main` | the `ogive` command |
 | `decks` | ngspice deck templates |
 | `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
