@@ -132,7 +132,7 @@ Internal energy is the charge drawn from the power supplies over the run times V
      - Second simulation
      - Bound
    * - internal energy
-     - each arc and input edge at the centre of the middle cell of its written power table (interval (n - 2) / 2 of an axis of n points), interpolated bilinearly
+     - each arc and output edge at the centre of the middle cell of its written power table (interval (n - 2) / 2 of an axis of n points), interpolated bilinearly, against the greatest over every state that gives the edge
      - one transient that runs 20 ns past the input edge with a step of at most 2 ps, whose output must end within 0.2 % of the supply of its rail, less the leakage of the final state at a gmin of 1e-16 S and, on a rising output, less VDD times the load capacitance times the output's own swing
      - 5 % of its magnitude or 0.5 fJ
    * - ``rise_capacitance``, ``fall_capacitance``

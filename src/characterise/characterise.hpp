@@ -298,14 +298,16 @@ liberty::Table read_written_table(const liberty::Group& group, const liberty::Un
 
 // Internal energy of each arc and input edge at the centre of the middle cell
 // of its written power table (interval (n - 2) / 2 of an axis of n points),
-// interpolated, against a deck of its own that runs to full settling (5 % of
-// |E| or 0.5 fJ), the rise and fall capacitance of every input pin against
+// interpolated, against the greatest over the states that give its edge in
+// a deck of its own that runs to full settling (5 % of |E| or 0.5 fJ), the rise and fall capacitance of every input pin against
 // ngspice's own measures (5 % or 0.2 fF), and the leakage of every input
 // state against an operating point at a gmin of 1e-16 S (2 %).
 struct PowerCheck {
   std::vector<ccs::Comparison> energy, leakage, pin;
 };
 double energy_bound(double direct);    // 5 % or 0.5 fJ
+// Greatest of the energies of the states that share one written entry.
+double greatest_energy(const std::vector<double>& energies, const std::vector<size_t>& members);
 double leakage_bound(double direct);   // 2 %
 PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_cell,
                        const arcs::CellArcs& cell_arcs, const spice::Subcircuit& cell,

@@ -325,6 +325,16 @@ const liberty::Group* power_group(const liberty::Group& cell, const arcs::Arc& a
 
 double energy_bound(double direct) { return std::max(0.05 * std::fabs(direct), 0.5e-15); }
 
+double greatest_energy(const std::vector<double>& energies, const std::vector<size_t>& members) {
+  if (members.empty()) throw Error("greatest energy of no states");
+  double greatest = -INFINITY;
+  for (size_t k : members) {
+    if (k >= energies.size()) throw Error("energy group names a point that was not run");
+    greatest = std::max(greatest, energies[k]);
+  }
+  return greatest;
+}
+
 namespace {
 
 // figures of one power deck
@@ -445,6 +455,7 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
 
   // the centre of the middle grid cell of every arc, both edges
   std::vector<SettledEnergy> points;
+  std::vector<std::vector<size_t>> entries;   // points of each written entry
   std::vector<double> written;
   std::vector<std::string> items;
   for (size_t a = 0; a < cell_arcs.arcs.size(); ++a) {
@@ -452,19 +463,25 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
     const auto* power = power_group(written_cell, arc);
     if (!power) throw Error(cell.name + ": no written internal_power for " + arc.related_pin +
                             " to " + arc.pin);
-    // each output edge once: a combinational arc's first state, the first
-    // state of a three-state arc that gives the edge
+    // Each output edge once, held to the greatest energy over every state
+    // and input edge that gives it, because the unconditional table written
+    // for that edge holds the greatest entries over them.
     if (arc.disable()) continue;
-    std::vector<std::pair<size_t, bool>> cases;
+    std::vector<std::vector<std::pair<size_t, bool>>> cases;
     for (size_t s = 0; s < arc.states.size(); ++s)
       for (bool input_rise : arcs::input_edges(arc, arc.states[s])) {
         const bool output_rise = arcs::output_rises(arc, arc.states[s], input_rise);
         bool seen = false;
-        for (const auto& [other, other_rise] : cases)
-          seen = seen || arcs::output_rises(arc, arc.states[other], other_rise) == output_rise;
-        if (!seen) cases.emplace_back(s, input_rise);
+        for (auto& members : cases) {
+          const auto& [other, other_rise] = members.front();
+          if (arcs::output_rises(arc, arc.states[other], other_rise) != output_rise) continue;
+          members.emplace_back(s, input_rise);
+          seen = true;
+        }
+        if (!seen) cases.push_back({{s, input_rise}});
       }
-    for (const auto& [state, input_rise] : cases) {
+    for (const auto& members : cases) {
+      const auto& [state, input_rise] = members.front();
       const bool output_rise = arcs::output_rises(arc, arc.states[state], input_rise);
       const std::string kind = output_rise ? "rise_power" : "fall_power";
       const auto groups = power->groups_of(kind);
@@ -476,7 +493,12 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
       const size_t i = (table.index_1.size() - 2) / 2, j = (table.index_2.size() - 2) / 2;
       const double slew = 0.5 * (table.index_1[i] + table.index_1[i + 1]);
       const double load = 0.5 * (table.index_2[j] + table.index_2[j + 1]);
-      points.push_back({a, input_rise, slew, load, state});
+      std::vector<size_t> group;
+      for (const auto& [member, member_rise] : members) {
+        group.push_back(points.size());
+        points.push_back({a, member_rise, slew, load, member});
+      }
+      entries.push_back(group);
       written.push_back(table.at(slew, load));
       char where[160];
       std::snprintf(where, sizeof where, "%s/%s-%s/input %s/%.4g ps %.4g fF", cell.name.c_str(),
@@ -524,9 +546,11 @@ PowerCheck check_power(const CharContext& context, const liberty::KitCell& kit_c
   const auto output = run_power_deck(context, deck, netlist);
 
   PowerCheck check;
-  const auto direct = energies_of(context, cell_arcs, cell, deck, output, points);
-  for (size_t k = 0; k < points.size(); ++k)
-    check.energy.push_back({items[k], written[k], direct[k], energy_bound(direct[k])});
+  const auto energies = energies_of(context, cell_arcs, cell, deck, output, points);
+  for (size_t k = 0; k < entries.size(); ++k) {
+    const double direct = greatest_energy(energies, entries[k]);
+    check.energy.push_back({items[k], written[k], direct, energy_bound(direct)});
+  }
 
   const auto direct_pins = pins_of(output, pins.size());
   for (size_t k = 0; k < pins.size(); ++k)

@@ -150,6 +150,20 @@ TEST(Settled, JustInsideAndPastTheLimitOnBothRails) {
 // ----------------------------------------------------------------------------
 // power check bounds
 // ----------------------------------------------------------------------------
+// States that give one edge share the unconditional entry written for it,
+// which holds the greatest of them, in whichever order they come.
+TEST(PowerBounds, GreatestEnergyOfTheStatesOfAnEdge) {
+  for (const bool greater_first : {true, false}) {
+    const std::vector<double> energies{greater_first ? 34.7e-15 : 23.1e-15, 25.4e-15,
+                                       greater_first ? 23.1e-15 : 34.7e-15};
+    EXPECT_DOUBLE_EQ(characterise::greatest_energy(energies, {0, 2}), 34.7e-15) << greater_first;
+    EXPECT_DOUBLE_EQ(characterise::greatest_energy(energies, {1}), 25.4e-15);
+  }
+  EXPECT_DOUBLE_EQ(characterise::greatest_energy({-1e-15, -2e-15}, {0, 1}), -1e-15);
+  EXPECT_THROW(characterise::greatest_energy({1e-15}, {}), Error);
+  EXPECT_THROW(characterise::greatest_energy({1e-15}, {0, 1}), Error);
+}
+
 TEST(PowerBounds, JustInsideAndPast) {
   struct Case {
     const char* item;
