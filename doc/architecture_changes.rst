@@ -107,7 +107,7 @@ The changes are listed below with the section of the architecture they replace.
      - An enable point starts from a state prepared by a transient, not from the operating point of its inputs. Once in each deck and enable state, a preload transient drives the cell enabled with the side inputs of the arc's state of the other driven level, so the cell itself drives the output to the opposite rail. The related pin then disables the cell (a 20 ps ramp at 0.3 ns), the hold of C16 keeps the output at that rail from 0.5 ns, the side inputs move to the state's levels at 0.8 ns, and every internal net is read 5 ns later. Each point of the state holds every internal net at its read voltage through 1 S and the output at the opposite rail through the 1 mS hold until 5 ps before its edge. The power check runs the same preload before each enable point, so its energy and pin capacitance start from the same state. The prepared state is that of a driver whose data moved 5 ns before it is enabled again, not an equilibrium. A node between two devices that are both off while the cell is disabled (``net2`` of sg13g2_ebufn_2, between the pull-up devices) decays below threshold for microseconds, so the enable delay at a slow edge and a light load depends on how long the driver was disabled (finding P1 of the design review). From the operating point (0.19 V on ``net2``) the enable delay of sg13g2_ebufn_2 at age1y with a 1963 ps slew and 9.79 fF came out 159.5 ps, against 146.7 ps from a transient run of a driver disabled a few nanoseconds, in runs of this work at commit 2241729, which are not kept. The reading of each net 0.5 ns apart within 1 % of the supply only stops a preload that leaves a node still switching, because a node decaying below threshold moves by a few millivolts in that time wherever it stands (finding P2).
    * - C30
      - 4.3, constraint grids (replaces the refinement of C23)
-     - A fresh constraint grid is refined at geometric midpoints. Each round runs a search at every midpoint not yet run: on every grid line the geometric midpoint of each interval (the square root of the product of its ends), and in every grid cell the point at the geometric midpoints of both of its intervals. Each search starts from the value that the table as it stands gives there by linear interpolation (bilinear at a cell centre), which is also the value that a timing tool would read there. An interval is split at its geometric midpoint where that estimate misses the search by more than 2.5 % or 1 ps, and a cell centre that misses splits both of its intervals. Where the points left to an axis are fewer than its missed intervals, the intervals of the largest misses are split. A round that splits nothing ends the refinement, and so does an arc whose axes have no points left. A two-axis table takes at most three rounds and six added points an axis. A pulse-width table (C31) takes at most ten rounds and ten added points, because the corner where the cell's own width meets the full-swing width is a kink that each round only brackets more closely (finding Q3). The kits' constraint axes are slews whose intervals grow geometrically (0.01, 0.5 and 1.5 ns on sky130, 0.0186, 0.51636, 1.263 and 2.5074 ns on sg13g2), and the tables bend hard at small slews. An arithmetic midpoint of the first interval lies where the table is already nearly straight, so every split there left the bend inside the new first interval and its centre still missing (C23). Three rounds of ten points gave sky130_fd_sc_hd__dfxtp_1 13 by 13 setup and hold tables whose aged corners cost about 2,100 more ngspice core-seconds a sample run than the two-core CI can hold, so a two-axis table stops at 9 by 9 there, and the misses that a third round found on that grid stand in ``signoff/pending``. An aged grid takes the fresh grid and runs no refinement, each search starting from the fresh value. The own check of C23 is unchanged for two-axis tables: direct searches at the first grid point and at the arithmetic centres of the first and last grid cells, within 5 % or 2 ps.
+     - A fresh constraint grid is refined at geometric midpoints. Each round runs a search at every midpoint not yet run: on every grid line the geometric midpoint of each interval (the square root of the product of its ends), and in every grid cell the point at the geometric midpoints of both of its intervals. Each search starts from the value that the table as it stands gives there by linear interpolation (bilinear at a cell centre), which is also the value that a timing tool would read there. An interval is split at its geometric midpoint where that estimate misses the search by more than 2.5 % or 1 ps, and a cell centre that misses splits both of its intervals. Where the points left to an axis are fewer than its missed intervals, the intervals of the largest misses are split. A round that splits nothing ends the refinement, and so does an arc whose axes have no points left. A two-axis table takes at most three rounds and six added points an axis. A pulse-width table (C31) takes at most ten rounds and ten added points, because the corner where the cell's own width meets the full-swing width is a kink that each round only brackets more closely (finding Q3). The kits' constraint axes are slews whose intervals grow geometrically (0.01, 0.5 and 1.5 ns on sky130, 0.0186, 0.51636, 1.263 and 2.5074 ns on sg13g2), and the tables bend hard at small slews. An arithmetic midpoint of the first interval lies where the table is already nearly straight, so every split there left the bend inside the new first interval and its centre still missing (C23). Three rounds of ten points gave sky130_fd_sc_hd__dfxtp_1 13 by 13 setup and hold tables whose aged corners cost about 2,100 more ngspice core-seconds a sample run than the two-core CI can hold (the 976 core-seconds of that run's fresh rounds and 0.86 core-seconds a search for the 728 searches of each aged grid, against about 160 core-seconds over the three corners at commit aa0a974; the run was made on the code of commit c133d21 before its limit of six points was set and is not kept), so a two-axis table stops at 9 by 9 there, and the misses that a third round found on that grid stand in ``signoff/pending``. An aged grid takes the fresh grid and runs no refinement, each search starting from the fresh value. The own check of C23 is unchanged for two-axis tables: direct searches at the first grid point and at the arithmetic centres of the first and last grid cells, within 5 % or 2 ps.
    * - C31
      - 4.3, minimum pulse width
      - Each clock pin gets a ``min_pulse_width`` group with ``rise_constraint`` (the high pulse) and ``fall_constraint`` (the low pulse), and each asynchronous pin one with the constraint of its asserted level only (``fall_constraint`` for an active-low ``RESET_B``). The index is the pin's own transition on the kit's template and grid (``related_pin_transition`` on sky130, ``constrained_pin_transition`` on sg13g2). Both edges of a pulse have the index slew on the kit's driver waveform, and the width runs between their delay-threshold crossings. A width passes when both of these hold. First, the pulse reaches full swing: the second edge starts no earlier than the first ends, so the width is at least the first edge's time from its delay-threshold crossing to its end plus the second edge's time from its start to its crossing (on the straight 20 to 80 % ramp of sky130, 1/0.6 times the slew). Second, the register does what the pulse asks. For a clock pulse, from a state loaded by a preload clock pulse with the data at the opposite level, and with the data held at the level to be stored, the output ends the run within 10 % of the supply of the stored level, with a delay from the active edge of the pulse of at most 1.1 times that of a pulse four preload units longer. A high pulse of a rising-edge register starts with its active edge, and a low pulse ends with it, after a preload that leaves the clock high and the data moved while it is high. For an asynchronous pulse, from the opposite state, with the clock at its inactive level and the data at the loaded level, the output ends the run within 10 % of the supply of the reset level, with a delay from the asserting edge of at most 1.1 times that of a long pulse. The constraint is the least passing width, and for a clock pulse the greater over both stored levels. It is found by the bisection of C23 on the width beyond the full-swing width, down to 0.5 ps; a width below the full-swing width fails without a run. A pulse that never reaches the rail is thus never written, which rules out the triangles of finding K4 that clocked the register while peaking at 0.54 VDD. Where the full-swing width sets an entry, a flip-flop still works with a clipped pulse 30 % shorter (finding Q1), as it does for the kits' own tables, which hold the same floor. The fresh grid takes the kit's slews and the refinement of C30, and an aged corner takes the fresh grid with each search starting from the fresh width. The own check runs direct searches at the first grid point and at the middle of every interval, and holds the written table, interpolated linearly, to them within 5 % or 2 ps. A run ends three output transitions after 1.1 times the long-pulse delay has passed since the later of the pulse's active edge and its second edge.

@@ -357,7 +357,7 @@ The push-out of 10 % is the ``violation_delay_degrade_pct`` that the sky130 kit 
 
 Every search is a bisection that stops when its interval is 0.5 ps wide, and its step count is what that takes from its starting bracket. Without an estimate the bracket is plus and minus 4.096 ns, which 14 steps bring to 0.5 ps. With an estimate (an aged corner takes the fresh value, a refinement midpoint the value that the table gives there), the bracket is the estimate plus and minus 20 % of it, at least 10 ps. Both ends are run, the half-width doubles at most twice where an end is missing, and a search that still lacks a failing and a passing end falls back to the full bracket with 14 steps. A fresh hold of -2 ps whose aged value is +3 ps is held by ``ConstraintBracket.TraceOfAHoldThatTurnsPositive`` and, in ngspice on the switch flip-flop, by ``ConstraintSearch.AgedHoldFromAFreshEstimate``. The grids start from the kit's constraint grids, with the index order of each kit's template (sky130 ``vio_3_3_1`` has the related pin first, sg13g2 ``CONSTRAINT_4x4`` the constrained pin). An aged corner takes the fresh grid.
 
-A fresh grid is refined at geometric midpoints. Each round searches the geometric midpoint (the square root of the product of its ends) of every interval on every grid line, and the point at the geometric midpoints of both intervals of every grid cell, each starting from the value that the table as it stands gives there by linear interpolation. An interval is split at that midpoint where the interpolated value misses the search by more than 2.5 % or 1 ps, and a cell centre that misses splits both of its intervals. Where an axis has fewer points left than missed intervals, the intervals of the largest misses are split. A round that splits nothing ends the refinement. A two-axis table takes at most three rounds and six added points an axis, so it stops at 9 by 9 on sky130 and 10 by 10 on sg13g2. A pulse-width table takes at most ten rounds and ten points, because the corner where the cell's own width meets the full-swing width is a kink that each round only brackets more closely (finding Q3 of the design review). The kits' slew axes grow geometrically and the tables bend hard at small slews, so the arithmetic midpoint of the first interval (255 ps on sky130) lies where a table is already nearly straight, and one round of such splits left the centre of the new first cell missing on sky130_fd_sc_hd__dfxtp_1. The cost of each round is given in section 12. Three rounds of up to ten points gave 13 by 13 setup and hold tables on that cell, whose aged corners cost more searches than the two-core CI can run. In the third round of that run 18 of 848 midpoints on the 9 by 9 grid missed 5 % or 2 ps, which stands in ``signoff/pending``.
+A fresh grid is refined at geometric midpoints. Each round searches the geometric midpoint (the square root of the product of its ends) of every interval on every grid line, and the point at the geometric midpoints of both intervals of every grid cell, each starting from the value that the table as it stands gives there by linear interpolation. An interval is split at that midpoint where the interpolated value misses the search by more than 2.5 % or 1 ps, and a cell centre that misses splits both of its intervals. Where an axis has fewer points left than missed intervals, the intervals of the largest misses are split. A round that splits nothing ends the refinement. A two-axis table takes at most three rounds and six added points an axis, so it stops at 9 by 9 on sky130 and 10 by 10 on sg13g2. A pulse-width table takes at most ten rounds and ten points, because the corner where the cell's own width meets the full-swing width is a kink that each round only brackets more closely (finding Q3 of the design review). The kits' slew axes grow geometrically and the tables bend hard at small slews, so the arithmetic midpoint of the first interval (255 ps on sky130) lies where a table is already nearly straight, and one round of such splits left the centre of the new first cell missing on sky130_fd_sc_hd__dfxtp_1. The cost of each round is given in section 12. Three rounds of up to ten points gave 13 by 13 setup and hold tables on that cell, whose aged corners cost more searches than the two-core CI can run, in a run of this work on the code of commit c133d21 before its limit of six points was set, which is not kept. In the third round of that run 18 of 848 midpoints on the 9 by 9 grid missed 5 % or 2 ps, which stands in ``signoff/pending``.
 
 The minimum pulse width of the clock (high and low) and of each asynchronous pin (asserted) is written in the kit's form, a ``min_pulse_width`` group on the pin itself with ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low one, indexed by the pin's own transition on the axis of the kit's template (``related_pin_transition`` on sky130, ``constrained_pin_transition`` on sg13g2). Both edges of a pulse take the index slew and the kit's driver waveform, and the width runs between their delay-threshold crossings. A width passes when the pulse reaches full swing, so that its second edge starts no earlier than its first ends, and when the register does what the pulse asks, as listed in the table below. On the straight 20 to 80 % ramp of sky130 full swing takes 1/0.6 times the slew. The search is the bisection above, run on the width beyond full swing, where a width below it fails without a run, so a pulse that never reaches its rail is never written. The triangular clock pulses that stored their data while peaking at 0.54 VDD (finding K4 of the design review) are thus ruled out. Where full swing sets an entry (on sky130_fd_sc_hd__dfxtp_1 from a slew of about 0.06 ns for the high pulse and 0.08 ns for the low pulse), the cell still works with a clipped pulse 30 % shorter, as it does for the kits' own tables, which hold the same floor (finding Q1). signoff runs the pulse widths at the first grid point, where the cell's own width sets them.
 
