@@ -106,7 +106,7 @@ The critical shift of a transistor is the gate shift that lowers its current at 
 6. Results of the sample
 ========================
 
-The figures below come from the sample flow (``make sample``) at commit 8d8511b, for the CI sample cells of both kits. Every aged shift was confirmed by its Id-Vg run.
+The figures below come from the ageing reports (``build/KIT/ageing.md``) of one sample flow (``make sample``, run by ``.ci/run``) at commit 5db603b, whose libraries are byte for byte the committed sample libraries. Its CI sample holds inv_1, buf_1, nand2_1, clkinv_8, ebufn_4 and dfxtp_1 on sky130_fd_sc_hd, and inv_1, buf_1, nand2_1, buf_8 and ebufn_2 on sg13g2_stdcell. Every aged shift of that run was confirmed by its Id-Vg run (74 transistors on sky130_fd_sc_hd and 22 on sg13g2_stdcell, at both aged corners).
 
 .. list-table::
    :header-rows: 1
@@ -115,19 +115,19 @@ The figures below come from the sample flow (``make sample``) at commit 8d8511b,
      - sky130_fd_sc_hd
      - sg13g2_stdcell
    * - largest dVth at age10y
-     - 43.9 mV (buf_1 X3, PMOS, duty 0.52)
-     - 26.4 mV (buf_8 XP0, PMOS, duty 0.53)
+     - 50.0 mV (ebufn_4 PMOS X8, X11, X12 and X14 to X16, duty 1)
+     - 30.0 mV (ebufn_2 PMOS XP0 to XP2, duty 1)
    * - largest NMOS dVth at age10y
-     - 13.5 mV (nand2_1 X3, duty 0.17)
-     - 4.9 mV (nand2_1 XN0, duty 0.085)
+     - 14.1 mV (dfxtp_1 X12, duty 0.187)
+     - 4.94 mV (nand2_1 XN0, duty 0.0848)
    * - largest delay shift at age10y, middle point
-     - 7.58 ps of 144.7 ps (nand2_1 B to Y, rise)
-     - 15.7 ps of 339.0 ps (nand2_1 B to Y, rise)
+     - 11.24 ps of 270.8 ps (dfxtp_1 CLK to Q, rise)
+     - 34.42 ps of 512.7 ps (ebufn_2 TE_B to Z with A high, rise)
    * - fitted n of PMOS-driven edges
+     - 0.20 to 0.24
      - 0.20 to 0.23
-     - 0.20 to 0.21
    * - arcs with a lifetime shorter than a stress time
      - none
      - none
 
-The NMOS duty of these cells is small (0.17 at most) because an NMOS is in saturation only while its output switches. The edges driven through NMOS devices alone (the falling outputs of inv_1, nand2_1 and, on sky130_fd_sc_hd, clkinv_8) therefore move by under 1.6 ps at ten years on sky130_fd_sc_hd and under 3.9 ps on sg13g2_stdcell, while every edge of a buffer moves with its PMOS devices.
+The NMOS duty of these cells is small (0.187 at most, on sky130_fd_sc_hd dfxtp_1 X12) because an NMOS is in saturation only while its drain switches. The edges driven through NMOS devices alone (the falling outputs of inv_1, nand2_1 and, on sky130_fd_sc_hd, clkinv_8, with a fitted n of 0.46 to 0.51) therefore move by under 1.6 ps at ten years on sky130_fd_sc_hd and under 3.9 ps on sg13g2_stdcell. Every other edge, among them both edges of the buffers, the three-state cells and dfxtp_1, moves with PMOS devices.

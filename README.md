@@ -50,7 +50,7 @@ The folders follow the flow.
 | `src/main` | the `ogive` command |
 | `decks` | ngspice deck templates |
 | `kits/KIT` | kit file (paths, supplies, device models, cells, CI sample, stress times) and ageing laws |
-| `sta` | OpenSTA Tcl, the net on which `ccs_ceff` and `prima` are shown to use the CCS data, and the timed path designs in `sta/paths` (Verilog, SPEF written by `ogive path-spef`, stimulus) |
+| `sta` | OpenSTA Tcl, the net on which `ccs_ceff` and `prima` are shown to read the CCS data (not that `prima` times it correctly: it does not, method sheet section 11), and the timed path designs in `sta/paths` (Verilog, SPEF written by `ogive path-spef`, stimulus) |
 | `signoff` | sign-off configurations, locked limits, `pending` |
 | `tests/unit`, `tests/cases` | GoogleTest sources and the project's own test inputs |
 | `doc` | method, ageing sheet, changes to the architecture and design review |
