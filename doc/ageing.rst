@@ -123,7 +123,7 @@ The figures below come from the ageing reports (``build/KIT/ageing.md``) of one 
    * - largest delay shift at age10y, middle point
      - 11.24 ps of 270.8 ps (dfxtp_1 CLK to Q, rise)
      - 34.42 ps of 512.7 ps (ebufn_2 TE_B to Z with A high, rise)
-   * - fitted n of PMOS-driven edges
+   * - fitted n of the edges that move with PMOS devices
      - 0.20 to 0.24
      - 0.20 to 0.23
    * - arcs with a lifetime shorter than a stress time

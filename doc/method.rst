@@ -5,7 +5,7 @@ ogive-drift method sheet
 1. Design
 =========
 
-ogive-drift writes Liberty for standard cells from its own ngspice runs. For every cell of a kit the flow reads the kit subcircuit, finds the cell's arcs by simulation, sweeps every arc over an index grid and writes one Liberty fragment per cell and corner. Make merges the kit header and the fragments into one library per corner under ``build/KIT/CORNER/``. The command ``signoff`` then reads the libraries and simulates them again. Its kit-median bound is the median error of every delay and transition entry of a corner against the kit's tables (11.6 % over 3,992 entries of the sky130_fd_sc_hd fresh sample, in signoff's reference listing ``models/reference.fresh.csv`` of the run by ``.ci/run`` at commit 5db603b). The kit's netlists hold no layout parasitics, so single tables lie further from the kit's: in that listing the fresh clock-to-output delays of sky130_fd_sc_hd__dfxtp_1 are a median 28.4 % (``cell_rise``) and 37.9 % (``cell_fall``) faster than the kit's, at worst 45.2 % and 49.5 %, while signoff's own ngspice runs of the kit's netlist in the same run meet the written CLK to Q tables within 1.0 % (234.0 ps against 236.3 ps at worst, off the grid).
+ogive-drift writes Liberty for standard cells from its own ngspice runs. For every cell of a kit the flow reads the kit subcircuit, finds the cell's arcs by simulation, sweeps every arc over an index grid and writes one Liberty fragment per cell and corner. Make merges the kit header and the fragments into one library per corner under ``build/KIT/CORNER/``. The command ``signoff`` then reads the libraries and simulates them again. Its kit-median bound is the median error of every delay and transition entry of a corner against the kit's tables (11.6 % over 3,992 entries of the sky130_fd_sc_hd fresh sample, in signoff's reference listing ``models/reference.fresh.csv`` of the run by ``.ci/run`` at commit 5db603b). The kit's netlists hold no layout parasitics, and single tables can lie much further from the kit's than the median: in that listing the fresh clock-to-output delays of sky130_fd_sc_hd__dfxtp_1 are a median 28.4 % (``cell_rise``) and 37.9 % (``cell_fall``) faster than the kit's, at worst 45.2 % and 49.5 %, while signoff's own ngspice runs of the kit's netlist in the same run meet the written CLK to Q tables within 1.0 % (234.0 ps against 236.3 ps at worst, off the grid).
 
 The flow of one kit is listed below in the order in which files are made.
 
@@ -218,7 +218,7 @@ The checks below hold the CCS data to the specification's bounds, and every miss
 
 The half-charge time of a written vector and of ngspice are both taken with the running charge linear between samples. The check is tested against a hand calculation on a triangle (``CcsVectorCheck.HandCalculatedTriangle``), and the charge of one sky130 inv_1 vector at 50 fF against C times VDD, positive on the rising output (``SweepKitRun.Sky130InverterChargeIsLoadTimesSupply``). The time axis of a written vector moved by one sample against its values is planted by signoff as the fault ``ccs_time_axis_moved``, which ``tests/faults/ccs_one_vector.sh`` catches on the half-charge time of one inv_1 vector.
 
-``sta/ccs_dcalc.tcl`` shows on one net (``sta/ccs_net.v``, inv_1 driving clkinv_8 through the RC ladder of ``sta/ccs_net.spef``) that OpenSTA's ``ccs_ceff`` and ``prima`` read and use the CCS data of the sky130 fresh library. It does not show that ``prima`` times a net correctly from that data, and section 11 shows that it does not. It fails unless OpenSTA reads the files without a warning, traces the CCS waveforms of the driver on both edges (``ccs_dcalc`` debug) and gives a gate delay that differs from ``dmp_ceff_elmore``. OpenSTA 3.1.0 crashes in ``report_dcalc`` under ``ccs_ceff`` on an arc with parasitics, so each report runs in a child process. It reads receiver capacitance but takes the pin capacitance as the load, so the receiver tables are held to ngspice by the own checks alone.
+``sta/ccs_dcalc.tcl`` shows on one net (``sta/ccs_net.v``, inv_1 driving clkinv_8 through the RC ladder of ``sta/ccs_net.spef``) that OpenSTA's ``ccs_ceff`` and ``prima`` read the CCS data of the sky130 fresh library. It does not show that ``prima`` times a net correctly from that data, and section 11 shows that it does not. It fails unless OpenSTA reads the files without a warning, traces the CCS waveforms of the driver on both edges (``ccs_dcalc`` debug) and gives a gate delay that differs from ``dmp_ceff_elmore``. OpenSTA 3.1.0 crashes in ``report_dcalc`` under ``ccs_ceff`` on an arc with parasitics, so each report runs in a child process. It reads receiver capacitance but takes the pin capacitance as the load, so the receiver tables are held to ngspice by the own checks alone.
 
 9. Three-state outputs
 ======================
@@ -408,7 +408,7 @@ Each kit has a path design of its CI sample cells in ``sta/paths``, timed by Ope
 
 The sg13g2 design starts and ends at ports while sg13g2_dfrbp_1 is not in its sample, and its flip-flop part stands in ``signoff/pending``. Every net is an RC tree written as SPEF by ``ogive path-spef`` from the design and a fixed seed (1481): a trunk of two segments from the driver, then one segment to each load, with segment resistances between 20 and 150 ohm, trunk capacitances between 0.5 and 3 fF and 0.1 to 0.5 fF at each pin. The SPEF holds no pin capacitance (``PIN_CAP NONE``), and the GoogleTest case ``PathDesign.CommittedSpefIsGenerated`` holds the committed files to the generator.
 
-Every input port is a linear ramp whose time between the slew thresholds is 100 ps, which ``set_input_transition`` gives OpenSTA. On sky130 the clock falls at 1 ns to load Q low and at 4 and 7 ns to launch Q rising and falling, and on sg13g2 DIN rises at 0.5 ns and falls at 2.5 ns, so both data edges reach the endpoint. The ngspice run has one thread, ``reltol`` of 1e-4 and a largest step of 1 ps, and the crossings and slews of every pin are read from its waveforms. OpenSTA (``sta/paths.tcl``) propagates the clock and reports the path to each endpoint edge with ``dmp_ceff_elmore`` and with ``ccs_ceff``. With OpenSTA's ``prima`` the written CCS data gives negative stage delays and the paths arrive far early at every corner, so ``prima`` is not supported while ``ogive:part:ccs-driver-lobe`` stands. ``sta/paths.tcl`` run with ``prima`` on the sample libraries of commit 5db603b, against the ngspice arrivals of ``make paths`` in the same run by ``.ci/run``, put the arrival 80.8 to 85.6 % early on sky130_fd_sc_hd (fresh, D falling: 100.6 ps against ngspice's 696.6 ps, with clkinv_8 on the clock net at -4.0 ps against 46.0 ps) and 98.1 to 104.8 % early on sg13g2_stdcell, where the arrival at DOUT lies between -17.9 and 7.4 ps against 371 to 407 ps, at every corner and edge. The arrival of both tools counts from the 50 % crossing of the launching port. The arrival of every corner and edge under both delay calculators must agree with ngspice within 10 %, and a miss fails CI. A missing report line, measure or pin edge, a pin that moves the other way in ngspice, an OpenSTA warning or a path that OpenSTA reports as unconstrained fails the check. A path whose endpoint table is left out of the library by the kit file's ``left_out`` list is reported as unconstrained and still compared, with the reason in the report. The report ``build/KIT/paths/paths.md`` also gives each stage's arrival and slew and the ageing shift of each path, the arrival of an aged corner less the fresh one, from both tools.
+Every input port is a linear ramp whose time between the slew thresholds is 100 ps, which ``set_input_transition`` gives OpenSTA. On sky130 the clock falls at 1 ns to load Q low and at 4 and 7 ns to launch Q rising and falling, and on sg13g2 DIN rises at 0.5 ns and falls at 2.5 ns, so both data edges reach the endpoint. The ngspice run has one thread, ``reltol`` of 1e-4 and a largest step of 1 ps, and the crossings and slews of every pin are read from its waveforms. OpenSTA (``sta/paths.tcl``) propagates the clock and reports the path to each endpoint edge with ``dmp_ceff_elmore`` and with ``ccs_ceff``. With OpenSTA's ``prima`` the written CCS data gives negative stage delays and the paths arrive far early at every corner, so ``prima`` is not supported while ``ogive:part:ccs-driver-lobe`` stands. ``sta/paths.tcl`` run with ``prima`` on the sample libraries of commit 5db603b, against the ngspice arrivals of ``make paths`` in the same run by ``.ci/run``, put the arrival 80.8 to 85.6 % early on sky130_fd_sc_hd (fresh, D falling: 100.6 ps against ngspice's 696.6 ps, with clkinv_8 on the clock net at -4.0 ps against 46.0 ps) and 98.1 to 104.8 % early on sg13g2_stdcell, where the arrival at DOUT lies between -17.9 and 7.4 ps against 371 to 407 ps, at every corner and edge. The arrival of OpenSTA and of ngspice counts from the 50 % crossing of the launching port. The arrival of every corner and edge under both delay calculators must agree with ngspice within 10 %, and a miss fails CI. A missing report line, measure or pin edge, a pin that moves the other way in ngspice, an OpenSTA warning or a path that OpenSTA reports as unconstrained fails the check. A path whose endpoint table is left out of the library by the kit file's ``left_out`` list is reported as unconstrained and still compared, with the reason in the report. The report ``build/KIT/paths/paths.md`` also gives each stage's arrival and slew and the ageing shift of each path, the arrival of an aged corner less the fresh one, from both tools.
 
 The figures of ``make paths`` on the sample libraries of commit 934be6d are listed in the table below, as the range of the arrival error of each kit and corner over both edges and both delay calculators, and the worst error of the ageing shift.
 
